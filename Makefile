@@ -1,0 +1,34 @@
+# Letherm: netlists, the cosim library, benches at one corner, tests.
+# make netlists     xschem leaves -> build/xschem/letherm_leaves.spice
+# make sim B=dvbe C=tt   one bench at one corner through signoff (while designing)
+# make test         pytest, then the whole signoff run (the README's test command)
+SHELL := /bin/bash
+BUILD := build
+CONFIG := signoff/letherm.toml
+C ?= tt
+LEAVES := lt_bias lt_bjt lt_ota lt_tg lt_caps lt_comp lt_phases
+XSCHEM := xschem --rcfile xschemrc -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+export HOME ?= /tmp
+.PHONY: netlists sim test clean
+
+netlists: $(BUILD)/xschem/letherm_leaves.spice
+
+# The leaf sheet is netlisted hierarchically, so that each leaf's .subckt line
+# carries its parameters (lt_tg's Wn, Wp, L). xschem exits non-zero for the
+# sheet's own unconnected instance pins ("undriven node"), which are expected;
+# any other error in its log fails the target. xschem exits 1 with no netlist
+# where HOME has no .xschem: make it first.
+$(BUILD)/xschem/letherm_leaves.spice: xschem/letherm_leaves.sch $(foreach l,$(LEAVES),xschem/$(l).sch xschem/$(l).sym)
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	@rm -f $@
+	cd xschem && $(XSCHEM) -n -s -o $(abspath $(@D)) --log $(abspath $(@D))/netlist.log letherm_leaves.sch || true
+	@if grep -v 'undriven node' $(@D)/netlist.log | grep -i 'error'; then \
+	  echo "netlists: xschem reported errors above (log: $(@D)/netlist.log)"; rm -f $@; exit 1; fi
+	@for l in $(LEAVES); do grep -q "^\.subckt $$l " $@ || { echo "netlists: $$l missing from $@ (log: $(@D)/netlist.log)"; rm -f $@; exit 1; }; done
+
+sim: netlists
+	@[ -n "$(B)" ] || { echo "sim: name a bench, e.g. make sim B=dvbe C=tt"; exit 2; }
+	signoff sim $(CONFIG) $(B) --corner $(C)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 100 {}
+L 4 60 100 -60 100 {}
+L 4 -60 100 -60 -20 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
+L 4 -80 0 -60 0 {}
+T {VDD} -55 -5 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
+L 4 -80 20 -60 20 {}
+T {VSS} -55 15 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=inp dir=in}
+L 4 -80 40 -60 40 {}
+T {inp} -55 35 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=inn dir=in}
+L 4 -80 60 -60 60 {}
+T {inn} -55 55 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=clk dir=in}
+L 4 -80 80 -60 80 {}
+T {clk} -55 75 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=q dir=out}
+L 4 80 0 60 0 {}
+T {q} 55 -5 0 1 0.15 0.15 {}
+T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 105 0 0 0.2 0.2 {hcenter=true}
