@@ -11,6 +11,7 @@ XSCHEM := xschem --rcfile xschemrc -q -x --tcl 'set undo_type memory; set top_is
 export HOME ?= /tmp
 .PHONY: netlists sim test clean
 
+
 netlists: $(BUILD)/xschem/letherm_leaves.spice
 
 # The leaf sheet is netlisted hierarchically, so that each leaf's .subckt line
@@ -32,3 +33,6 @@ sim: netlists
 
 clean:
 	rm -rf $(BUILD)
+
+# Block makefiles (the cosim library, the logic bench) add their own targets.
+include $(sort $(wildcard mk/*.mk))
