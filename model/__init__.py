@@ -1,0 +1,1 @@
+"""Letherm's Python model: the converter's equations (see charge_balance)."""
