@@ -1,0 +1,16 @@
+# Design failures
+
+Each failure met while designing Letherm: what failed, its cause, its fix, and
+the run that showed it. A limit still missed is listed in `signoff/pending`
+with its best figure; each attempt at it is recorded here.
+
+## lt_bjt and lt_bias (first cut)
+
+- **Bare ΔVBE too high.** Without R_c, ΔVBE read +1.6 to +2.3 % above (kT/q) ln 8 (the card's reverse Early effect and high injection, design review B1). Fix: R_c = res_high_po W=2.85 L=6.45 (~0.87 kΩ) in Q1's emitter, vbe1 taken above it. The card's excess rises faster than PTAT with temperature and current, which a single R_c cannot follow: ±0.49 % is the best it gives, centred by trimming L from 6.5 to 6.45 um (dvbe at tt, ss_cold, ff_hot and -40/25/85 C: worst 0.486 %).
+- **Mirror current too low.** A pfet W=8 L=8 on vbp carried only ~0.6 of the W=2 L=2 unit's current (another model bin), which left Q1 at 0.49 uA at ss_cold, under the 0.8 uA of B3. Fix: W=14 L=8 (Q1 0.83 uA at ss_cold, -40 C).
+- **Keeper length out of the kit's bins.** A start-up keeper pfet of L=50 um failed with "could not find a valid modelname" (pfet_01v8 bins stop at L=20 um). Fix: three L=20 devices in series.
+- **vcm_s buffer offset moving with temperature.** With a PTAT vcm, a plain five-transistor buffer had a systematic offset of -1 to +2 mV that moved with temperature (its load diode falls while vcm rises). Fix: vcm made as a replica of the buffer's load (VGS of an lvt nfet plus I_u over 6 segments), and the load degenerated to match: systematic offset -12 to -36 uV.
+- **Top-plate kicks coupled into vcm.** A 60 fC kick on vcm_s reached vcm through the buffer's input pair: about -230 uV, with 12 uV left at the end of phi1. Fix: 7.2 pF on vcm behind R_f ~0.4 MΩ, pair bulk at VDD, 1 pF on the tail: tail now ≤ 5 uV.
+- **lvt pfet pair mismatch.** A 16/2 input pair gave σ = 2.4 mV of buffer offset (which the calibration sees 12 times). Fix: 32/4 (the L=4 bin matches better): σ = 1.3 mV over 30 seeds at tt.
+- **Tail raised without scaling the loads.** 8 tail units over 3 load units a side left +0.39 mV of systematic offset. Fix: 4 load units a side with 1.5 degeneration segments.
+- **Non-standard resistor widths.** res_high_po W=1 and W=2 are not the kit's widths. Fix: 0.69, 2.85 and 0.35 um.
