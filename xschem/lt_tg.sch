@@ -4,8 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {lt_tg: CMOS transmission gate. Sizes are instance parameters (Wn, Wp, L).
-lvt NMOS: lower VT keeps the gate on at vbe1/vcm levels at ss_cold, 1.62 V.} 0 -260 0 0 0.3 0.3 {}
+T {lt_tg: CMOS transmission gate. Sizes are instance parameters (Wn, Wp, L); en = 1 closes it.
+lvt NMOS: lower VT keeps the gate on at vbe1/vcm levels at ss_cold, 1.62 V.
+In the integrator core every switched node lies between 0 V and ~0.85 V (vbe2 at -40 C), where the
+pfet_01v8 (|VT| ~0.9-1 V) does not conduct: the lvt NMOS carries each switch, and the PMOS stays as the
+complementary device whose overlap feedthrough (enb rising) offsets the NMOS's (en falling).
+The lvt NMOS has its lowest VT near L = 0.35 um (halo implant): R_on*W at 0.85 V, ss_cold is
+~35 kOhm*um at L = 0.35 against ~110 kOhm*um at L = 0.15, so the switches on vbe1/vbe2 use L = 0.35.
+Sizes of each use and their R_on*C and injection estimates: spice/integ_core.spice.} 0 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -100 0 0 {name=MN
 W=Wn
 L=L
