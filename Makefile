@@ -9,7 +9,7 @@ C ?= tt
 LEAVES := lt_bias lt_bjt lt_ota lt_tg lt_caps lt_comp lt_phases
 XSCHEM := xschem --rcfile xschemrc -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 export HOME ?= /tmp
-.PHONY: netlists sim test clean
+.PHONY: netlists sim test conversion pytest signoff clean
 
 
 netlists: $(BUILD)/xschem/letherm_leaves.spice
@@ -30,6 +30,24 @@ $(BUILD)/xschem/letherm_leaves.spice: xschem/letherm_leaves.sch $(foreach l,$(LE
 sim: netlists
 	@[ -n "$(B)" ] || { echo "sim: name a bench, e.g. make sim B=dvbe C=tt"; exit 2; }
 	signoff sim $(CONFIG) $(B) --corner $(C)
+
+# The sensor's main job at typical: a 64-cycle conversion of the whole front end on
+# transistors with the logic in Verilator, against the model (bench conv64, corner tt).
+conversion: netlists cosim
+	signoff sim $(CONFIG) conv64 --corner tt
+
+pytest: cosim
+	python3 -m pytest -q tests
+
+# Every check of the specification's rows; SIGNOFF OPEN (exit 0) where all that fails is pending.
+signoff: netlists cosim
+	signoff run $(CONFIG)
+
+# The README's test command: the model's and the wrapper's tests, the logic bench, then signoff.
+test: netlists cosim
+	python3 -m pytest -q tests
+	$(MAKE) logic_tb
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf $(BUILD)

@@ -64,7 +64,7 @@ def ngspice(deck, log):
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=deck.parent,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = log.read_text(errors="replace") if log.exists() else ""
-    bad = [line for line in text.splitlines() if re.search(r"(?i)\berror\b|singular matrix|timestep too small|aborted", line)
+    bad = [line for line in text.splitlines() if re.search(r"(?i)\berror\b|\bfailed\b|singular matrix|timestep too small|aborted", line)
            and not re.search(r"(?i)no error", line)]
     if result.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): " + "; ".join(bad[:3] or [result.stdout[-300:]]) + f" (log: {log})")

@@ -1,0 +1,74 @@
+# Letherm
+
+Letherm is an on-die BJT temperature sensor IP for SKY130 microcontrollers. A
+sky130 pnp_05v5 pair biased at a 1:8 current ratio gives VBE and ΔVBE; a
+first-order incremental switched-capacitor converter balances −VBE against
+α·ΔVBE (α = C_A/C_V = 11) for 1024 cycles of a 1 MHz clock, and its count D
+gives a 10-bit temperature code from −40 to 85 C. It runs from 1.62 to 1.98 V
+on the 1.8 V devices, cancels its own offset at every power-up by one
+calibration conversion, and takes a one-point digital trim at 25 C.
+
+This is the first cut: every analog block on transistors, the sequencer logic,
+and a bench for each transistor row of the specification. Nothing is drawn yet;
+the calibration arithmetic, trim, CODE and VALID come in a later issue.
+
+## Block diagram
+
+```
+ CLK ──► lt_phases ── phi1, phi2, switch enables t1 t2 v1 v0 a1 a2 rs (+ complements)
+ (1 MHz,  ▲  ▲  ▲                   │
+ 1 kΩ,    │  │  bs                  ▼
+ 20 ns)   │  │        ┌─────────── integ_core ───────────────┐
+ cal ─────┘  │        │ lt_caps: C_V = 2Cu, C_A = 22Cu,        │
+ rst_int ────┘        │          C_I = 16Cu, dummies           │
+  (latched on CLK↑)   │ lt_tg bottom-plate switches            │── vint ─► lt_comp ─► bs
+ lt_bias ─► lt_bjt ──►│   (vbe1, vbe2, ground)                 │   vcm ──►(inp = vcm,
+  │ vbp    vbe1, vbe2 │ lt_tg top-plate switches (vcm_s / vg)  │          inn = vint)
+  │ vcm (quiet) ─────►│ lt_ota (two-stage Miller, + input=vcm) │
+  │ vcm_s (buffered) ►└────────────────────────────────────────┘   letherm_ctrl (SystemVerilog):
+  └─ start-up                                                     wait, calibration, conversions, D, D_c
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Run a conversion at typical (the sensor's main job: a 64-cycle conversion of
+the whole front end on transistors, with the logic in Verilator through
+ngspice's d_cosim, against the model):
+
+    make conversion
+
+Run the tests (pytest of the model and the cosim wrapper, the Verilator logic
+bench, then every row of the specification through `signoff run`):
+
+    make test
+
+Both build what they need (the xschem netlists, the cosim library). While
+designing, `make sim B=<bench> C=<corner>` runs one bench at one corner.
+
+## Tools the project needs
+
+ngspice (45, with XSPICE d_cosim and `vlnggen`), xschem, Verilator, the
+sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and
+pytest, GNU make, and `signoff`, the machine's sign-off command: it judges
+every row of the specification from `signoff/letherm.toml` (which includes the
+locked `signoff/letherm.limits.toml`). Only a last line of SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that all that fails is listed, with its
+reason, in `signoff/pending`, which CI prints.
+
+## Files
+
+- `xschem/` the leaves (lt_bias, lt_bjt, lt_ota, lt_tg, lt_caps, lt_comp,
+  lt_phases) and their symbols; `letherm_leaves.sch` is the sheet that is
+  netlisted hierarchically into `build/xschem/letherm_leaves.spice`.
+- `spice/` the levels above: `integ_core.spice` (OTA, switches, capacitors:
+  the block to be drawn), `letherm_afe.spice` (all analog blocks),
+  `letherm_logic.spice` (the logic through d_cosim, for benches).
+- `rtl/` the sequencer `letherm_ctrl.sv`, the d_cosim wrapper
+  `letherm_cosim.sv` and the logic bench.
+- `benches/` ngspice decks and command benches, `model/` the Python model,
+  `tests/` pytest, `signoff/` the sign-off configuration and the pending list,
+  `docs/` the review table, design failures and datasheet.
