@@ -14,3 +14,15 @@ with its best figure; each attempt at it is recorded here.
 - **lvt pfet pair mismatch.** A 16/2 input pair gave σ = 2.4 mV of buffer offset (which the calibration sees 12 times). Fix: 32/4 (the L=4 bin matches better): σ = 1.3 mV over 30 seeds at tt.
 - **Tail raised without scaling the loads.** 8 tail units over 3 load units a side left +0.39 mV of systematic offset. Fix: 4 load units a side with 1.5 degeneration segments.
 - **Non-standard resistor widths.** res_high_po W=1 and W=2 are not the kit's widths. Fix: 0.69, 2.85 and 0.35 um.
+
+## Integrator core: lt_ota, lt_tg, lt_caps, integ_core (first cut)
+
+- **Regular pfet_01v8 input pair out of headroom.** The tail node sat at 1.61 V at tt (VSG 1.06 V), no headroom at 1.62 V. Fix: pfet_01v8_lvt pair.
+- **Low gain at ff_hot.** With the lvt pair's bulk on its source, A0 was 69 dB at ff_hot (the pair's VSD only 0.23 V). Fix: pair bulk to VDD; A0 74-75 dB.
+- **Offset too large.** σ = 2.1 mV with a W=40 pair (the lvt PMOS's A_VT is about twice the regular device's). Fix: W=120 (12 fingers): σ = 1.38 mV over 40 seeds at tt.
+- **Systematic offset.** M6 at L=1 against a mirror at L=2 left a 25 mV drain imbalance (~0.6 mV of offset). Fix: L6 = 1.5, W6 matched: 0.04 mV.
+- **Transmission-gate dead zone at ss_cold.** The pfet_01v8 is off from 0.55 to 0.85 V, and the lvt NMOS at L=0.15 measured 110 kΩ·um at 0.85 V (vbe2 at -40 C). It was hidden by flat 0.65/0.70 V sources in the bench. Fix: the benches take VBE from real pnp devices, and the switches on vbe1/vbe2 use L = 0.35 (35 kΩ·um), W = 12 for C_A.
+- **Nulling resistor.** At 4.1 kΩ the reset-phase margin was 57° at ff_hot; at 6.1 kΩ the reset loop gain lay flat near 0 dB at ss_cold and mismatch took the margin to 63°. Fix: 5.6 kΩ.
+- **GBW margin with the real bias.** A 16-unit tail gave 37.5 MHz at ss_cold with I_u = 0.89 uA. Fix: 20 units; M6 rescaled to W = 32 (keeping it gave a false 95-108 dB of "gain" from mirror imbalance).
+- **No dc operating point in phi2 and hold.** vg had no dc path in integ_loop. Fix: the reset switch held barely on as a ~30 MΩ leak, its gate from a replica NMOS carrying 1 nA.
+- **Solver stop.** integ_settle with gear and reltol 1e-5 stopped on "timestep too small" at tt, -40 C. Fix: reltol 1e-4, which agrees with reltol 1e-5 (trapezoidal) within 0.1 ns.
