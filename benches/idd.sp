@@ -2,12 +2,13 @@
 * logic by d_cosim (N = 64, WAIT = 4; make cosim), 64 conversion cycles.
 * The logic starts in conversion (test_conv high), so every cycle measured is a
 * conversion cycle, reset cycles included as in use. The clock pin is driven as in
-* use: 1 MHz through 1 kOhm with 20 ns edges. The logic's own supply is not on
+* use: 1 MHz through 1 kOhm with 20 ns edges, starting high (phi1, C_I under reset,
+* at the operating point). The logic's own supply is not on
 * transistors here; the datasheet adds it from the flow.
 .include ../spice/letherm_afe.spice
 .include ../spice/letherm_logic.spice
 vdd vdd 0 {vdd}
-vclk clks 0 pulse(0 {vdd} 1u 20n 20n 480n 1u)
+vclk clks 0 pulse({vdd} 0 0.5u 20n 20n 480n 1u)
 rclk clks clk_in 1k
 vrst rst_n 0 pwl(0 0 1.7u 0 1.72u {vdd})
 vtc test_conv 0 {vdd}

@@ -2,7 +2,11 @@
 * lt_phases from the clock pin (1 MHz through 1 kOhm, 20 ns edges), lt_bias for vbp,
 * vcm and vcm_s, lt_bjt for vbe1 and vbe2. The bit, cal and rst_int come from sources
 * timed as the comparator and the logic time them: cal and rst_int change on CLK's
-* fall (lt_phases latches them on the rise), bs 20 ns after CLK's rise.
+* fall (lt_phases latches them on the rise), bs 20 ns after CLK's rise. The clock
+* starts high, so that the operating point is phi1 with C_I under reset (the OTA in
+* unity feedback); started low, vg floats at the operating point, the OTA rails, and
+* the first reset kicked vcm by 9 mV, which then crept back through its 2.9 us filter
+* and moved every later transfer by (C_V + C_A)/C_I times its drift.
 * After three idle cycles under reset, six cycles make each kind of step:
 *   cycle 0: reset (rs in its phi1), conversion, bs = 1: -VBE on C_V (vint rises VBE/8)
 *   cycle 1: conversion, bs = 0: +alpha dVBE on C_A (vint falls 22/16 dVBE)
@@ -24,7 +28,7 @@
 .option reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear
 
 vdd vdd 0 {vdd}
-vclk clks 0 pulse(0 {vdd} 1u 20n 20n 480n 1u)
+vclk clks 0 pulse({vdd} 0 0.5u 20n 20n 480n 1u)
 rclk clks clk_in 1k
 * cycle k's CLK rises at (4 + k) us; its preceding fall is at (3.5 + k) us
 vrst rst_int 0 pwl(0 {vdd} 3.5u {vdd} 3.52u {vdd} 4.5u {vdd} 4.52u 0)

@@ -64,8 +64,11 @@ def ngspice(deck, log):
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=deck.parent,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = log.read_text(errors="replace") if log.exists() else ""
-    bad = [line for line in text.splitlines() if re.search(r"(?i)\berror\b|\bfailed\b|singular matrix|timestep too small|aborted", line)
-           and not re.search(r"(?i)no error", line)]
+    # "Dynamic gmin stepping failed" is a step that ngspice recovers from (it goes on to
+    # source stepping); a failure that stands ends in one of the other messages.
+    bad = [line for line in text.splitlines()
+           if re.search(r"(?i)\berror\b|\bfailed\b|cannot open|singular matrix|timestep too small|aborted", line)
+           and not re.search(r"(?i)no error|stepping failed", line)]
     if result.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): " + "; ".join(bad[:3] or [result.stdout[-300:]]) + f" (log: {log})")
     return text

@@ -38,8 +38,10 @@ DECK = """* Letherm {mode}64: whole front end on transistors, logic by d_cosim
 {afe}
 .include {logic}
 vdd vdd 0 {vdd}
-* the clock pin: 1 MHz through 1 kOhm, 20 ns edges, CLK high = phi1
-vclk clks 0 pulse(0 {vdd} {t_clk} 20n 20n 480n 1u)
+* the clock pin: 1 MHz through 1 kOhm, 20 ns edges, CLK high = phi1; it starts high, so the
+* operating point is phi1 with C_I under reset (started low, the OTA rails there and the
+* first reset throws vcm, whose slow recovery then shifts every transfer)
+vclk clks 0 pulse({vdd} 0 {t_fall} 20n 20n 480n 1u)
 rclk clks clk_in 1k
 vrst rst_n 0 pwl(0 0 {t_rst} 0 {t_rst2} {vdd})
 vtc test_conv 0 {test_conv}
@@ -129,7 +131,7 @@ def main():
         deck.write_text(DECK.format(
             mode=mode, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
             afe=lb.level_text("spice/letherm_afe.spice"), logic=lb.project_file("spice/letherm_logic.spice"),
-            vdd=vdd, t_clk=f"{t_clk:g}", t_rst=f"{t_clk + 0.7e-6:g}", t_rst2=f"{t_clk + 0.72e-6:g}",
+            vdd=vdd, t_fall=f"{t_clk - 0.5e-6:g}", t_rst=f"{t_clk + 0.7e-6:g}", t_rst2=f"{t_clk + 0.72e-6:g}",
             test_conv=vdd if mode == "conv" else 0, t_stop=f"{t_stop:g}", table=folder / f"{bench}.txt"))
         log = lb.ngspice(deck, folder / f"{bench}.log")
         op = lb.read_values(log, ["vbe", "vbe2"])

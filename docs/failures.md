@@ -26,3 +26,23 @@ with its best figure; each attempt at it is recorded here.
 - **GBW margin with the real bias.** A 16-unit tail gave 37.5 MHz at ss_cold with I_u = 0.89 uA. Fix: 20 units; M6 rescaled to W = 32 (keeping it gave a false 95-108 dB of "gain" from mirror imbalance).
 - **No dc operating point in phi2 and hold.** vg had no dc path in integ_loop. Fix: the reset switch held barely on as a ~30 MΩ leak, its gate from a replica NMOS carrying 1 nA.
 - **Solver stop.** integ_settle with gear and reltol 1e-5 stopped on "timestep too small" at tt, -40 C. Fix: reltol 1e-4, which agrees with reltol 1e-5 (trapezoidal) within 0.1 ns.
+
+## Comparator, phases and logic: lt_comp, lt_phases, letherm_ctrl (first cut)
+
+- **lt_comp's node Q shorted to its port q.** SPICE ignores case. Fix: the latch nodes renamed lq / lqb.
+- **5 to 20 mV of state-dependent comparator offset.** A NOR latch hung directly on the StrongARM outputs loaded them unequally depending on its state. Fix: buffers on both outputs, then a NAND latch.
+- **22 ns decision at ss_cold.** The PMOS StrongARM had too little tail current. Fix: tail W = 4, input pair L = 0.3: 1 mV decided in 5.4 ns at ss_cold.
+- **Wrong 1 mV decisions at ff_hot with lvt cross-coupled NMOS.** Regeneration began before the input pair had built its difference. Fix: regular-threshold devices.
+- **1 mV decisions and flip-flops numerically random at ngspice's default reltol.** At reltol = 1e-3 (about 1.8 mV of node tolerance) 3 to 4 of 14 decisions were wrong, and in the whole front end the rst_int flip-flop jumped state in one large time step while the Schmitt input switched, which made a spurious reset in mid-conversion (seen in conv64 at tt as 13 and 23 phi2 pulses between two resets, where the bench expects 64: the bench's own check caught it). Fix: reltol = 1e-4 for every simulation (signoff/letherm.toml, [spice]).
+- **Latches metastable at the operating point.** Fix: .nodeset and .ic inside the subcircuits: q = 0, cal_l = 0, rst_l = 1 at the start.
+- **lt_phases' operating point needed gmin stepping.** Fix: operating-point hints for the CLK-low state of the phase core.
+- **Early-phase delay spread too wide with a MIM capacitor** (6.8 / 9.8 / 5.3 ns over corners). Fix: MOS-gate capacitance read on the RC node's rising edge (3.9 / 4.5 / 3.9 ns).
+- **cal latched on CLK's rise could re-route the end of phi2.** Fix: cal and rst_int taken on the rise of phi1e.
+- **The bit-dependent C_V enables of phi1 acted on a stale bit** and could briefly join vbe1 to VSS while the comparator decides. Fix: gated by phi1 delayed 40 ns (P1D).
+- **rst_int low before the first CLK fall.** d_cosim evaluates the logic only on an input change. Fix: rst_int and cal gated combinationally by rst_n and the reset synchroniser.
+- **vlnggen names its output after the first argument ending in .v.** Fix: the wrapper is linked in as letherm_cosim.v.
+
+## Integration (whole front end)
+
+- **Bottom plates switched while their top plates floated.** In integ_settle at tt with lt_phases, lt_bias and lt_bjt, vint took 425 ns to settle to 0.1 % (row: 250 ns). Cause, from the waveforms: the bottom-plate switches opened in the non-overlap gap after the top switch had opened, so the C_A pair floated; a1's channel charge (W = 12) threw the pair about 0.6 V down and vbe1 to 0.2 V, and when a1 closed again the C_A bottom drew ~0.7 pC back from vbe1, which Q1's 1.2 uA supplies in ~500 ns. Fix in lt_phases: bottom-plate windows B1, B2 that open a phase's bottom plates only after the other phase's top switch has closed, and a1 = B1 + m, which keeps C_A on vbe1 through both phases whenever it does not move.
+- **vcm thrown at the first clock edge of a bench.** Started with the clock low, the operating point has vg floating and the OTA railed; the first reset then pulled vcm 9 mV down, and vcm crept back through its 2.9 us filter, moving vint by (C_V + C_A)/C_I times the drift, about 1.7 mV/us. This was still the tail of integ_settle after the fix above, and it would read as a false offset in conv64 and cal64. Fix in the benches: the clock starts high, so the operating point is phi1 with C_I under reset and the OTA in unity feedback.
