@@ -30,7 +30,8 @@
 vdd vdd 0 {vdd}
 vclk clks 0 pulse({vdd} 0 0.5u 20n 20n 480n 1u)
 rclk clks clk_in 1k
-* cycle k's CLK rises at (4 + k) us; its preceding fall is at (3.5 + k) us
+* cycle k's CLK rises at (4 + k) us; its preceding fall is at (3.5 + k) us; the clock starts high,
+* so cycle k's phi2 is the (5 + k)-th rise of phi2
 vrst rst_int 0 pwl(0 {vdd} 3.5u {vdd} 3.52u {vdd} 4.5u {vdd} 4.52u 0)
 vcal cal 0 pwl(0 0 5.5u 0 5.52u {vdd} 7.5u {vdd} 7.52u 0)
 vbs bs 0 pwl(0 {vdd} 5.02u {vdd} 5.04u 0 7.02u 0 7.04u {vdd} 9.02u {vdd} 9.04u 0)
@@ -48,7 +49,7 @@ let half = v(vdd)[0]/2
 let x = v(vint) - v(vcm)
 let worst = 0
 foreach k 0 1 2 3 4 5
-  let cyc = 4 + $k
+  let cyc = 5 + $k
   meas tran tr$k when v(phi2)=half rise=$&cyc
   let trk = tr$k
   meas tran tf$k when v(phi2)=half fall=1 td=$&trk

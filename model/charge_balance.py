@@ -91,10 +91,10 @@ def bottom_plates(mode, bs, vbe, dvbe, integ):
         if bs:  # C_V: vbe1 -> ground; C_A stays on vbe1
             return [(integ.c_v, vbe, 0.0), (integ.c_a, vbe, vbe)]
         return [(integ.c_v, 0.0, 0.0), (integ.c_a, vbe, vbe2)]  # C_A: vbe1 -> vbe2
-    if mode == CALIBRATION:  # C_A bottoms stay on vbe1, C_V follows the bit
+    if mode == CALIBRATION:  # C_A's bottom rests on vbe2 (lt_phases), C_V follows the bit
         if bs:
-            return [(integ.c_v, vbe, 0.0), (integ.c_a, vbe, vbe)]
-        return [(integ.c_v, 0.0, vbe), (integ.c_a, vbe, vbe)]
+            return [(integ.c_v, vbe, 0.0), (integ.c_a, vbe2, vbe2)]
+        return [(integ.c_v, 0.0, vbe), (integ.c_a, vbe2, vbe2)]
     raise ValueError(f"bottom_plates: mode {mode!r} is neither {CONVERSION!r} nor {CALIBRATION!r}")
 
 

@@ -1,0 +1,84 @@
+"""Bad input to the benches gets a clear error that says what and where, never a silent zero."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run(args, env=None, cwd=ROOT):
+    return subprocess.run(args, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def clean_env():
+    return {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+
+
+def test_run64_outside_signoff_says_so():
+    out = run([sys.executable, "benches/run64.py", "conv"], env=clean_env())
+    assert out.returncode != 0
+    assert "SIGNOFF_HEADER is not set" in out.stdout and "signoff sim" in out.stdout
+
+
+def test_run64_wrong_mode():
+    out = run([sys.executable, "benches/run64.py", "nokit"], env=clean_env())
+    assert out.returncode != 0 and "must be 'conv' or 'cal'" in out.stdout
+
+
+def test_run64_missing_header_names_the_file(tmp_path):
+    env = clean_env() | {"SIGNOFF_HEADER": str(tmp_path / "nothere.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
+    out = run([sys.executable, "benches/run64.py", "conv"], env=env)
+    assert out.returncode != 0 and "nothere.spice" in out.stdout and "does not exist" in out.stdout
+
+
+def test_run64_missing_cosim_library_is_an_error(tmp_path):
+    # A copy of the project without the cosim library's model file: the bench refuses to run.
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lt_bench
+    missing = "build/cosim/nokit_model.spice"
+    try:
+        lt_bench.project_file(missing)
+    except lt_bench.BenchError as error:
+        assert missing in str(error) and "make netlists cosim" in str(error)
+    else:
+        raise AssertionError("a missing file was accepted")
+
+
+def test_ngspice_error_fails_the_bench(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lt_bench
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* a deck whose d_cosim library cannot be loaded\n"
+                    "a1 [a] [b] nolib\n.model nolib d_cosim simulation=\"/nonexistent/nokit.so\"\n"
+                    "v1 a 0 0\n.control\nop\n.endc\n.end\n")
+    try:
+        lt_bench.ngspice(deck, tmp_path / "bad.log")
+    except lt_bench.BenchError as error:
+        assert "bad.sp" in str(error)
+    else:
+        raise AssertionError("ngspice's failure was not reported")
+
+
+def test_make_sim_without_bench_name():
+    out = run(["make", "-s", "sim"], env=os.environ | {"HOME": os.environ.get("HOME") or "/tmp"})
+    assert out.returncode != 0 and "name a bench" in out.stdout
+
+
+def test_read_table_missing_vector(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lt_bench
+    table = tmp_path / "t.txt"
+    table.write_text("time v(a)\n0 1\n1 2\n")
+    try:
+        lt_bench.read_table(table, ["time", "v(nokit)"])
+    except lt_bench.BenchError as error:
+        assert "v(nokit)" in str(error) and "t.txt" in str(error)
+    else:
+        raise AssertionError("a missing vector was accepted")
