@@ -31,7 +31,29 @@ the calibration arithmetic, trim, CODE and VALID come in a later issue.
 
 ## Results
 
-RESULTS_TABLE
+All figures are on the schematic (nothing is drawn yet), from one `signoff run
+signoff/letherm.toml` at commit cfca110 (run folder `build/signoff/letherm/`,
+`spec/table.md` and `spec/values.csv` there). Corners: tt (1.80 V, 25 C),
+ss_cold (ss, 1.62 V, -40 C, R and C high), ff_hot (ff, 1.98 V, 85 C, R and C low).
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| integ_gain | integ_loop.gain_db | ≥ 60 dB | 77.2 | 83.0 | 75.4 | met (schematic) |
+| integ_pm | integ_loop.pm_deg | ≥ 55 deg | 74.1 | 82.2 | 62.4 | met (schematic) |
+| integ_settle | integ_settle.settle_ns | ≤ 250 ns | 118.6 | 183.7 | 92.8 | met (schematic) |
+| dvbe | dvbe.err_pct, worst of -40/25/85 C | ≤ 1 % | 0.453 | 0.476 | 0.486 | met |
+| conv_count | conv64.count_err | ≤ 1 | 0 | 0 | 0 | met |
+| conv_estimate | conv64.estimate_err_mv | ≤ 1 mV | 0.37 | 0.43 | 0.15 | met |
+| startup | startup.t90_us | ≤ 20 us | 10.9 | 12.1 | 9.8 | met |
+| cal_offset | cal64.offset_err_mv, worst of 4 samples | ≤ 0.5 mV | 57.2 | 57.5 | 56.6 | pending: the model's prediction has no offset yet |
+| model_cal | model_cal.cal_offset_codes | ≤ 1 code | — | — | — | pending: not built |
+| temp_error | model_temp.err_c | ≤ 3 C | — | — | — | pending: not built |
+| idd | idd.idd_ua | ≤ 220 uA (tt) | 96.0 | — | — | met |
+| noise_resolution (stretch) | noise.res_c | ≤ 0.1 C | — | — | — | not built |
+| logic_tb (project's own) | logic_tb.failures | 0 | 0 | — | — | met |
+
+`signoff/pending` lists every row not met and every part not built, with its
+reason; the datasheet (`docs/datasheet.md`) has the block figures and plots.
 
 ## Commands
 

@@ -11,12 +11,24 @@ Runs are `signoff sim signoff/letherm.toml BENCH --corner C` (folder
 |---|---|---|---|
 | O1 | Offset correction scaled by each code's own D | model_cal: calibration at -40, 25, 85 C, readings from -40 to 85 C | open: model_cal not built (calibration arithmetic comes in a later issue); pending |
 | O2 | Sign of the calibration's half step | logic_tb case with a known residue sign, against the model | open: the half-step bit hb is output by letherm_ctrl, the arithmetic D_c' = D_c + 1/4 - 1/2 bs_N+1 is a later issue; pending |
-| O3 | Residue sign and comparator polarity | conv64 and cal64 agreement; a 64-cycle run whose D lies inside 1..N-1 | STATUS_O3 |
+| O3 | Residue sign and comparator polarity | conv64 and cal64 agreement; a 64-cycle run whose D lies inside 1..N-1 | covered on the schematic for conv64: count_err 0 and estimate_err 0.37 / 0.43 / 0.15 mV at tt / ss_cold / ff_hot, D = 35 / 41 / 29 of 64, so the loop closes negatively (signoff run at commit cfca110); the comparator's reference is now vcm_s (see design failures), its polarity is O3's. cal64 agreement: open (O5) |
 | O4 | Second-order scaling error at the worst of 20 samples | model_cal at its 20 samples; logic_tb against the model's arithmetic | open: not built; pending |
-| O5 | cal64 prediction without the finite-gain leak | cal64 at every corner and sample, the model's own 64-cycle run with A0, V_os, Q_inj | STATUS_O5 |
-| L1 | The reset cycle made an uncounted transfer | conv64 checks transfers counted = phi2 pulses = N and the logic's count = the bits; conv_estimate row; logic_tb | STATUS_L1 |
-| L2 | vcm carried bottom-plate charge, unsettled at calibration | startup prints vcm's settling; buffered vcm_s for the top plates; conv64/cal64 agreement | STATUS_L2 |
-| B1 | ΔVBE budget without the card's reverse Early and high injection | dvbe row at -40, 25, 85 C at every corner, with R_c in Q1's emitter | STATUS_B1 |
-| B2 | Settling could not close at ss_cold | integ_settle and integ_loop at every corner (schematic now; extracted once drawn) | STATUS_B2 |
-| B3 | vbe1 recovery at low bias current | I >= 0.8 uA at every corner (dvbe prints I); cal64 at ss_cold | STATUS_B3 |
-| B4 | 1088 dead cycles in conv64 and idd | N and WAIT are logic parameters; benches build the cosim with N = 64, WAIT = 4; the full sequence runs only in the Verilator logic bench; CI time printed by .ci/run | STATUS_B4 |
+| O5 | cal64 prediction without the finite-gain leak | cal64 at every corner and sample, the model's own 64-cycle run with A0, V_os, Q_inj | open: the cal64 prediction is still the ideal model's; the model takes A0, V_os and Q_inj (charge_balance.Integrator) but the bench does not yet extract them in its session. cal_offset is pending with its figures (signoff run at commit cfca110) |
+| L1 | The reset cycle made an uncounted transfer | conv64 checks transfers counted = phi2 pulses = N and the logic's count = the bits; conv_estimate row; logic_tb | covered on the schematic: conv64 and cal64 found exactly 64 phi2 pulses between two resets and the logic's count equal to the sampled bits at every corner and sample; conv_estimate met at every corner; logic_tb 0 failures over the full sequence (N = 1024, WAIT = 64) and the short one (signoff run at commit cfca110) |
+| L2 | vcm carried bottom-plate charge, unsettled at calibration | startup prints vcm's settling; buffered vcm_s for the top plates; conv64/cal64 agreement | covered in part: startup on the whole front end prints vcm settled within 1 mV after 34 / 41 / 28 us at tt / ss_cold / ff_hot, inside the 64-cycle wait; the top plates use the buffered vcm_s; conv64 agrees with the model (ideal vcm) at every corner (signoff run at commit cfca110). The quiet vcm was found disturbed by the comparator's input instead, which now takes vcm_s |
+| B1 | ΔVBE budget without the card's reverse Early and high injection | dvbe row at -40, 25, 85 C at every corner, with R_c in Q1's emitter | met on the schematic: dvbe worst 0.486 % (ff_hot, 85 C) over -40 / 25 / 85 C at every corner, with R_c ~0.87 kOhm in Q1's emitter (signoff run at commit cfca110; plot docs/dvbe.png). Not checked over mismatch (the row has no samples) |
+| B2 | Settling could not close at ss_cold | integ_settle and integ_loop at every corner (schematic now; extracted once drawn) | met on the schematic, not yet extracted: integ_settle 118.6 / 183.7 / 92.8 ns at tt / ss_cold / ff_hot (row 250 ns; the plan's 150 ns budget is exceeded at ss_cold), integ_loop gain 75.4 dB and phase margin 62.4 deg at worst, both at ff_hot, the worst phase being reset (signoff run at commit cfca110). The extracted array waits for the layout (pending integ_core_layout) |
+| B3 | vbe1 recovery at low bias current | I >= 0.8 uA at every corner (dvbe prints I); cal64 at ss_cold | covered in part: dvbe prints Q1's current, 0.826 uA at ss_cold, -40 C (lowest), 1.265 uA at tt, 25 C (signoff run at commit cfca110); cal64 at ss_cold is unmet for want of the model's prediction (O5). The bottom-plate timing was changed so vbe1 no longer recharges a thrown C_A pair (design failures, integration) |
+| B4 | 1088 dead cycles in conv64 and idd | N and WAIT are logic parameters; benches build the cosim with N = 64, WAIT = 4; the full sequence runs only in the Verilator logic bench; CI time printed by .ci/run | covered: the benches build the cosim with N = 64 and WAIT = 4 (mk/cosim.mk); the full sequence runs only in logic_tb; .ci/run prints its run time (CI_TIME) |
+
+## Cases from a second review of the plan
+
+Found by reading the plan and the specification, without simulation. Each was
+checked by the shortest run that shows it, where one serves; a part that is not
+built yet carries the case in its description below and on the pending list.
+
+| Case | In short | Run or reading that checks it | Status |
+|---|---|---|---|
+| R2-1 | The trim stores one power-up's calibration error; a later power-up leaves another, so the calibrated-offset error counts twice (0.8 + 0.5 + 0.1 + 0.65 + 1.3 = 3.35 C against ±3 C), and model_temp as planned (no calibration, no mismatch offset, one power-up) cannot show it | Reading of the budget: the case holds for the plan. Rule for model_temp: calibrate before the trim and again, independently, before each reading, with model_cal's offset samples; count the calibrated error twice in the budget | open: model_temp and model_cal are not built; the rule is on the pending list (key review2_case1) |
+| R2-2 | No bench or budget covers a supply change after the trim or after calibration | dvbe at tt with --at vdd=1.62,1.8,1.98: VBE at 25 C moves +0.67 / -0.73 mV from 1.80 V, about 0.4 C, past the 0.3 C margin; bench supply (the offsets that count 12 times) at the same supplies: vcm_s - vg moves 17 uV over 1.62 to 1.98 V at tt without mismatch, inside the case's 50 uV | holds for VBE: open, on the pending list (key review2_case2): lt_bias needs more supply rejection and the budget a supply term; model_temp is to trim at 1.80 V and read at 1.62 and 1.98 V (not built). The offset part was met at tt without mismatch; with mismatch it is not run yet |
+| R2-3 | With the offset multiplied by 12, one power-up calibration cannot hold ±1 code over temperature (no drift term, VREF change 0.17 code) | Reading of the budget: it has no drift term, while every 0.1 mV of drift at the OTA's input is 1.2 mV, about one code, on C_V; with the VREF change alone (0.17 code) over the 0.85 code already used, the sum passes 1 code. The case holds for the plan; no drift run over mismatch has been made yet | open: recalibration (at power-up and whenever CODE has moved a set amount since the last calibration) goes into the calibration sequence, which is a later issue; on the pending list (key review2_case3) |

@@ -1,0 +1,85 @@
+# Letherm datasheet (first cut, schematic)
+
+On-die BJT temperature sensor IP for SKY130 microcontrollers: a pnp_05v5 pair at
+1:8, a first-order incremental switched-capacitor converter of 1024 cycles at
+1 MHz, power-up offset calibration and a one-point digital trim. This edition
+covers the first cut: every analog block on transistors and the sequencer
+logic, judged on the schematic. The calibration arithmetic, the trim, CODE and
+VALID, the model's temperature rows and the drawn core come in later issues
+(`signoff/pending`).
+
+Every figure below comes from one `signoff run signoff/letherm.toml` at commit
+cfca110 (run folder `build/signoff/letherm/`), unless it names another run.
+
+## Operating conditions
+
+| | min | typ | max |
+|---|---|---|---|
+| Supply VDD (1.8 V devices) | 1.62 V | 1.80 V | 1.98 V |
+| Temperature | -40 C | 25 C | 85 C |
+| Clock (CLK high = phi1, sample) | | 1 MHz, driven through 1 kΩ with 20 ns edges | |
+| Conversion | | N = 1024 cycles (the benches build the logic with N = 64) | |
+
+## Ports of the front end (`spice/letherm_afe.spice`)
+
+| Port | Dir | What |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V supply and ground |
+| clk_in | in | clock pin (Schmitt input in lt_phases) |
+| cal, rst_int | in | from letherm_ctrl, changed on CLK's fall, latched on its rise |
+| bs | out | the comparator's bit to the logic, 1 when vint < vcm |
+| phi1, phi2, vint, vcm, vcm_s, vbe1, vbe2, vbp | out | observation points for benches |
+
+The logic, `letherm_ctrl` (parameters N = 1024, WAIT = 64): clk, rst_n, bs,
+test_conv in; cal, rst_int, d[10:0], dc[10:0], d_valid, dc_valid, hb out.
+
+## Main figures
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Supply current while converting (front end, 64 conversion cycles) | 96.0 uA | — | — | ≤ 220 uA at tt |
+| Bias t90 after a 10 us supply ramp | 10.9 us | 12.1 us | 9.8 us | ≤ 20 us |
+| vcm settled within 1 mV, from the ramp's start | 34 us | 41 us | 28 us | before calibration (64 us) |
+| vcm at the end of start-up | 0.570 V | 0.596 V | 0.554 V | |
+| Unit bias current I_u (at the corner's own temperature) | 1.24 uA | 0.89 uA | 1.69 uA | |
+| Q1 current I (Q2 carries 8I) | 1.27 uA | 0.83 uA | 1.82 uA | ≥ 0.8 uA |
+| lt_bias / lt_bjt supply current | 14.9 / 11.4 uA | 10.5 / 7.4 uA | 20.3 / 16.3 uA | 25 / 15 uA budgets |
+| VBE at 25 C | 690.6 mV | 691.3 mV | 690.2 mV | |
+| ΔVBE error against (kT/q) ln 8, worst of -40/25/85 C | 0.45 % | 0.48 % | 0.49 % | ≤ 1 % |
+| Integrator: OTA dc gain in the loop | 77.2 dB | 83.0 dB | 75.4 dB | ≥ 60 dB |
+| Integrator: phase margin, worst phase | 74.1° | 82.2° | 62.4° | ≥ 55° |
+| Integrator settling to 0.1 %, worst step | 119 ns | 184 ns | 93 ns | ≤ 250 ns |
+| 64-cycle conversion: count against the model | 0 | 0 | 0 | ≤ 1 |
+| 64-cycle conversion: estimate against the model | 0.37 mV | 0.43 mV | 0.15 mV | ≤ 1 mV |
+| 64-cycle calibration: offset on C_V, 4 mismatch samples | 9.5 to 57.2 mV | 10.7 to 57.5 mV | 8.0 to 56.6 mV | (model prediction pending) |
+
+The ΔVBE figures hold with nominal devices; under mismatch the pair's spread
+is about 0.4 to 0.6 % (σ) in its designer's scratch runs, not a project bench.
+The calibration offsets are mostly the OTA's and the vcm_s buffer's mismatch,
+which the top plates see (C_V + C_A)/C_V = 12 times: at the worst sample they
+exceed the 35 mV that the plan's calibrated-offset budget assumed.
+
+The logic is not on transistors in these benches and its power is not in the
+supply current above; its flow on sky130hd is not built yet.
+
+## Curves
+
+![conv64 at tt: the integrator state after each transfer, transistors and model](conv64_tt.png)
+
+The integrator state x = vint − vcm after each of the 64 transfers at tt, on
+transistors, and the model's from the same first bit and state. Where x lies
+near the comparator's threshold the two take a bit in a different cycle for a
+while (the comparator's reference is vcm_s, with its offset); counts and
+estimates agree at the end.
+
+![dVBE error against temperature at each corner](dvbe.png)
+
+Both plots are made by `python3 docs/plots.py` from the run folder.
+
+## Timing (lt_phases, from its designer's plumbing runs, before the bottom-plate windows)
+
+Non-overlap 8.4 to 9.1 ns, early phases 3.5 to 4.4 ns ahead, the decision delay
+(P1D) 37 to 41 ns after phi1 over the three corners. Since then the bottom plates
+switch only while a top switch holds their top plates: each phase's bottom plates
+open about 3 ns after the other phase's top switch has closed (design failures,
+integration). These timings were measured in scratch runs and are not rows.
