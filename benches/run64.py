@@ -4,10 +4,12 @@ the logic in Verilator through d_cosim (N = 64, WAIT = 4), against the model.
   python3 benches/run64.py conv    conv64: count_err, estimate_err_mv
   python3 benches/run64.py cal     cal64: offset_err_mv
 
-One ngspice session holds the operating point (VBE, dVBE at the ports) and the
-64-cycle transient, so both share one mismatch draw. The model then runs the
-same 64 cycles from the same first bit and state (vint after the reset), and
-its count and residue are the prediction. The bench checks that the transfers
+One ngspice session holds the operating point (VBE, dVBE at the ports, the
+OTA's offset and the vcm_s buffer's) and the 64-cycle transient, so both share
+one mismatch draw. The model then runs the same 64 cycles from the same first
+bit and state (vint after the reset) with those values, and its count and
+residue are the prediction. Switch charge injection and the OTA's finite gain
+are not extracted yet (design review O5). The bench checks that the transfers
 counted (phi2 pulses between two resets) equal N and that the logic's count
 equals the bits it sampled; a mismatch is an error, not a figure.
 
@@ -56,6 +58,10 @@ set num_threads=1
 op
 echo vbe_value: $&v(vbe1)
 echo vbe2_value: $&v(vbe2)
+echo vcm_value: $&v(vcm)
+echo vcms_value: $&v(vcm_s)
+echo vint_value: $&v(vint)
+echo vg_value: $&v(xafe.xcore.vg)
 tran 2n {t_stop} 0 5n
 set wr_singlescale
 set wr_vecnames
@@ -65,6 +71,18 @@ wrdata {table} v(vint) v(vcm) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid)
 .endc
 .end
 """
+
+
+def integrator(op):
+    """The model's integrator, with the offsets read at the operating point of the same session
+    (same mismatch draw): the OTA's (vg - vcm with C_I under reset) and the vcm_s buffer's
+    (vcm_s - vcm), which the top plates see every cycle; the comparator's reference is vcm_s.
+    Switch charge injection is not extracted yet (design review O5): it stays in the difference."""
+    return cb.Integrator(c_v=C_V, c_a=C_A, c_i=C_I, v_os=op["vg"] - op["vcm"],
+                         vcm_s_err=op["vcms"] - op["vcm"], v_cmp=op["vcms"] - op["vcm"])
+
+
+OP_VALUES = ["vbe", "vbe2", "vcm", "vcms", "vint", "vg"]
 
 
 def word(table, prefix, when, vdd):
@@ -134,8 +152,12 @@ def main():
             vdd=vdd, t_fall=f"{t_clk - 0.5e-6:g}", t_rst=f"{t_clk + 0.7e-6:g}", t_rst2=f"{t_clk + 0.72e-6:g}",
             test_conv=vdd if mode == "conv" else 0, t_stop=f"{t_stop:g}", table=folder / f"{bench}.txt"))
         log = lb.ngspice(deck, folder / f"{bench}.log")
-        op = lb.read_values(log, ["vbe", "vbe2"])
+        op = lb.read_values(log, OP_VALUES)
         vbe, dvbe = op["vbe"], op["vbe2"] - op["vbe"]
+        # The operating point is phi1 with C_I under reset: the OTA follows vcm, so vint = vg.
+        if abs(op["vint"] - op["vg"]) > 1e-3:
+            raise lb.BenchError(f"at the operating point vint = {op['vint']:.4f} V and vg = {op['vg']:.4f} V differ: "
+                                "C_I is not under reset there, so the offsets cannot be read")
         names = ["time", "v(vint)", "v(vcm)", "v(phi1)", "v(phi2)", "v(bs)", "v(cal)", "v(xafe.rs)", "v(d_valid)", "v(dc_valid)"]
         names += [f"v(d{i})" for i in range(11)] + [f"v(dc{i})" for i in range(11)]
         got = measure(lb.read_table(folder / f"{bench}.txt", names), vdd, mode)
@@ -148,9 +170,11 @@ def main():
         lb.fail(bench, f"the logic counted {got['logic_count']} where the sampled bits hold {d_tr} zeros")
     v_res_tr = got["x_reset"] - got["x_end"]
     model_mode = cb.CONVERSION if mode == "conv" else cb.CALIBRATION
-    integ = cb.Integrator(c_v=C_V, c_a=C_A, c_i=C_I)
+    integ = integrator(op)
     model = cb.run(N, vbe, dvbe, integ, mode=model_mode, x0=got["x_reset"], first_bit=bits[0])
 
+    lb.figure("ota_os_mv", integ.v_os * 1e3)
+    lb.figure("vcm_s_os_mv", integ.vcm_s_err * 1e3)
     lb.figure("vbe_mv", vbe * 1e3)
     lb.figure("dvbe_mv", dvbe * 1e3)
     lb.figure("count", d_tr)

@@ -33,10 +33,10 @@ def conv64_plot(run, out):
     folder = run / "spec" / "conv64" / "tt"
     table = lb.read_table(folder / "conv64.txt", ["time", "v(vint)", "v(vcm)", "v(phi1)", "v(phi2)", "v(bs)", "v(cal)", "v(xafe.rs)"])
     log = (folder / "conv64.log").read_text(errors="replace")
-    op = lb.read_values(log, ["vbe", "vbe2"])
+    op = lb.read_values(log, run64.OP_VALUES)
     vdd = float(re.search(r"^vdd vdd 0 (\S+)", (folder / "conv64.sp").read_text(), re.M)[1])
     got = run64.measure(table, vdd, "conv")
-    model = cb.run(run64.N, op["vbe"], op["vbe2"] - op["vbe"], cb.Integrator(), x0=got["x_reset"], first_bit=got["bits"][0])
+    model = cb.run(run64.N, op["vbe"], op["vbe2"] - op["vbe"], run64.integrator(op), x0=got["x_reset"], first_bit=got["bits"][0])
     t = table["time"]
     x = table["v(vint)"] - table["v(vcm)"]
     # the transistors' x after each transfer: at each phi1 rise after the run's reset, before its decision
