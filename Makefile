@@ -27,7 +27,7 @@ $(BUILD)/xschem/letherm_leaves.spice: xschem/letherm_leaves.sch $(foreach l,$(LE
 	  echo "netlists: xschem reported errors above (log: $(@D)/netlist.log)"; rm -f $@; exit 1; fi
 	@for l in $(LEAVES); do grep -q "^\.subckt $$l " $@ || { echo "netlists: $$l missing from $@ (log: $(@D)/netlist.log)"; rm -f $@; exit 1; }; done
 
-sim: netlists
+sim: netlists cosim
 	@[ -n "$(B)" ] || { echo "sim: name a bench, e.g. make sim B=dvbe C=tt"; exit 2; }
 	signoff sim $(CONFIG) $(B) --corner $(C)
 

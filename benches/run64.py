@@ -50,7 +50,7 @@ vtc test_conv 0 {test_conv}
 xafe vdd 0 clk_in cal rst_int bs phi1 phi2 vint vcm vcm_s vbe1 vbe2 vbp letherm_afe
 xlog clks rst_n bs test_conv cal rst_int d_valid dc_valid hb
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 letherm_logic
-.save v(vint) v(vcm) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid) v(dc_valid) v(hb) v(vbe1) v(vbe2)
+.save v(vint) v(vcm) v(vcm_s) v(xafe.xcore.vg) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid) v(dc_valid) v(hb) v(vbe1) v(vbe2)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
 + v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6) v(dc7) v(dc8) v(dc9) v(dc10)
 .control

@@ -45,12 +45,18 @@ ss_cold (ss, 1.62 V, -40 C, R and C high), ff_hot (ff, 1.98 V, 85 C, R and C low
 | conv_count | conv64.count_err | ≤ 1 | 0 | 0 | 0 | met |
 | conv_estimate | conv64.estimate_err_mv | ≤ 1 mV | 0.37 | 0.43 | 0.15 | met |
 | startup | startup.t90_us | ≤ 20 us | 10.9 | 12.1 | 9.8 | met |
-| cal_offset | cal64.offset_err_mv, worst of 4 samples | ≤ 0.5 mV | 57.2 | 57.5 | 56.6 | pending: the model's prediction has no offset yet |
+| cal_offset | cal64.offset_err_mv, worst of 4 samples | ≤ 0.5 mV | 0.233 | 0.257 | 0.275 | met (schematic; see below) |
 | model_cal | model_cal.cal_offset_codes | ≤ 1 code | — | — | — | pending: not built |
 | temp_error | model_temp.err_c | ≤ 3 C | — | — | — | pending: not built |
 | idd | idd.idd_ua | ≤ 220 uA (tt) | 96.0 | — | — | met |
 | noise_resolution (stretch) | noise.res_c | ≤ 0.1 C | — | — | — | not built |
 | logic_tb (project's own) | logic_tb.failures | 0 | 0 | — | — | met |
+
+The cal_offset figures come from `signoff sim signoff/letherm.toml cal64 --corner C`
+after the model's prediction took the OTA's and the vcm_s buffer's offsets from the
+session's operating point (commit after cfca110); the run at cfca110 predicted 0 mV
+and missed by 8.0 to 57.5 mV. conv64 at tt in that later state: count_err 0,
+estimate_err 0.19 mV. CI's `make test` runs every row again.
 
 `signoff/pending` lists every row not met and every part not built, with its
 reason; the datasheet (`docs/datasheet.md`) has the block figures and plots.

@@ -9,7 +9,9 @@ VALID, the model's temperature rows and the drawn core come in later issues
 (`signoff/pending`).
 
 Every figure below comes from one `signoff run signoff/letherm.toml` at commit
-cfca110 (run folder `build/signoff/letherm/`), unless it names another run.
+cfca110 (run folder `build/signoff/letherm/`), unless it names another run; the
+calibration offset against the model comes from `signoff sim ... cal64` at each
+corner after the model took the session's OTA and vcm_s offsets (the next commits).
 
 ## Operating conditions
 
@@ -51,7 +53,8 @@ test_conv in; cal, rst_int, d[10:0], dc[10:0], d_valid, dc_valid, hb out.
 | Integrator settling to 0.1 %, worst step | 119 ns | 184 ns | 93 ns | ≤ 250 ns |
 | 64-cycle conversion: count against the model | 0 | 0 | 0 | ≤ 1 |
 | 64-cycle conversion: estimate against the model | 0.37 mV | 0.43 mV | 0.15 mV | ≤ 1 mV |
-| 64-cycle calibration: offset on C_V, 4 mismatch samples | 9.5 to 57.2 mV | 10.7 to 57.5 mV | 8.0 to 56.6 mV | (model prediction pending) |
+| 64-cycle calibration: offset on C_V, 4 mismatch samples | 9.5 to 57.2 mV | 10.7 to 57.5 mV | 8.0 to 56.6 mV | |
+| 64-cycle calibration: offset against the model's prediction, worst sample | 0.23 mV | 0.26 mV | 0.27 mV | ≤ 0.5 mV |
 
 The ΔVBE figures hold with nominal devices; under mismatch the pair's spread
 is about 0.4 to 0.6 % (σ) in its designer's scratch runs, not a project bench.

@@ -48,3 +48,5 @@ with its best figure; each attempt at it is recorded here.
 - **vcm thrown at the first clock edge of a bench.** Started with the clock low, the operating point has vg floating and the OTA railed; the first reset then pulled vcm 9 mV down, and vcm crept back through its 2.9 us filter, moving vint by (C_V + C_A)/C_I times the drift, about 1.7 mV/us. This was still the tail of integ_settle after the fix above, and it would read as a false offset in conv64 and cal64. Fix in the benches: the clock starts high, so the operating point is phi1 with C_I under reset and the OTA in unity feedback.
 - **C_A on vbe1 in calibration made the +VBE transfer settle slowly.** With the windows above, integ_settle at tt still read 259 ns on the calibration +VBE step (C_V's bottom from ground to vbe1 in phi2): C_A's 1.1 pF sat on vbe1 with its top plate on vg, so vint followed vbe1's recovery from C_V's 69 fC, which Q1's 1.2 uA slews. Fix in lt_phases: in calibration C_A's bottom plate rests on vbe2 (a2 on in both phases) instead of vbe1 as the plan first had it. It does not move either way, so its top plate behaves as in conversion; vbe2 carries 8I. integ_settle at tt: 118.6 ns worst step (run build/signoff/letherm.sim.integ_settle/, the six steps 65 to 119 ns).
 - **The comparator's gate charge held vcm 1.6 mV high through phi1.** conv64 at tt read an estimate 18.4 mV under VBE (count 34 against the model's 35). Per-cycle steps from the run: -77.64 mV for bs = 0 and +81.88 mV for bs = 1 against -73.36 and +86.33 by the equations, a common -4.3 mV a cycle. The waveform showed vcm 1.56 mV higher from each decision (phi1's rise) to the comparator's reset (phi1's fall): the StrongARM's input gates move about 11 fC, and vcm's 2.9 us filter keeps it, so the top plates sampled vcm_s 1.56 mV above the vg they met in phi2. Fix in letherm_afe: the comparator's inp is vcm_s, whose buffer recovers within the phase; its offset only moves the residue's range.
+- **cal64 missed by the whole calibration offset.** At commit cfca110 the model's prediction of the calibration run was the ideal integrator's, 0 mV, while the transistors read 8.0 to 57.5 mV over 4 mismatch samples at each corner (the OTA's and the vcm_s buffer's mismatch offsets, which the top plates see 12 times). Fix in the bench: the model takes the OTA's offset (vg - vcm with C_I under reset) and the buffer's (vcm_s - vcm) from the operating point of the same ngspice session, before the 64-cycle run, as design review O5 asks: worst error 0.233 / 0.257 / 0.275 mV at tt / ss_cold / ff_hot. The first try read vcm_s and vg after an .save that did not hold them, and ngspice said so ("no such variable"): the bench failed, as it should.
+- **The plan's calibrated-offset budget assumed V_os up to 35 mV at the worst of 20 samples.** Four samples already reach 57 mV: the vcm_s buffer's offset (σ ≈ 1.3 mV) adds to the OTA's in the top plates' 12 times. Not yet a failure of a row (model_cal is not built), but O4's arithmetic must take the larger V_os.
