@@ -6,7 +6,8 @@
   docs/dvbe.png        the signed dVBE error against (kT/q) ln 8 at -40, 25 and 85 C,
                        each corner (bench dvbe)
 
-  python3 docs/plots.py [RUN_FOLDER]      (default build/signoff/letherm)
+  python3 docs/plots.py [RUN_FOLDER [CONV64_RUN_FOLDER]]
+      (default build/signoff/letherm for both; the second may be a `signoff sim ... conv64 --out`)
 
 The PNGs are generated files: this script is their generator.
 """
@@ -84,7 +85,8 @@ def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "letherm"
     if not run.is_dir():
         raise SystemExit(f"plots: {run} is not a finished signoff run folder")
-    conv64_plot(run, ROOT / "docs" / "conv64_tt.png")
+    conv_run = Path(sys.argv[2]) if len(sys.argv) > 2 else run
+    conv64_plot(conv_run, ROOT / "docs" / "conv64_tt.png")
     dvbe_plot(run, ROOT / "docs" / "dvbe.png")
 
 
