@@ -97,6 +97,9 @@ reason, in `signoff/pending`, which CI prints.
   `letherm_logic.spice` (the logic through d_cosim, for benches).
 - `rtl/` the sequencer `letherm_ctrl.sv`, the d_cosim wrapper
   `letherm_cosim.sv` and the logic bench.
+- `tests/faults/` deliberate test bugs that `signoff run` plants in a copy of
+  the project (R_c cut, design review B1; the reset cycle's bit uncounted, L1):
+  each must fail its row.
 - `benches/` ngspice decks and command benches, `model/` the Python model,
   `tests/` pytest, `signoff/` the sign-off configuration and the pending list,
   `docs/` the review table, design failures and datasheet.
