@@ -9,7 +9,7 @@
 *   err_signed_pct, vbe_mv (= v(vbe1)), dvbe_mv, ideal_mv ((kT/q) ln 8)
 *   i_ua      Q1's current, read as the drop on R_c over R_c's value; R_c's value
 *             is measured at the same corner and temperature on a replica
-*             res_high_po of R_c's size (W=2.85 L=6.45, as drawn in xschem/lt_bjt.sch)
+*             res_high_po of R_c's size (W=2.85 L=6.6, as drawn in xschem/lt_bjt.sch)
 *   ibjt_ua   lt_bjt's whole supply current (Q1 + Q2, nine equal mirror units),
 *             and i_ratio = ibjt/(9 i_ua), a check of the Q1 figure (~1)
 *   iu_ua     the unit bias current I_u: a unit pfet_01v8 W=2 L=2 copy of vbp,
@@ -29,9 +29,9 @@ vddp vddp 0 {vdd}
 xmu pu vbp vddp vddp sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 vpu pu 0 0.6
 
-* replica of R_c (res_high_po W=2.85 L=6.45) driven by 1 uA: its value at this corner and temperature
+* replica of R_c (res_high_po W=2.85 L=6.6) driven by 1 uA: its value at this corner and temperature
 irc 0 nrc 1u
-xrc nrc 0 0 sky130_fd_pr__res_high_po W=2.85 L=6.45 mult=1 m=1
+xrc nrc 0 0 sky130_fd_pr__res_high_po W=2.85 L=6.6 mult=1 m=1
 
 * kT/q at the simulation temperature
 bvt vt 0 v = 1.380649e-23*(temper + 273.15)/1.602176634e-19

@@ -63,7 +63,7 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -230 0 1 {name=l9 lab=nb}
+C {devices/lab_pin.sym} 320 -230 0 1 {name=l9 lab=nd1}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l10 lab=nb}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l12 lab=VSS}
@@ -79,7 +79,7 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -530 0 1 {name=l13 lab=vbp}
+C {devices/lab_pin.sym} 920 -530 0 1 {name=l13 lab=nd2}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l14 lab=nb}
 C {devices/lab_pin.sym} 920 -470 0 1 {name=l15 lab=ns}
 C {devices/lab_pin.sym} 920 -500 0 1 {name=l16 lab=VSS}
@@ -95,7 +95,7 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -380 0 1 {name=l17 lab=vbp}
+C {devices/lab_pin.sym} 920 -380 0 1 {name=l17 lab=nd2}
 C {devices/lab_pin.sym} 880 -350 0 0 {name=l18 lab=nb}
 C {devices/lab_pin.sym} 920 -320 0 1 {name=l19 lab=ns}
 C {devices/lab_pin.sym} 920 -350 0 1 {name=l20 lab=VSS}
@@ -110,7 +110,7 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -230 0 1 {name=l21 lab=vbp}
+C {devices/lab_pin.sym} 920 -230 0 1 {name=l21 lab=nd2}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l22 lab=nb}
 C {devices/lab_pin.sym} 920 -170 0 1 {name=l23 lab=ns}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l24 lab=VSS}
@@ -125,7 +125,7 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -80 0 1 {name=l25 lab=vbp}
+C {devices/lab_pin.sym} 920 -80 0 1 {name=l25 lab=nd2}
 C {devices/lab_pin.sym} 880 -50 0 0 {name=l26 lab=nb}
 C {devices/lab_pin.sym} 920 -20 0 1 {name=l27 lab=ns}
 C {devices/lab_pin.sym} 920 -50 0 1 {name=l28 lab=VSS}
@@ -140,7 +140,7 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 70 0 1 {name=l29 lab=vbp}
+C {devices/lab_pin.sym} 920 70 0 1 {name=l29 lab=nd2}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l30 lab=nb}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l31 lab=ns}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l32 lab=VSS}
@@ -155,7 +155,7 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 220 0 1 {name=l33 lab=vbp}
+C {devices/lab_pin.sym} 920 220 0 1 {name=l33 lab=nd2}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l34 lab=nb}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l35 lab=ns}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l36 lab=VSS}
@@ -170,7 +170,7 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 370 0 1 {name=l37 lab=vbp}
+C {devices/lab_pin.sym} 920 370 0 1 {name=l37 lab=nd2}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l38 lab=nb}
 C {devices/lab_pin.sym} 920 430 0 1 {name=l39 lab=ns}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l40 lab=VSS}
@@ -185,23 +185,23 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 520 0 1 {name=l41 lab=vbp}
+C {devices/lab_pin.sym} 920 520 0 1 {name=l41 lab=nd2}
 C {devices/lab_pin.sym} 880 550 0 0 {name=l42 lab=nb}
 C {devices/lab_pin.sym} 920 580 0 1 {name=l43 lab=ns}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l44 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 -500 0 0 {name=R1
 W=0.69
-L=28
+L=27
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 -530 0 1 {name=l45 lab=ns}
 C {devices/lab_pin.sym} 1500 -470 0 1 {name=l46 lab=r1}
 C {devices/lab_pin.sym} 1480 -500 0 0 {name=l47 lab=VSS}
-T {R: 4 segments W=0.69 L=28 (13.6 kOhm each, 54.4 kOhm): I_u = 68.7 mV / R ~1.25 uA at tt} 1540 -520 0 0 0.2 0.2 {}
+T {R: 4 segments W=0.69 L=27 (13.1 kOhm each, 52.5 kOhm): I_u ~1.3 uA at tt, >= 0.89 uA at ss_cold -40 C (B3: 0.8 uA)} 1540 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 -350 0 0 {name=R2
 W=0.69
-L=28
+L=27
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 1500 -320 0 1 {name=l49 lab=r2}
 C {devices/lab_pin.sym} 1480 -350 0 0 {name=l50 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 -200 0 0 {name=R3
 W=0.69
-L=28
+L=27
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 1500 -170 0 1 {name=l52 lab=r3}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l53 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 -50 0 0 {name=R4
 W=0.69
-L=28
+L=27
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -750,3 +750,36 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 1050 0 0 {name=CT model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 3500 1020 0 1 {name=l207 lab=tail}
 C {devices/lab_pin.sym} 3500 1080 0 1 {name=l208 lab=VSS}
 T {1 pF on the tail: holds it still under a kick, so MI1 does not carry the kick into vcm} 3540 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 -500 0 0 {name=MC1
+W=20
+L=4
+nf=1
+mult=1
+ad=5.8 pd=40.58
+as=5.8 ps=40.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 3820 -530 0 1 {name=lMC1d lab=nb}
+C {devices/lab_pin.sym} 3780 -500 0 0 {name=lMC1g lab=nb}
+C {devices/lab_pin.sym} 3820 -470 0 1 {name=lMC1s lab=nd1}
+C {devices/lab_pin.sym} 3820 -500 0 1 {name=lMC1b lab=VSS}
+T {cascode of MN1, gate at nb: lvt, so nd1 = nb - VGS(MC1) ~0.08 V keeps MN1 at VDS ~3 kT/q; L=4 for low DIBL} 3870 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 -300 0 0 {name=MC2
+W=20
+L=4
+nf=1
+mult=8
+ad=5.8 pd=40.58
+as=5.8 ps=40.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 3820 -330 0 1 {name=lMC2d lab=vbp}
+C {devices/lab_pin.sym} 3780 -300 0 0 {name=lMC2g lab=nb}
+C {devices/lab_pin.sym} 3820 -270 0 1 {name=lMC2s lab=nd2}
+C {devices/lab_pin.sym} 3820 -300 0 1 {name=lMC2b lab=VSS}
+T {cascode of MN2 (8 x MC1, VGS lower by n(kT/q)ln 8 = I_u R): nd2 - ns = nd1, so MN2 and MN1 see equal VDS;} 3870 -320 0 0 0.2 0.2 {}
+T {MC2 shields MN2 from vbp, which follows VDD (weak-inversion DIBL: 6 % of current over 1.62-1.98 V at L=1); I_u moves 0.4 % over that range (second review, case 2)} 3870 -260 0 0 0.2 0.2 {}
