@@ -5,15 +5,16 @@ V {}
 S {}
 E {}
 T {lt_bias: weak-inversion beta multiplier (res_high_po), start-up, vbn, vcm and the vcm_s buffer.
-Core: MN2 (8 units) against MN1 (1 unit), bulks at VSS, R = 4 x 13.6 kOhm: I_u*R = n*(kT/q)*ln 8
-(n ~ 1.29 as simulated, moderate inversion included), I_u = 1.25 uA at tt, 0.89 uA at ss_cold,
-1.70 uA at ff_hot. vbp = gate of the unit pfet_01v8 W=2 L=2 (MP1, source and bulk at VDD).
+Core: MN2 (8 units) against MN1 (1 unit), bulks at VSS, R = 4 x 13.1 kOhm: I_u*R = n*(kT/q)*ln 8
+(n ~ 1.29 as simulated, moderate inversion included). lvt cascodes MC1, MC2 (gates on nb) give MN1 and MN2 equal VDS
+whatever VDD: I_u moves 0.5-1 % over 1.62-1.98 V. I_u = 1.30 / 1.15 / 1.52 uA at tt / ss / ff, 25 C (dvbe bench, iu_ua).
+vbp = gate of the unit pfet_01v8 W=2 L=2 (MP1, source and bulk at VDD).
 vbn = gate of the unit nfet_01v8 W=2 L=2 (MN3, source and bulk at VSS) carrying I_u.
 vcm = VGS(lvt replica MR) + I_u*6 segments: ~0.57 V, tracks the buffer's own load (no systematic offset);
 R_f ~0.4 MOhm and 7.2 pF MIM decoupling (can sit over the resistors). vcm_s = unity-gain buffer of vcm (lvt PMOS pair,
 degenerated lvt NMOS mirror that replicates MR), tail 8 units (1 pF tail cap), 0.5 pF local MIM; tau ~15 ns into 1.2 pF, offset sigma ~1.3 mV.
 Start-up: MK1-3 (gate at vcm) pull x up while vcm = 0; MS1 then pulls vbp low; once vbn is up MS2 holds x
-at a few mV and MS1 carries a few pA at most; MK1-3 keep 2-80 nA over corners. 12 units in all: ~15 uA at tt.} 0 -1000 0 0 0.3 0.3 {}
+at a few mV and MS1 carries a few pA at most; MK1-3 keep 2-80 nA over corners. 12 units in all: 15.5 uA at tt.} 0 -1000 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -700 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} 0 -680 0 0 {name=p1 lab=VSS}
 C {devices/opin.sym} 0 -660 0 0 {name=p2 lab=vbp}
@@ -751,12 +752,12 @@ C {devices/lab_pin.sym} 3500 1020 0 1 {name=l207 lab=tail}
 C {devices/lab_pin.sym} 3500 1080 0 1 {name=l208 lab=VSS}
 T {1 pF on the tail: holds it still under a kick, so MI1 does not carry the kick into vcm} 3540 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 -500 0 0 {name=MC1
-W=20
-L=4
+W=10
+L=2
 nf=1
 mult=1
-ad=5.8 pd=40.58
-as=5.8 ps=40.58
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -765,14 +766,14 @@ C {devices/lab_pin.sym} 3820 -530 0 1 {name=lMC1d lab=nb}
 C {devices/lab_pin.sym} 3780 -500 0 0 {name=lMC1g lab=nb}
 C {devices/lab_pin.sym} 3820 -470 0 1 {name=lMC1s lab=nd1}
 C {devices/lab_pin.sym} 3820 -500 0 1 {name=lMC1b lab=VSS}
-T {cascode of MN1, gate at nb: lvt, so nd1 = nb - VGS(MC1) ~0.08 V keeps MN1 at VDS ~3 kT/q; L=4 for low DIBL} 3870 -520 0 0 0.2 0.2 {}
+T {cascode of MN1, gate at nb: lvt, so nd1 = nb - VGS(MC1) ~0.06-0.07 V; L=2 W=10: low DIBL, yet small gate area on nb (start-up time)} 3870 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 -300 0 0 {name=MC2
-W=20
-L=4
+W=10
+L=2
 nf=1
 mult=8
-ad=5.8 pd=40.58
-as=5.8 ps=40.58
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt

@@ -6,11 +6,11 @@ S {}
 E {}
 T {lt_bjt: pnp_05v5_W3p40L3p40 pair (NF 1.0009) at I and 8I, collectors and bases at VSS.
 Mirror: nine equal pfet_01v8 W=14 L=8 on vbp (M1 for Q1, M2A-H for Q2), two dummies (all terminals at VDD)
-at the ends of the row. W=14 L=8 carries ~1.27 uA at tt (0.82 uA at ss_cold, -40 C): the L=8 device runs
+at the ends of the row. W=14 L=8 carries ~1.31 uA at tt (0.89 uA at ss_cold, -40 C): the L=8 device runs
 ~0.6x the W=2 L=2 unit, so W/L = 1.75; 112 um2 each for a 1:8 ratio sigma of ~0.8 % (dVBE sigma ~0.4 %).
 Cascodes MCA, MCB (pfet_01v8_lvt, gates at vbp) hold every mirror unit's VSD at ~0.5 V whatever VDD and VBE.
 R_c (res_high_po W=2.85 L=6.6, ~0.89 kOhm) in Q1's emitter, vbe1 above it: subtracts I*R_c = (R_c/R)*n*(kT/q)*ln 8
-(PTAT) from the card's excess dVBE (reverse Early, high injection; design review B1): residual within +-0.5 %
+(PTAT) from the card's excess dVBE (reverse Early, high injection; design review B1): residual within +-0.53 %
 over corners and -40..85 C. No local decoupling: vbe1 recovers to < 1 uV within 400 ns of the bottom-plate load.} 0 -900 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -600 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} 0 -580 0 0 {name=p1 lab=VSS}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 320 -220 0 1 {name=l5 lab=s1}
 C {devices/lab_pin.sym} 280 -250 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 320 -280 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=l8 lab=VDD}
-T {Q1 source: W=14 L=8, 1.27 uA at tt; large area for the 1:8 ratio} 370 -270 0 0 0.2 0.2 {}
+T {Q1 source: W=14 L=8, 1.31 uA at tt; large area for the 1:8 ratio} 370 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=M2A
 W=14
 L=8

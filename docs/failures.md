@@ -50,3 +50,9 @@ with its best figure; each attempt at it is recorded here.
 - **The comparator's gate charge held vcm 1.6 mV high through phi1.** conv64 at tt read an estimate 18.4 mV under VBE (count 34 against the model's 35). Per-cycle steps from the run: -77.64 mV for bs = 0 and +81.88 mV for bs = 1 against -73.36 and +86.33 by the equations, a common -4.3 mV a cycle. The waveform showed vcm 1.56 mV higher from each decision (phi1's rise) to the comparator's reset (phi1's fall): the StrongARM's input gates move about 11 fC, and vcm's 2.9 us filter keeps it, so the top plates sampled vcm_s 1.56 mV above the vg they met in phi2. Fix in letherm_afe: the comparator's inp is vcm_s, whose buffer recovers within the phase; its offset only moves the residue's range.
 - **cal64 missed by the whole calibration offset.** At commit cfca110 the model's prediction of the calibration run was the ideal integrator's, 0 mV, while the transistors read 8.0 to 57.5 mV over 4 mismatch samples at each corner (the OTA's and the vcm_s buffer's mismatch offsets, which the top plates see 12 times). Fix in the bench: the model takes the OTA's offset (vg - vcm with C_I under reset) and the buffer's (vcm_s - vcm) from the operating point of the same ngspice session, before the 64-cycle run, as design review O5 asks: worst error 0.233 / 0.257 / 0.275 mV at tt / ss_cold / ff_hot. The first try read vcm_s and vg after an .save that did not hold them, and ngspice said so ("no such variable"): the bench failed, as it should.
 - **The plan's calibrated-offset budget assumed V_os up to 35 mV at the worst of 20 samples.** Four samples already reach 57 mV: the vcm_s buffer's offset (σ ≈ 1.3 mV) adds to the OTA's in the top plates' 12 times. Not yet a failure of a row (model_cal is not built), but O4's arithmetic must take the larger V_os.
+
+## Supply rejection (second review of the plan, case 2)
+
+- **The reading moved 0.40 C when the supply moved after trim and calibration.** Bench supply (VBE, ΔVBE and 12 times the offsets at 1.62 and 1.98 V against 1.80 V, turned into C with the plan's 660 K code slope), row supply_shift at most 0.3 C (the budget's margin), 4 mismatch samples at -40, 25 and 85 C: 0.38 C at ss_cold and 0.40 C at ff_hot (signoff sim supply at each corner, before the fix). Cause: the unit bias current moved 4 to 7 % over 1.62 to 1.98 V. The beta multiplier's MN2 had its drain on vbp, which follows VDD, and a weak-inversion nfet_01v8 moves its current 6.5 % at L = 1 and still 3.5 % at L = 8 for that drain step (drain-induced barrier lowering); the core divides it by ln 8. lt_bjt's L = 8 mirror added 1.9 % more from its own drain step. VBE moved ±0.7 mV, and every offset proportional to a bias current (the degenerated mirrors' resistor mismatch in the vcm_s buffer and the OTA) moved up to 33 µV, 12 times on C_V. Longer devices alone (MN L = 8, MP L = 8) left 3.4 %.
+  Fix: lvt cascodes with their gates on the diode nodes, which need no new bias and no port. In lt_bias MC1 above MN1 and MC2 (8 × MC1, so its VGS is lower by n(kT/q) ln 8 = I·R) above MN2: MN2's VDS equals MN1's, whatever VDD. In lt_bjt MCA and MCB (8 × MCA), gates on vbp, hold each mirror unit's VSD. The core's R went from 4 × L = 28 to 4 × L = 27 to keep Q1's current at ss_cold, -40 C near 0.89 µA (B3), and R_c from L = 6.45 to 6.6 to recentre ΔVBE. Unit current now moves 0.4 to 1 % over the range; supply_shift worst 0.228 C (ss_cold, -40 C, the offsets' part), 0.095 C at tt; dvbe worst 0.532 % (ss_cold, -40 C) against 0.486 % before, because the cascoded mirror gives Q1 and Q2 equal VSD, which the old drains' 54 mV difference had partly offset (signoff sim dvbe and supply at each corner, build/signoff/letherm.sim.*).
+- **The first cascodes doubled the start-up time.** With MC1 and MC2 at W = 20, L = 4 (720 µm² more gate on nb), startup read 18.0 / 24.9 / 14.5 µs at tt / ss_cold / ff_hot (row 20 µs). Fix: W = 10, L = 2 (180 µm²): 14.0 µs at ss_cold, at a line regulation of 0.5 to 1 % instead of 0.4 %.
