@@ -30,5 +30,5 @@ built yet carries the case in its description below and on the pending list.
 | Case | In short | Run or reading that checks it | Status |
 |---|---|---|---|
 | R2-1 | The trim stores one power-up's calibration error; a later power-up leaves another, so the calibrated-offset error counts twice (0.8 + 0.5 + 0.1 + 0.65 + 1.3 = 3.35 C against ±3 C), and model_temp as planned (no calibration, no mismatch offset, one power-up) cannot show it | Reading of the budget: the case holds for the plan. Rule for model_temp: calibrate before the trim and again, independently, before each reading, with model_cal's offset samples; count the calibrated error twice in the budget | open: model_temp and model_cal are not built; the rule is on the pending list (key review2_case1) |
-| R2-2 | No bench or budget covers a supply change after the trim or after calibration | dvbe at tt with --at vdd=1.62,1.8,1.98: VBE at 25 C moves +0.67 / -0.73 mV from 1.80 V, about 0.4 C, past the 0.3 C margin; bench supply (the offsets that count 12 times) at the same supplies: vcm_s - vg moves 17 uV over 1.62 to 1.98 V at tt without mismatch, inside the case's 50 uV | holds for VBE: open, on the pending list (key review2_case2): lt_bias needs more supply rejection and the budget a supply term; model_temp is to trim at 1.80 V and read at 1.62 and 1.98 V (not built). The offset part was met at tt without mismatch; with mismatch it is not run yet |
+| R2-2 | No bench or budget covers a supply change after the trim or after calibration | Bench supply, the project's row supply_shift (at most 0.3 C, the budget's margin; 4 mismatch samples at -40, 25 and 85 C, every corner): VBE, ΔVBE and the offsets that count 12 times, at 1.62 and 1.98 V against 1.80 V, turned into C by the code slope. Before the fix: 0.38 C at ss_cold and 0.40 C at ff_hot, so the case held (the unit bias current moved 4 to 7 % over the range; design failures, supply rejection) | fixed for the circuit: lvt cascodes in lt_bias and lt_bjt; supply_shift met, worst 0.228 / 0.095 / 0.102 C at ss_cold / tt / ff_hot (signoff sim supply at each corner, commit ae24214). Budget with a supply term: ≤ 0.3 C, split as ≤ 0.06 C from VBE (lt_bias and lt_bjt: unit current moving ≤ 1 % over 1.62 to 1.98 V; 0.4 to 1 % now) and ≤ 0.24 C from the offsets (lt_ota and the vcm_s buffer: e = (vcm_s − vcm) − V_os,OTA moving ≤ 40 µV over the range at the worst sample, about 73 dB of rejection; 39 µV now at ss_cold, -40 C, so this part has no margin); the plan's sum becomes 2.7 + 0.3 = 3.0 C, with no margin left, before case 1. Still open: model_temp, not built, is to trim at 1.80 V and read at 1.62 and 1.98 V (pending, key review2_case2) |
 | R2-3 | With the offset multiplied by 12, one power-up calibration cannot hold ±1 code over temperature (no drift term, VREF change 0.17 code) | Reading of the budget: it has no drift term, while every 0.1 mV of drift at the OTA's input is 1.2 mV, about one code, on C_V; with the VREF change alone (0.17 code) over the 0.85 code already used, the sum passes 1 code. The case holds for the plan; no drift run over mismatch has been made yet | open: recalibration (at power-up and whenever CODE has moved a set amount since the last calibration) goes into the calibration sequence, which is a later issue; on the pending list (key review2_case3) |
