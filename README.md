@@ -32,31 +32,33 @@ the calibration arithmetic, trim, CODE and VALID come in a later issue.
 ## Results
 
 All figures are on the schematic (nothing is drawn yet), from one `signoff run
-signoff/letherm.toml` at commit cfca110 (run folder `build/signoff/letherm/`,
-`spec/table.md` and `spec/values.csv` there). Corners: tt (1.80 V, 25 C),
-ss_cold (ss, 1.62 V, -40 C, R and C high), ff_hot (ff, 1.98 V, 85 C, R and C low).
+signoff/letherm.toml` (the README's test command, `make test`) at commit 87071cc
+(run folder `build/signoff/letherm/`, `spec/table.md` and `spec/values.csv` there;
+the planted fault no_rc did not apply in that run and was fixed after it), except supply_shift at ss_cold and ff_hot, from `signoff sim signoff/letherm.toml supply
+--corner C --at temp=-40,25,85` at commit ae24214 (that run's configuration had the row
+at tt only). Corners: tt (1.80 V, 25 C), ss_cold (ss, 1.62 V, -40 C, R and C high),
+ff_hot (ff, 1.98 V, 85 C, R and C low).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | integ_gain | integ_loop.gain_db | ≥ 60 dB | 77.2 | 83.0 | 75.4 | met (schematic) |
 | integ_pm | integ_loop.pm_deg | ≥ 55 deg | 74.1 | 82.2 | 62.4 | met (schematic) |
-| integ_settle | integ_settle.settle_ns | ≤ 250 ns | 118.6 | 183.7 | 92.8 | met (schematic) |
-| dvbe | dvbe.err_pct, worst of -40/25/85 C | ≤ 1 % | 0.453 | 0.476 | 0.486 | met |
+| integ_settle | integ_settle.settle_ns | ≤ 250 ns | 114.8 | 174.9 | 91.0 | met (schematic) |
+| dvbe | dvbe.err_pct, worst of -40/25/85 C | ≤ 1 % | 0.467 | 0.532 | 0.514 | met |
 | conv_count | conv64.count_err | ≤ 1 | 0 | 0 | 0 | met |
-| conv_estimate | conv64.estimate_err_mv | ≤ 1 mV | 0.37 | 0.43 | 0.15 | met |
-| startup | startup.t90_us | ≤ 20 us | 10.9 | 12.1 | 9.8 | met |
-| cal_offset | cal64.offset_err_mv, worst of 4 samples | ≤ 0.5 mV | 0.233 | 0.257 | 0.275 | met (schematic; see below) |
+| conv_estimate | conv64.estimate_err_mv | ≤ 1 mV | 0.38 | 0.03 | 0.19 | met |
+| startup | startup.t90_us | ≤ 20 us | 12.5 | 14.0 | 11.1 | met |
+| cal_offset | cal64.offset_err_mv, worst of 4 samples | ≤ 0.5 mV | 0.251 | 0.282 | 0.256 | met (schematic) |
 | model_cal | model_cal.cal_offset_codes | ≤ 1 code | — | — | — | pending: not built |
 | temp_error | model_temp.err_c | ≤ 3 C | — | — | — | pending: not built |
-| idd | idd.idd_ua | ≤ 220 uA (tt) | 96.0 | — | — | met |
+| idd | idd.idd_ua | ≤ 220 uA (tt) | 100.1 | — | — | met |
 | noise_resolution (stretch) | noise.res_c | ≤ 0.1 C | — | — | — | not built |
 | logic_tb (project's own) | logic_tb.failures | 0 | 0 | — | — | met |
+| supply_shift (project's own) | supply.shift_c, worst of -40/25/85 C and 4 samples | ≤ 0.3 C | 0.095 | 0.228 | 0.102 | met (second review, case 2) |
 
-The cal_offset figures come from `signoff sim signoff/letherm.toml cal64 --corner C`
-after the model's prediction took the OTA's and the vcm_s buffer's offsets from the
-session's operating point (commit after cfca110); the run at cfca110 predicted 0 mV
-and missed by 8.0 to 57.5 mV. conv64 at tt in that later state: count_err 0,
-estimate_err 0.19 mV. CI's `make test` runs every row again.
+supply_shift is the reading's move, in C, when the supply goes from 1.80 V to 1.62 or
+1.98 V after the trim and the power-up calibration: VBE, ΔVBE and the offsets that the
+top plates bring 12 times (`benches/supply.sp`); its limit is the plan's budget margin.
 
 `signoff/pending` lists every row not met and every part not built, with its
 reason; the datasheet (`docs/datasheet.md`) has the block figures and plots.

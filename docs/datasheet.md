@@ -8,10 +8,8 @@ logic, judged on the schematic. The calibration arithmetic, the trim, CODE and
 VALID, the model's temperature rows and the drawn core come in later issues
 (`signoff/pending`).
 
-Every figure below comes from one `signoff run signoff/letherm.toml` at commit
-cfca110 (run folder `build/signoff/letherm/`), unless it names another run; the
-calibration offset against the model comes from `signoff sim ... cal64` at each
-corner after the model took the session's OTA and vcm_s offsets (the next commits).
+Every figure below comes from one `signoff run signoff/letherm.toml` (`make test`) at
+commit 87071cc (run folder `build/signoff/letherm/`), unless it names another run.
 
 ## Operating conditions
 
@@ -39,28 +37,36 @@ test_conv in; cal, rst_int, d[10:0], dc[10:0], d_valid, dc_valid, hb out.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Supply current while converting (front end, 64 conversion cycles) | 96.0 uA | — | — | ≤ 220 uA at tt |
-| Bias t90 after a 10 us supply ramp | 10.9 us | 12.1 us | 9.8 us | ≤ 20 us |
-| vcm settled within 1 mV, from the ramp's start | 34 us | 41 us | 28 us | before calibration (64 us) |
-| vcm at the end of start-up | 0.570 V | 0.596 V | 0.554 V | |
-| Unit bias current I_u (at the corner's own temperature) | 1.24 uA | 0.89 uA | 1.69 uA | |
-| Q1 current I (Q2 carries 8I) | 1.27 uA | 0.83 uA | 1.82 uA | ≥ 0.8 uA |
-| lt_bias / lt_bjt supply current | 14.9 / 11.4 uA | 10.5 / 7.4 uA | 20.3 / 16.3 uA | 25 / 15 uA budgets |
-| VBE at 25 C | 690.6 mV | 691.3 mV | 690.2 mV | |
-| ΔVBE error against (kT/q) ln 8, worst of -40/25/85 C | 0.45 % | 0.48 % | 0.49 % | ≤ 1 % |
+| Supply current while converting (front end, 64 conversion cycles) | 100.1 uA | — | — | ≤ 220 uA at tt |
+| Bias t90 after a 10 us supply ramp | 12.5 us | 14.0 us | 11.1 us | ≤ 20 us |
+| vcm settled within 1 mV, from the ramp's start | 35 us | 42 us | 29 us | before calibration (64 us) |
+| vcm at the end of start-up | 0.578 V | 0.606 V | 0.561 V | |
+| Unit bias current I_u (at the corner's own temperature) | 1.30 uA | 0.96 uA | 1.75 uA | |
+| Q1 current I (Q2 carries 8I), at the corner's own temperature | 1.31 uA | 0.89 uA | 1.86 uA | ≥ 0.8 uA |
+| lt_bias / lt_bjt supply current, same | 15.5 / 11.8 uA | 11.3 / 8.0 uA | 21.0 / 16.7 uA | 25 / 15 uA budgets |
+| VBE at 25 C | 691.7 mV | 692.9 mV | 690.7 mV | |
+| ΔVBE error against (kT/q) ln 8, worst of -40/25/85 C | 0.47 % | 0.53 % | 0.51 % | ≤ 1 % |
+| Reading's move for a supply move 1.80 V → 1.62 or 1.98 V after trim and calibration, worst of -40/25/85 C and 4 samples | 0.095 C | 0.228 C | 0.102 C | ≤ 0.3 C (project's row) |
 | Integrator: OTA dc gain in the loop | 77.2 dB | 83.0 dB | 75.4 dB | ≥ 60 dB |
 | Integrator: phase margin, worst phase | 74.1° | 82.2° | 62.4° | ≥ 55° |
-| Integrator settling to 0.1 %, worst step | 119 ns | 184 ns | 93 ns | ≤ 250 ns |
+| Integrator settling to 0.1 %, worst step | 115 ns | 175 ns | 91 ns | ≤ 250 ns |
 | 64-cycle conversion: count against the model | 0 | 0 | 0 | ≤ 1 |
-| 64-cycle conversion: estimate against the model | 0.37 mV | 0.43 mV | 0.15 mV | ≤ 1 mV |
-| 64-cycle calibration: offset on C_V, 4 mismatch samples | 9.5 to 57.2 mV | 10.7 to 57.5 mV | 8.0 to 56.6 mV | |
-| 64-cycle calibration: offset against the model's prediction, worst sample | 0.23 mV | 0.26 mV | 0.27 mV | ≤ 0.5 mV |
+| 64-cycle conversion: estimate against the model | 0.38 mV | 0.03 mV | 0.19 mV | ≤ 1 mV |
+| 64-cycle calibration: offset on C_V, 4 mismatch samples | -22.8 to 51.1 mV | -23.4 to 51.6 mV | -22.6 to 50.1 mV | |
+| 64-cycle calibration: offset against the model's prediction, worst sample | 0.25 mV | 0.28 mV | 0.26 mV | ≤ 0.5 mV |
+
+The supply figures at ss_cold and ff_hot come from `signoff sim signoff/letherm.toml
+supply --corner C --at temp=-40,25,85` at commit ae24214. Over 1.62 to 1.98 V the unit
+bias current moves 0.4 to 1 % (lvt cascodes in lt_bias and lt_bjt); what remains is
+mostly the offsets' part, (vcm_s − vcm) − V_os,OTA moving up to 39 µV at ss_cold, -40 C.
 
 The ΔVBE figures hold with nominal devices; under mismatch the pair's spread
 is about 0.4 to 0.6 % (σ) in its designer's scratch runs, not a project bench.
 The calibration offsets are mostly the OTA's and the vcm_s buffer's mismatch,
 which the top plates see (C_V + C_A)/C_V = 12 times: at the worst sample they
-exceed the 35 mV that the plan's calibrated-offset budget assumed.
+exceed the 35 mV that the plan's calibrated-offset budget assumed. They also drift
+with temperature: 29 to 153 µV at the OTA's input from -40 to 85 C at tt over the
+supply bench's 4 samples, up to 1.5 codes (second review, case 3).
 
 The logic is not on transistors in these benches and its power is not in the
 supply current above; its flow on sky130hd is not built yet.
