@@ -19,7 +19,7 @@ Runs are `signoff sim signoff/letherm.toml BENCH --corner C` (folder
 | B1 | ΔVBE budget without the card's reverse Early and high injection | dvbe row at -40, 25, 85 C at every corner, with R_c in Q1's emitter; planted fault no_rc (R_c cut to ~70 Ω) must fail the dvbe row | met on the schematic: dvbe worst 0.532 % (ss_cold, -40 C) over -40 / 25 / 85 C at every corner, with R_c ~0.89 kOhm in Q1's emitter (signoff run at commit 87071cc; plot docs/dvbe.png); the plan's ±0.5 % residual is passed by 0.03 % since the mirror was cascoded (design failures, supply rejection). The planted fault no_rc (R_c cut to L = 0.5 um) makes dvbe read 1.11 to 2.29 % (signoff run --only faults, after that commit). Not checked over mismatch (the row has no samples) |
 | B2 | Settling could not close at ss_cold | integ_settle and integ_loop at every corner (schematic now; extracted once drawn) | met on the schematic, not yet extracted: integ_settle 114.8 / 174.9 / 91.0 ns at tt / ss_cold / ff_hot (row 250 ns; the plan's 150 ns budget is exceeded at ss_cold), integ_loop gain 75.4 dB and phase margin 62.4 deg at worst, both at ff_hot, the worst phase being reset (signoff run at commit 87071cc). The extracted array waits for the layout (pending integ_core_layout) |
 | B3 | vbe1 recovery at low bias current | I >= 0.8 uA at every corner (dvbe prints I); cal64 at ss_cold | covered in part: dvbe prints Q1's current, 0.894 uA at ss_cold, -40 C (lowest), 1.313 uA at tt, 25 C (signoff run at commit 87071cc); cal64 at ss_cold met, 0.282 mV worst of 4 samples. The bottom-plate timing was changed so vbe1 no longer recharges a thrown C_A pair (design failures, integration) |
-| B4 | 1088 dead cycles in conv64 and idd | N and WAIT are logic parameters; benches build the cosim with N = 64, WAIT = 4; the full sequence runs only in the Verilator logic bench; CI time printed by .ci/run | covered: the benches build the cosim with N = 64 and WAIT = 4 (mk/cosim.mk); the full sequence runs only in logic_tb; .ci/run prints its run time (CI_TIME) |
+| B4 | 1088 dead cycles in conv64 and idd | N and WAIT are logic parameters; benches build the cosim with N = 64, WAIT = 4; the full sequence runs only in the Verilator logic bench; CI time printed by .ci/run | covered: the benches build the cosim with N = 64 and WAIT = 4 (mk/cosim.mk); the full sequence runs only in logic_tb; .ci/run prints its run time. On this machine (8 cores) the spec group of `signoff run` took 1176 s (make test at commit 87071cc) and the faults group 2100 s (signoff run --only faults after that commit; its clean baseline runs every row again, four at a time), about an hour in all against CI's two |
 
 ## Cases from a second review of the plan
 
