@@ -31,12 +31,10 @@ the calibration arithmetic, trim, CODE and VALID come in a later issue.
 
 ## Results
 
-All figures are on the schematic (nothing is drawn yet), from one `signoff run
-signoff/letherm.toml` (the README's test command, `make test`) at commit 87071cc
-(run folder `build/signoff/letherm/`, `spec/table.md` and `spec/values.csv` there;
-the planted fault no_rc did not apply in that run and was fixed after it), except supply_shift at ss_cold and ff_hot, from `signoff sim signoff/letherm.toml supply
---corner C --at temp=-40,25,85` at commit ae24214 (that run's configuration had the row
-at tt only). Corners: tt (1.80 V, 25 C), ss_cold (ss, 1.62 V, -40 C, R and C high),
+All figures are on the schematic (nothing is drawn yet), from the `signoff run
+signoff/letherm.toml` that `.ci/run` made on a clean clone at commit 556ce80 (its
+`make test`; run folder `build/signoff/letherm/`, `spec/table.md` and `spec/values.csv`
+there); the earlier run at commit 87071cc gave the same figures. Corners: tt (1.80 V, 25 C), ss_cold (ss, 1.62 V, -40 C, R and C high),
 ff_hot (ff, 1.98 V, 85 C, R and C low).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |

@@ -9,7 +9,8 @@ VALID, the model's temperature rows and the drawn core come in later issues
 (`signoff/pending`).
 
 Every figure below comes from one `signoff run signoff/letherm.toml` (`make test`) at
-commit 87071cc (run folder `build/signoff/letherm/`), unless it names another run.
+commit 87071cc (run folder `build/signoff/letherm/`), unless it names another run; `.ci/run`
+on a clean clone at commit 556ce80 gave the same figures, supply_shift at every corner included.
 
 ## Operating conditions
 
@@ -55,8 +56,7 @@ test_conv in; cal, rst_int, d[10:0], dc[10:0], d_valid, dc_valid, hb out.
 | 64-cycle calibration: offset on C_V, 4 mismatch samples | -22.8 to 51.1 mV | -23.4 to 51.6 mV | -22.6 to 50.1 mV | |
 | 64-cycle calibration: offset against the model's prediction, worst sample | 0.25 mV | 0.28 mV | 0.26 mV | ≤ 0.5 mV |
 
-The supply figures at ss_cold and ff_hot come from `signoff sim signoff/letherm.toml
-supply --corner C --at temp=-40,25,85` at commit ae24214. Over 1.62 to 1.98 V the unit
+The supply figures at ss_cold and ff_hot come from the `.ci/run` at commit 556ce80. Over 1.62 to 1.98 V the unit
 bias current moves 0.4 to 1 % (lvt cascodes in lt_bias and lt_bjt); what remains is
 mostly the offsets' part, (vcm_s − vcm) − V_os,OTA moving up to 39 µV at ss_cold, -40 C.
 

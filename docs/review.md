@@ -19,7 +19,7 @@ Runs are `signoff sim signoff/letherm.toml BENCH --corner C` (folder
 | B1 | ΔVBE budget without the card's reverse Early and high injection | dvbe row at -40, 25, 85 C at every corner, with R_c in Q1's emitter; planted fault no_rc (R_c cut to ~70 Ω) must fail the dvbe row | met on the schematic: dvbe worst 0.532 % (ss_cold, -40 C) over -40 / 25 / 85 C at every corner, with R_c ~0.89 kOhm in Q1's emitter (signoff run at commit 87071cc; plot docs/dvbe.png); the plan's ±0.5 % residual is passed by 0.03 % since the mirror was cascoded (design failures, supply rejection). The planted fault no_rc (R_c cut to L = 0.5 um) makes dvbe read 1.11 to 2.29 % (signoff run --only faults, after that commit). Not checked over mismatch (the row has no samples) |
 | B2 | Settling could not close at ss_cold | integ_settle and integ_loop at every corner (schematic now; extracted once drawn) | met on the schematic, not yet extracted: integ_settle 114.8 / 174.9 / 91.0 ns at tt / ss_cold / ff_hot (row 250 ns; the plan's 150 ns budget is exceeded at ss_cold), integ_loop gain 75.4 dB and phase margin 62.4 deg at worst, both at ff_hot, the worst phase being reset (signoff run at commit 87071cc). The extracted array waits for the layout (pending integ_core_layout) |
 | B3 | vbe1 recovery at low bias current | I >= 0.8 uA at every corner (dvbe prints I); cal64 at ss_cold | covered in part: dvbe prints Q1's current, 0.894 uA at ss_cold, -40 C (lowest), 1.313 uA at tt, 25 C (signoff run at commit 87071cc); cal64 at ss_cold met, 0.282 mV worst of 4 samples. The bottom-plate timing was changed so vbe1 no longer recharges a thrown C_A pair (design failures, integration) |
-| B4 | 1088 dead cycles in conv64 and idd | N and WAIT are logic parameters; benches build the cosim with N = 64, WAIT = 4; the full sequence runs only in the Verilator logic bench; CI time printed by .ci/run | covered: the benches build the cosim with N = 64 and WAIT = 4 (mk/cosim.mk); the full sequence runs only in logic_tb; .ci/run prints its run time. On this machine (8 cores) the spec group of `signoff run` took 1176 s (make test at commit 87071cc) and the faults group 2100 s (signoff run --only faults after that commit; its clean baseline runs every row again, four at a time), about an hour in all against CI's two |
+| B4 | 1088 dead cycles in conv64 and idd | N and WAIT are logic parameters; benches build the cosim with N = 64, WAIT = 4; the full sequence runs only in the Verilator logic bench; CI time printed by .ci/run | covered: the benches build the cosim with N = 64 and WAIT = 4 (mk/cosim.mk); the full sequence runs only in logic_tb; .ci/run prints its run time. `.ci/run` on a clean clone at commit 556ce80: 1346 s in all on this machine's 8 cores (spec group 1304 s, faults group 12 s), against CI's 7200 s; the faults group alone, run with --only faults, re-runs every row as its clean baseline and took 2100 s |
 
 ## Cases from a second review of the plan
 
@@ -30,5 +30,5 @@ built yet carries the case in its description below and on the pending list.
 | Case | In short | Run or reading that checks it | Status |
 |---|---|---|---|
 | R2-1 | The trim stores one power-up's calibration error; a later power-up leaves another, so the calibrated-offset error counts twice (0.8 + 0.5 + 0.1 + 0.65 + 1.3 = 3.35 C against ±3 C), and model_temp as planned (no calibration, no mismatch offset, one power-up) cannot show it | Reading of the budget: the case holds for the plan. Rule for model_temp: calibrate before the trim and again, independently, before each reading, with model_cal's offset samples; count the calibrated error twice in the budget | open: model_temp and model_cal are not built; the rule is on the pending list (key review2_case1) |
-| R2-2 | No bench or budget covers a supply change after the trim or after calibration | Bench supply, the project's row supply_shift (at most 0.3 C, the budget's margin; 4 mismatch samples at -40, 25 and 85 C, every corner): VBE, ΔVBE and the offsets that count 12 times, at 1.62 and 1.98 V against 1.80 V, turned into C by the code slope. Before the fix: 0.38 C at ss_cold and 0.40 C at ff_hot, so the case held (the unit bias current moved 4 to 7 % over the range; design failures, supply rejection) | fixed for the circuit: lvt cascodes in lt_bias and lt_bjt; supply_shift met, worst 0.228 / 0.095 / 0.102 C at ss_cold / tt / ff_hot (signoff sim supply at each corner, commit ae24214). Budget with a supply term: ≤ 0.3 C, split as ≤ 0.06 C from VBE (lt_bias and lt_bjt: unit current moving ≤ 1 % over 1.62 to 1.98 V; 0.4 to 1 % now) and ≤ 0.24 C from the offsets (lt_ota and the vcm_s buffer: e = (vcm_s − vcm) − V_os,OTA moving ≤ 40 µV over the range at the worst sample, about 73 dB of rejection; 39 µV now at ss_cold, -40 C, so this part has no margin); the plan's sum becomes 2.7 + 0.3 = 3.0 C, with no margin left, before case 1. Still open: model_temp, not built, is to trim at 1.80 V and read at 1.62 and 1.98 V (pending, key review2_case2) |
+| R2-2 | No bench or budget covers a supply change after the trim or after calibration | Bench supply, the project's row supply_shift (at most 0.3 C, the budget's margin; 4 mismatch samples at -40, 25 and 85 C, every corner): VBE, ΔVBE and the offsets that count 12 times, at 1.62 and 1.98 V against 1.80 V, turned into C by the code slope. Before the fix: 0.38 C at ss_cold and 0.40 C at ff_hot, so the case held (the unit bias current moved 4 to 7 % over the range; design failures, supply rejection) | fixed for the circuit: lvt cascodes in lt_bias and lt_bjt; supply_shift met, worst 0.228 / 0.095 / 0.102 C at ss_cold / tt / ff_hot (signoff sim supply at each corner, commit ae24214; the same in `.ci/run` at commit 556ce80). Budget with a supply term: ≤ 0.3 C, split as ≤ 0.06 C from VBE (lt_bias and lt_bjt: unit current moving ≤ 1 % over 1.62 to 1.98 V; 0.4 to 1 % now) and ≤ 0.24 C from the offsets (lt_ota and the vcm_s buffer: e = (vcm_s − vcm) − V_os,OTA moving ≤ 40 µV over the range at the worst sample, about 73 dB of rejection; 39 µV now at ss_cold, -40 C, so this part has no margin); the plan's sum becomes 2.7 + 0.3 = 3.0 C, with no margin left, before case 1. Still open: model_temp, not built, is to trim at 1.80 V and read at 1.62 and 1.98 V (pending, key review2_case2) |
 | R2-3 | With the offset multiplied by 12, one power-up calibration cannot hold ±1 code over temperature (no drift term, VREF change 0.17 code) | Reading of the budget: it has no drift term, and with the VREF change alone (0.17 code) over the 0.85 code already used the sum passes 1 code. Shortest run: bench supply at tt with --at temp=-40,25,85 (its 4 mismatch samples, same draw at each temperature), reading at 1.80 V the offsets that the top plates bring, e = (vcm_s − vcm) − V_os,OTA: e moves 29 to 153 µV from -40 to 85 C, 0.35 to 1.8 mV on C_V, which is 0.3 to 1.5 codes (N·12Δe/VREF) from drift alone. The case holds on transistors | open: recalibration (at power-up and whenever CODE has moved a set amount since the last calibration) goes into the calibration sequence, which is a later issue, and model_cal must run it; on the pending list (key review2_case3, and the rule in letherm:spec:model_cal) |
