@@ -26,21 +26,22 @@ xbias vdd 0 vbp vbn vcm vcm_s lt_bias
 vddq vddq 0 {vdd}
 xbjt vddq 0 vbp vbe1 vbe2 lt_bjt
 xcore vdd 0 vbp vcm vcm_s vbe1 vbe2 vint t1 t1b t2 t2b v1 v1b v0 v0b a1 a1b a2 a2b rs rsb integ_core
-* reset phase: rs and t1 on, C_V bottom on vbe1, C_A bottom on vbe1 (gates follow the supply)
-vrs rs 0 {vdd}
+* reset phase: rs and t1 on, C_V bottom on vbe1, C_A bottom on vbe1; the high gates follow
+* vdd (B-sources), so the loop below alters the two supplies alone
+brs rs 0 v = v(vdd)
 vrsb rsb 0 0
-vt1 t1 0 {vdd}
+bt1 t1 0 v = v(vdd)
 vt1b t1b 0 0
 vt2 t2 0 0
-vt2b t2b 0 {vdd}
-vv1 v1 0 {vdd}
+bt2b t2b 0 v = v(vdd)
+bv1 v1 0 v = v(vdd)
 vv1b v1b 0 0
 vv0 v0 0 0
-vv0b v0b 0 {vdd}
-va1 a1 0 {vdd}
+bv0b v0b 0 v = v(vdd)
+ba1 a1 0 v = v(vdd)
 va1b a1b 0 0
 va2 a2 0 0
-va2b a2b 0 {vdd}
+ba2b a2b 0 v = v(vdd)
 .control
 set num_threads=1
 let a_k = 660
@@ -61,13 +62,6 @@ while k < 3
   let vs = supplies[k]
   alter vdd dc = $&vs
   alter vddq dc = $&vs
-  alter vrs dc = $&vs
-  alter vt1 dc = $&vs
-  alter vt2b dc = $&vs
-  alter vv1 dc = $&vs
-  alter vv0b dc = $&vs
-  alter va1 dc = $&vs
-  alter va2b dc = $&vs
   op
   let vbe[k] = v(vbe1)
   let dvbe[k] = v(vbe2) - v(vbe1)
