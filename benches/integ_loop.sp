@@ -16,31 +16,30 @@
 * ~30 MOhm leak (its gate from a replica nfet_01v8_lvt carrying 1 nA: R = n kT/q / 1 nA
 * at every corner). The leak sets vint = vg = vcm + V_os at dc, loads the OTA output by
 * < 1 %, and its pole with C_I (~10 kHz) is three decades below the crossover.
-* vbe1/vbe2: pnp_05v5 W3p40L3p40 at 1.2 uA / 9.6 uA, buffered by ideal unity-gain
-* sources (realistic levels at each corner: 0.81 / 0.85 V at ss_cold), until the lead
-* puts lt_bjt here. vint carries 50 fF for the comparator's input and its wire.
+* Bias as in use (design review of the first cut, FC1): vbp comes from lt_bias, so the
+* OTA's tail and second stage run at the corner's own unit current (0.96 uA at ss_cold,
+* 1.75 uA at ff_hot), and vbe1/vbe2 come from lt_bjt on that vbp, with their real output
+* impedance on the bottom plates. The OTA's + input is the quiet vcm as lt_bias makes it,
+* followed by an ideal unity-gain source that adds the ac drive; vcm_s is lt_bias's buffer.
+* vint carries 50 fF for the comparator's input and its wire.
 * Prints gain_db (worst A0 over the three, dB) and pm_deg (worst phase margin), and
-* per configuration gain_<c>_db, pm_<c>_deg, ugf_<c>_mhz.
+* per configuration gain_<c>_db, pm_<c>_deg, ugf_<c>_mhz; iu_ua, the unit current I_u of
+* this corner (a unit pfet copy of vbp).
 .include ../spice/integ_core.spice
 
 vdd vdd 0 {vdd}
-* unit bias: diode-connected unit PMOS fed by an ideal 1.25 uA sink (i_u: the unit current,
-* a parameter so that a run can take lt_bias's corner spread, e.g. --at i_u=0.85u)
-.param i_u=1.25u
-iu vbp 0 {i_u}
-xmb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-* quiet vcm carries the ac drive (the OTA + input only); vcm_s is held
-vcm vcm 0 dc 0.55 ac 1
-vcms vcm_s 0 dc 0.55
-* VBE references
-ie1 vdd e1 1.2u
-ie2 vdd e2 9.6u
-xq1 0 0 e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2 0 0 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-ebe1 vbe1 0 e1 0 1
-ebe2 vbe2 0 e2 0 1
+* bias and VBE references as in use: vbp, vcm and vcm_s from lt_bias, vbe1 and vbe2 from lt_bjt
+xbias vdd 0 vbp vbn vcm_q vcm_s lt_bias
+xbjt vdd 0 vbp vbe1 vbe2 lt_bjt
+* the OTA's + input: lt_bias's quiet vcm, followed by an ideal source that carries the ac drive
+ecm vcm_f 0 vcm_q 0 1
+vcm vcm vcm_f dc 0 ac 1
+* unit pfet copy of vbp (the interface's W=2 L=2 unit, drain at 0.6 V, own supply): prints I_u
+vddp vddp 0 {vdd}
+xmu pu vbp vddp vddp sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+vpu pu 0 0.6
 * reset-switch leak gate: replica of the rs NMOS (Wn = 1, L = 0.15) at 1 nA, source on vcm's level
-vrep srep 0 0.55
+erep srep 0 vcm_q 0 1
 irep vdd glk 1n
 xmrep glk glk srep 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 * enables: each a 0/1 source scaled to vdd, complement = vdd - en
@@ -76,6 +75,8 @@ set num_threads=1
 op
 let vint_phi2 = v(vint)
 echo "vint_op_phi2_v = $&vint_phi2"
+let iu_ua = i(vpu)*1e6
+echo "iu_ua = $&iu_ua"
 ac dec 40 10 2e9
 let h = v(xdut.vg)/v(vcm)
 let tl = h/(1-h)
