@@ -81,9 +81,17 @@ def read_table(path, names):
         raise BenchError(f"{path} was not written by the simulation")
     with path.open() as handle:
         header = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    rows = [line for line in path.read_text().splitlines()[1:] if line.strip()]
+    if not rows:
+        raise BenchError(f"{path}: no rows under the names {header}")
+    try:
+        data = np.loadtxt(rows, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: a line that is not a row of numbers ({error})") from None
     if data.shape[1] != len(header):
         raise BenchError(f"{path}: {data.shape[1]} columns under {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a value that is not a finite number")
     table = {name.lower(): data[:, i] for i, name in enumerate(header)}
     missing = [name for name in names if name.lower() not in table]
     if missing:

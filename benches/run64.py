@@ -4,22 +4,40 @@ the logic in Verilator through d_cosim (N = 64, WAIT = 4), against the model.
   python3 benches/run64.py conv    conv64: count_err, estimate_err_mv
   python3 benches/run64.py cal     cal64: offset_err_mv
 
-One ngspice session holds the operating point (VBE, dVBE at the ports, the
-OTA's offset and the vcm_s buffer's) and the 64-cycle transient, so both share
-one mismatch draw. The model then runs the same 64 cycles from the same first
-bit and state (vint after the reset) with those values, and its count and
-residue are the prediction. Switch charge injection and the OTA's finite gain
-are not extracted yet (design review O5). The bench checks that the transfers
-counted (phi2 pulses between two resets) equal N and that the logic's count
-equals the bits it sampled; a mismatch is an error, not a figure.
+One ngspice session holds, on one netlist and so one mismatch draw (kit notes,
+ngspice), the short extractions (at reltol 1e-5, see EXTRACT_RELTOL) and then
+the 64-cycle transient (at signoff's reltol):
+  op     VBE and dVBE at the ports; the OTA's offset (vg - vcm with C_I under
+         reset, the clock starting high) and the vcm_s buffer's (vcm_s - vcm);
+  ac     the OTA's dc gain A0 in its configuration at that operating point:
+         v(vint)/(v(vcm) - v(vg)) at 10 Hz, driven by an ac probe current into
+         vcm that is 0 A at dc and so idle in the transient;
+  tran   the top-plate switches' net injection Q_inj: a short conversion in
+         which two switches (open in the 64-cycle run: 1e12 Ohm, under 1 pA)
+         hold vbe1 and vbe2 on ground, so that no bottom plate moves and each
+         transfer with C_I held changes x only by the offsets and Q_inj; the
+         transfer equation solved for Q_inj (model.charge_balance,
+         Integrator.injection) over K held transfers gives its mean, which
+         carries the switches' channel charge, their clock feedthrough and the
+         top node's parasitics as the transfers see them.
+Nothing is taken from the measured run itself (design review of the first cut,
+FC2; design review O5). The model then runs the same 64 cycles from the same
+first bit and state (vint after the reset) with those terms, and its count and
+residue are the prediction. Each extracted term is printed. The bench checks
+that the transfers counted (phi2 pulses between two resets) equal N and that
+the logic's count equals the bits it sampled; a mismatch is an error, not a
+figure.
 
 Sample instants (architecture, "Timing"): vint after the reset is read at the
 rise of cycle 1's phi2; vint after the N-th transfer at the rise of the next
 phi1 (before its delayed reset); bit k in the middle of phi2 of cycle k, when
-the comparator's latch holds it.
+the comparator's latch holds it. The measurement (measure, injection_steps)
+is tested against synthetic waveforms in tests/test_run64_measure.py.
 """
 
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -33,6 +51,13 @@ WAIT = 4
 CELLS = ("integ_core", "lt_bias", "lt_bjt", "lt_comp", "lt_phases")
 PERIOD = 1e-6
 C_V, C_A, C_I = 2.0, 22.0, 16.0  # unit counts of lt_caps: the first cut takes the drawn ratio
+K_INJ = 5  # held transfers averaged for Q_inj
+# The extractions run at reltol 1e-5. The injection run's held transfers at tt (nominal, under
+# signoff's .spiceinit) read 6.6 to 16 uV each at the run's 1e-4 (about 55 uV of node tolerance
+# at vcm), 10.2 to 12.1 uV at 1e-5 and 10.8 to 11.1 uV at 1e-6, the means within 0.05 uV of each
+# other at the last two (runs of this deck in build/fc2); the operating point and A0 read the same
+# at all three. The 64-cycle run keeps signoff's reltol ([spice] options).
+EXTRACT_RELTOL = 1e-5
 
 DECK = """* Letherm {mode}64: whole front end on transistors, logic by d_cosim
 .include {header}
@@ -50,11 +75,22 @@ vtc test_conv 0 {test_conv}
 xafe vdd 0 clk_in cal rst_int bs phi1 phi2 vint vcm vcm_s vbe1 vbe2 vbp letherm_afe
 xlog clks rst_n bs test_conv cal rst_int d_valid dc_valid hb
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 letherm_logic
+* Extraction hooks, idle in the 64-cycle run: an ac probe current into vcm (0 A at dc) for
+* the OTA's dc gain, and two switches that hold vbe1 and vbe2 on ground for the injection run
+* (open: 1e12 Ohm, under 1 pA against Q1's 1 uA).
+iprb 0 vcm dc 0 ac 1
+vxon xon 0 dc 0
+sx1 vbe1 0 xon 0 lt_xsw
+sx2 vbe2 0 xon 0 lt_xsw
+.model lt_xsw sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .save v(vint) v(vcm) v(vcm_s) v(xafe.xcore.vg) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid) v(dc_valid) v(hb) v(vbe1) v(vbe2)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
 + v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6) v(dc7) v(dc8) v(dc9) v(dc10)
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option reltol={extract_reltol}
 op
 echo vbe_value: $&v(vbe1)
 echo vbe2_value: $&v(vbe2)
@@ -62,9 +98,17 @@ echo vcm_value: $&v(vcm)
 echo vcms_value: $&v(vcm_s)
 echo vint_value: $&v(vint)
 echo vg_value: $&v(xafe.xcore.vg)
+ac lin 1 10 10
+let a0 = mag(v(vint)/(v(vcm) - v(xafe.xcore.vg)))
+echo a0_value: $&a0
+alter vxon dc=1
+alter vtc dc={vdd}
+tran 2n {t_inj} 0 5n
+wrdata {inj_table} v(vint) v(vcm) v(phi2) v(xafe.rs) v(vbe1) v(vbe2)
+alter vxon dc=0
+alter vtc dc={test_conv}
+option reltol={run_reltol}
 tran 2n {t_stop} 0 5n
-set wr_singlescale
-set wr_vecnames
 wrdata {table} v(vint) v(vcm) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid) v(dc_valid) v(hb)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
 + v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6) v(dc7) v(dc8) v(dc9) v(dc10)
@@ -73,16 +117,44 @@ wrdata {table} v(vint) v(vcm) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid)
 """
 
 
-def integrator(op):
-    """The model's integrator, with the offsets read at the operating point of the same session
-    (same mismatch draw): the OTA's (vg - vcm with C_I under reset) and the vcm_s buffer's
-    (vcm_s - vcm), which the top plates see every cycle; the comparator's reference is vcm_s.
-    Switch charge injection is not extracted yet (design review O5): it stays in the difference."""
-    return cb.Integrator(c_v=C_V, c_a=C_A, c_i=C_I, v_os=op["vg"] - op["vcm"],
+def integrator(op, a0=float("inf"), q_inj=0.0):
+    """The model's integrator with the session's extracted terms: the OTA's offset (vg - vcm
+    with C_I under reset) and the vcm_s buffer's (vcm_s - vcm), which the top plates see every
+    cycle; the comparator's reference is vcm_s; the OTA's dc gain and the top-plate switches'
+    net injection per transfer."""
+    return cb.Integrator(c_v=C_V, c_a=C_A, c_i=C_I, a0=a0, v_os=op["vg"] - op["vcm"], q_inj=q_inj,
                          vcm_s_err=op["vcms"] - op["vcm"], v_cmp=op["vcms"] - op["vcm"])
 
 
-OP_VALUES = ["vbe", "vbe2", "vcm", "vcms", "vint", "vg"]
+def injection_steps(table, vdd, k=K_INJ):
+    """The x = vint - vcm pairs around each of k transfers with C_I held, from the injection run:
+    the last reset's run, skipping its first transfer (the OTA is still settling the reset
+    switch's own injection when that transfer starts). Bottom plates must be on ground."""
+    t = table["time"]
+    half = vdd / 2
+    for name in ("v(vbe1)", "v(vbe2)"):
+        worst = float(np.max(np.abs(table[name][t > 0.5e-6])))
+        if worst > 2e-3:
+            raise lb.BenchError(f"injection run: {name} reached {worst*1e3:.2f} mV where the switch holds it on ground")
+    resets = lb.crossings(t, table["v(xafe.rs)"], half)
+    if not len(resets):
+        raise lb.BenchError("injection run: no reset of C_I in the transient")
+    rises = lb.crossings(t, table["v(phi2)"], half)
+    rises = rises[rises > resets[-1]]
+    if len(rises) < k + 2:
+        raise lb.BenchError(f"injection run: {len(rises)} phi2 pulses after the last reset at {resets[-1]*1e6:.3f} us, where {k + 2} are needed")
+    x = lb.at(t, table["v(vint)"] - table["v(vcm)"], rises[:k + 2] - 1e-9)
+    return list(zip(x[1:-1], x[2:]))
+
+
+def header_reltol(header):
+    """The reltol of signoff's header (its .option line), which the 64-cycle run keeps; ngspice's
+    default where the header sets none."""
+    found = re.findall(r"(?im)^\s*\.options?\b.*?\breltol\s*=\s*([-+0-9.eE]+)", Path(header).read_text())
+    return float(found[-1]) if found else 1e-3
+
+
+OP_VALUES = ["vbe", "vbe2", "vcm", "vcms", "vint", "vg", "a0"]
 
 
 def word(table, prefix, when, vdd):
@@ -90,8 +162,16 @@ def word(table, prefix, when, vdd):
     return sum(int(lb.at(table["time"], table[f"v({prefix}{i})"], when) > vdd / 2) << i for i in range(11))
 
 
-def measure(table, vdd, mode):
-    """The run's bits, counts and vint samples from the transient."""
+def first_after(times, when, what):
+    """The first of times after when; its absence is an error, not an index fault."""
+    later = times[times > when]
+    if not len(later):
+        raise lb.BenchError(f"no {what} after {when*1e6:.3f} us in the transient")
+    return later[0]
+
+
+def measure(table, vdd, mode, n=N):
+    """The run's bits, counts and vint samples from the transient (n transfers a run)."""
     t = table["time"]
     half = vdd / 2
     phi1_up = lb.crossings(t, table["v(phi1)"], half)
@@ -107,7 +187,7 @@ def measure(table, vdd, mode):
             continue
         after = phi2_up[phi2_up > start]
         nxt = resets[k + 1] if k + 1 < len(resets) else None
-        if nxt is None or len(after) < N:
+        if nxt is None or len(after) < n:
             continue
         pulses = int(np.sum((phi2_up > start) & (phi2_up < nxt)))
         if pulses <= 1:
@@ -117,13 +197,13 @@ def measure(table, vdd, mode):
     if chosen is None:
         raise lb.BenchError(f"no complete {mode} run between two resets in the transient")
     start, nxt, pulses = chosen
-    if pulses != N:
-        raise lb.BenchError(f"{pulses} phi2 pulses between the resets at {start*1e6:.3f} us and {nxt*1e6:.3f} us, where the logic counts N = {N} transfers")
+    if pulses != n:
+        raise lb.BenchError(f"{pulses} phi2 pulses between the resets at {start*1e6:.3f} us and {nxt*1e6:.3f} us, where the logic counts N = {n} transfers")
     rises = phi2_up[(phi2_up > start) & (phi2_up < nxt)]
-    falls = np.array([phi2_down[phi2_down > r][0] for r in rises])
+    falls = np.array([first_after(phi2_down, r, "phi2 fall") for r in rises])
     bits = [int(v > half) for v in lb.at(t, table["v(bs)"], (rises + falls) / 2)]
     x_reset = float(lb.at(t, table["v(vint)"] - table["v(vcm)"], rises[0] - 1e-9))
-    end = phi1_up[phi1_up > falls[-1]][0]
+    end = first_after(phi1_up, falls[-1], "phi1 rise")
     x_end = float(lb.at(t, table["v(vint)"] - table["v(vcm)"], end - 1e-9))
     next_bit = int(lb.at(t, table["v(bs)"], end + 200e-9) > half)
     # The logic's own count, read after its valid pulse for this run.
@@ -145,12 +225,15 @@ def main():
         vdd, folder = env["VDD"], env["DIR"]
         t_clk = 1e-6
         t_stop = t_clk + (N + 4 + (0 if mode == "conv" else WAIT + 2)) * PERIOD + 0.9e-6
+        t_inj = t_clk + (WAIT + K_INJ + 2) * PERIOD  # the wait's resets, the run's reset, K + 2 phi2 pulses
         deck = folder / f"{bench}.sp"
         deck.write_text(DECK.format(
             mode=mode, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
             afe=lb.level_text("spice/letherm_afe.spice"), logic=lb.project_file("spice/letherm_logic.spice"),
             vdd=vdd, t_fall=f"{t_clk - 0.5e-6:g}", t_rst=f"{t_clk + 0.7e-6:g}", t_rst2=f"{t_clk + 0.72e-6:g}",
-            test_conv=vdd if mode == "conv" else 0, t_stop=f"{t_stop:g}", table=folder / f"{bench}.txt"))
+            test_conv=vdd if mode == "conv" else 0, t_stop=f"{t_stop:g}", table=folder / f"{bench}.txt",
+            t_inj=f"{t_inj:g}", inj_table=folder / f"{bench}_inj.txt",
+            extract_reltol=EXTRACT_RELTOL, run_reltol=header_reltol(env["SIGNOFF_HEADER"])))
         log = lb.ngspice(deck, folder / f"{bench}.log")
         op = lb.read_values(log, OP_VALUES)
         vbe, dvbe = op["vbe"], op["vbe2"] - op["vbe"]
@@ -161,6 +244,7 @@ def main():
         names = ["time", "v(vint)", "v(vcm)", "v(phi1)", "v(phi2)", "v(bs)", "v(cal)", "v(xafe.rs)", "v(d_valid)", "v(dc_valid)"]
         names += [f"v(d{i})" for i in range(11)] + [f"v(dc{i})" for i in range(11)]
         got = measure(lb.read_table(folder / f"{bench}.txt", names), vdd, mode)
+        steps = injection_steps(lb.read_table(folder / f"{bench}_inj.txt", ["time", "v(vint)", "v(vcm)", "v(phi2)", "v(xafe.rs)", "v(vbe1)", "v(vbe2)"]), vdd)
     except lb.BenchError as error:
         lb.fail(bench, str(error))
 
@@ -170,11 +254,16 @@ def main():
         lb.fail(bench, f"the logic counted {got['logic_count']} where the sampled bits hold {d_tr} zeros")
     v_res_tr = got["x_reset"] - got["x_end"]
     model_mode = cb.CONVERSION if mode == "conv" else cb.CALIBRATION
-    integ = integrator(op)
+    bare = integrator(op, a0=op["a0"])
+    q_each = [bare.injection(x, x_next) for x, x_next in steps]
+    integ = integrator(op, a0=op["a0"], q_inj=float(np.mean(q_each)))
     model = cb.run(N, vbe, dvbe, integ, mode=model_mode, x0=got["x_reset"], first_bit=bits[0])
 
     lb.figure("ota_os_mv", integ.v_os * 1e3)
     lb.figure("vcm_s_os_mv", integ.vcm_s_err * 1e3)
+    lb.figure("a0_db", 20 * np.log10(integ.a0))
+    lb.figure("q_inj_cv_mv", integ.q_inj / C_V * 1e3)  # Q_inj / C_V, the architecture's term
+    lb.figure("q_inj_spread_cv_mv", float(np.std(q_each)) / C_V * 1e3)  # over the K transfers
     lb.figure("vbe_mv", vbe * 1e3)
     lb.figure("dvbe_mv", dvbe * 1e3)
     lb.figure("count", d_tr)

@@ -74,6 +74,15 @@ class Integrator:
     def alpha(self):
         return self.c_a / self.c_v
 
+    def injection(self, x, x_next):
+        """Q_inj from one transfer in which no bottom plate moves: the charge that takes x to
+        x_next, by the transfer equation solved for Q_inj (the offsets and A are this
+        integrator's). Used on short extraction runs with every bottom plate held at one level."""
+        g = 1.0 / self.a0
+        c_s = self.c_v + self.c_a
+        kept = self.c_i * (1.0 + g) + self.c_p * g
+        return x * kept - c_s * (self.vcm_s_err - self.v_os) - x_next * (kept + c_s * g)
+
     def transfer(self, x, moved):
         """x after one phi2. moved: list of (C_j, Vb1_j, Vb2_j) for the bottom plates that the cycle uses."""
         g = 1.0 / self.a0

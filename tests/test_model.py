@@ -53,6 +53,16 @@ def test_estimate_holds_for_any_length():
         assert 0 < r.d < n
 
 
+def test_injection_inverts_the_transfer():
+    # A transfer with no bottom plate moving, run forward with a known Q_inj, gives that Q_inj back,
+    # with the offsets and the finite gain in place; a sign error would give -Q_inj.
+    integ = cb.Integrator(a0=10 ** (70 / 20), v_os=0.4e-3, vcm_s_err=-0.1e-3, q_inj=-7.5e-4)
+    x0 = 0.02
+    x1 = integ.transfer(x0, [(integ.c_v, 0.0, 0.0), (integ.c_a, 0.0, 0.0)])
+    assert integ.injection(x0, x1) == pytest.approx(-7.5e-4, rel=1e-9)
+    assert cb.Integrator(a0=integ.a0, v_os=integ.v_os, vcm_s_err=integ.vcm_s_err).injection(x0, x1) == pytest.approx(-7.5e-4, rel=1e-9)
+
+
 def test_finite_gain_leaks():
     # Finite gain shrinks each transfer by about (C_V + C_A + C_I)/(A C_I): the estimate moves a little.
     ideal = cb.run(64, 0.65, 0.054)
