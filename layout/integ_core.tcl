@@ -35,6 +35,73 @@ proc device {type args} {
     return $cell
 }
 proc fmt {x} { format %.3f $x }
+# Place a kit device with the centre of its diffusion at x, y; orient "v"
+# turns it upside down (gate contacts on top). With the gate contacted on one
+# side only, the generator's origin lies dyoff below that centre.
+proc at {cell x y {orient 0}} {
+    set y0 [expr {$y - ($orient eq "v" ? -1 : 1)*$::dyoff($cell)}]
+    B $x $y0 $x $y0
+    getcell $cell $orient child 0 0 parent [expr {int(round($x*200))}] [expr {int(round($y0*200))}]
+}
+# x of source/drain strip k (0..nf) of a device of nf fingers of length l,
+# from its centre: the generator's finger pitch is l + 0.29 um
+proc fx {nf l k} { expr {($k - $nf/2.0)*($l + 0.29)} }
+# metal1 stub (0.32 wide, enough for a via1) at x from y1 to y2
+proc stub {x y1 y2} { P m1 [expr {$x-0.16}] [expr {min($y1,$y2)}] [expr {$x+0.16}] [expr {max($y1,$y2)}] }
+# vias centred at x, y, each with its own metal pads below and above (0.4 um,
+# 0.32 for metal1, 0.5 for metal3's minimum area), which give the one-sided
+# enclosures that the kit asks
+proc v1 {x y} {
+    P m1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    P m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    P via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+proc v2 {x y} {
+    P m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    P m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    P via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+proc v3 {x y} {
+    P m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    P m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    P via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+# a horizontal metal2 track 0.4 um high centred on y
+proc trk {y x1 x2} { P m2 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}] }
+# a vertical metal3 riser 0.5 um wide centred on x (as wide as a via2's pad)
+proc riser {x y1 y2} { P m3 [expr {$x-0.25}] [expr {min($y1,$y2)}] [expr {$x+0.25}] [expr {max($y1,$y2)}] }
+# a substrate (p+) or well (n+) tap column with its contacts up to metal1
+# (m1 = 0: local interconnect only, for strips that run under metal1 combs)
+proc tap {type x1 y1 x2 y2 {m1 1}} {
+    P [expr {$type eq "p" ? "psd" : "nsd"}] $x1 $y1 $x2 $y2
+    P [expr {$type eq "p" ? "psc" : "nsc"}] [expr {$x1+0.14}] [expr {$y1+0.14}] [expr {$x2-0.14}] [expr {$y2-0.14}]
+    P li $x1 $y1 $x2 $y2
+    if {!$m1} return
+    P mcon [expr {$x1+0.165}] [expr {$y1+0.165}] [expr {$x2-0.165}] [expr {$y2-0.165}]
+    P m1 $x1 $y1 $x2 $y2
+}
+
+# ---- check and write a part: Magic's full DRC count, then its GDS ----
+proc finish {cell} {
+    global out
+    load $cell
+    select top cell
+    # the GDS first: Magic's DRC loads a CIF style of its own, which would
+    # write some layers differently (the poly resistor's marker)
+    gds write $out/$cell.gds
+    drc style drc(full)
+    drc euclidean on
+    drc check
+    drc catchup
+    set n 0
+    foreach {why boxes} [drc listall why] {
+        incr n [llength $boxes]
+        set b [lmap v [lindex $boxes 0] { expr {$v/200.0} }]
+        puts "DRC $cell: [llength $boxes] x $why  first at $b um"
+        if {[info exists ::env(DRC_ALL)]} { foreach bb $boxes { puts "   at [lmap v $bb { expr {$v/200.0} }]" } }
+    }
+    puts "DRC $cell: $n errors (Magic, full rules)"
+}
 
 # =============================================================================
 # Part 1: the unit-capacitor array (cell integ_caps)
@@ -189,24 +256,197 @@ L VSS m3 0 $yv0 1 $yv1
 L top m5 [lindex $TOPX 0] $ymin [lindex $TOPX 1] [expr {$ymin+1.6}]
 L vg m4 [lindex $VGX 0] $ymin [lindex $VGX 1] [expr {$ymin+1.6}]
 
-# ---- check and write a part: Magic's full DRC count, then its GDS ----
-proc finish {cell} {
-    global out
-    load $cell
-    select top cell
-    drc style drc(full)
-    drc euclidean on
-    drc check
-    drc catchup
-    set n 0
-    foreach {why boxes} [drc listall why] {
-        incr n [llength $boxes]
-        set b [lmap v [lindex $boxes 0] { expr {$v/200.0} }]
-        puts "DRC $cell: [llength $boxes] x $why  first at $b um"
-    }
-    puts "DRC $cell: $n errors (Magic, full rules)"
-    gds write $out/$cell.gds
-}
 finish integ_caps
-puts "LAYOUT DONE"
-quit -noprompt
+
+# =============================================================================
+# Part 2: the OTA (cell integ_ota), lt_ota
+# =============================================================================
+# Two-stage Miller OTA. Every device is split into unit blocks of the kit's
+# generator (no guard ring of its own), placed in rows whose source/drain
+# strips reach metal2 tracks between the rows through metal1 stubs ("combs"),
+# and whose gate contacts (one side only) reach gate tracks on the other side.
+# Each row ends in a dummy block, all of whose terminals are tied to the row's
+# tap column (a shorted dummy: LVS drops it). From the bottom up:
+#   NMOS row: mirror M3/M4 (D A B B A D, A = M3, B = M4), M6, the p+ taps;
+#   R_z (vertical) and C_c to the right of M6: the Miller branch beside the
+#     second stage, C_c's bottom plate on out;
+#   input pair M1/M2: two rows, common centroid (A B A B A B over B A B A B A);
+#   current sources M5 (tail) and M7 (second-stage load): four rows of the
+#     W2 L2 unit of vbp, symmetric about the middle (M7 M5 M7 ... in each row).
+# Metal2 tracks run along rows; metal3 risers join them up and down.
+
+set upair [device sky130_fd_pr__pfet_01v8_lvt w 10 l 1 nf 2 guard 0 topc 0]  ;# 2 of M1's (M2's) 12 fingers of W = 10
+set ucs   [device sky130_fd_pr__pfet_01v8 w 2 l 2 nf 2 guard 0 topc 0]       ;# 2 copies of lt_bias's W2 L2 unit
+set umir  [device sky130_fd_pr__nfet_01v8 w 6 l 2 nf 1 guard 0 topc 0]       ;# 1 of M3's (M4's) 2 fingers of W = 6
+set um6   [device sky130_fd_pr__nfet_01v8 w 8 l 1.5 nf 4 guard 0 topc 0]     ;# M6: W = 32 in 4 fingers
+set urz   [device sky130_fd_pr__res_high_po_1p41 l 23]                       ;# R_z: 5.6 kOhm at a kit width
+set ucc   [device sky130_fd_pr__cap_mim_m3_1 w 15.7 l 15.7]                  ;# C_c: 0.5 pF
+foreach c [list $upair $ucs] { set dyoff($c) 0.18 }
+foreach c [list $umir $um6] { set dyoff($c) 0.155 }
+set dyoff($urz) 0
+
+load integ_ota
+
+# ---- NMOS row: mirror (diff y 1..7) and M6 (diff y -1..7) ----
+# tracks above it: VSS, out (over M6), n1 (mirror to R_z and M6), n1d
+set yVSS 7.8; set yOUT 8.5; set yN1 9.2; set yN1D 9.9
+set Ym 4.0
+set role {D A B B A D}
+for {set j 0} {$j < 6} {incr j} {
+    set x [expr {2.0 + 3.2*$j}]                   ;# 3.2 pitch: 0.62 between diffusions
+    at $umir $x $Ym
+    set xd [expr {$x + [fx 1 2 0]}]; set xs [expr {$x + [fx 1 2 1]}]
+    switch [lindex $role $j] {
+        D { P m1 [expr {$x-1.3}] [expr {$Ym-3.45}] [expr {$x+1.3}] [expr {$Ym+3.05}] }
+        A { stub $xd [expr {$Ym+2.9}] [expr {$yN1D+0.16}]; v1 $xd $yN1D
+            stub $xs [expr {$Ym+2.9}] [expr {$yVSS+0.16}]; v1 $xs $yVSS
+            P m1 [expr {$xd-0.115}] [expr {$Ym-3.39}] [expr {$xd+0.55}] [expr {$Ym-2.5}] ;# diode: drain to gate }
+        B { stub $xd [expr {$Ym+2.9}] [expr {$yN1+0.16}]; v1 $xd $yN1
+            stub $xs [expr {$Ym+2.9}] [expr {$yVSS+0.16}]; v1 $xs $yVSS }
+    }
+}
+# the four mirror gates share one bar (n1d); the dummies keep their own
+P m1 [expr {5.2-1.26}] [expr {$Ym-3.39}] [expr {14.8+0.98}] [expr {$Ym-3.16}]
+# p+ tap columns left of the mirror, between mirror and M6, right of M6;
+# the dummies' metal1 reaches the taps beside them
+tap p -0.6 0.5 -0.1 8.1
+tap p 19.9 -1.5 20.4 8.1
+tap p 28.8 -1.5 29.3 8.1
+P m1 -0.1 [expr {$Ym-1.0}] 0.7 [expr {$Ym+1.0}]
+P m1 19.3 [expr {$Ym-1.0}] 19.9 [expr {$Ym+1.0}]
+foreach x {-0.35 20.15 29.05} { v1 $x $yVSS }
+# M6 (gate n1, drains out, sources VSS)
+set X6 24.5; set Y6 3.0
+at $um6 $X6 $Y6
+for {set k 0} {$k <= 4} {incr k} {
+    set x [expr {$X6 + [fx 4 1.5 $k]}]
+    set y [expr {$k % 2 ? $yVSS : $yOUT}]
+    stub $x [expr {$Y6+3.9}] [expr {$y+0.16}]; v1 $x $y
+}
+P m1 [expr {$X6-3.415}] [expr {$Y6-4.39}] [expr {$X6+3.415}] [expr {$Y6-4.16}]
+# n1 reaches M6's gate bar from below through a riser at M6's centre
+P m1 [expr {$X6-0.16}] -2.1 [expr {$X6+0.16}] -1.16
+v1 $X6 -1.8; v2 $X6 -1.8
+riser $X6 -2.0 [expr {$yN1+0.2}]; v2 $X6 $yN1
+trk $yVSS -0.6 29.3
+trk $yOUT 20.5 36.6
+trk $yN1 6.9 34.2
+trk $yN1D 3.7 31.4
+
+# ---- R_z (vertical, right of M6) and C_c (right of R_z) ----
+set XR 33.9; set YR 22.8
+at $urz $XR $YR
+P m2 33.6 $yN1 34.2 9.7; v1 $XR 9.45                 ;# bottom end: n1
+v1 $XR 35.3; v2 $XR 35.3; v3 $XR 35.3                ;# top end: nz, up to metal4
+place $ucc 36.4 10.0                                 ;# C_c: bottom plate (metal3) x 36.4.., top (metal4) inside
+P m4 33.5 34.9 38.4 35.7
+P m4 37.6 24.9 38.4 35.7                             ;# nz to C_c's top plate
+
+# ---- input pair: two rows, 8 blocks each (ends are dummies) ----
+# row 1 (y 13..23, gates below), row 2 (y 28..38, turned over, gates above).
+# Each row has its own source/drain tracks (tail, n1d, n1, mirrored about
+# the n+ tap strip between them), so that no comb crosses the other row's.
+set Y1 18.0; set Y2 33.0
+array set gy {1,A 11.9 1,B 11.2 2,A 39.1 2,B 39.8}   ;# gate tracks: A = M1 (inn), B = M2 (inp)
+array set sd {1,tail 23.8 1,A 24.5 1,B 25.2 2,B 25.9 2,A 26.6 2,tail 27.3}  ;# A drains n1d, B drains n1
+set rows {{1 18.0 0 {D A B A B A B D}} {2 33.0 v {D B A B A B A D}}}
+foreach row $rows {
+    lassign $row r Y o roles
+    set s [expr {$o eq "v" ? -1 : 1}]             ;# +1: strips go up from the row
+    for {set j 0} {$j < 8} {incr j} {
+        set x [expr {3.0 + 3.6*$j}]               ;# 3.6 pitch: 0.73 between diffusions
+        at $upair $x $Y $o
+        set k [lindex $roles $j]
+        set ye [expr {$Y + $s*4.9}]               ;# strip end toward the tracks
+        set yg [expr {$Y - $s*5.32}]              ;# gate contacts
+        if {$k eq "D"} {
+            P m1 [expr {$x-1.45}] [expr {min($yg,$ye) - 0.2}] [expr {$x+1.45}] [expr {max($yg,$ye) + 0.2}]
+            continue
+        }
+        foreach dx {-1.29 1.29} { stub [expr {$x+$dx}] $ye [expr {$sd($r,$k) + $s*0.16}]; v1 [expr {$x+$dx}] $sd($r,$k) }
+        stub $x $ye [expr {$sd($r,tail) + $s*0.16}]; v1 $x $sd($r,tail)
+        P m1 [expr {$x-1.125}] [expr {$yg-0.115}] [expr {$x+1.125}] [expr {$yg+0.115}]
+        stub $x $yg [expr {$gy($r,$k) - $s*0.16}]; v1 $x $gy($r,$k)
+    }
+}
+# dummies to the n+ tap columns
+foreach {x1 x2} {1.1 1.6  28.6 30.1} {
+    P m1 $x1 [expr {$Y1-1.0}] $x2 [expr {$Y1+1.0}]
+    P m1 $x1 [expr {$Y2-1.0}] $x2 [expr {$Y2+1.0}]
+}
+tap n 0.6 12.6 1.1 38.4
+tap n 30.1 12.6 30.6 38.4
+tap n 0.6 25.325 30.6 25.775 0
+foreach y {11.2 11.9 39.1 39.8} { trk $y -15.2 27.0 }
+foreach y {23.8 27.3} { trk $y -1.7 26.1 }
+foreach y {24.5 26.6} { trk $y 5.1 31.4 }
+foreach y {25.2 25.9} { trk $y 5.1 32.2 }
+# n1d and n1 risers to the mirror's tracks, right of the pair
+riser 31.2 $yN1D 26.6; foreach y [list $yN1D 24.5 26.6] { v2 31.2 $y }
+riser 32.0 $yN1 25.9;  foreach y [list $yN1 25.2 25.9] { v2 32.0 $y }
+
+# ---- current sources: rows A (y 42.6), B (47.6, turned), C (51.2), D (56.2, turned) ----
+# A, D: 9 blocks (7 5 7 5 7 5 7 between dummies); B, C: 8 (7 5 7 7 5 7);
+# A and B share their source/drain tracks (VDD, tail, out), as do C and D;
+# B and C share a gate track (vbp)
+array set cst {A,VDD 44.4 A,tail 45.1 A,out 45.8 C,VDD 53.0 C,tail 53.7 C,out 54.4}
+set csrows {
+    {42.6 0 -6.8 {D 7 5 7 5 7 5 7 D} A 40.8}
+    {47.6 v -4.0 {D 7 5 7 7 5 7 D} A 49.4}
+    {51.2 0 -4.0 {D 7 5 7 7 5 7 D} C 49.4}
+    {56.2 v -6.8 {D 7 5 7 5 7 5 7 D} C 58.0}
+}
+foreach row $csrows {
+    lassign $row Y o x0 roles tr yg
+    set s [expr {$o eq "v" ? -1 : 1}]
+    set n [llength $roles]
+    for {set j 0} {$j < $n} {incr j} {
+        set x [expr {$x0 + 5.6*$j}]               ;# 5.6 pitch: 0.73 between diffusions
+        at $ucs $x $Y $o
+        set k [lindex $roles $j]
+        set ye [expr {$Y + $s*0.9}]
+        set yp [expr {$Y - $s*1.32}]
+        if {$k eq "D"} {
+            set xa [expr {$j == 0 ? -9.6 : $x-2.5}]
+            set xb [expr {$j == 0 ? $x+2.5 : 40.8}]
+            P m1 $xa [expr {min($yp,$ye) - 0.2}] $xb [expr {max($yp,$ye) + 0.2}]
+            continue
+        }
+        set yd $cst($tr,[expr {$k == 5 ? "tail" : "out"}])
+        foreach dx {-2.29 2.29} { stub [expr {$x+$dx}] $ye [expr {$yd + $s*0.16}]; v1 [expr {$x+$dx}] $yd }
+        stub $x $ye [expr {$cst($tr,VDD) + $s*0.16}]; v1 $x $cst($tr,VDD)
+        P m1 [expr {$x-2.125}] [expr {$yp-0.115}] [expr {$x+2.125}] [expr {$yp+0.115}]
+        stub $x $yp [expr {$yg - $s*0.16}]; v1 $x $yg
+    }
+}
+tap n -10.1 40.6 -9.6 58.4
+tap n 40.8 40.6 41.3 58.4
+foreach y {40.8 49.4 58.0} { trk $y -4.2 38.6 }
+foreach y {44.4 53.0} { trk $y -10.1 41.3; v1 -9.85 $y; v1 41.05 $y }
+foreach y {45.1 53.7} { trk $y -1.8 38.6 }
+foreach y {45.8 54.4} { trk $y -9.0 36.6 }
+# n+ tap strips (local interconnect under the combs) between rows A/B and C/D,
+# so that no p+ diffusion lies 15 um from a tap (LU.3)
+tap n -10.1 44.9 41.3 45.35 0
+tap n -10.1 53.5 41.3 53.95 0
+P nwell 0.2 12.3 31.0 40.6
+P nwell -10.5 40.3 41.7 58.8
+
+# ---- risers: tail, inp, vbp, inn on the left; out on the right; VDD rails ----
+riser -1.5 23.8 53.7;  foreach y {23.8 27.3 45.1 53.7} { v2 -1.5 $y }
+riser -3.1 11.2 39.8;  foreach y {11.2 39.8} { v2 -3.1 $y }
+riser -3.9 40.8 58.0;  foreach y {40.8 49.4 58.0} { v2 -3.9 $y }
+riser -14.8 11.7 39.3; foreach y {11.9 39.1} { v2 -14.8 $y }
+P m3 35.8 $yOUT 36.6 54.6; foreach y [list $yOUT 45.8 54.4] { v2 36.2 $y }
+foreach x {0.85 30.35} {
+    riser $x 12.8 53.2
+    foreach y {13.2 38.0} { v1 $x $y; v2 $x $y }
+    foreach y {44.4 53.0} { v2 $x $y }
+}
+L VDD m3 0.65 20.0 1.05 21.0
+L VSS m2 -0.6 7.6 0.4 8.0
+L inp m3 -3.3 20.0 -2.9 21.0
+L inn m3 -15.0 20.0 -14.6 21.0
+L out m3 35.8 30.0 36.6 31.0
+L vbp m3 -4.1 52.0 -3.7 53.0
+finish integ_ota

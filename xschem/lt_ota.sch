@@ -146,15 +146,16 @@ C {devices/lab_pin.sym} 220 1080 0 1 {name=l28 lab=VDD}
 T {M7 load: 32 unit copies (mult=32), 40 uA: slews C_c + C_L (~1 pF) at ~40 V/us;
 swing vcm +- 0.25 V (0.3 to 0.8 V) keeps M6 and M7 saturated.} 280 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1240 0 0 {name=RZ
-W=1
-L=16
+W=1.41
+L=23
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 1210 0 1 {name=l29 lab=n1}
 C {devices/lab_pin.sym} 200 1270 0 1 {name=l30 lab=nz}
 C {devices/lab_pin.sym} 180 1240 0 0 {name=l31 lab=VSS}
-T {R_z nulling resistor, res_high_po W=1 L=16: 5.6 kOhm (5.0 ff / 6.1 ss), ~3x 1/gm6 (~1.9 kOhm):
+T {R_z nulling resistor, res_high_po W=1.41 L=23 (a kit width; W=1 L=16 had the same 5.57 / 6.11 / 4.96 kOhm
+at tt / ss_cold / ff_hot, W=1.41 L=23 gives 5.57 / 6.12 / 4.95 kOhm): 5.6 kOhm, ~3x 1/gm6 (~1.9 kOhm):
 the Miller zero 1/(2 pi C_c (R_z - 1/gm6)) ~85 MHz is in the left half plane, above the phi2
 crossover (~23 MHz). 4.1 kOhm left 57 deg in reset at ff_hot; 6.1 kOhm flattened the reset loop gain
 near 0 dB at ss_cold (crossover 100-140 MHz over mismatch, PM down to 63 deg); 5.6 kOhm keeps >= 62 deg in both.} 280 1210 0 0 0.2 0.2 {}
