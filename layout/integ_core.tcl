@@ -6,8 +6,8 @@
 # Run headless (make layout):
 #   LAYOUT_OUT=build/layout magic -dnull -noconsole \
 #     -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integ_core.tcl
-# It writes $LAYOUT_OUT/<cell>.gds for each part (integ_caps, integ_ota) and for
-# the whole core (integ_core.gds), and prints Magic's DRC count of each.
+# It writes $LAYOUT_OUT/integ_core.gds, whose cells integ_caps and integ_ota
+# are the first two parts, and prints Magic's DRC count of each part.
 #
 # All coordinates are in um, on the 5 nm grid. Parts are drawn in their own
 # cells with their own origin and joined in the top cell integ_core.
@@ -24,6 +24,12 @@ proc B {x1 y1 x2 y2} {
 proc P {layer x1 y1 x2 y2} { B $x1 $y1 $x2 $y2; paint $layer }
 # A label on a layer (the net's name, on metal, as LVS reads it)
 proc L {text layer x1 y1 x2 y2} { B $x1 $y1 $x2 $y2; label $text c $layer }
+# A port's label: its index is its place in integ_core's .subckt line
+set order {VDD VSS vbp vcm vcm_s vbe1 vbe2 vint t1 t1b t2 t2b v1 v1b v0 v0b a1 a1b a2 a2b rs rsb}
+proc Lp {text layer x1 y1 x2 y2} {
+    L $text $layer $x1 $y1 $x2 $y2
+    port make [expr {[lsearch -exact $::order $text] + 1}]
+}
 # Place a copy of cell with its lower-left (of its fixed box) at x, y
 proc place {cell x y {orient 0}} { B $x $y $x $y; getcell $cell $orient }
 # Generate one kit device and return its cell; its copies are placed with place
@@ -46,8 +52,8 @@ proc at {cell x y {orient 0}} {
 # x of source/drain strip k (0..nf) of a device of nf fingers of length l,
 # from its centre: the generator's finger pitch is l + 0.29 um
 proc fx {nf l k} { expr {($k - $nf/2.0)*($l + 0.29)} }
-# metal1 stub (0.32 wide, enough for a via1) at x from y1 to y2
-proc stub {x y1 y2} { P m1 [expr {$x-0.16}] [expr {min($y1,$y2)}] [expr {$x+0.16}] [expr {max($y1,$y2)}] }
+# metal1 stub (0.32 wide, enough for a via1; 0.23 between 0.15 um gates) at x from y1 to y2
+proc stub {x y1 y2 {w 0.32}} { P m1 [expr {$x-$w/2}] [expr {min($y1,$y2)}] [expr {$x+$w/2}] [expr {max($y1,$y2)}] }
 # vias centred at x, y, each with its own metal pads below and above (0.4 um,
 # 0.32 for metal1, 0.5 for metal3's minimum area), which give the one-sided
 # enclosures that the kit asks
@@ -83,24 +89,29 @@ proc tap {type x1 y1 x2 y2 {m1 1}} {
 
 # ---- check and write a part: Magic's full DRC count, then its GDS ----
 proc finish {cell} {
-    global out
-    load $cell
-    select top cell
-    # the GDS first: Magic's DRC loads a CIF style of its own, which would
-    # write some layers differently (the poly resistor's marker)
-    gds write $out/$cell.gds
+    lappend ::parts $cell
+}
+# Magic's full DRC of each part, once the GDS is written: after loading the
+# drc(full) style, and on a second write of the same cell, Magic leaves the
+# poly resistor's RPM marker out of its GDS (R_z then extracts as a generic
+# poly resistor). So the GDS is written once, whole; the parts are its cells.
+proc drcparts {} {
     drc style drc(full)
     drc euclidean on
-    drc check
-    drc catchup
-    set n 0
-    foreach {why boxes} [drc listall why] {
-        incr n [llength $boxes]
-        set b [lmap v [lindex $boxes 0] { expr {$v/200.0} }]
-        puts "DRC $cell: [llength $boxes] x $why  first at $b um"
-        if {[info exists ::env(DRC_ALL)]} { foreach bb $boxes { puts "   at [lmap v $bb { expr {$v/200.0} }]" } }
+    foreach cell $::parts {
+        load $cell
+        select top cell
+        drc check
+        drc catchup
+        set n 0
+        foreach {why boxes} [drc listall why] {
+            incr n [llength $boxes]
+            set b [lmap v [lindex $boxes 0] { expr {$v/200.0} }]
+            puts "DRC $cell: [llength $boxes] x $why  first at $b um"
+            if {[info exists ::env(DRC_ALL)]} { foreach bb $boxes { puts "   at [lmap v $bb { expr {$v/200.0} }]" } }
+        }
+        puts "DRC $cell: $n errors (Magic, full rules)"
     }
-    puts "DRC $cell: $n errors (Magic, full rules)"
 }
 
 # =============================================================================
@@ -450,3 +461,150 @@ L inn m3 -15.0 20.0 -14.6 21.0
 L out m3 35.8 30.0 36.6 31.0
 L vbp m3 -4.1 52.0 -3.7 53.0
 finish integ_ota
+
+# =============================================================================
+# Part 3: the switches and the joining (top cell integ_core)
+# =============================================================================
+# The array sits at the origin; the OTA below it (its origin at 12, -66);
+# the seven transmission gates in a column left of the array's buses, one
+# slot each, from the top: t1 t2 rs v1 v0 a1 a2. In a slot the PMOS (in one
+# n-well strip shared by all slots, x -35.4..-31.9) stands left of the lvt
+# NMOS; both gates reach their enable tracks below the devices, and each
+# enable pair (en, enb) runs side by side from the left edge, where its
+# ports are, to its gate. Above the devices, track a (the switch's side on
+# the array) runs right to its bus, track b left to its port (or to a bus).
+# Between the array and the switches only the buses run: cvb, cab, vint
+# (metal3), top (metal5), vg (metal4); the enable and clock lines stay left
+# of x -31 and away from top and vg.
+
+load integ_core
+getcell integ_caps child 0 0 parent 0 0
+getcell integ_ota child 0 0 parent [expr {12*200}] [expr {-66*200}]
+set OX 12.0; set OY -66.0
+
+# each switch: name, a net, b net, NMOS (Wn, nf), PMOS Wp, L (lt_tg sizes of spice/integ_core.spice)
+set tgs {
+    {t1 top vcm_s 2 1 2    0.15}
+    {t2 top vg    2 1 2    0.15}
+    {rs vg  vint  1 1 1    0.15}
+    {v1 cvb vbe1  2 1 0.42 0.35}
+    {v0 cvb VSS   1 1 0.42 0.15}
+    {a1 cab vbe1  12 4 0.42 0.35}
+    {a2 cab vbe2  12 4 0.42 0.35}
+}
+# where a net's track ends on the right: its bus (x) and the vias up to it
+array set busend {cvb {-10.8 2} cab {-9.4 2} vint {-8.0 2} vg {-2.4 4} top {-5.9 5}}
+set XL -40.0; set XP -33.0; set XN -27.0
+array set tgcell {}
+set y 48.0
+foreach tg $tgs {
+    lassign $tg n na nb wn nf wp l
+    set wf [expr {$wn/double($nf)}]
+    set key n,$wf,$nf,$l
+    if {![info exists tgcell($key)]} {
+        set tgcell($key) [device sky130_fd_pr__nfet_01v8_lvt w $wf l $l nf $nf guard 0 topc 0]
+        set dyoff($tgcell($key)) 0.155
+    }
+    set cn $tgcell($key)
+    set key p,$wp,$l
+    if {![info exists tgcell($key)]} {
+        set tgcell($key) [device sky130_fd_pr__pfet_01v8 w $wp l $l nf 1 guard 0 topc 0]
+        set dyoff($tgcell($key)) 0.18
+    }
+    set cp $tgcell($key)
+    load integ_core
+    set h [expr {max($wf,$wp)}]
+    set y0 [expr {$y - 4.2 - $h}]                 ;# slot: 4.2 um of tracks and gaps plus the devices
+    set yb [expr {$y0 + 2.2}]                     ;# bottom of both diffusions
+    set yen [expr {$y0 + 0.5}]; set yenb [expr {$y0 + 1.2}]
+    set ya [expr {$yb + $h + 0.6}]; set ybt [expr {$ya + 0.7}]
+    set sw [expr {$l < 0.3 ? 0.23 : 0.32}]        ;# narrower combs between 0.15 um gates
+    at $cp $XP [expr {$yb + $wp/2.0}]
+    at $cn $XN [expr {$yb + $wf/2.0}]
+    # PMOS: strip 0 to b, strip 1 to a; gate to enb
+    set pb [expr {$XP + [fx 1 $l 0]}]; set pa [expr {$XP + [fx 1 $l 1]}]
+    stub $pb [expr {$yb + $wp - 0.1}] [expr {$ybt + 0.16}] $sw; v1 $pb $ybt
+    stub $pa [expr {$yb + $wp - 0.1}] [expr {$ya + 0.16}] $sw;  v1 $pa $ya
+    stub $XP [expr {$yb - 0.32}] [expr {$yenb - 0.16}] $sw;     v1 $XP $yenb
+    # NMOS: even strips to a, odd to b; gate (a bar across the fingers) to en
+    set xa {}; set xb {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$XN + [fx $nf $l $k]}]
+        set t [expr {$k % 2 ? $ybt : $ya}]
+        stub $x [expr {$yb + $wf - 0.1}] [expr {$t + 0.16}] $sw; v1 $x $t
+        lappend [expr {$k % 2 ? "xb" : "xa"}] $x
+    }
+    set gw [expr {$nf == 1 ? 0.16 : ($nf/2.0 - 0.5)*($l + 0.29) + $l/2 - 0.02}]
+    P m1 [expr {$XN - $gw}] [expr {$yb - 0.39}] [expr {$XN + $gw}] [expr {$yb - 0.16}]
+    stub $XN [expr {$yb - 0.275}] [expr {$yen - 0.16}] $sw; v1 $XN $yen
+    # enable pair from the left edge
+    trk $yen $XL [expr {$XN + 0.2}]
+    trk $yenb $XL [expr {$XP + 0.2}]
+    Lp $n m2 $XL [expr {$yen-0.2}] [expr {$XL+0.6}] [expr {$yen+0.2}]
+    Lp ${n}b m2 $XL [expr {$yenb-0.2}] [expr {$XL+0.6}] [expr {$yenb+0.2}]
+    # track a: to its bus on the right
+    lassign $busend($na) xe lv
+    trk $ya [expr {$pa - 0.2}] [expr {$xe + 0.2}]
+    # track b: to its bus on the right, to the VSS taps, or to its port on the left
+    if {[info exists busend($nb)]} {
+        lassign $busend($nb) xbe lvb
+        trk $ybt [expr {$pb - 0.2}] [expr {$xbe + 0.2}]
+        set ends [list $xe $ya $lv $xbe $ybt $lvb]
+    } elseif {$nb eq "VSS"} {
+        trk $ybt [expr {$pb - 0.2}] -24.3; v1 -24.55 $ybt
+        set ends [list $xe $ya $lv]
+    } else {
+        trk $ybt $XL [expr {[lindex $xb end] + 0.2}]
+        set ends [list $xe $ya $lv]
+    }
+    foreach {xe ye lv} $ends {
+        if {$lv >= 3} { v2 $xe $ye; v3 $xe $ye } else { v2 $xe $ye }
+        if {$lv == 5} { P m4 [expr {$xe-0.59}] [expr {$ye-0.59}] [expr {$xe+0.59}] [expr {$ye+0.59}]; P via4 [expr {$xe-0.59}] [expr {$ye-0.59}] [expr {$xe+0.59}] [expr {$ye+0.59}] }
+    }
+    set yb_($n) $ybt
+    set y $y0
+}
+puts "switch column from y [fmt $y] to 48"
+# n-well strip with its n+ taps (VDD), p+ taps of the NMOS (VSS)
+P nwell -35.4 [expr {$y + 0.2}] -31.9 47.8
+tap n -35.0 -16.2 -34.5 47.6
+tap p -24.8 -14.2 -24.3 47.6
+P nwell -35.4 -16.4 -34.1 [expr {$y + 0.3}]
+# buses extended to the switch tracks: top (metal5) up to t1's track
+P m5 -6.8 43.0 -5.0 47.6
+# vbe1 feeds v1 and a1: their b tracks join at the left edge
+riser -39.6 $yb_(a1) $yb_(v1); v2 -39.6 $yb_(a1); v2 -39.6 $yb_(v1)
+
+# ---- joining: vg to the OTA's - input, vint to its output, supplies ----
+# vg: the OTA's inn riser (x -2.8) runs up under the vg bus and joins it
+riser -2.8 [expr {$OY + 39.1}] 6.0; v3 -2.8 5.8
+# vint: the vint bus runs down to the OTA's upper out track, extended left
+P m3 -8.4 -11.9 -7.6 4.6
+trk [expr {$OY + 54.4}] -8.4 [expr {$OX - 9.0 + 0.4}]; v2 -8.0 [expr {$OY + 54.4}]
+# VSS: the array's dummy ring strip, the switches' p+ taps and the OTA's VSS
+# track meet on a metal3 line at x 0.7
+riser 0.7 [expr {$OY + 7.8}] -3.3; v2 0.7 [expr {$OY + 7.8}]
+trk [expr {$OY + 7.8}] 0.45 [expr {$OX - 0.6}]
+trk -14.0 -24.8 0.95; v1 -24.55 -14.0; v2 0.7 -14.0
+# VDD: the switches' n+ taps to the OTA's current-source tap column
+trk -16.0 -35.0 2.4; v1 -34.75 -16.0; v1 [expr {$OX - 9.85}] -16.0
+
+# ---- the other ports (the enables are labelled above) ----
+foreach {name layer x1 y1 x2 y2} [list \
+    VDD m3 [expr {$OX+0.6}] -45 [expr {$OX+1.1}] -44 \
+    VSS m3 0.45 -30 0.95 -29 \
+    vbp m3 [expr {$OX-4.15}] -12 [expr {$OX-3.65}] -11 \
+    vcm m3 [expr {$OX-3.35}] -40 [expr {$OX-2.85}] -39 \
+    vcm_s m2 $XL [expr {$yb_(t1)-0.2}] [expr {$XL+0.6}] [expr {$yb_(t1)+0.2}] \
+    vbe1 m3 -39.85 [expr {$yb_(a1)+2}] -39.35 [expr {$yb_(a1)+3}] \
+    vbe2 m2 $XL [expr {$yb_(a2)-0.2}] [expr {$XL+0.6}] [expr {$yb_(a2)+0.2}] \
+    vint m3 -8.4 -6 -7.6 -5 ] {
+    Lp $name $layer $x1 $y1 $x2 $y2
+}
+finish integ_core
+load integ_core
+select top cell
+gds write $out/integ_core.gds
+drcparts
+puts "LAYOUT DONE"
+quit -noprompt

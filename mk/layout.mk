@@ -1,9 +1,9 @@
 # Letherm layout: the integrator core drawn in Magic from layout/integ_core.tcl.
 # Included by the project's Makefile (BUILD is set there).
 #
-# make layout   build/layout/integ_core.gds (and the parts' GDS, integ_caps.gds,
-#               integ_ota.gds), from the kit's device generators; the log
-#               (build/layout/magic.log) has Magic's DRC count of each part.
+# make layout   build/layout/integ_core.gds (its cells integ_caps and integ_ota
+#               are the array and the OTA), from the kit's device generators;
+#               the log (build/layout/magic.log) has Magic's DRC count of each part.
 #
 # The GDS is built, never committed. signoff/letherm.toml and
 # signoff/integ_core.toml read build/layout/integ_core.gds, so `make netlists`
