@@ -165,12 +165,16 @@ proc tabband {r d1 d2} {
     return [list [expr {$y0 + $S + $d1}] [expr {$y0 + $S + $d2}]]
 }
 
-# Bottom-plate tracks in metal2 under each row's tabs, run out to the left:
-# track A at 0-0.4 um into the tab, track B (row r3 only: cvb) at 0.65-1.05 um.
-# A via2 in each active unit's tab drops its bottom plate onto its net's track
-# (0.1 um clear of the MIM: capm.8). Buses on the left (x < 0) join them.
-# bottom-plate buses (metal3, 0.8 um, vertical) left of the top-plate buses
-array set busx {vint -8.4 cab -9.8 cvb -11.2}
+# Bottom-plate tracks in metal2 under each row's tabs: track A at 0-0.4 um
+# into the tab, track B (row r3 only: cvb) at 0.65-1.05 um. A via2 in each
+# active unit's tab drops its bottom plate onto its net's track (0.1 um clear
+# of the MIM: capm.8). C_A's and C_V's tracks run out to the right, to their
+# buses and switches there; C_I's (vint) to the left, with the top-plate
+# buses and their switches: so no top-plate line (top, vg) crosses a bus of
+# C_V or C_A, which would add to C_V (100 fF) what it adds to C_A (1.1 pF).
+# bottom-plate buses (metal3, 0.8 um, vertical): vint left of the top-plate
+# buses, cab and cvb right of the array (1.5 um from the last MIM: capm.11)
+array set busx {vint -8.4 cab 64.6 cvb 66.0}
 set XEND [expr {8*$PX + $S}]
 array set net {A cab V cvb I vint}
 array set trk {A {0 0.4} V {0.65 1.05} I {0 0.4}}
@@ -205,12 +209,12 @@ for {set r 0} {$r < 7} {incr r} {
     set ka [string index $row 1]
     lassign [tabband $r {*}$trk($ka)] ya yb
     set bx $busx($net($ka))
-    P m2 $bx $ya $XEND $yb
+    if {$bx < 0} { P m2 $bx $ya $XEND $yb } else { P m2 $PX $ya [expr {$bx+0.8}] $yb }
     P via2 [expr {$bx+0.1}] $ya [expr {$bx+0.7}] $yb
     if {[string first V $row] >= 0} {
         lassign [tabband $r {*}$trk(V)] ya yb
         set bx $busx(cvb)
-        P m2 $bx $ya [expr {5*$PX+$S}] $yb
+        P m2 [expr {4*$PX}] $ya [expr {$bx+0.8}] $yb
         P via2 [expr {$bx+0.1}] $ya [expr {$bx+0.7}] $yb
     }
 }
@@ -465,40 +469,46 @@ finish integ_ota
 # =============================================================================
 # Part 3: the switches and the joining (top cell integ_core)
 # =============================================================================
-# The array sits at the origin; the OTA below it (its origin at 12, -66);
-# the seven transmission gates in a column left of the array's buses, one
-# slot each, from the top: t1 t2 rs v1 v0 a1 a2. In a slot the PMOS (in one
-# n-well strip shared by all slots, x -35.4..-31.9) stands left of the lvt
-# NMOS; both gates reach their enable tracks below the devices, and each
-# enable pair (en, enb) runs side by side from the left edge, where its
-# ports are, to its gate. Above the devices, track a (the switch's side on
-# the array) runs right to its bus, track b left to its port (or to a bus).
-# Between the array and the switches only the buses run: cvb, cab, vint
-# (metal3), top (metal5), vg (metal4); the enable and clock lines stay left
-# of x -31 and away from top and vg.
+# The array sits at the origin; the OTA below it (its origin at 12, -66).
+# The seven transmission gates stand in two columns, one slot each: left of
+# the array, with the top-plate buses, t1 t2 rs (top, vg, vint); right of it,
+# with the buses of C_V and C_A, v1 v0 a1 a2. In a slot the PMOS (in an n-well
+# strip shared by its column) stands on the outer side, the lvt NMOS on the
+# inner; both gates reach their enable tracks below the devices, and each
+# enable pair (en, enb) runs side by side from the layout's edge, where its
+# ports are, to its gate. Above the devices, track a (the switch's side on the
+# array) runs inward to its bus, track b outward to its port (or to a bus or
+# the substrate taps). Between the array and the switches only the buses run;
+# the enable lines stay in the switch columns, away from top and vg.
 
 load integ_core
 getcell integ_caps child 0 0 parent 0 0
 getcell integ_ota child 0 0 parent [expr {12*200}] [expr {-66*200}]
 set OX 12.0; set OY -66.0
 
-# each switch: name, a net, b net, NMOS (Wn, nf), PMOS Wp, L (lt_tg sizes of spice/integ_core.spice)
+# each switch: name, column (-1 left, 1 right), a net, b net, NMOS Wn and
+# fingers, PMOS Wp, L (lt_tg's sizes in spice/integ_core.spice)
 set tgs {
-    {t1 top vcm_s 2 1 2    0.15}
-    {t2 top vg    2 1 2    0.15}
-    {rs vg  vint  1 1 1    0.15}
-    {v1 cvb vbe1  2 1 0.42 0.35}
-    {v0 cvb VSS   1 1 0.42 0.15}
-    {a1 cab vbe1  12 4 0.42 0.35}
-    {a2 cab vbe2  12 4 0.42 0.35}
+    {t1 -1 top vcm_s 2  1 2    0.15}
+    {t2 -1 top vg    2  1 2    0.15}
+    {rs -1 vg  vint  1  1 1    0.15}
+    {a1  1 cab vbe1  12 4 0.42 0.35}
+    {a2  1 cab vbe2  12 4 0.42 0.35}
+    {v1  1 cvb vbe1  2  1 0.42 0.35}
+    {v0  1 cvb VSS   1  1 0.42 0.15}
 }
-# where a net's track ends on the right: its bus (x) and the vias up to it
-array set busend {cvb {-10.8 2} cab {-9.4 2} vint {-8.0 2} vg {-2.4 4} top {-5.9 5}}
-set XL -40.0; set XP -33.0; set XN -27.0
+# where a track ends: a bus (x, and the metal level of the bus), an edge
+# (port), or the column's p+ taps (VSS)
+array set dest {top {-5.9 5} vg {-2.4 4} vint {-8.0 3} cab {65.0 3} cvb {66.4 3}}
+array set edge {-1 -40.0 1 85.0}
+array set XPc {-1 -33.0 1 78.0}                   ;# PMOS centres
+array set XNc {-1 -27.0 1 72.0}                   ;# NMOS centres
+array set XT  {-1 -24.55 1 69.55}                 ;# p+ tap columns (VSS)
+array set ytop {-1 48.0 1 46.0}                   ;# slots from here down: the right column's
+                                                  ;# track a clears row r3's cvb track
 array set tgcell {}
-set y 48.0
 foreach tg $tgs {
-    lassign $tg n na nb wn nf wp l
+    lassign $tg n side na nb wn nf wp l
     set wf [expr {$wn/double($nf)}]
     set key n,$wf,$nf,$l
     if {![info exists tgcell($key)]} {
@@ -513,21 +523,24 @@ foreach tg $tgs {
     }
     set cp $tgcell($key)
     load integ_core
+    set XP $XPc($side); set XN $XNc($side); set XE $edge($side)
     set h [expr {max($wf,$wp)}]
-    set y0 [expr {$y - 4.2 - $h}]                 ;# slot: 4.2 um of tracks and gaps plus the devices
+    set y0 [expr {$ytop($side) - 4.2 - $h}]       ;# slot: 4.2 um of tracks and gaps plus the devices
+    set ytop($side) $y0
     set yb [expr {$y0 + 2.2}]                     ;# bottom of both diffusions
     set yen [expr {$y0 + 0.5}]; set yenb [expr {$y0 + 1.2}]
     set ya [expr {$yb + $h + 0.6}]; set ybt [expr {$ya + 0.7}]
     set sw [expr {$l < 0.3 ? 0.23 : 0.32}]        ;# narrower combs between 0.15 um gates
     at $cp $XP [expr {$yb + $wp/2.0}]
     at $cn $XN [expr {$yb + $wf/2.0}]
-    # PMOS: strip 0 to b, strip 1 to a; gate to enb
-    set pb [expr {$XP + [fx 1 $l 0]}]; set pa [expr {$XP + [fx 1 $l 1]}]
-    stub $pb [expr {$yb + $wp - 0.1}] [expr {$ybt + 0.16}] $sw; v1 $pb $ybt
-    stub $pa [expr {$yb + $wp - 0.1}] [expr {$ya + 0.16}] $sw;  v1 $pa $ya
-    stub $XP [expr {$yb - 0.32}] [expr {$yenb - 0.16}] $sw;     v1 $XP $yenb
-    # NMOS: even strips to a, odd to b; gate (a bar across the fingers) to en
-    set xa {}; set xb {}
+    # PMOS: inner strip to a, outer to b; gate to enb. NMOS: even strips to a,
+    # odd to b; gate (a bar across the fingers) to en
+    set s0 [expr {$XP + [fx 1 $l 0]}]; set s1 [expr {$XP + [fx 1 $l 1]}]
+    set xa [list [expr {$side < 0 ? $s1 : $s0}]]
+    set xb [list [expr {$side < 0 ? $s0 : $s1}]]
+    foreach x $xa { stub $x [expr {$yb + $wp - 0.1}] [expr {$ya + 0.16}] $sw; v1 $x $ya }
+    foreach x $xb { stub $x [expr {$yb + $wp - 0.1}] [expr {$ybt + 0.16}] $sw; v1 $x $ybt }
+    stub $XP [expr {$yb - 0.32}] [expr {$yenb - 0.16}] $sw; v1 $XP $yenb
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$XN + [fx $nf $l $k]}]
         set t [expr {$k % 2 ? $ybt : $ya}]
@@ -537,43 +550,37 @@ foreach tg $tgs {
     set gw [expr {$nf == 1 ? 0.16 : ($nf/2.0 - 0.5)*($l + 0.29) + $l/2 - 0.02}]
     P m1 [expr {$XN - $gw}] [expr {$yb - 0.39}] [expr {$XN + $gw}] [expr {$yb - 0.16}]
     stub $XN [expr {$yb - 0.275}] [expr {$yen - 0.16}] $sw; v1 $XN $yen
-    # enable pair from the left edge
-    trk $yen $XL [expr {$XN + 0.2}]
-    trk $yenb $XL [expr {$XP + 0.2}]
-    Lp $n m2 $XL [expr {$yen-0.2}] [expr {$XL+0.6}] [expr {$yen+0.2}]
-    Lp ${n}b m2 $XL [expr {$yenb-0.2}] [expr {$XL+0.6}] [expr {$yenb+0.2}]
-    # track a: to its bus on the right
-    lassign $busend($na) xe lv
-    trk $ya [expr {$pa - 0.2}] [expr {$xe + 0.2}]
-    # track b: to its bus on the right, to the VSS taps, or to its port on the left
-    if {[info exists busend($nb)]} {
-        lassign $busend($nb) xbe lvb
-        trk $ybt [expr {$pb - 0.2}] [expr {$xbe + 0.2}]
-        set ends [list $xe $ya $lv $xbe $ybt $lvb]
-    } elseif {$nb eq "VSS"} {
-        trk $ybt [expr {$pb - 0.2}] -24.3; v1 -24.55 $ybt
-        set ends [list $xe $ya $lv]
-    } else {
-        trk $ybt $XL [expr {[lindex $xb end] + 0.2}]
-        set ends [list $xe $ya $lv]
-    }
-    foreach {xe ye lv} $ends {
-        if {$lv >= 3} { v2 $xe $ye; v3 $xe $ye } else { v2 $xe $ye }
-        if {$lv == 5} { P m4 [expr {$xe-0.59}] [expr {$ye-0.59}] [expr {$xe+0.59}] [expr {$ye+0.59}]; P via4 [expr {$xe-0.59}] [expr {$ye-0.59}] [expr {$xe+0.59}] [expr {$ye+0.59}] }
+    # enable pair from the edge
+    trk $yen [expr {min($XE,$XN) - 0.2}] [expr {max($XE,$XN) + 0.2}]
+    trk $yenb [expr {min($XE,$XP) - 0.2}] [expr {max($XE,$XP) + 0.2}]
+    set xl [expr {$side < 0 ? $XE : $XE - 0.6}]
+    Lp $n m2 $xl [expr {$yen-0.2}] [expr {$xl+0.6}] [expr {$yen+0.2}]
+    Lp ${n}b m2 $xl [expr {$yenb-0.2}] [expr {$xl+0.6}] [expr {$yenb+0.2}]
+    # tracks a and b, each to its end: a bus (with its vias), the taps, or the edge
+    foreach {tn y xs} [list $na $ya $xa $nb $ybt $xb] {
+        if {[info exists dest($tn)]} { lassign $dest($tn) xe lv } elseif {$tn eq "VSS"} { set xe $XT($side); set lv 1 } else { set xe $XE; set lv 0 }
+        set all [concat $xs $xe]
+        trk $y [expr {[tcl::mathfunc::min {*}$all] - 0.2}] [expr {[tcl::mathfunc::max {*}$all] + 0.2}]
+        if {$lv == 1} { v1 $xe $y }
+        if {$lv >= 3} { v2 $xe $y }
+        if {$lv >= 4} { v3 $xe $y }
+        if {$lv == 5} { P m4 [expr {$xe-0.59}] [expr {$y-0.59}] [expr {$xe+0.59}] [expr {$y+0.59}]; P via4 [expr {$xe-0.59}] [expr {$y-0.59}] [expr {$xe+0.59}] [expr {$y+0.59}] }
     }
     set yb_($n) $ybt
-    set y $y0
 }
-puts "switch column from y [fmt $y] to 48"
-# n-well strip with its n+ taps (VDD), p+ taps of the NMOS (VSS)
-P nwell -35.4 [expr {$y + 0.2}] -31.9 47.8
+puts "switch columns down to y [fmt $ytop(-1)] (left), [fmt $ytop(1)] (right)"
+# n-well strips with their n+ taps (VDD), p+ taps of the NMOS (VSS)
+P nwell -35.4 -16.4 -31.9 47.8
 tap n -35.0 -16.2 -34.5 47.6
 tap p -24.8 -14.2 -24.3 47.6
-P nwell -35.4 -16.4 -34.1 [expr {$y + 0.3}]
-# buses extended to the switch tracks: top (metal5) up to t1's track
+P nwell 76.6 -16.4 80.4 45.8
+tap n 79.5 -16.2 80.0 45.6
+tap p 69.3 -3.8 69.8 45.6
+# the top bus (metal5) reaches t1's track, the cab bus (metal3) a1's
 P m5 -6.8 43.0 -5.0 47.6
-# vbe1 feeds v1 and a1: their b tracks join at the left edge
-riser -39.6 $yb_(a1) $yb_(v1); v2 -39.6 $yb_(a1); v2 -39.6 $yb_(v1)
+P m3 64.6 43.0 65.4 45.0
+# vbe1 feeds a1 and v1: their b tracks join at the right edge
+riser 84.6 $yb_(a1) $yb_(v1); v2 84.6 $yb_(a1); v2 84.6 $yb_(v1)
 
 # ---- joining: vg to the OTA's - input, vint to its output, supplies ----
 # vg: the OTA's inn riser (x -2.8) runs up under the vg bus and joins it
@@ -586,8 +593,11 @@ trk [expr {$OY + 54.4}] -8.4 [expr {$OX - 9.0 + 0.4}]; v2 -8.0 [expr {$OY + 54.4
 riser 0.7 [expr {$OY + 7.8}] -3.3; v2 0.7 [expr {$OY + 7.8}]
 trk [expr {$OY + 7.8}] 0.45 [expr {$OX - 0.6}]
 trk -14.0 -24.8 0.95; v1 -24.55 -14.0; v2 0.7 -14.0
-# VDD: the switches' n+ taps to the OTA's current-source tap column
+# VDD: the switches' n+ taps to the OTA's current-source tap columns
 trk -16.0 -35.0 2.4; v1 -34.75 -16.0; v1 [expr {$OX - 9.85}] -16.0
+trk -16.0 [expr {$OX + 40.85}] 80.0; v1 79.75 -16.0; v1 [expr {$OX + 41.05}] -16.0
+# VSS on the right: the array's dummy-ring strip runs on to the p+ taps
+P m3 63.0 -4.0 69.8 -3.2; v1 69.55 -3.6; v2 69.55 -3.6
 
 # ---- the other ports (the enables are labelled above) ----
 foreach {name layer x1 y1 x2 y2} [list \
@@ -595,9 +605,9 @@ foreach {name layer x1 y1 x2 y2} [list \
     VSS m3 0.45 -30 0.95 -29 \
     vbp m3 [expr {$OX-4.15}] -12 [expr {$OX-3.65}] -11 \
     vcm m3 [expr {$OX-3.35}] -40 [expr {$OX-2.85}] -39 \
-    vcm_s m2 $XL [expr {$yb_(t1)-0.2}] [expr {$XL+0.6}] [expr {$yb_(t1)+0.2}] \
-    vbe1 m3 -39.85 [expr {$yb_(a1)+2}] -39.35 [expr {$yb_(a1)+3}] \
-    vbe2 m2 $XL [expr {$yb_(a2)-0.2}] [expr {$XL+0.6}] [expr {$yb_(a2)+0.2}] \
+    vcm_s m2 -40.0 [expr {$yb_(t1)-0.2}] -39.4 [expr {$yb_(t1)+0.2}] \
+    vbe1 m3 84.35 [expr {$yb_(v1)+2}] 84.85 [expr {$yb_(v1)+3}] \
+    vbe2 m2 84.4 [expr {$yb_(a2)-0.2}] 85.0 [expr {$yb_(a2)+0.2}] \
     vint m3 -8.4 -6 -7.6 -5 ] {
     Lp $name $layer $x1 $y1 $x2 $y2
 }
