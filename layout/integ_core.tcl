@@ -259,9 +259,13 @@ for {set r 1} {$r < 6} {incr r} {
 # Bottom-plate buses: each net's tracks end on its own bus with a via2
 set ybus0 [expr {[lindex $ry 1] - 2.0}]
 set ybus1 [expr {[lindex $ry 5] + $S + $T + 0.5}]
+# (cvb's only as long as row r3's track and v1's and v0's tracks need: the
+# charge that C_V's bottom plate draws from vbe1 grows with its wiring)
+array set busy [list vint [list $ybus0 $ybus1] cab [list $ybus0 $ybus1] cvb {23.5 30.7}]
 foreach n {vint cab cvb} {
-    P m3 $busx($n) $ybus0 [expr {$busx($n)+0.8}] $ybus1
-    L $n m3 $busx($n) $ybus0 [expr {$busx($n)+0.8}] [expr {$ybus0+0.8}]
+    lassign $busy($n) y0 y1
+    P m3 $busx($n) $y0 [expr {$busx($n)+0.8}] $y1
+    L $n m3 $busx($n) $y0 [expr {$busx($n)+0.8}] [expr {$y0+0.8}]
 }
 # The dummy ring to VSS: metal3 stubs from row r0's tabs to a VSS strip below
 set yv0 -4.0; set yv1 -3.2
@@ -295,7 +299,7 @@ set ucs   [device sky130_fd_pr__pfet_01v8 w 2 l 2 nf 2 guard 0 topc 0]       ;# 
 set umir  [device sky130_fd_pr__nfet_01v8 w 6 l 2 nf 1 guard 0 topc 0]       ;# 1 of M3's (M4's) 2 fingers of W = 6
 set um6   [device sky130_fd_pr__nfet_01v8 w 8 l 1.5 nf 4 guard 0 topc 0]     ;# M6: W = 32 in 4 fingers
 set urz   [device sky130_fd_pr__res_high_po_1p41 l 23]                       ;# R_z: 5.6 kOhm at a kit width
-set ucc   [device sky130_fd_pr__cap_mim_m3_1 w 15.7 l 15.7]                  ;# C_c: 0.5 pF
+set ucc   [device sky130_fd_pr__cap_mim_m3_1 w 17.2 l 17.2]                  ;# C_c: 0.6 pF
 foreach c [list $upair $ucs] { set dyoff($c) 0.18 }
 foreach c [list $umir $um6] { set dyoff($c) 0.155 }
 set dyoff($urz) 0
@@ -303,8 +307,10 @@ set dyoff($urz) 0
 load integ_ota
 
 # ---- NMOS row: mirror (diff y 1..7) and M6 (diff y -1..7) ----
-# tracks above it: VSS, out (over M6), n1 (mirror to R_z and M6), n1d
-set yVSS 7.8; set yOUT 8.5; set yN1 9.2; set yN1D 9.9
+# tracks above it: VSS; n1d (over the mirror) and out (over M6) on one level;
+# n1 (mirror to R_z and M6) a track further up, clear of n1d: a coupling from
+# n1 into the mirror's node comes back to n1 through M4, so it loads n1 twice
+set yVSS 7.8; set yOUT 8.5; set yN1D 8.5; set yN1 9.9
 set Ym 4.0
 set role {D A B B A D}
 for {set j 0} {$j < 6} {incr j} {
@@ -346,12 +352,12 @@ riser $X6 -2.0 [expr {$yN1+0.2}]; v2 $X6 $yN1
 trk $yVSS -0.6 29.3
 trk $yOUT 20.5 36.6
 trk $yN1 6.9 34.2
-trk $yN1D 3.7 31.4
+trk $yN1D 2.75 14.0
 
 # ---- R_z (vertical, right of M6) and C_c (right of R_z) ----
 set XR 33.9; set YR 22.8
 at $urz $XR $YR
-P m2 33.6 $yN1 34.2 9.7; v1 $XR 9.45                 ;# bottom end: n1
+v1 $XR $yN1                                          ;# bottom end: n1
 v1 $XR 35.3; v2 $XR 35.3; v3 $XR 35.3                ;# top end: nz, up to metal4
 place $ucc 36.4 10.0                                 ;# C_c: bottom plate (metal3) x 36.4.., top (metal4) inside
 P m4 33.5 34.9 38.4 35.7
@@ -359,11 +365,13 @@ P m4 37.6 24.9 38.4 35.7                             ;# nz to C_c's top plate
 
 # ---- input pair: two rows, 8 blocks each (ends are dummies) ----
 # row 1 (y 13..23, gates below), row 2 (y 28..38, turned over, gates above).
-# Each row has its own source/drain tracks (tail, n1d, n1, mirrored about
-# the n+ tap strip between them), so that no comb crosses the other row's.
+# Each row has its own source/drain tracks, tail between n1d and n1 (mirrored
+# about the n+ tap strip between the rows), so that no comb crosses the other
+# row's and n1 runs beside n1d nowhere. The gate tracks of inn (vg) and inp
+# (vcm) keep a track's gap between them.
 set Y1 18.0; set Y2 33.0
-array set gy {1,A 11.9 1,B 11.2 2,A 39.1 2,B 39.8}   ;# gate tracks: A = M1 (inn), B = M2 (inp)
-array set sd {1,tail 23.8 1,A 24.5 1,B 25.2 2,B 25.9 2,A 26.6 2,tail 27.3}  ;# A drains n1d, B drains n1
+array set gy {1,A 11.9 1,B 10.9 2,A 38.9 2,B 39.9}   ;# gate tracks: A = M1 (inn), B = M2 (inp)
+array set sd {1,A 23.8 1,tail 24.5 1,B 25.2 2,B 25.9 2,tail 26.6 2,A 27.3}  ;# A drains n1d, B drains n1
 set rows {{1 18.0 0 {D A B A B A B D}} {2 33.0 v {D B A B A B A D}}}
 foreach row $rows {
     lassign $row r Y o roles
@@ -392,19 +400,20 @@ foreach {x1 x2} {1.1 1.6  28.6 30.1} {
 tap n 0.6 12.6 1.1 38.4
 tap n 30.1 12.6 30.6 38.4
 tap n 0.6 25.325 30.6 25.775 0
-foreach y {11.2 11.9 39.1 39.8} { trk $y -15.2 27.0 }
-foreach y {23.8 27.3} { trk $y -1.7 26.1 }
-foreach y {24.5 26.6} { trk $y 5.1 31.4 }
+foreach y {11.9 38.9} { trk $y -15.2 27.0 }
+foreach y {10.9 39.9} { trk $y -3.5 27.0 }
+foreach y {24.5 26.6} { trk $y -1.7 26.1 }
+foreach y {23.8 27.3} { trk $y 2.75 26.1 }
 foreach y {25.2 25.9} { trk $y 5.1 32.2 }
-# n1d and n1 risers to the mirror's tracks, right of the pair
-riser 31.2 $yN1D 26.6; foreach y [list $yN1D 24.5 26.6] { v2 31.2 $y }
+# risers to the mirror's tracks: n1d over the pair's left dummies, n1 right of the pair
+riser 3.0 $yN1D 27.3;  foreach y [list $yN1D 23.8 27.3] { v2 3.0 $y }
 riser 32.0 $yN1 25.9;  foreach y [list $yN1 25.2 25.9] { v2 32.0 $y }
 
 # ---- current sources: rows A (y 42.6), B (47.6, turned), C (51.2), D (56.2, turned) ----
 # A, D: 9 blocks (7 5 7 5 7 5 7 between dummies); B, C: 8 (7 5 7 7 5 7);
-# A and B share their source/drain tracks (VDD, tail, out), as do C and D;
-# B and C share a gate track (vbp)
-array set cst {A,VDD 44.4 A,tail 45.1 A,out 45.8 C,VDD 53.0 C,tail 53.7 C,out 54.4}
+# A and B share their source/drain tracks (tail, VDD, out: VDD between the
+# tail and the output), as do C and D; B and C share a gate track (vbp)
+array set cst {A,tail 44.4 A,VDD 45.1 A,out 45.8 C,tail 53.0 C,VDD 53.7 C,out 54.4}
 set csrows {
     {42.6 0 -6.8 {D 7 5 7 5 7 5 7 D} A 40.8}
     {47.6 v -4.0 {D 7 5 7 7 5 7 D} A 49.4}
@@ -437,8 +446,8 @@ foreach row $csrows {
 tap n -10.1 40.6 -9.6 58.4
 tap n 40.8 40.6 41.3 58.4
 foreach y {40.8 49.4 58.0} { trk $y -4.2 38.6 }
-foreach y {44.4 53.0} { trk $y -10.1 41.3; v1 -9.85 $y; v1 41.05 $y }
-foreach y {45.1 53.7} { trk $y -1.8 38.6 }
+foreach y {45.1 53.7} { trk $y -10.1 41.3; v1 -9.85 $y; v1 41.05 $y }
+foreach y {44.4 53.0} { trk $y -1.8 38.6 }
 foreach y {45.8 54.4} { trk $y -9.0 36.6 }
 # n+ tap strips (local interconnect under the combs) between rows A/B and C/D,
 # so that no p+ diffusion lies 15 um from a tap (LU.3)
@@ -448,15 +457,15 @@ P nwell 0.2 12.3 31.0 40.6
 P nwell -10.5 40.3 41.7 58.8
 
 # ---- risers: tail, inp, vbp, inn on the left; out on the right; VDD rails ----
-riser -1.5 23.8 53.7;  foreach y {23.8 27.3 45.1 53.7} { v2 -1.5 $y }
-riser -3.1 11.2 39.8;  foreach y {11.2 39.8} { v2 -3.1 $y }
+riser -1.5 24.5 53.0;  foreach y {24.5 26.6 44.4 53.0} { v2 -1.5 $y }
+riser -3.1 10.9 39.9;  foreach y {10.9 39.9} { v2 -3.1 $y }
 riser -3.9 40.8 58.0;  foreach y {40.8 49.4 58.0} { v2 -3.9 $y }
-riser -14.8 11.7 39.3; foreach y {11.9 39.1} { v2 -14.8 $y }
+riser -14.8 11.7 39.1; foreach y {11.9 38.9} { v2 -14.8 $y }
 P m3 35.8 $yOUT 36.6 54.6; foreach y [list $yOUT 45.8 54.4] { v2 36.2 $y }
 foreach x {0.85 30.35} {
-    riser $x 12.8 53.2
+    riser $x 12.8 53.9
     foreach y {13.2 38.0} { v1 $x $y; v2 $x $y }
-    foreach y {44.4 53.0} { v2 $x $y }
+    foreach y {45.1 53.7} { v2 $x $y }
 }
 L VDD m3 0.65 20.0 1.05 21.0
 L VSS m2 -0.6 7.6 0.4 8.0
@@ -584,7 +593,7 @@ riser 84.6 $yb_(a1) $yb_(v1); v2 84.6 $yb_(a1); v2 84.6 $yb_(v1)
 
 # ---- joining: vg to the OTA's - input, vint to its output, supplies ----
 # vg: the OTA's inn riser (x -2.8) runs up under the vg bus and joins it
-riser -2.8 [expr {$OY + 39.1}] 6.0; v3 -2.8 5.8
+riser -2.8 [expr {$OY + 38.9}] 6.0; v3 -2.8 5.8
 # vint: the vint bus runs down to the OTA's upper out track, extended left
 P m3 -8.4 -11.9 -7.6 4.6
 trk [expr {$OY + 54.4}] -8.4 [expr {$OX - 9.0 + 0.4}]; v2 -8.0 [expr {$OY + 54.4}]

@@ -11,7 +11,7 @@ copies of the unit keep the ratio exact over corners and give the layout one uni
 Targets (architecture): A0 >= 70 dB, GBW ~45 MHz at tt, SR >= 15 V/us at ss_cold, PM >= 60 deg in every phase,
 offset sigma <= 2 mV. Sized from the two-stage Miller equations, then by simulation against the SC settling
 ("Design optimization of analog integrated circuits using simulation-based genetic algorithm", sections 2 and 4).
-Simulated (build/wb, I_u = 1.25 uA): A0 75.5 / 76.3 / 74.5 dB and GBW 62 / 64 / 64 MHz at tt / ss_cold / ff_hot
+First cut, C_c = 0.50 pF (build/wb, I_u = 1.25 uA): A0 75.5 / 76.3 / 74.5 dB and GBW 62 / 64 / 64 MHz at tt / ss_cold / ff_hot
 (GBW 46 MHz at ss_cold with I_u = 0.89 uA); SR 42 V/us rising at tt, 26 V/us at ss_cold with I_u = 0.89 uA;
 offset sigma 1.38 mV (Monte Carlo, 40 seeds, tt); loop PM >= 62 deg in every phase (benches/integ_loop.sp).} 0 -840 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -460 0 0 {name=p0 lab=VDD}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 lab=VDD}
 T {M5 tail: 20 copies of the unit W2 L2 (mult=20), 25 uA (16 copies gave GBW 37.5 MHz at ss_cold
-with I_u = 0.89 uA, too close to 36). SR = I_tail/C_c = 50 V/us (26 V/us simulated at ss_cold, I_u = 0.89 uA).
+with I_u = 0.89 uA, too close to 36). SR = I_tail/C_c = 42 V/us at C_c = 0.60 pF (26 V/us simulated at ss_cold with 0.50 pF, I_u = 0.89 uA).
 L=2: high r_o for CMRR; V_dsat ~0.2 V fits the 0.31 V left at ss_cold.} 280 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 180 0 0 {name=M1
 W=120
@@ -160,12 +160,14 @@ the Miller zero 1/(2 pi C_c (R_z - 1/gm6)) ~85 MHz is in the left half plane, ab
 crossover (~23 MHz). 4.1 kOhm left 57 deg in reset at ff_hot; 6.1 kOhm flattened the reset loop gain
 near 0 dB at ss_cold (crossover 100-140 MHz over mismatch, PM down to 63 deg); 5.6 kOhm keeps >= 62 deg in both.} 280 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1440 0 0 {name=CC
-W=15.7
-L=15.7
+W=17.2
+L=17.2
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1410 0 1 {name=l32 lab=nz}
 C {devices/lab_pin.sym} 200 1470 0 1 {name=l33 lab=out}
-T {C_c MIM 15.7 x 15.7 um, 0.50 pF: GBW = gm1/(2 pi C_c) ~60 MHz at tt, 46 MHz at ss_cold with I_u = 0.89 uA;
-MIM tracks C_I over corners. Bottom plate (c1) on the low-impedance output.} 280 1410 0 0 0.2 0.2 {}
+T {C_c MIM 17.2 x 17.2 um, 0.60 pF: GBW = gm1/(2 pi C_c). 0.50 pF (15.7 um) was the first cut's: on the drawn core
+its wiring (about 100 fF more on the output, 50 fF on n1 and on n1d) left 49.6 deg in reset at ff_hot (integ_loop,
+extracted); 0.60 pF gives 59 deg there, and the settling, set by vbe1's recovery, improves (docs/failures.md,
+"Integrator core layout"). MIM tracks C_I over corners. Bottom plate (c1) on the low-impedance output.} 280 1410 0 0 0.2 0.2 {}
