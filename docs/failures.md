@@ -56,3 +56,19 @@ with its best figure; each attempt at it is recorded here.
 - **The reading moved 0.40 C when the supply moved after trim and calibration.** Bench supply (VBE, ΔVBE and 12 times the offsets at 1.62 and 1.98 V against 1.80 V, turned into C with the plan's 660 K code slope), row supply_shift at most 0.3 C (the budget's margin), 4 mismatch samples at -40, 25 and 85 C: 0.38 C at ss_cold and 0.40 C at ff_hot (signoff sim supply at each corner, before the fix). Cause: the unit bias current moved 4 to 7 % over 1.62 to 1.98 V. The beta multiplier's MN2 had its drain on vbp, which follows VDD, and a weak-inversion nfet_01v8 moves its current 6.5 % at L = 1 and still 3.5 % at L = 8 for that drain step (drain-induced barrier lowering); the core divides it by ln 8. lt_bjt's L = 8 mirror added 1.9 % more from its own drain step. VBE moved ±0.7 mV, and every offset proportional to a bias current (the degenerated mirrors' resistor mismatch in the vcm_s buffer and the OTA) moved up to 33 µV, 12 times on C_V. Longer devices alone (MN L = 8, MP L = 8) left 3.4 %.
   Fix: lvt cascodes with their gates on the diode nodes, which need no new bias and no port. In lt_bias MC1 above MN1 and MC2 (8 × MC1, so its VGS is lower by n(kT/q) ln 8 = I·R) above MN2: MN2's VDS equals MN1's, whatever VDD. In lt_bjt MCA and MCB (8 × MCA), gates on vbp, hold each mirror unit's VSD. The core's R went from 4 × L = 28 to 4 × L = 27 to keep Q1's current at ss_cold, -40 C near 0.89 µA (B3), and R_c from L = 6.45 to 6.6 to recentre ΔVBE. Unit current now moves 0.4 to 1 % over the range; supply_shift worst 0.228 C (ss_cold, -40 C, the offsets' part), 0.095 C at tt; dvbe worst 0.532 % (ss_cold, -40 C) against 0.486 % before, because the cascoded mirror gives Q1 and Q2 equal VSD, which the old drains' 54 mV difference had partly offset (signoff sim dvbe and supply at each corner, build/signoff/letherm.sim.*).
 - **The first cascodes doubled the start-up time.** With MC1 and MC2 at W = 20, L = 4 (720 µm² more gate on nb), startup read 18.0 / 24.9 / 14.5 µs at tt / ss_cold / ff_hot (row 20 µs). Fix: W = 10, L = 2 (180 µm²): 14.0 µs at ss_cold, at a line regulation of 0.5 to 1 % instead of 0.4 %.
+
+## Integrator core layout
+
+The core drawn by `layout/integ_core.tcl` (make layout) and judged by `signoff/integ_core.toml`
+(drc, lvs, pex) and, through `signoff/letherm.toml`, simulated extracted (capacitance only).
+
+- **Nulling resistor at a width the kit does not have.** R_z was res_high_po W=1 L=16; the kit draws and extracts res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. Fix: W=1.41 L=23, the same resistance (5.57 / 6.12 / 4.95 kOhm at tt / ss_cold / ff_hot against 5.57 / 6.11 / 4.96 kOhm, the kit's models in ngspice). integ_loop on the schematic before and after, on the bench then in main (ideal 1.25 uA bias): worst phase margin 74.1 / 82.2 / 62.4 deg with W=1, 74.0 / 81.8 / 62.3 deg with W=1.41 (signoff sim integ_loop at each corner, tree of commit 04c8da9 with the new R_z).
+- **A via4 on a MIM's top contact.** The first array lifted each row's top-plate strap to metal5 with a via4 over the unit's top contact; Magic: "Can't overlap those layers" (MIM contacts do not stack). Fix: the row's metal4 strap runs on into the gap left of column c1 and the via4 sits there (Magic's full DRC in make layout).
+- **751 DRC errors in the first OTA.** Magic's contact boxes carry only the minimum enclosure, so vias drawn as wide as their wires missed the one-sided enclosures (via.5a, met2.5, via2.4a, met3.4); the current-source rows, 50 um long with taps at their ends, broke the latch-up rule (LU.3, a p+ diffusion within 15 um of an n+ tap); the mirror's diode bridge left a metal1 notch. Fix: each via gets its own pads (metal1 0.32, metal2 0.4, metal3 0.5 um); n+ tap strips of local interconnect run under the combs between the current-source rows and between the pair's rows; a wider bridge.
+- **Devices placed 0.16 to 0.18 um off.** With the gate contacted on one side only, the generator's origin lies 0.155 um (nfet) and 0.18 um (pfet) below the centre of the diffusion; the script had assumed the centre. DRC and LVS passed, the combs overlapping the strips anyway; seen in the positions of the strips in the GDS. Fix: `at` places by the diffusion's centre (dyoff).
+- **n1 shorted to n1d.** LVS of the OTA against lt_ota (a part configuration in build/parts, signoff run --only lvs) found M3 and M4 merged and the pair's drains on one net. Cause: the pair's two rows shared their source/drain tracks; in a column where row 1 holds M2 (drain to n1, the upper track) and row 2 holds M1 (drain to n1d, the lower track), the two metal1 combs overlap between the tracks. DRC cannot see a short. Fix: each row has its own tracks, mirrored about the tap strip between the rows.
+- **R_z extracted as a generic poly resistor.** LVS: res_generic_po in the layout, res_high_po in the schematic. Cause: Magic 8.3.629 left the resistor's RPM layer (86/20) out of the GDS once `drc style drc(full)` had been loaded, and also on a second `gds write` of the same cell (a test cell written twice: the first GDS had it, the second had not). Fix: the script writes one GDS, the whole core, before it runs Magic's DRC; the parts are that GDS's cells.
+- **A port label off its metal.** When the right switch column's order changed, the label vbe1 stayed at its old height, beyond the riser that joins a1's and v1's tracks; LVS: port vbe1 lacks a1's terminals. Fix: the label sits on the riser.
+- **C_V's wiring above C_A's per unit.** With every switch and bus left of the array, the top-plate lines of t1, t2 and rs crossed the buses of C_V and C_A; each crossing adds about 0.25 fF, the same to C_V (100 fF) as to C_A (1.1 pF). From the extraction: C_A/C_V = 10.93 with parasitics, 0.63 % low (layout/parasitics.py, commit bcb3285). Fix: C_A's and C_V's tracks, buses and switches (a1 a2 v1 v0) right of the array, vint, top and vg with t1 t2 rs on the left: no top-plate line crosses a bottom-plate bus of C_V or C_A. C_A/C_V = 10.997 (commit 00fedfb and after).
+- **Phase margin of the extracted core in reset.** integ_loop (bench of main at df2c7eb, bias from lt_bias) on the extracted core, tree of commit e76c717 with letherm.toml's new layout key: worst phase margin 59.9 / 69.5 / 49.6 deg at tt / ss_cold / ff_hot, each in reset, against 74.2 / 82.7 / 63.9 on the schematic with the same bench (row 55 deg). Cause, from runs of the same deck with groups of extracted capacitors removed (ff_hot): the wiring on the output and C_I's bottom plates (about 100 fF more than the schematic's 50 fF load), on n1 and on n1d (about 50 fF each) each cost 3 to 4 deg; with no wiring capacitance at all the deck reads 61.9 deg. Attempt 1: tracks reordered so that n1 runs beside n1d nowhere (n1-n1d from 18 to 10 fF), VDD between the tail and the output tracks, vcm's gate tracks a track from vg's: 49.57 deg, no gain. Attempt 2 (the fix): C_c from 0.50 to 0.60 pF (17.2 um), with the extracted wiring: 69.6 / 77.9 / 59.8 deg (tree of commit 064cd22); 0.55 pF gave 55.0 at ff_hot, 0.65 pF 64.2 deg at a lower phi2 crossover (ugf 24 against 30.6 MHz at ff_hot). Raising the second stage's current 25 % instead gave 52.6 deg.
+- **Settling of the extracted core at ss_cold.** integ_settle at ss_cold on the extracted core with C_c = 0.50 pF and the reordered tracks (tree of e76c717 before commit 064cd22): 221 ns against 175 ns on the schematic (row 250 ns). Cause, from the waveforms: not the OTA, which is within 0.1 % 30 to 100 ns into phi2, but vbe1, which C_V's bottom plate pulls down to 0.22 V when it joins it (cycle 2, +VBE in calibration) and which lt_bjt's 0.9 uA then slews back, and in cycle 4 a slow tail through C_A, whose bottom plate rests on vbe1, after phi2's first kick. The bottom plate's wiring (about 27 fF on cvb, 10 fF of it to cab along the two buses) adds to the charge taken from vbe1. Fix: cvb's bus only as long as its tracks need (y 23.5 to 30.7 instead of 4.5 to 44), and C_c = 0.60 pF, better damped: 202.8 ns (cycle 2), cycle 4 from 221 to 111 ns (commit 064cd22).
