@@ -575,6 +575,11 @@ foreach tg $tgs {
         if {$lv >= 4} { v3 $xe $y }
         if {$lv == 5} { P m4 [expr {$xe-0.59}] [expr {$y-0.59}] [expr {$xe+0.59}] [expr {$y+0.59}]; P via4 [expr {$xe-0.59}] [expr {$y-0.59}] [expr {$xe+0.59}] [expr {$y+0.59}] }
     }
+    # left column: a VSS track shields this slot's top and vg tracks from the
+    # enables of the slot above (1.2 um up), which would kick vg at each edge
+    if {$side < 0 && $n ne "t1"} {
+        trk [expr {$ybt + 0.6}] $XE [expr {$XT($side) + 0.2}]; v1 $XT($side) [expr {$ybt + 0.6}]
+    }
     set yb_($n) $ybt
 }
 puts "switch columns down to y [fmt $ytop(-1)] (left), [fmt $ytop(1)] (right)"

@@ -1,4 +1,6 @@
-* integ_core: the Letherm integrator core (the block to be drawn).
+* integ_core: the Letherm integrator core, drawn by layout/integ_core.tcl (make layout).
+* signoff/letherm.toml simulates its extracted netlist (capacitance only) in every bench;
+* this schematic is what LVS matches the layout against (signoff/integ_core.toml).
 * OTA (lt_ota), unit-capacitor array (lt_caps: C_V = 2 Cu, C_A = 22 Cu, C_I = 16 Cu,
 * Cu = 50 fF) and transmission-gate switches (lt_tg), wired per the fixed interfaces:
 *   t1: top plates -> vcm_s          t2: top plates -> vg (OTA - input)
