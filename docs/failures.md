@@ -70,5 +70,5 @@ The core drawn by `layout/integ_core.tcl` (make layout) and judged by `signoff/i
 - **R_z extracted as a generic poly resistor.** LVS: res_generic_po in the layout, res_high_po in the schematic. Cause: Magic 8.3.629 left the resistor's RPM layer (86/20) out of the GDS once `drc style drc(full)` had been loaded, and also on a second `gds write` of the same cell (a test cell written twice: the first GDS had it, the second had not). Fix: the script writes one GDS, the whole core, before it runs Magic's DRC; the parts are that GDS's cells.
 - **A port label off its metal.** When the right switch column's order changed, the label vbe1 stayed at its old height, beyond the riser that joins a1's and v1's tracks; LVS: port vbe1 lacks a1's terminals. Fix: the label sits on the riser.
 - **C_V's wiring above C_A's per unit.** With every switch and bus left of the array, the top-plate lines of t1, t2 and rs crossed the buses of C_V and C_A; each crossing adds about 0.25 fF, the same to C_V (100 fF) as to C_A (1.1 pF). From the extraction: C_A/C_V = 10.93 with parasitics, 0.63 % low (layout/parasitics.py, commit bcb3285). Fix: C_A's and C_V's tracks, buses and switches (a1 a2 v1 v0) right of the array, vint, top and vg with t1 t2 rs on the left: no top-plate line crosses a bottom-plate bus of C_V or C_A. C_A/C_V = 10.997 (commit 00fedfb and after).
-- **Phase margin of the extracted core in reset.** integ_loop (bench of main at df2c7eb, bias from lt_bias) on the extracted core, tree of commit e76c717 with letherm.toml's new layout key: worst phase margin 59.9 / 69.5 / 49.6 deg at tt / ss_cold / ff_hot, each in reset, against 74.2 / 82.7 / 63.9 on the schematic with the same bench (row 55 deg). Cause, from runs of the same deck with groups of extracted capacitors removed (ff_hot): the wiring on the output and C_I's bottom plates (about 100 fF more than the schematic's 50 fF load), on n1 and on n1d (about 50 fF each) each cost 3 to 4 deg; with no wiring capacitance at all the deck reads 61.9 deg. Attempt 1: tracks reordered so that n1 runs beside n1d nowhere (n1-n1d from 18 to 10 fF), VDD between the tail and the output tracks, vcm's gate tracks a track from vg's: 49.57 deg, no gain. Attempt 2 (the fix): C_c from 0.50 to 0.60 pF (17.2 um), with the extracted wiring: 69.6 / 77.9 / 59.8 deg (tree of commit 064cd22); 0.55 pF gave 55.0 at ff_hot, 0.65 pF 64.2 deg at a lower phi2 crossover (ugf 24 against 30.6 MHz at ff_hot). Raising the second stage's current 25 % instead gave 52.6 deg.
-- **Settling of the extracted core at ss_cold.** integ_settle at ss_cold on the extracted core with C_c = 0.50 pF and the reordered tracks (tree of e76c717 before commit 064cd22): 221 ns against 175 ns on the schematic (row 250 ns). Cause, from the waveforms: not the OTA, which is within 0.1 % 30 to 100 ns into phi2, but vbe1, which C_V's bottom plate pulls down to 0.22 V when it joins it (cycle 2, +VBE in calibration) and which lt_bjt's 0.9 uA then slews back, and in cycle 4 a slow tail through C_A, whose bottom plate rests on vbe1, after phi2's first kick. The bottom plate's wiring (about 27 fF on cvb, 10 fF of it to cab along the two buses) adds to the charge taken from vbe1. Fix: cvb's bus only as long as its tracks need (y 23.5 to 30.7 instead of 4.5 to 44), and C_c = 0.60 pF, better damped: 202.8 ns (cycle 2), cycle 4 from 221 to 111 ns (commit 064cd22).
+- **Phase margin of the extracted core in reset.** integ_loop (bench of main at df2c7eb, bias from lt_bias) on the extracted core, tree of commit e76c717 with letherm.toml's new layout key: worst phase margin 59.9 / 69.5 / 49.6 deg at tt / ss_cold / ff_hot, each in reset, against 74.2 / 82.7 / 63.9 on the schematic with the same bench (row 55 deg). Cause, from runs of the same deck with groups of extracted capacitors removed (ff_hot): the wiring on the output and C_I's bottom plates (about 100 fF more than the schematic's 50 fF load), on n1 and on n1d (about 50 fF each) each cost 3 to 4 deg; with no wiring capacitance at all the deck reads 61.9 deg. Attempt 1: tracks reordered so that n1 runs beside n1d nowhere (n1-n1d from 18 to 10 fF), VDD between the tail and the output tracks, vcm's gate tracks a track from vg's: 49.57 deg, no gain. Attempt 2 (the fix): C_c from 0.50 to 0.60 pF (17.2 um), with the extracted wiring: 69.5 / 77.9 / 59.8 deg (signoff sim integ_loop at each corner, commit 96bef99; 58.9 to 60.2 deg over 4 mismatch samples at ff_hot), 82.7 / 89.6 / 73.6 deg on the schematic; 0.55 pF gave 55.0 at ff_hot, 0.65 pF 64.2 deg at a lower phi2 crossover (ugf 24 against 30.6 MHz at ff_hot). Raising the second stage's current 25 % instead gave 52.6 deg.
+- **Settling of the extracted core at ss_cold.** integ_settle at ss_cold on the extracted core with C_c = 0.50 pF and the reordered tracks (tree of e76c717 before commit 064cd22): 221 ns against 175 ns on the schematic (row 250 ns). Cause, from the waveforms: not the OTA, which is within 0.1 % 30 to 100 ns into phi2, but vbe1, which C_V's bottom plate pulls down to 0.22 V when it joins it (cycle 2, +VBE in calibration) and which lt_bjt's 0.9 uA then slews back, and in cycle 4 a slow tail through C_A, whose bottom plate rests on vbe1, after phi2's first kick. The bottom plate's wiring (about 27 fF on cvb, 10 fF of it to cab along the two buses) adds to the charge taken from vbe1. Fix: cvb's bus only as long as its tracks need (y 23.5 to 30.7 instead of 4.5 to 44), and C_c = 0.60 pF, better damped: 202.9 ns (cycle 2), cycle 4 from 221 to 111 ns (signoff sim integ_settle, commit 96bef99); 185.1 ns on the schematic with the same C_c.
