@@ -1,10 +1,11 @@
 # Letherm: netlists, the cosim library, benches at one corner, tests.
 # make netlists     xschem leaves -> build/xschem/letherm_leaves.spice
 # make sim B=dvbe C=tt   one bench at one corner through signoff (while designing)
-# make test         pytest, then the whole signoff run (the README's test command)
+# make test         pytest, the logic bench, the drawn core's sign-off, then the whole signoff run (the README's test command)
 SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/letherm.toml
+CORE_CONFIG := signoff/integ_core.toml
 C ?= tt
 LEAVES := lt_bias lt_bjt lt_ota lt_tg lt_caps lt_comp lt_phases
 XSCHEM := xschem --rcfile xschemrc -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -43,10 +44,12 @@ pytest: cosim
 signoff: netlists cosim
 	signoff run $(CONFIG)
 
-# The README's test command: the model's and the wrapper's tests, the logic bench, then signoff.
+# The README's test command: the model's and the wrapper's tests, the logic bench, the drawn
+# core's own sign-off (drc, lvs, pex, integ_pm, its planted layout fault), then the whole front end.
 test: netlists cosim
 	python3 -m pytest -q tests
 	$(MAKE) logic_tb
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 clean:
