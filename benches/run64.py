@@ -215,6 +215,28 @@ def measure(table, vdd, mode, n=N):
     return dict(bits=bits, x_reset=x_reset, x_end=x_end, next_bit=next_bit, logic_count=logic_count, start=start)
 
 
+TABLE_NAMES = (["time", "v(vint)", "v(vcm)", "v(phi1)", "v(phi2)", "v(bs)", "v(cal)", "v(xafe.rs)", "v(d_valid)", "v(dc_valid)"]
+               + [f"v(d{i})" for i in range(11)] + [f"v(dc{i})" for i in range(11)])
+INJ_NAMES = ["time", "v(vint)", "v(vcm)", "v(phi2)", "v(xafe.rs)", "v(vbe1)", "v(vbe2)"]
+
+
+def read_session(folder, bench, vdd, mode):
+    """What one finished session left in folder: the operating point's values, the measured run
+    (measure), the injection run's held transfers, and the model's integrator with every
+    extracted term. Also used by docs/plots.py on a finished run's folder."""
+    folder = Path(folder)
+    op = lb.read_values((folder / f"{bench}.log").read_text(errors="replace"), OP_VALUES)
+    # The operating point is phi1 with C_I under reset: the OTA follows vcm, so vint = vg.
+    if abs(op["vint"] - op["vg"]) > 1e-3:
+        raise lb.BenchError(f"at the operating point vint = {op['vint']:.4f} V and vg = {op['vg']:.4f} V differ: "
+                            "C_I is not under reset there, so the offsets cannot be read")
+    got = measure(lb.read_table(folder / f"{bench}.txt", TABLE_NAMES), vdd, mode)
+    steps = injection_steps(lb.read_table(folder / f"{bench}_inj.txt", INJ_NAMES), vdd)
+    bare = integrator(op, a0=op["a0"])
+    q_each = [bare.injection(x, x_next) for x, x_next in steps]
+    return dict(op=op, got=got, q_each=q_each, integ=integrator(op, a0=op["a0"], q_inj=float(np.mean(q_each))))
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) == 2 else ""
     if mode not in ("conv", "cal"):
@@ -234,30 +256,20 @@ def main():
             test_conv=vdd if mode == "conv" else 0, t_stop=f"{t_stop:g}", table=folder / f"{bench}.txt",
             t_inj=f"{t_inj:g}", inj_table=folder / f"{bench}_inj.txt",
             extract_reltol=EXTRACT_RELTOL, run_reltol=header_reltol(env["SIGNOFF_HEADER"])))
-        log = lb.ngspice(deck, folder / f"{bench}.log")
-        op = lb.read_values(log, OP_VALUES)
-        vbe, dvbe = op["vbe"], op["vbe2"] - op["vbe"]
-        # The operating point is phi1 with C_I under reset: the OTA follows vcm, so vint = vg.
-        if abs(op["vint"] - op["vg"]) > 1e-3:
-            raise lb.BenchError(f"at the operating point vint = {op['vint']:.4f} V and vg = {op['vg']:.4f} V differ: "
-                                "C_I is not under reset there, so the offsets cannot be read")
-        names = ["time", "v(vint)", "v(vcm)", "v(phi1)", "v(phi2)", "v(bs)", "v(cal)", "v(xafe.rs)", "v(d_valid)", "v(dc_valid)"]
-        names += [f"v(d{i})" for i in range(11)] + [f"v(dc{i})" for i in range(11)]
-        got = measure(lb.read_table(folder / f"{bench}.txt", names), vdd, mode)
-        steps = injection_steps(lb.read_table(folder / f"{bench}_inj.txt", ["time", "v(vint)", "v(vcm)", "v(phi2)", "v(xafe.rs)", "v(vbe1)", "v(vbe2)"]), vdd)
+        lb.ngspice(deck, folder / f"{bench}.log")
+        session = read_session(folder, bench, vdd, mode)
     except lb.BenchError as error:
         lb.fail(bench, str(error))
 
+    got, op, integ, q_each = session["got"], session["op"], session["integ"], session["q_each"]
     bits = got["bits"]
     d_tr = bits.count(0)
     if got["logic_count"] != d_tr:
         lb.fail(bench, f"the logic counted {got['logic_count']} where the sampled bits hold {d_tr} zeros")
     v_res_tr = got["x_reset"] - got["x_end"]
-    model_mode = cb.CONVERSION if mode == "conv" else cb.CALIBRATION
-    bare = integrator(op, a0=op["a0"])
-    q_each = [bare.injection(x, x_next) for x, x_next in steps]
-    integ = integrator(op, a0=op["a0"], q_inj=float(np.mean(q_each)))
-    model = cb.run(N, vbe, dvbe, integ, mode=model_mode, x0=got["x_reset"], first_bit=bits[0])
+    vbe, dvbe = op["vbe"], op["vbe2"] - op["vbe"]
+    model = cb.run(N, vbe, dvbe, integ, mode=cb.CONVERSION if mode == "conv" else cb.CALIBRATION,
+                   x0=got["x_reset"], first_bit=bits[0])
 
     lb.figure("ota_os_mv", integ.v_os * 1e3)
     lb.figure("vcm_s_os_mv", integ.vcm_s_err * 1e3)

@@ -32,12 +32,11 @@ from model import charge_balance as cb  # noqa: E402
 
 def conv64_plot(run, out):
     folder = run / "spec" / "conv64" / "tt"
-    table = lb.read_table(folder / "conv64.txt", ["time", "v(vint)", "v(vcm)", "v(phi1)", "v(phi2)", "v(bs)", "v(cal)", "v(xafe.rs)"])
-    log = (folder / "conv64.log").read_text(errors="replace")
-    op = lb.read_values(log, run64.OP_VALUES)
+    table = lb.read_table(folder / "conv64.txt", ["time", "v(vint)", "v(vcm)", "v(phi1)"])
     vdd = float(re.search(r"^vdd vdd 0 (\S+)", (folder / "conv64.sp").read_text(), re.M)[1])
-    got = run64.measure(table, vdd, "conv")
-    model = cb.run(run64.N, op["vbe"], op["vbe2"] - op["vbe"], run64.integrator(op), x0=got["x_reset"], first_bit=got["bits"][0])
+    session = run64.read_session(folder, "conv64", vdd, "conv")  # the bench's own reading: op, A0, Q_inj, the run
+    op, got = session["op"], session["got"]
+    model = cb.run(run64.N, op["vbe"], op["vbe2"] - op["vbe"], session["integ"], x0=got["x_reset"], first_bit=got["bits"][0])
     t = table["time"]
     x = table["v(vint)"] - table["v(vcm)"]
     # the transistors' x after each transfer: at each phi1 rise after the run's reset, before its decision
