@@ -34,8 +34,11 @@
 *                     before t1 opens and 5 ns before t2 opens; x C_I/C_V = 8 refers it to C_V.
 *                     It holds vbe1's recovery (lt_bjt) as well as the buffer's.
 * A phase or step that is not what the timeline makes prints an ERROR line and 1e6, so a
-* broken run fails the row. reltol 1e-5 here (signoff's 1e-4 is about 55 uV on vcm_s): on
-* the first cut, 1e-4 and 1e-6 read the tt conv_vbe residue within 0.6 uV.
+* broken run fails the row. reltol 1e-5 here (signoff's 1e-4 is about 55 uV on vcm_s): at
+* ss_cold, conv_vbe, 1e-4 / 1e-5 / 1e-6 read the residue 4.77 / 4.25 / 4.25 uV and the
+* transfer error 10.1 / 17.6 / 17.3 uV (the deck of the run folder, rerun).
+* Writes vcms_kick_<kick>.txt in the run folder (time, e and vbe1 against their values at
+* 7.95 us, t1), for the datasheet's plot (docs/vcms_plots.py).
 .include ../spice/integ_core.spice
 
 vdd vdd 0 {vdd}
@@ -96,6 +99,9 @@ foreach kick conv_vbe conv_dvbe cal_vbe
   let de = e - e_fin0
   let ds = v(vcm_s) - s_fin0
   let db1 = v(vbe1) - b_fin0
+  set wr_singlescale
+  set wr_vecnames
+  wrdata vcms_kick_{$kick}.txt de db1 v(t1)
   meas tran de_open find de at=$&topen
   meas tran de_fin find de at=7.95u
   meas tran ds_open find ds at=$&topen

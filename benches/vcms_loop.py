@@ -30,9 +30,12 @@ the closed-loop reading that integ_loop uses: it equals the loop gain only when 
 amplifier answers its two inputs alike, out = A (v+ - v-). In this five-transistor
 follower the + input's signal passes the mirror (MI1 -> ML1 -> ML2, its pole at da) and,
 above the tail pole (1 pF on the tail), the - input's does not, so H/(1 - H) is the loop
-gain of another loop: on the first cut it read 60.3 to 61.4 deg where the double
-injection read 68.8 to 73.7 deg with the top plates open (the closed-loop poles are the
-same, the margins are not). It is printed beside, as pm_h_deg, and is lower here.
+gain of another loop: with the top plates open it read 60.3 to 61.4 deg where the double
+injection read 68.8 to 73.7 deg on the first cut (8-unit tail, W = 32 pair), and 61.4 to
+62.3 deg against 62.4 to 68.3 deg with the 16-unit tail and W = 128 pair (the closed-loop
+poles are the same, the margins are not). It is printed beside, as pm_h_deg: in the
+worst configuration (top plates open) it reads lower at every corner; in phi1 the two
+differ by 0.1 to 7 deg, H/(1 - H) higher by 0.5 deg once (calibration load, ff_hot).
 
 Known case, in the same run: a behavioural loop with a one-pole transconductor
 (gm R = 100, pole 100 kHz), an output resistance Ro = 5 kOhm into CL = 1 pF, and a

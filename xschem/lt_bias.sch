@@ -11,10 +11,14 @@ whatever VDD: I_u moves 0.5-1 % over 1.62-1.98 V. I_u = 1.30 / 1.15 / 1.52 uA at
 vbp = gate of the unit pfet_01v8 W=2 L=2 (MP1, source and bulk at VDD).
 vbn = gate of the unit nfet_01v8 W=2 L=2 (MN3, source and bulk at VSS) carrying I_u.
 vcm = VGS(lvt replica MR) + I_u*6 segments: ~0.57 V, tracks the buffer's own load (no systematic offset);
-R_f ~0.4 MOhm and 7.2 pF MIM decoupling (can sit over the resistors). vcm_s = unity-gain buffer of vcm (lvt PMOS pair,
-degenerated lvt NMOS mirror that replicates MR), tail 8 units (1 pF tail cap), 0.5 pF local MIM; tau ~15 ns into 1.2 pF, offset sigma ~1.3 mV.
+R_f ~0.4 MOhm and 7.2 pF MIM decoupling (can sit over the resistors). vcm_s = unity-gain buffer of vcm (lvt PMOS pair W=128 L=4,
+degenerated lvt NMOS mirror of 8 MR replicas a side), tail 16 units (1 pF tail cap), 0.5 pF local MIM. Sized for the top plates' kicks
+(design review FC5): the follower's output resistance 1/Gm (7.1 / 7.7 / 6.3 kOhm at tt / ss_cold / ff_hot) sits in series with vbe1's
+~22 kOhm under the top plates, so it sets how far vcm_s still is from its final value when t1 opens (vcms_kick: 4.3 uV at ss_cold; with
+8 units and W=32, 18.5 kOhm and 57 uV). Loop phase margin 62-68 deg with the top plates open, 72-85 deg in phi1 (vcms_loop);
+closed-loop tau 14-20 ns into its phi1 load; offset sigma ~0.6 mV (20 seeds at tt).
 Start-up: MK1-3 (gate at vcm) pull x up while vcm = 0; MS1 then pulls vbp low; once vbn is up MS2 holds x
-at a few mV and MS1 carries a few pA at most; MK1-3 keep 2-80 nA over corners. 12 units in all: 15.5 uA at tt.} 0 -1000 0 0 0.3 0.3 {}
+at a few mV and MS1 carries a few pA at most; MK1-3 keep 2-80 nA over corners. 20 units in all: 25.9 uA at tt (dvbe bench, ibias_ua).} 0 -1000 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -700 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} 0 -680 0 0 {name=p1 lab=VSS}
 C {devices/opin.sym} 0 -660 0 0 {name=p2 lab=vbp}
@@ -523,7 +527,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1900 600 0 0 {name=MT
 W=2
 L=2
 nf=1
-mult=8
+mult=16
 ad=0.58 pd=4.58
 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145
@@ -534,15 +538,15 @@ C {devices/lab_pin.sym} 1920 630 0 1 {name=l143 lab=tail}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l144 lab=vbp}
 C {devices/lab_pin.sym} 1920 570 0 1 {name=l145 lab=VDD}
 C {devices/lab_pin.sym} 1920 600 0 1 {name=l146 lab=VDD}
-T {tail: 8 unit copies (mult=8), 10 uA at tt: tau ~16 ns into 1.2 pF at ss_cold (limit 50 ns)} 1970 580 0 0 0.2 0.2 {}
+T {tail: 16 unit copies (mult=16), 21 uA at tt: 8 was too few, the follower's output resistance 1/Gm (18.5 kOhm at ss_cold) held vcm_s 57 uV off when t1 opened, while vbe1 recovered under the top plates (vcms_kick); 16 units with the pair below: 7.7 kOhm} 1970 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 750 0 0 {name=MI1
-W=32
+W=128
 L=4
-nf=1
+nf=4
 mult=1
-ad=9.28 pd=64.58
-as=9.28 ps=64.58
-nrd=0.009062 nrs=0.009062
+ad=18.56 pd=129.16
+as=27.84 ps=193.74
+nrd=0.002266 nrs=0.002266
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -550,15 +554,15 @@ C {devices/lab_pin.sym} 1920 780 0 1 {name=l147 lab=da}
 C {devices/lab_pin.sym} 1880 750 0 0 {name=l148 lab=vcm}
 C {devices/lab_pin.sym} 1920 720 0 1 {name=l149 lab=tail}
 C {devices/lab_pin.sym} 1920 750 0 1 {name=l150 lab=VDD}
-T {lvt pair: headroom at 1.62 V; W=32 L=4 (128 um2, L=4 bin matches better): offset sigma ~1.3 mV; bulk at VDD} 1970 730 0 0 0.2 0.2 {}
+T {lvt pair: headroom at 1.62 V; W=128 (4 fingers of 32) L=4: W/L 32 moves it toward weak inversion (gm/Id up ~1.2x, Gm 129 uS at ss_cold with the 16-unit tail); 512 um2: offset sigma 0.58 mV over 20 seeds at tt (1.4 mV at W=32); bulk at VDD} 1970 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 750 0 0 {name=MI2
-W=32
+W=128
 L=4
-nf=1
+nf=4
 mult=1
-ad=9.28 pd=64.58
-as=9.28 ps=64.58
-nrd=0.009062 nrs=0.009062
+ad=18.56 pd=129.16
+as=27.84 ps=193.74
+nrd=0.002266 nrs=0.002266
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -582,7 +586,7 @@ C {devices/lab_pin.sym} 1920 870 0 1 {name=l155 lab=da}
 C {devices/lab_pin.sym} 1880 900 0 0 {name=l156 lab=da}
 C {devices/lab_pin.sym} 1920 930 0 1 {name=l157 lab=sa}
 C {devices/lab_pin.sym} 1920 900 0 1 {name=l158 lab=VSS}
-T {4 x replica of MR per side at 4 I_u: da = vcm by construction (matched VDS)} 1970 880 0 0 0.2 0.2 {}
+T {8 x replica of MR per side at 8 I_u (one I_u each, MR's density): da = vcm by construction (matched VDS)} 1970 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 900 0 0 {name=ML2A
 W=10
 L=2
@@ -695,17 +699,17 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3000 870 0 1 {name=l187 lab=sa}
-C {devices/lab_pin.sym} 3000 930 0 1 {name=l188 lab=a1}
+C {devices/lab_pin.sym} 3000 930 0 1 {name=l188 lab=VSS}
 C {devices/lab_pin.sym} 2980 900 0 0 {name=l189 lab=VSS}
-T {degeneration: 1.5 segments per side (one, then two in parallel) = 6/4 of the replica's} 3040 880 0 0 0.2 0.2 {}
+T {degeneration: 0.75 segment per side (one in parallel with three in series): 8 I_u x 0.75 R = I_u x 6 R, the replica's drop} 3040 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 1050 0 0 {name=RA2
 W=0.69
 L=28
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 3000 1020 0 1 {name=l190 lab=a1}
-C {devices/lab_pin.sym} 3000 1080 0 1 {name=l191 lab=VSS}
+C {devices/lab_pin.sym} 3000 1020 0 1 {name=l190 lab=sa}
+C {devices/lab_pin.sym} 3000 1080 0 1 {name=l191 lab=a1}
 C {devices/lab_pin.sym} 2980 1050 0 0 {name=l192 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3200 1050 0 0 {name=RA3
 W=0.69
@@ -714,7 +718,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3200 1020 0 1 {name=l193 lab=a1}
-C {devices/lab_pin.sym} 3200 1080 0 1 {name=l194 lab=VSS}
+C {devices/lab_pin.sym} 3200 1080 0 1 {name=l194 lab=a2}
 C {devices/lab_pin.sym} 3180 1050 0 0 {name=l195 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3000 1200 0 0 {name=RB1
 W=0.69
@@ -723,7 +727,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3000 1170 0 1 {name=l196 lab=sb}
-C {devices/lab_pin.sym} 3000 1230 0 1 {name=l197 lab=b1}
+C {devices/lab_pin.sym} 3000 1230 0 1 {name=l197 lab=VSS}
 C {devices/lab_pin.sym} 2980 1200 0 0 {name=l198 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3000 1350 0 0 {name=RB2
 W=0.69
@@ -731,8 +735,8 @@ L=28
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 3000 1320 0 1 {name=l199 lab=b1}
-C {devices/lab_pin.sym} 3000 1380 0 1 {name=l200 lab=VSS}
+C {devices/lab_pin.sym} 3000 1320 0 1 {name=l199 lab=sb}
+C {devices/lab_pin.sym} 3000 1380 0 1 {name=l200 lab=b1}
 C {devices/lab_pin.sym} 2980 1350 0 0 {name=l201 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3200 1350 0 0 {name=RB3
 W=0.69
@@ -741,7 +745,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3200 1320 0 1 {name=l202 lab=b1}
-C {devices/lab_pin.sym} 3200 1380 0 1 {name=l203 lab=VSS}
+C {devices/lab_pin.sym} 3200 1380 0 1 {name=l203 lab=b2}
 C {devices/lab_pin.sym} 3180 1350 0 0 {name=l204 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 750 0 0 {name=CS model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 720 0 1 {name=l205 lab=vcm_s}
@@ -784,3 +788,141 @@ C {devices/lab_pin.sym} 3820 -270 0 1 {name=lMC2s lab=nd2}
 C {devices/lab_pin.sym} 3820 -300 0 1 {name=lMC2b lab=VSS}
 T {cascode of MN2 (8 x MC1, VGS lower by n(kT/q)ln 8 = I_u R): nd2 - ns = nd1, so MN2 and MN1 see equal VDS;} 3870 -320 0 0 0.2 0.2 {}
 T {MC2 shields MN2 from vbp, which follows VDD (weak-inversion DIBL: 6 % of current over 1.62-1.98 V at L=1); I_u moves 0.4 % over that range (second review, case 2)} 3870 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 1500 0 0 {name=ML1E
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1470 0 1 {name=lML1Ed lab=da}
+C {devices/lab_pin.sym} 1880 1500 0 0 {name=lML1Eg lab=da}
+C {devices/lab_pin.sym} 1920 1530 0 1 {name=lML1Es lab=sa}
+C {devices/lab_pin.sym} 1920 1500 0 1 {name=lML1Eb lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1500 0 0 {name=ML2E
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1470 0 1 {name=lML2Ed lab=vcm_s}
+C {devices/lab_pin.sym} 2480 1500 0 0 {name=lML2Eg lab=da}
+C {devices/lab_pin.sym} 2520 1530 0 1 {name=lML2Es lab=sb}
+C {devices/lab_pin.sym} 2520 1500 0 1 {name=lML2Eb lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 1650 0 0 {name=ML1F
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1620 0 1 {name=lML1Fd lab=da}
+C {devices/lab_pin.sym} 1880 1650 0 0 {name=lML1Fg lab=da}
+C {devices/lab_pin.sym} 1920 1680 0 1 {name=lML1Fs lab=sa}
+C {devices/lab_pin.sym} 1920 1650 0 1 {name=lML1Fb lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1650 0 0 {name=ML2F
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1620 0 1 {name=lML2Fd lab=vcm_s}
+C {devices/lab_pin.sym} 2480 1650 0 0 {name=lML2Fg lab=da}
+C {devices/lab_pin.sym} 2520 1680 0 1 {name=lML2Fs lab=sb}
+C {devices/lab_pin.sym} 2520 1650 0 1 {name=lML2Fb lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 1800 0 0 {name=ML1G
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1770 0 1 {name=lML1Gd lab=da}
+C {devices/lab_pin.sym} 1880 1800 0 0 {name=lML1Gg lab=da}
+C {devices/lab_pin.sym} 1920 1830 0 1 {name=lML1Gs lab=sa}
+C {devices/lab_pin.sym} 1920 1800 0 1 {name=lML1Gb lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1800 0 0 {name=ML2G
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1770 0 1 {name=lML2Gd lab=vcm_s}
+C {devices/lab_pin.sym} 2480 1800 0 0 {name=lML2Gg lab=da}
+C {devices/lab_pin.sym} 2520 1830 0 1 {name=lML2Gs lab=sb}
+C {devices/lab_pin.sym} 2520 1800 0 1 {name=lML2Gb lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 1950 0 0 {name=ML1H
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1920 0 1 {name=lML1Hd lab=da}
+C {devices/lab_pin.sym} 1880 1950 0 0 {name=lML1Hg lab=da}
+C {devices/lab_pin.sym} 1920 1980 0 1 {name=lML1Hs lab=sa}
+C {devices/lab_pin.sym} 1920 1950 0 1 {name=lML1Hb lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1950 0 0 {name=ML2H
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1920 0 1 {name=lML2Hd lab=vcm_s}
+C {devices/lab_pin.sym} 2480 1950 0 0 {name=lML2Hg lab=da}
+C {devices/lab_pin.sym} 2520 1980 0 1 {name=lML2Hs lab=sb}
+C {devices/lab_pin.sym} 2520 1950 0 1 {name=lML2Hb lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3200 900 0 0 {name=RA4
+W=0.69
+L=28
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3200 870 0 1 {name=lRA4p lab=a2}
+C {devices/lab_pin.sym} 3200 930 0 1 {name=lRA4m lab=VSS}
+C {devices/lab_pin.sym} 3180 900 0 0 {name=lRA4b lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3200 1200 0 0 {name=RB4
+W=0.69
+L=28
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3200 1170 0 1 {name=lRB4p lab=b2}
+C {devices/lab_pin.sym} 3200 1230 0 1 {name=lRB4m lab=VSS}
+C {devices/lab_pin.sym} 3180 1200 0 0 {name=lRB4b lab=VSS}

@@ -56,3 +56,14 @@ with its best figure; each attempt at it is recorded here.
 - **The reading moved 0.40 C when the supply moved after trim and calibration.** Bench supply (VBE, ΔVBE and 12 times the offsets at 1.62 and 1.98 V against 1.80 V, turned into C with the plan's 660 K code slope), row supply_shift at most 0.3 C (the budget's margin), 4 mismatch samples at -40, 25 and 85 C: 0.38 C at ss_cold and 0.40 C at ff_hot (signoff sim supply at each corner, before the fix). Cause: the unit bias current moved 4 to 7 % over 1.62 to 1.98 V. The beta multiplier's MN2 had its drain on vbp, which follows VDD, and a weak-inversion nfet_01v8 moves its current 6.5 % at L = 1 and still 3.5 % at L = 8 for that drain step (drain-induced barrier lowering); the core divides it by ln 8. lt_bjt's L = 8 mirror added 1.9 % more from its own drain step. VBE moved ±0.7 mV, and every offset proportional to a bias current (the degenerated mirrors' resistor mismatch in the vcm_s buffer and the OTA) moved up to 33 µV, 12 times on C_V. Longer devices alone (MN L = 8, MP L = 8) left 3.4 %.
   Fix: lvt cascodes with their gates on the diode nodes, which need no new bias and no port. In lt_bias MC1 above MN1 and MC2 (8 × MC1, so its VGS is lower by n(kT/q) ln 8 = I·R) above MN2: MN2's VDS equals MN1's, whatever VDD. In lt_bjt MCA and MCB (8 × MCA), gates on vbp, hold each mirror unit's VSD. The core's R went from 4 × L = 28 to 4 × L = 27 to keep Q1's current at ss_cold, -40 C near 0.89 µA (B3), and R_c from L = 6.45 to 6.6 to recentre ΔVBE. Unit current now moves 0.4 to 1 % over the range; supply_shift worst 0.228 C (ss_cold, -40 C, the offsets' part), 0.095 C at tt; dvbe worst 0.532 % (ss_cold, -40 C) against 0.486 % before, because the cascoded mirror gives Q1 and Q2 equal VSD, which the old drains' 54 mV difference had partly offset (signoff sim dvbe and supply at each corner, build/signoff/letherm.sim.*).
 - **The first cascodes doubled the start-up time.** With MC1 and MC2 at W = 20, L = 4 (720 µm² more gate on nb), startup read 18.0 / 24.9 / 14.5 µs at tt / ss_cold / ff_hot (row 20 µs). Fix: W = 10, L = 2 (180 µm²): 14.0 µs at ss_cold, at a line regulation of 0.5 to 1 % instead of 0.4 %.
+
+## vcm_s buffer stability (FC5)
+
+- **vcm_s still 57 uV from its final value when the top plates opened, at ss_cold.** Bench vcms_kick (`signoff sim signoff/letherm.toml vcms_kick --corner C` at commit e6ae8d9, lt_bias as at c9df382): after the kick of C_V's bottom plate going VSS → vbe1 40 ns into phi1 (conversion, bs = 1, every such cycle), the buffer's error e = vcm_s − vcm stood 57.4 uV from its final value at t1's opening at ss_cold (row vcms_residue: 10 uV), and took 600 ns to come within 10 uV where t1 is on for 490 ns; 4.3 uV at tt, 0.48 uV at ff_hot. vbe1 was 61 uV off at the same instant, and the transfer that followed was 187 uV larger on vint than after a phase long enough to settle (0.19 % of the 100 mV step, 1.5 mV referred to C_V, about 1.2 codes on each bs = 1 cycle). Cause: the follower's closed-loop output resistance 1/Gm, 18.5 kOhm at ss_cold (vcms_loop, zout_kohm: Gm 54 uS, the W = 32 L = 4 pair at 3.5 uA a side in moderate inversion), lies in series with vbe1's ~22 kOhm (Q1 at 0.89 uA, -40 C) under the top plates' 1.2 pF: vbe1 recovers from C_V's kick through the top plates and drags vcm_s along, a slow mode of about 66 ns where the buffer alone has 36 ns. Scratch runs at ss_cold (build/explore, the same circuit) located it: an ideal vcm_s source in the buffer's place left 14 uV on the transfer instead of 190 uV, and an ideal transconductance of 50 or 150 uS added at vcm_s left 32 or 0 uV. The loop's phase margin was not the problem (vcms_loop: 71.1 / 73.7 / 68.8 deg at tt / ss_cold / ff_hot, the worst with the top plates open).
+  Attempts (scratch runs at ss_cold, output resistance, then residue): a wider or shorter pair at the same 8-unit tail, W = 64 L = 2, W = 64 L = 4, W = 128 L = 4: 13.7, 15.4, 13.7 kOhm, too little (the pair stays near moderate inversion); tail 12 units with 6 load replicas a side and one degeneration segment, W = 32: 14.1 kOhm, and with W = 64: 11.3 kOhm, 12 uV; tail 16, 8 replicas a side, W = 64: 9.2 kOhm, 6.3 uV; tail 16, 8 replicas a side, W = 128: 7.7 kOhm, 4.2 uV.
+  Fix in lt_bias, the last of these: tail 16 units (was 8), 8 load replicas a side at one I_u each (was 4), degeneration 0.75 segment a side (one segment in parallel with three in series, so 8 I_u × 0.75 R = I_u × 6 R, the replica's drop: da = vcm still), pair W = 128 (4 fingers) L = 4 (was W = 32). After (commit of this fix, `signoff sim ... vcms_kick` and `vcms_loop` at each corner): residue 0.21 / 4.25 / 0.16 uV at tt / ss_cold / ff_hot, settling within 10 uV in 325 / 449 / 238 ns of the 490 ns; transfer error 13 / 18 / 13 uV on vint (vbe1's own recovery, 8 to 9 uV at t1's opening, is most of it); phase margin 65.1 / 68.3 / 62.4 deg; output resistance 7.1 / 7.7 / 6.3 kOhm; closed-loop tau 16.6 / 20.2 / 13.7 ns into the phi1 load. The cost is 10.3 uA at tt: lt_bias draws 25.9 uA (dvbe bench, ibias_ua), over the plan's 25 uA budget for it; the front end's idd is about 100 uA against the row's 220 uA. The wider pair also matches better: the buffer's offset sigma is 0.58 mV over 20 seeds at tt (scratch op runs; 1.4 mV before), and supply_shift fell from 0.228 to 0.180 C at its worst (ss_cold, -40 C).
+  The numerics: the residue reads 4.77 / 4.25 / 4.25 uV at reltol 1e-4 / 1e-5 / 1e-6 (the bench uses 1e-5; ss_cold, conv_vbe kick, the run folder's deck rerun).
+
+## Start-up over mismatch (FC3)
+
+- **No failure met.** Row startup_mismatch (startup.t90_us, 20 us, 4 mismatch samples at each corner): `signoff sim signoff/letherm.toml startup --corner C --samples 4` (which runs the nominal circuit and the 4 samples) on the buffer of the fix above: worst sample 12.67 / 14.07 / 11.36 us at tt / ss_cold / ff_hot (nominal 12.69 / 14.13 / 11.38 us). Every sample started: the start-up node x ends at 0.06 to 3.6 mV (the injector MS1 is off), and vcm settles within 1 mV at 35 to 36 / 42 to 43 / 29 us, inside the 64-cycle wait. Before the fix (8-unit tail, commit e6ae8d9): 12.13 to 12.43 us at tt and 13.52 to 13.94 us at ss_cold over the samples; the 8 more tail units on vbp add 0.1 to 0.3 us. Why mismatch cannot hold it: the keeper's 2 to 80 nA against MS2's I_u, three decades, is the only balance in the start-up branch.

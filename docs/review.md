@@ -32,3 +32,14 @@ built yet carries the case in its description below and on the pending list.
 | R2-1 | The trim stores one power-up's calibration error; a later power-up leaves another, so the calibrated-offset error counts twice (0.8 + 0.5 + 0.1 + 0.65 + 1.3 = 3.35 C against ±3 C), and model_temp as planned (no calibration, no mismatch offset, one power-up) cannot show it | Reading of the budget: the case holds for the plan. Rule for model_temp: calibrate before the trim and again, independently, before each reading, with model_cal's offset samples; count the calibrated error twice in the budget | open: model_temp and model_cal are not built; the rule is on the pending list (key review2_case1) |
 | R2-2 | No bench or budget covers a supply change after the trim or after calibration | Bench supply, the project's row supply_shift (at most 0.3 C, the budget's margin; 4 mismatch samples at -40, 25 and 85 C, every corner): VBE, ΔVBE and the offsets that count 12 times, at 1.62 and 1.98 V against 1.80 V, turned into C by the code slope. Before the fix: 0.38 C at ss_cold and 0.40 C at ff_hot, so the case held (the unit bias current moved 4 to 7 % over the range; design failures, supply rejection) | fixed for the circuit: lvt cascodes in lt_bias and lt_bjt; supply_shift met, worst 0.228 / 0.095 / 0.102 C at ss_cold / tt / ff_hot (signoff sim supply at each corner, commit ae24214; the same in `.ci/run` at commit 556ce80). Budget with a supply term: ≤ 0.3 C, split as ≤ 0.06 C from VBE (lt_bias and lt_bjt: unit current moving ≤ 1 % over 1.62 to 1.98 V; 0.4 to 1 % now) and ≤ 0.24 C from the offsets (lt_ota and the vcm_s buffer: e = (vcm_s − vcm) − V_os,OTA moving ≤ 40 µV over the range at the worst sample, about 73 dB of rejection; 39 µV now at ss_cold, -40 C, so this part has no margin); the plan's sum becomes 2.7 + 0.3 = 3.0 C, with no margin left, before case 1. Still open: model_temp, not built, is to trim at 1.80 V and read at 1.62 and 1.98 V (pending, key review2_case2) |
 | R2-3 | With the offset multiplied by 12, one power-up calibration cannot hold ±1 code over temperature (no drift term, VREF change 0.17 code) | Reading of the budget: it has no drift term, and with the VREF change alone (0.17 code) over the 0.85 code already used the sum passes 1 code. Shortest run: bench supply at tt with --at temp=-40,25,85 (its 4 mismatch samples, same draw at each temperature), reading at 1.80 V the offsets that the top plates bring, e = (vcm_s − vcm) − V_os,OTA: e moves 29 to 153 µV from -40 to 85 C, 0.35 to 1.8 mV on C_V, which is 0.3 to 1.5 codes (N·12Δe/VREF) from drift alone. The case holds on transistors | open: recalibration (at power-up and whenever CODE has moved a set amount since the last calibration) goes into the calibration sequence, which is a later issue, and model_cal must run it; on the pending list (key review2_case3, and the rule in letherm:spec:model_cal) |
+
+## Findings of the review of the first cut (on transistors, at three corners)
+
+Rows for the findings of the first cut's review (design review, "Review of the first cut")
+that this branch covers; the others are covered elsewhere.
+
+| Id | Finding, in short | Test or run that covers it | Status |
+|---|---|---|---|
+| FC3 (start-up part) | Start-up not run over mismatch: a beta multiplier's start-up fought by mismatch can hang | Project row startup_mismatch: startup.t90_us at most 20 us, 4 mismatch samples at every corner | met on the schematic: worst sample 12.67 / 14.07 / 11.36 us at tt / ss_cold / ff_hot, every sample started (x ends at 0.06 to 3.6 mV) (`signoff sim signoff/letherm.toml startup --corner C --samples 4`, lt_bias with the FC5 fix). The conv64 part of FC3 is not covered here |
+| FC5 | The vcm_s buffer is a feedback amplifier whose stability no figure showed | Bench vcms_loop, row vcms_pm: loop gain at MI2's gate by double injection on a split copy of the cell made from signoff's netlist, real load in phi1 (conversion and calibration) and phi2, at least 55 deg; the bench checks itself on a known loop (closed-form margin) and prints the closed-loop reading H/(1 − H) beside. Bench vcms_kick, row vcms_residue: after a real phase transition (lt_phases from the clock pin, three kicks), e = vcm_s − vcm against its final value when t1 opens, at most 10 uV; settling time, vbe1's residue and the kick's cost on the transfer printed | met on the schematic after a fix in lt_bias. First cut: phase margin 71.1 / 73.7 / 68.8 deg (met), but residue 4.3 / 57.4 / 0.48 uV at tt / ss_cold / ff_hot, missed at ss_cold (the follower's 18.5 kOhm output resistance in series with vbe1 under the top plates; design failures, "vcm_s buffer stability (FC5)"). Fixed (16-unit tail, 8 load replicas a side, W = 128 pair): residue 0.21 / 4.25 / 0.16 uV, settling 325 / 449 / 238 ns of t1's 490 ns, phase margin 65.1 / 68.3 / 62.4 deg (H/(1 − H) reads 61.6 / 61.4 / 62.3), closed-loop tau 16.6 / 20.2 / 13.7 ns (plan: 50 ns) (`signoff sim ... vcms_loop` and `vcms_kick` at each corner). dvbe (worst 0.532 %), supply_shift (worst 0.180 C) and startup rerun after the fix, all met. conv64, cal64 and idd were not rerun on this branch |
+
