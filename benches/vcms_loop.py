@@ -35,7 +35,7 @@ injection read 68.8 to 73.7 deg on the first cut (8-unit tail, W = 32 pair), and
 62.3 deg against 62.4 to 68.3 deg with the 16-unit tail and W = 128 pair (the closed-loop
 poles are the same, the margins are not). It is printed beside, as pm_h_deg: in the
 worst configuration (top plates open) it reads lower at every corner; in phi1 the two
-differ by 0.1 to 7 deg, H/(1 - H) higher by 0.5 deg once (calibration load, ff_hot).
+differ either way, by up to 7 deg (H/(1 - H) up to 1 deg higher in phi1 at ff_hot).
 
 Known case, in the same run: a behavioural loop with a one-pole transconductor
 (gm R = 100, pole 100 kHz), an output resistance Ro = 5 kOhm into CL = 1 pF, and a

@@ -527,7 +527,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1900 600 0 0 {name=MT
 W=2
 L=2
 nf=1
-mult=16
+mult=24
 ad=0.58 pd=4.58
 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145
@@ -538,7 +538,7 @@ C {devices/lab_pin.sym} 1920 630 0 1 {name=l143 lab=tail}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l144 lab=vbp}
 C {devices/lab_pin.sym} 1920 570 0 1 {name=l145 lab=VDD}
 C {devices/lab_pin.sym} 1920 600 0 1 {name=l146 lab=VDD}
-T {tail: 16 unit copies (mult=16), 21 uA at tt: 8 was too few, the follower's output resistance 1/Gm (18.5 kOhm at ss_cold) held vcm_s 57 uV off when t1 opened, while vbe1 recovered under the top plates (vcms_kick); 16 units with the pair below: 7.7 kOhm} 1970 580 0 0 0.2 0.2 {}
+T {tail: 24 unit copies (mult=24), 31 uA at tt. The follower's output resistance 1/Gm sits in series with vbe1's ~22 kOhm under the top plates, so it sets how far vcm_s still is from its final value when t1 opens (vcms_kick, ss_cold, extracted core): 8 units, W=32: 18.5 kOhm, 57 uV; 16 units, W=128: 7.7 kOhm, 9.3 uV; 24 units, W=128: 5.7 kOhm, 4.4 uV (row 10 uV)} 1970 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 750 0 0 {name=MI1
 W=128
 L=4
@@ -554,7 +554,7 @@ C {devices/lab_pin.sym} 1920 780 0 1 {name=l147 lab=da}
 C {devices/lab_pin.sym} 1880 750 0 0 {name=l148 lab=vcm}
 C {devices/lab_pin.sym} 1920 720 0 1 {name=l149 lab=tail}
 C {devices/lab_pin.sym} 1920 750 0 1 {name=l150 lab=VDD}
-T {lvt pair: headroom at 1.62 V; W=128 (4 fingers of 32) L=4: W/L 32 moves it toward weak inversion (gm/Id up ~1.2x, Gm 129 uS at ss_cold with the 16-unit tail); 512 um2: offset sigma 0.58 mV over 20 seeds at tt (1.4 mV at W=32); bulk at VDD} 1970 730 0 0 0.2 0.2 {}
+T {lvt pair: headroom at 1.62 V; W=128 (4 fingers of 32) L=4: W/L 32 keeps it nearer weak inversion than W=32 did (Gm 1.2x at the same current); 512 um2: offset sigma ~0.6 mV at tt (1.4 mV at W=32); bulk at VDD} 1970 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 750 0 0 {name=MI2
 W=128
 L=4
@@ -586,7 +586,7 @@ C {devices/lab_pin.sym} 1920 870 0 1 {name=l155 lab=da}
 C {devices/lab_pin.sym} 1880 900 0 0 {name=l156 lab=da}
 C {devices/lab_pin.sym} 1920 930 0 1 {name=l157 lab=sa}
 C {devices/lab_pin.sym} 1920 900 0 1 {name=l158 lab=VSS}
-T {8 x replica of MR per side at 8 I_u (one I_u each, MR's density): da = vcm by construction (matched VDS)} 1970 880 0 0 0.2 0.2 {}
+T {12 x replica of MR per side at 12 I_u (one I_u each, MR's density): da = vcm by construction (matched VDS)} 1970 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 900 0 0 {name=ML2A
 W=10
 L=2
@@ -701,7 +701,7 @@ mult=1}
 C {devices/lab_pin.sym} 3000 870 0 1 {name=l187 lab=sa}
 C {devices/lab_pin.sym} 3000 930 0 1 {name=l188 lab=VSS}
 C {devices/lab_pin.sym} 2980 900 0 0 {name=l189 lab=VSS}
-T {degeneration: 0.75 segment per side (one in parallel with three in series): 8 I_u x 0.75 R = I_u x 6 R, the replica's drop} 3040 880 0 0 0.2 0.2 {}
+T {degeneration: 0.5 segment per side (two in parallel): 12 I_u x 0.5 R = I_u x 6 R, the replica's drop} 3040 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 1050 0 0 {name=RA2
 W=0.69
 L=28
@@ -709,17 +709,8 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3000 1020 0 1 {name=l190 lab=sa}
-C {devices/lab_pin.sym} 3000 1080 0 1 {name=l191 lab=a1}
+C {devices/lab_pin.sym} 3000 1080 0 1 {name=l191 lab=VSS}
 C {devices/lab_pin.sym} 2980 1050 0 0 {name=l192 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3200 1050 0 0 {name=RA3
-W=0.69
-L=28
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3200 1020 0 1 {name=l193 lab=a1}
-C {devices/lab_pin.sym} 3200 1080 0 1 {name=l194 lab=a2}
-C {devices/lab_pin.sym} 3180 1050 0 0 {name=l195 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3000 1200 0 0 {name=RB1
 W=0.69
 L=28
@@ -736,17 +727,8 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3000 1320 0 1 {name=l199 lab=sb}
-C {devices/lab_pin.sym} 3000 1380 0 1 {name=l200 lab=b1}
+C {devices/lab_pin.sym} 3000 1380 0 1 {name=l200 lab=VSS}
 C {devices/lab_pin.sym} 2980 1350 0 0 {name=l201 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3200 1350 0 0 {name=RB3
-W=0.69
-L=28
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3200 1320 0 1 {name=l202 lab=b1}
-C {devices/lab_pin.sym} 3200 1380 0 1 {name=l203 lab=b2}
-C {devices/lab_pin.sym} 3180 1350 0 0 {name=l204 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 750 0 0 {name=CS model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 720 0 1 {name=l205 lab=vcm_s}
 C {devices/lab_pin.sym} 3500 780 0 1 {name=l206 lab=VSS}
@@ -908,21 +890,123 @@ C {devices/lab_pin.sym} 2520 1920 0 1 {name=lML2Hd lab=vcm_s}
 C {devices/lab_pin.sym} 2480 1950 0 0 {name=lML2Hg lab=da}
 C {devices/lab_pin.sym} 2520 1980 0 1 {name=lML2Hs lab=sb}
 C {devices/lab_pin.sym} 2520 1950 0 1 {name=lML2Hb lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3200 900 0 0 {name=RA4
-W=0.69
-L=28
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3200 870 0 1 {name=lRA4p lab=a2}
-C {devices/lab_pin.sym} 3200 930 0 1 {name=lRA4m lab=VSS}
-C {devices/lab_pin.sym} 3180 900 0 0 {name=lRA4b lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3200 1200 0 0 {name=RB4
-W=0.69
-L=28
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3200 1170 0 1 {name=lRB4p lab=b2}
-C {devices/lab_pin.sym} 3200 1230 0 1 {name=lRB4m lab=VSS}
-C {devices/lab_pin.sym} 3180 1200 0 0 {name=lRB4b lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 2100 0 0 {name=ML1I
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2070 0 1 {name=lML1Id lab=da}
+C {devices/lab_pin.sym} 1880 2100 0 0 {name=lML1Ig lab=da}
+C {devices/lab_pin.sym} 1920 2130 0 1 {name=lML1Is lab=sa}
+C {devices/lab_pin.sym} 1920 2100 0 1 {name=lML1Ib lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 2100 0 0 {name=ML2I
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 2070 0 1 {name=lML2Id lab=vcm_s}
+C {devices/lab_pin.sym} 2480 2100 0 0 {name=lML2Ig lab=da}
+C {devices/lab_pin.sym} 2520 2130 0 1 {name=lML2Is lab=sb}
+C {devices/lab_pin.sym} 2520 2100 0 1 {name=lML2Ib lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 2250 0 0 {name=ML1J
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2220 0 1 {name=lML1Jd lab=da}
+C {devices/lab_pin.sym} 1880 2250 0 0 {name=lML1Jg lab=da}
+C {devices/lab_pin.sym} 1920 2280 0 1 {name=lML1Js lab=sa}
+C {devices/lab_pin.sym} 1920 2250 0 1 {name=lML1Jb lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 2250 0 0 {name=ML2J
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 2220 0 1 {name=lML2Jd lab=vcm_s}
+C {devices/lab_pin.sym} 2480 2250 0 0 {name=lML2Jg lab=da}
+C {devices/lab_pin.sym} 2520 2280 0 1 {name=lML2Js lab=sb}
+C {devices/lab_pin.sym} 2520 2250 0 1 {name=lML2Jb lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 2400 0 0 {name=ML1K
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2370 0 1 {name=lML1Kd lab=da}
+C {devices/lab_pin.sym} 1880 2400 0 0 {name=lML1Kg lab=da}
+C {devices/lab_pin.sym} 1920 2430 0 1 {name=lML1Ks lab=sa}
+C {devices/lab_pin.sym} 1920 2400 0 1 {name=lML1Kb lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 2400 0 0 {name=ML2K
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 2370 0 1 {name=lML2Kd lab=vcm_s}
+C {devices/lab_pin.sym} 2480 2400 0 0 {name=lML2Kg lab=da}
+C {devices/lab_pin.sym} 2520 2430 0 1 {name=lML2Ks lab=sb}
+C {devices/lab_pin.sym} 2520 2400 0 1 {name=lML2Kb lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 2550 0 0 {name=ML1L
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2520 0 1 {name=lML1Ld lab=da}
+C {devices/lab_pin.sym} 1880 2550 0 0 {name=lML1Lg lab=da}
+C {devices/lab_pin.sym} 1920 2580 0 1 {name=lML1Ls lab=sa}
+C {devices/lab_pin.sym} 1920 2550 0 1 {name=lML1Lb lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 2550 0 0 {name=ML2L
+W=10
+L=2
+nf=1
+mult=1
+ad=2.9 pd=20.58
+as=2.9 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 2520 0 1 {name=lML2Ld lab=vcm_s}
+C {devices/lab_pin.sym} 2480 2550 0 0 {name=lML2Lg lab=da}
+C {devices/lab_pin.sym} 2520 2580 0 1 {name=lML2Ls lab=sb}
+C {devices/lab_pin.sym} 2520 2550 0 1 {name=lML2Lb lab=VSS}
