@@ -27,16 +27,19 @@
 *   settle_ns         from t1's closing until |e - e_final| stays within 10 uV
 *   t1_on_ns          t1's on-time in a normal phase: the time the buffer has
 *   peak_mv           the largest |vcm_s - vcm_s(7.95 us)| in the kicked phase
-*   vbe1_residue_uv   |vbe1(t_open) - vbe1(7.95 us)| (lt_bjt's recovery, printed beside)
+*   vbe1_residue_uv   |vbe1(t_open) - vbe1(7.95 us)|, printed beside: lt_bjt's recovery, and a slow
+*                     (about 1 us) offset of some 20 uV that vbe1 carries under the periodic
+*                     kicks and that the stretched phase lets relax
 *   transfer_err_uv   the phase's cost on the transfer: the step of x = vint - vcm in the phi2
 *                     after the kicked (stretched) phi1 less its step in the phi2 after cycle
 *                     3's normal phi1 (same kick, same bit), each from C_I's reset, x read 10 ns
 *                     before t1 opens and 5 ns before t2 opens; x C_I/C_V = 8 refers it to C_V.
-*                     It holds vbe1's recovery (lt_bjt) as well as the buffer's.
+*                     It holds all that the 4 us phase lets settle: the buffer, vbe1's recovery
+*                     and vbe1's slow offset (lt_bjt), which dominates it at tt and ff_hot.
 * A phase or step that is not what the timeline makes prints an ERROR line and 1e6, so a
 * broken run fails the row. reltol 1e-5 here (signoff's 1e-4 is about 55 uV on vcm_s): at
-* ss_cold, conv_vbe, 1e-4 / 1e-5 / 1e-6 read the residue 4.77 / 4.25 / 4.25 uV and the
-* transfer error 10.1 / 17.6 / 17.3 uV (the deck of the run folder, rerun).
+* ss_cold, conv_vbe, commit cef294b, reltol 1e-4 / 1e-5 / 1e-6 read the residue 4.25 /
+* 4.36 / 4.23 uV and the transfer error 10.6 / 9.9 / 11.3 uV (the run folder's deck, rerun).
 * Writes vcms_kick_<kick>.txt in the run folder (time, e and vbe1 against their values at
 * 7.95 us, t1), for the datasheet's plot (docs/vcms_plots.py).
 .include ../spice/integ_core.spice

@@ -30,17 +30,17 @@ the closed-loop reading that integ_loop uses: it equals the loop gain only when 
 amplifier answers its two inputs alike, out = A (v+ - v-). In this five-transistor
 follower the + input's signal passes the mirror (MI1 -> ML1 -> ML2, its pole at da) and,
 above the tail pole (1 pF on the tail), the - input's does not, so H/(1 - H) is the loop
-gain of another loop: with the top plates open it read 60.3 to 61.4 deg where the double
-injection read 68.8 to 73.7 deg on the first cut (8-unit tail, W = 32 pair), and 61.4 to
-62.3 deg against 62.4 to 68.3 deg with the 16-unit tail and W = 128 pair (the closed-loop
-poles are the same, the margins are not). It is printed beside, as pm_h_deg: in the
-worst configuration (top plates open) it reads lower at every corner; in phi1 the two
-differ either way, by up to 7 deg (H/(1 - H) up to 1 deg higher in phi1 at ff_hot).
+gain of another loop (the closed-loop poles are the same, the margins are not). With the
+top plates open it read 60.3 to 61.4 deg where the double injection read 68.8 to 73.7 deg
+on the first cut (8-unit tail, W = 32 pair, schematic core); with the 24-unit tail, the
+W = 128 pair and the extracted core it reads 61.1 / 60.7 / 62.3 deg against 63.0 / 66.3 /
+60.5 deg at tt / ss_cold / ff_hot: lower at two corners, higher at the third, so it is no
+bound either way. It is printed beside, as pm_h_deg.
 
 Known case, in the same run: a behavioural loop with a one-pole transconductor
 (gm R = 100, pole 100 kHz), an output resistance Ro = 5 kOhm into CL = 1 pF, and a
 capacitive input Cg = 1 pF at the feedback input, whose loop gain is known in closed
-form, T = gm R/(1 + s R C) / (1 + s Ro (CL + Cg)) (phase margin ~58 deg). The double
+form, T = gm R/(1 + s R C) / (1 + s Ro (CL + Cg)) (phase margin 61.8 deg). The double
 injection on its split copy and H/(1 - H) on its unsplit copy (this amplifier answers
 both inputs alike) must both read that margin within 0.5 deg, or the bench fails.
 

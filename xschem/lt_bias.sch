@@ -12,13 +12,13 @@ vbp = gate of the unit pfet_01v8 W=2 L=2 (MP1, source and bulk at VDD).
 vbn = gate of the unit nfet_01v8 W=2 L=2 (MN3, source and bulk at VSS) carrying I_u.
 vcm = VGS(lvt replica MR) + I_u*6 segments: ~0.57 V, tracks the buffer's own load (no systematic offset);
 R_f ~0.4 MOhm and 7.2 pF MIM decoupling (can sit over the resistors). vcm_s = unity-gain buffer of vcm (lvt PMOS pair W=128 L=4,
-degenerated lvt NMOS mirror of 8 MR replicas a side), tail 16 units (1 pF tail cap), 0.5 pF local MIM. Sized for the top plates' kicks
-(design review FC5): the follower's output resistance 1/Gm (7.1 / 7.7 / 6.3 kOhm at tt / ss_cold / ff_hot) sits in series with vbe1's
-~22 kOhm under the top plates, so it sets how far vcm_s still is from its final value when t1 opens (vcms_kick: 4.3 uV at ss_cold; with
-8 units and W=32, 18.5 kOhm and 57 uV). Loop phase margin 62-68 deg with the top plates open, 72-85 deg in phi1 (vcms_loop);
-closed-loop tau 14-20 ns into its phi1 load; offset sigma ~0.6 mV (20 seeds at tt).
+degenerated lvt NMOS mirror of 12 MR replicas a side), tail 24 units (1 pF tail cap), 0.5 pF local MIM. Sized for the top plates' kicks
+(design review FC5): the follower's output resistance 1/Gm (5.3 / 5.7 / 4.8 kOhm at tt / ss_cold / ff_hot) sits in series with vbe1's
+~22 kOhm under the top plates, so it sets how far vcm_s still is from its final value when t1 opens (vcms_kick: 4.4 uV at ss_cold, row
+10 uV; with 8 units and W=32, 18.5 kOhm and 57 uV). Loop phase margin 60.5-66.3 deg with the top plates open, 70.7-79.4 deg in phi1
+(vcms_loop); closed-loop tau 12-16 ns into its phi1 load.
 Start-up: MK1-3 (gate at vcm) pull x up while vcm = 0; MS1 then pulls vbp low; once vbn is up MS2 holds x
-at a few mV and MS1 carries a few pA at most; MK1-3 keep 2-80 nA over corners. 20 units in all: 25.9 uA at tt (dvbe bench, ibias_ua).} 0 -1000 0 0 0.3 0.3 {}
+at a few mV and MS1 carries a few pA at most; MK1-3 keep 2-80 nA over corners. 28 units in all: 36.2 uA at tt, 25 C (dvbe bench, ibias_ua).} 0 -1000 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -700 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} 0 -680 0 0 {name=p1 lab=VSS}
 C {devices/opin.sym} 0 -660 0 0 {name=p2 lab=vbp}
@@ -554,7 +554,7 @@ C {devices/lab_pin.sym} 1920 780 0 1 {name=l147 lab=da}
 C {devices/lab_pin.sym} 1880 750 0 0 {name=l148 lab=vcm}
 C {devices/lab_pin.sym} 1920 720 0 1 {name=l149 lab=tail}
 C {devices/lab_pin.sym} 1920 750 0 1 {name=l150 lab=VDD}
-T {lvt pair: headroom at 1.62 V; W=128 (4 fingers of 32) L=4: W/L 32 keeps it nearer weak inversion than W=32 did (Gm 1.2x at the same current); 512 um2: offset sigma ~0.6 mV at tt (1.4 mV at W=32); bulk at VDD} 1970 730 0 0 0.2 0.2 {}
+T {lvt pair: headroom at 1.62 V; W=128 (4 fingers of 32) L=4: W/L 32 keeps it nearer weak inversion than W=32 did (Gm 1.2x at the same current); 512 um2: buffer offset sigma 0.75 mV over 20 seeds at tt (1.4 mV at W=32); bulk at VDD} 1970 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 750 0 0 {name=MI2
 W=128
 L=4

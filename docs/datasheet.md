@@ -87,32 +87,33 @@ Both plots are made by `python3 docs/plots.py` from the run folder.
 
 ## vcm_s buffer (design review FC5) and start-up over mismatch (FC3)
 
-The buffer that drives the top plates (vcm_s) was resized after the first cut: a 16-unit
-tail, 8 load replicas a side and a W = 128, L = 4 pair (design failures, "vcm_s buffer
-stability (FC5)"). Figures from `signoff sim signoff/letherm.toml BENCH --corner C` on the
-fixed lt_bias (branch buffer, after commit e6ae8d9); they replace the main table's lt_bias
+The buffer that drives the top plates (vcm_s) was resized after the first cut: a 24-unit
+tail, 12 load replicas a side and a W = 128, L = 4 pair (design failures, "vcm_s buffer
+stability (FC5)"). Figures from `signoff sim signoff/letherm.toml BENCH --corner C` at commit
+cef294b (branch buffer, extracted integrator core); they replace the main table's lt_bias
 current, t90 and supply-shift figures until the next whole run.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Buffer loop phase margin at MI2's gate, worst of phi1 and phi2 (vcms_loop) | 65.1° | 68.3° | 62.4° | ≥ 55° (project's row) |
-| Same, read as H/(1 − H) from the + input | 61.6° | 61.4° | 62.3° | |
-| Closed-loop tau into the phi1 load | 16.6 ns | 20.2 ns | 13.7 ns | plan: ≤ 50 ns |
-| Closed-loop output resistance | 7.1 kΩ | 7.7 kΩ | 6.3 kΩ | |
-| vcm_s − vcm from its final value when t1 opens, worst kick (vcms_kick) | 0.21 uV | 4.25 uV | 0.16 uV | ≤ 10 uV (project's row) |
-| Settling within 10 uV after t1 closes (t1 is on for 490 ns) | 325 ns | 449 ns | 238 ns | |
-| Kick's cost on the next transfer, on vint (vbe1's recovery included) | 13 uV | 18 uV | 13 uV | |
-| Bias t90, worst of 4 mismatch samples (nominal) | 12.67 (12.69) us | 14.07 (14.13) us | 11.36 (11.38) us | ≤ 20 us |
-| lt_bias supply current at 25 C (dvbe bench) | 25.9 uA | 22.7 uA | 30.2 uA | plan's budget 25 uA |
-| Reading's move for a supply move after trim and calibration, worst of -40/25/85 C and 4 samples | 0.085 C | 0.180 C | 0.072 C | ≤ 0.3 C (project's row) |
+| Buffer loop phase margin at MI2's gate, worst of phi1 and phi2 (vcms_loop) | 63.0° | 66.3° | 60.5° | ≥ 55° (project's row) |
+| Same, read as H/(1 − H) from the + input | 61.1° | 60.7° | 62.3° | |
+| Closed-loop tau into the phi1 load | 13.8 ns | 16.4 ns | 11.7 ns | plan: ≤ 50 ns |
+| Closed-loop output resistance | 5.3 kΩ | 5.7 kΩ | 4.8 kΩ | |
+| vcm_s − vcm from its final value when t1 opens, worst kick (vcms_kick) | 0.42 uV | 4.36 uV | 0.37 uV | ≤ 10 uV (project's row) |
+| Settling within 10 uV after t1 closes (t1 is on for 490 ns) | 325 ns | 451 ns | 241 ns | |
+| Bias t90, worst of 4 mismatch samples (nominal) | 12.74 (12.77) us | 14.18 (14.19) us | 11.46 (11.52) us | ≤ 20 us |
+| lt_bias supply current at 25 C (dvbe bench) | 36.2 uA | 31.7 uA | 42.3 uA | plan's budget 25 uA |
+| Reading's move for a supply move after trim and calibration, worst of -40/25/85 C and 4 samples | 0.125 C | 0.211 C | 0.127 C | ≤ 0.3 C (project's row) |
 
 ![vcm_s buffer: recovery from C_V's kick at each corner, before and after the fix](vcms_kick.png)
 
 The buffer's error e = vcm_s − vcm after C_V's bottom plate goes VSS → vbe1, 40 ns
 into phi1 (conversion, bs = 1), against its final value, from t1's closing; dashed:
-the first cut's buffer. vbe1 recovers from that kick under the top plates, and the
-follower's output resistance, in series, sets how much of it vcm_s carries. Made by
-`python3 docs/vcms_plots.py RUN [FIRST_CUT_RUN]` from `vcms_kick` runs at the three corners.
+the first cut's buffer on the same tree (a scratch copy with lt_bias as at c9df382).
+vbe1 recovers from that kick under the top plates, and the follower's output
+resistance, in series, sets how much of it vcm_s carries. Made by
+`python3 docs/vcms_plots.py build/signoff/f_kick build/signoff/fb_kick` from the
+`vcms_kick` runs at the three corners.
 
 ## Timing (lt_phases, from its designer's plumbing runs, before the bottom-plate windows)
 
