@@ -91,7 +91,7 @@ The buffer that drives the top plates (vcm_s) was resized after the first cut: a
 tail, 12 load replicas a side and a W = 128, L = 4 pair (design failures, "vcm_s buffer
 stability (FC5)"). Figures from `signoff sim signoff/letherm.toml BENCH --corner C` at commit
 cef294b (branch buffer, extracted integrator core); they replace the main table's lt_bias
-current, t90 and supply-shift figures until the next whole run.
+current, supply current, t90 and supply-shift figures until the next whole run.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -103,6 +103,7 @@ current, t90 and supply-shift figures until the next whole run.
 | Settling within 10 uV after t1 closes (t1 is on for 490 ns) | 325 ns | 451 ns | 241 ns | |
 | Bias t90, worst of 4 mismatch samples (nominal) | 12.74 (12.77) us | 14.18 (14.19) us | 11.46 (11.52) us | ≤ 20 us |
 | lt_bias supply current at 25 C (dvbe bench) | 36.2 uA | 31.7 uA | 42.3 uA | plan's budget 25 uA |
+| Supply current while converting (idd bench, front end) | 120.9 uA | — | — | ≤ 220 uA at tt |
 | Reading's move for a supply move after trim and calibration, worst of -40/25/85 C and 4 samples | 0.125 C | 0.211 C | 0.127 C | ≤ 0.3 C (project's row) |
 
 ![vcm_s buffer: recovery from C_V's kick at each corner, before and after the fix](vcms_kick.png)

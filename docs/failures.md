@@ -77,7 +77,7 @@ The core drawn by `layout/integ_core.tcl` (make layout) and judged by `signoff/i
 
 - **vcm_s still 57 uV from its final value when the top plates opened, at ss_cold.** Bench vcms_kick (`signoff sim signoff/letherm.toml vcms_kick --corner C` at commit e6ae8d9, lt_bias as at c9df382, schematic integ_core): after the kick of C_V's bottom plate going VSS → vbe1 40 ns into phi1 (conversion, bs = 1, every such cycle), the buffer's error e = vcm_s − vcm stood 57.4 uV from its final value at t1's opening at ss_cold (row vcms_residue: 10 uV), and took 600 ns to come within 10 uV where t1 is on for 490 ns; 4.3 uV at tt, 0.48 uV at ff_hot. vbe1 was 61 uV off at the same instant, and the transfer that followed was 187 uV larger on vint than after a phase long enough to settle (0.19 % of the 100 mV step, 1.5 mV referred to C_V, about 1.2 codes on each bs = 1 cycle). Cause: the follower's closed-loop output resistance 1/Gm, 18.5 kOhm at ss_cold (vcms_loop, zout_kohm: Gm 54 uS, the W = 32 L = 4 pair at 3.5 uA a side in moderate inversion), lies in series with vbe1's ~22 kOhm (Q1 at 0.89 uA, -40 C) under the top plates' 1.2 pF: vbe1 recovers from C_V's kick through the top plates and drags vcm_s along, a slow mode of about 66 ns where the buffer alone has 36 ns. Scratch runs at ss_cold (build/explore, the same circuit) located it: an ideal vcm_s source in the buffer's place left 14 uV on the transfer instead of 190 uV, and an ideal transconductance of 50 or 150 uS added at vcm_s left 32 or 0 uV. The loop's phase margin was not the problem (vcms_loop: 71.1 / 73.7 / 68.8 deg at tt / ss_cold / ff_hot, the worst with the top plates open).
   Attempts, each with its output resistance and residue at ss_cold. In scratch runs on the schematic core: a wider or shorter pair at the same 8-unit tail (W = 64 L = 2, W = 64 L = 4, W = 128 L = 4): 13.7, 15.4, 13.7 kOhm, too little, the pair stays near moderate inversion; tail 12 units with 6 load replicas a side and one degeneration segment: 14.1 kOhm with W = 32, 11.3 kOhm and 12 uV with W = 64; tail 16 with 8 replicas a side: 9.2 kOhm and 6.3 uV with W = 64, 7.7 kOhm and 4.2 uV with W = 128. The last was committed (dc1487b: residue 0.21 / 4.25 / 0.16 uV at tt / ss_cold / ff_hot on the schematic core). After the merge of the drawn core, whose extracted wiring slows vbe1's recovery, the same buffer left 9.30 uV at ss_cold (`signoff sim ... vcms_kick` at commit 1fca9cb), 7 % inside the row: too thin a margin for a figure that the top plates carry 12 times. (The first cut's buffer on the extracted core, in a scratch copy of that tree with lt_bias as at c9df382: 8.19 / 96.9 / 1.35 uV at tt / ss_cold / ff_hot.)
-  Fix in lt_bias (commit cef294b): tail 24 units (was 8), 12 load replicas a side at one I_u each (was 4), degeneration half a segment a side (two segments in parallel, so 12 I_u × 0.5 R = I_u × 6 R, the replica's drop: da = vcm still), pair W = 128 (4 fingers) L = 4 (was W = 32). With the extracted core (`signoff sim signoff/letherm.toml vcms_kick` and `vcms_loop --corner tt,ss_cold,ff_hot` at cef294b): residue 0.42 / 4.36 / 0.37 uV, settling within 10 uV in 325 / 451 / 241 ns of the 490 ns; output resistance 5.3 / 5.7 / 4.8 kOhm; phase margin 63.0 / 66.3 / 60.5 deg (top plates open); closed-loop tau 13.8 / 16.4 / 11.7 ns into the phi1 load. The kick's cost on the next transfer (the step after the kicked phase less the step after a normal one) is now 9.9 uV on vint at ss_cold for C_V's kick (34 uV with the 16-unit buffer on the extracted core); the worst kick's at each corner, 29 / 24 / 29 uV, comes with vbe1, not the buffer (e's residue is under 0.5 uV there): vbe1 carries a slow offset of 15 to 27 uV under the periodic kicks, relaxing with a time constant of about 1 us during the stretched phase (lt_bjt; noted, not changed here). The cost is current: lt_bias draws 36.2 uA at tt, 25 C (dvbe bench, ibias_ua; 15.5 uA before), against the plan's 25 uA budget for it. The buffer's offset sigma is 0.75 mV over 20 seeds at tt (scratch op runs; 1.4 mV before), systematic offset -15 / -36 / -12 uV. dvbe is unchanged (worst 0.532 %); supply_shift reads 0.125 / 0.211 / 0.127 C at tt / ss_cold / ff_hot (0.095 / 0.228 / 0.102 before, row 0.3 C).
+  Fix in lt_bias (commit cef294b): tail 24 units (was 8), 12 load replicas a side at one I_u each (was 4), degeneration half a segment a side (two segments in parallel, so 12 I_u × 0.5 R = I_u × 6 R, the replica's drop: da = vcm still), pair W = 128 (4 fingers) L = 4 (was W = 32). With the extracted core (`signoff sim signoff/letherm.toml vcms_kick` and `vcms_loop --corner tt,ss_cold,ff_hot` at cef294b): residue 0.42 / 4.36 / 0.37 uV, settling within 10 uV in 325 / 451 / 241 ns of the 490 ns; output resistance 5.3 / 5.7 / 4.8 kOhm; phase margin 63.0 / 66.3 / 60.5 deg (top plates open); closed-loop tau 13.8 / 16.4 / 11.7 ns into the phi1 load. The kick's cost on the next transfer (the step after the kicked phase less the step after a normal one) is now 9.9 uV on vint at ss_cold for C_V's kick (34 uV with the 16-unit buffer on the extracted core); the worst kick's at each corner, 29 / 24 / 29 uV, comes with vbe1, not the buffer (e's residue is under 0.5 uV there): vbe1 carries a slow offset of 15 to 27 uV under the periodic kicks, relaxing with a time constant of about 1 us during the stretched phase (lt_bjt; noted, not changed here). The cost is current: lt_bias draws 36.2 uA at tt, 25 C (dvbe bench, ibias_ua; 15.5 uA before), against the plan's 25 uA budget for it; the front end's idd is 120.9 uA at tt (`signoff sim ... idd --corner tt` at cef294b; row 220 uA). The buffer's offset sigma is 0.75 mV over 20 seeds at tt (scratch op runs; 1.4 mV before), systematic offset -15 / -36 / -12 uV. dvbe is unchanged (worst 0.532 %); supply_shift reads 0.125 / 0.211 / 0.127 C at tt / ss_cold / ff_hot (0.095 / 0.228 / 0.102 before, row 0.3 C).
   The numerics: the residue reads 4.25 / 4.36 / 4.23 uV at reltol 1e-4 / 1e-5 / 1e-6 on the fixed buffer (ss_cold, conv_vbe kick, the deck of the cef294b run folder rerun; 4.77 / 4.25 / 4.25 uV on the 16-unit buffer with the schematic core); the bench uses 1e-5.
 
 ## Start-up over mismatch (FC3)
