@@ -41,4 +41,4 @@ that this branch covers; the others are covered elsewhere.
 | Id | Finding, in short | Test or run that covers it | Status |
 |---|---|---|---|
 | FC3 (start-up part) | Start-up not run over mismatch: a beta multiplier's start-up fought by mismatch can hang | Project row startup_mismatch: startup.t90_us at most 20 us, 4 mismatch samples at every corner | met: worst sample 12.74 / 14.18 / 11.46 us at tt / ss_cold / ff_hot (nominal 12.77 / 14.19 / 11.52 us), every sample started (the start-up node x ends at 0.06 to 3.6 mV) (`signoff sim signoff/letherm.toml startup --corner C --samples 4` at commit cef294b, lt_bias with the FC5 fix, extracted core). The conv64 part of FC3 is covered on main |
-| FC5 | The vcm_s buffer is a feedback amplifier whose stability no figure showed | Bench vcms_loop, row vcms_pm: loop gain at MI2's gate by double injection on a split copy of the cell made from signoff's netlist, real load in phi1 (conversion and calibration) and phi2, at least 55 deg; the bench checks itself on a known loop (closed-form margin) and prints the closed-loop reading H/(1 − H) beside. Bench vcms_kick, row vcms_residue: after a real phase transition (lt_phases from the clock pin, three kicks), e = vcm_s − vcm against its final value when t1 opens, at most 10 uV; settling time, vbe1's residue and the kick's cost on the transfer printed | met after a fix in lt_bias. First cut: phase margin 71.1 / 73.7 / 68.8 deg (met) but residue 4.3 / 57.4 / 0.48 uV at tt / ss_cold / ff_hot (schematic core), missed at ss_cold: the follower's 18.5 kOhm output resistance in series with vbe1 under the top plates (design failures, "vcm_s buffer stability (FC5)"). Fixed (24-unit tail, 12 load replicas a side, W = 128 pair; commit cef294b, extracted core): residue 0.42 / 4.36 / 0.37 uV, settling 325 / 451 / 241 ns of t1's 490 ns, phase margin 63.0 / 66.3 / 60.5 deg (H/(1 − H) reads 61.1 / 60.7 / 62.3, no bound either way), closed-loop tau 13.8 / 16.4 / 11.7 ns (plan: 50 ns) (`signoff sim ... vcms_loop` and `vcms_kick` at each corner). Rerun after the fix and met: dvbe (worst 0.532 %), supply_shift (worst 0.211 C), startup (above), integ_loop, integ_settle. conv64 and cal64 were not rerun on this branch |
+| FC5 | The vcm_s buffer is a feedback amplifier whose stability no figure showed | Bench vcms_loop, row vcms_pm: loop gain at MI2's gate by double injection on a split copy of the cell made from signoff's netlist, real load in phi1 (conversion and calibration) and phi2, at least 55 deg; the bench checks itself on a known loop (closed-form margin) and prints the closed-loop reading H/(1 − H) beside. Bench vcms_kick, row vcms_residue: after a real phase transition (lt_phases from the clock pin, three kicks), e = vcm_s − vcm against its final value when t1 opens, at most 10 uV; settling time, vbe1's residue and the kick's cost on the transfer printed | met after a fix in lt_bias. First cut: phase margin 71.1 / 73.7 / 68.8 deg (met) but residue 4.3 / 57.4 / 0.48 uV at tt / ss_cold / ff_hot (schematic core), missed at ss_cold: the follower's 18.5 kOhm output resistance in series with vbe1 under the top plates (design failures, "vcm_s buffer stability (FC5)"). Fixed (24-unit tail, 12 load replicas a side, W = 128 pair; commit cef294b, extracted core): residue 0.42 / 4.36 / 0.37 uV, settling 325 / 451 / 241 ns of t1's 490 ns, phase margin 63.0 / 66.3 / 60.5 deg (H/(1 − H) reads 61.1 / 60.7 / 62.3, no bound either way), closed-loop tau 13.8 / 16.4 / 11.7 ns (plan: 50 ns) (`signoff sim ... vcms_loop` and `vcms_kick` at each corner). Rerun after the fix and met: dvbe (worst 0.532 %), supply_shift (worst 0.211 C), startup (above), integ_loop, integ_settle, idd (120.9 uA at tt). conv64 and cal64 were not rerun on this branch. Planted fault vcms_weak_buffer (the tail back to 8 units): vcms_residue reads 31.8 uV at ss_cold on it (`signoff sim ... vcms_kick --corner ss_cold` on a patched copy), so the row fails; not yet run through `signoff run --only faults` |
