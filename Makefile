@@ -10,7 +10,7 @@ C ?= tt
 LEAVES := lt_bias lt_bjt lt_ota lt_tg lt_caps lt_comp lt_phases
 XSCHEM := xschem --rcfile xschemrc -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 export HOME ?= /tmp
-.PHONY: netlists sim test conversion pytest signoff clean
+.PHONY: netlists sim test conversion pytest signoff crossings clean
 
 
 netlists: $(BUILD)/xschem/letherm_leaves.spice
@@ -51,6 +51,15 @@ test: netlists cosim
 	$(MAKE) logic_tb
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
+
+# The crossings of the specification's ranges (signoff/crossings.toml: ss at -40 C and 1.98 V,
+# ff at 85 C and 1.62 V, ff with R and C high, ss with R and C low): each block's shortest bench
+# once, nominal devices, outside CI; docs/review.md keeps what they gave. conv64 is there for
+# lt_comp and the chain as a whole, which no shorter bench decides.
+CROSSINGS := ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low
+CROSS_BENCHES := dvbe startup integ_loop integ_settle vcms_loop vcms_kick clk_sweep conv64
+crossings: netlists cosim
+	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)
