@@ -7,8 +7,8 @@ prints whether lt_phases made clean phases from the clock pin's edge (design rev
 Cycle k is the source clock's period [k us, k + 1 us): its phi1 follows the rise at k us, its phi2
 the fall at k + 0.5 us. Everything is counted inside these windows, so a glitch cannot shift the
 count of the cycles after it. Figures:
-  bad_runs           runs (of RUNS below) with no reset in their first cycle's phi1, a reset in any
-                     other cycle, a number of phi2 pulses between their reset and the next other
+  bad_runs           runs (of RUNS below) without one reset of 100 ns or more in their first cycle and
+                     in the next run's, any reset in their other cycles, a number of phi2 pulses between their reset and the next other
                      than their length, or a cycle whose enables break lt_phases' truth table
   glitches           on-pulses under 100 ns of a phase or a switch (X high, Xb low), runts (a quarter
                      of vdd crossed, half not), and overlaps of t1 with t2, v1 with v0, a1 with a2
@@ -88,7 +88,7 @@ def measure(table, vdd):
         # A switch is on while X is high or Xb is low: an on-pulse under 100 ns is a glitch. Short off-gaps are
         # by design (v1 and v0 wait for P1D in phi1 after B2 has ended), so they are not counted.
         on = vdd - v if name.endswith("b") else v
-        glitches += sum(1 for r, f in pulses(t, on, half) if f - r < SHORTEST)
+        glitches += sum(1 for r, f in pulses(t, on, half) if f - r < SHORTEST and r > t[0])  # one cut by the start is no glitch
         glitches += runts(t, v, vdd)
     for a, b in (("t1", "t2"), ("v1", "v0"), ("a1", "a2")):
         both = (sig[a] > half) & (sig[b] > half)
@@ -104,9 +104,11 @@ def measure(table, vdd):
         problems = []
         for k in range(first, first + length + 1):
             resets = within(rs, k, 1) + within(rs, k, 2)
-            expect = 1 if k in (first, first + length) else 0
-            if len(resets) != expect:
-                problems.append(f"{len(resets)} resets in cycle {k}")
+            if k in (first, first + length):
+                if len(resets) != 1 or resets[0][1] - resets[0][0] < SHORTEST:
+                    problems.append(f"cycle {k} has {len(resets)} resets where one of at least {SHORTEST*1e9:.0f} ns is due")
+            elif resets:
+                problems.append(f"{len(resets)} resets in cycle {k}, in mid-run")
         start = within(rs, first, 1)
         end = within(rs, first + length, 1)
         if len(start) == 1 and len(end) == 1:
