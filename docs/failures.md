@@ -56,3 +56,57 @@ with its best figure; each attempt at it is recorded here.
 - **The reading moved 0.40 C when the supply moved after trim and calibration.** Bench supply (VBE, ΔVBE and 12 times the offsets at 1.62 and 1.98 V against 1.80 V, turned into C with the plan's 660 K code slope), row supply_shift at most 0.3 C (the budget's margin), 4 mismatch samples at -40, 25 and 85 C: 0.38 C at ss_cold and 0.40 C at ff_hot (signoff sim supply at each corner, before the fix). Cause: the unit bias current moved 4 to 7 % over 1.62 to 1.98 V. The beta multiplier's MN2 had its drain on vbp, which follows VDD, and a weak-inversion nfet_01v8 moves its current 6.5 % at L = 1 and still 3.5 % at L = 8 for that drain step (drain-induced barrier lowering); the core divides it by ln 8. lt_bjt's L = 8 mirror added 1.9 % more from its own drain step. VBE moved ±0.7 mV, and every offset proportional to a bias current (the degenerated mirrors' resistor mismatch in the vcm_s buffer and the OTA) moved up to 33 µV, 12 times on C_V. Longer devices alone (MN L = 8, MP L = 8) left 3.4 %.
   Fix: lvt cascodes with their gates on the diode nodes, which need no new bias and no port. In lt_bias MC1 above MN1 and MC2 (8 × MC1, so its VGS is lower by n(kT/q) ln 8 = I·R) above MN2: MN2's VDS equals MN1's, whatever VDD. In lt_bjt MCA and MCB (8 × MCA), gates on vbp, hold each mirror unit's VSD. The core's R went from 4 × L = 28 to 4 × L = 27 to keep Q1's current at ss_cold, -40 C near 0.89 µA (B3), and R_c from L = 6.45 to 6.6 to recentre ΔVBE. Unit current now moves 0.4 to 1 % over the range; supply_shift worst 0.228 C (ss_cold, -40 C, the offsets' part), 0.095 C at tt; dvbe worst 0.532 % (ss_cold, -40 C) against 0.486 % before, because the cascoded mirror gives Q1 and Q2 equal VSD, which the old drains' 54 mV difference had partly offset (signoff sim dvbe and supply at each corner, build/signoff/letherm.sim.*).
 - **The first cascodes doubled the start-up time.** With MC1 and MC2 at W = 20, L = 4 (720 µm² more gate on nb), startup read 18.0 / 24.9 / 14.5 µs at tt / ss_cold / ff_hot (row 20 µs). Fix: W = 10, L = 2 (180 µm²): 14.0 µs at ss_cold, at a line regulation of 0.5 to 1 % instead of 0.4 %.
+
+## Phase generator and the clock pin (FC4)
+
+Design review FC4: with the clock pin driven through 2 kΩ with 50 ns edges, conv64 and cal64 at tt
+saw ~9 ns pulses on rs at falling clock edges (C_I reset in mid-run), and at reltol 1e-5 the
+residue moved 3.6 mV with an estimate 0.84 mV from the model's. The runs below were made on the
+first cut's lt_phases (commit c9df382) unless they say otherwise. "Short deck": ngspice -b on a
+hand deck of the whole front end (lt_phases with integ_core, lt_comp, lt_bias and lt_bjt), rst_int
+and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cycles, clock through
+2 kΩ with 50 ns edges, tt, gear, 5 ns maximum step unless said; it became benches/clk_sweep.sp.
+
+- **Spurious resets at a slow clock edge: the solver, not the circuit.** The short deck at reltol
+  1e-4 gave two rs pulses, 5.7 and 7.4 ns, at the falls that end runs 1 and 3 (each run split into
+  2 + 1 and 3 + 1 transfers). Saved nodes: within one accepted step of 0.54 ns, which followed a
+  4 ns step while clk_in ramped and no input of the rst_int flip-flop moved, the master latch, in
+  hold with its feedback on and its input leg off, went from rst_mb = 1.8 V to 0.14 V, a floating
+  stack node of its slave jumped to -0.41 V, and the transparent slave passed the flip to rst_l, so
+  rs = rst_l AND P1D rose until p1 fell. No device does that. Cause: ngspice's time-step control
+  bounds the error of each charge against reltol · max(|q|, chgtol), with chgtol = 1e-14 C by
+  default, while a latch node holds 1 to 4 fC; so the step control does not see the latch at all,
+  and when Newton settles a bistable latch in its other state in a large step (a rejected step's
+  retry starts from the rejected iterate), the step is accepted. The same control lets the phase
+  edges wander: phi1 read 494.6 to 500.1 ns from cycle to cycle at reltol 1e-4 against 493.2 ns in
+  every cycle at 1e-5. Runs that decide it (short deck, 20 us each): reltol 1e-4, 1 ns maximum step:
+  no pulse, edges still moving 1.4 ns; reltol 1e-5: no pulse, phi1 493.2 ns; reltol 1e-4 with
+  chgtol = 1e-16: no pulse, phi1 493.2 ns in all 20 cycles and the resets within 0.1 ns of the
+  reltol 1e-5 run (1.0943 against 1.0942 us), at 2.2 times the CPU of the default (184 against
+  83 s). Fix: chgtol = 1e-16 in every simulation that holds lt_phases (clk_sweep sets it in its
+  deck); the project's [spice] options are the lead's, and the report to the lead asks for it
+  there, for conv64, cal64 and idd.
+- **The residue "moving" 3.6 mV with the slow edge: tolerance, not the clock.** conv64's deck at
+  tt (signoff sim conv64 --corner tt, its deck copied under build/ and edited), reltol 1e-5 set
+  after the header, logic by d_cosim: nominal clock (1 kΩ, 20 ns) residue 52.740 mV, estimate
+  error 0.391 mV; 2 kΩ with 50 ns edges residue 52.712 mV, estimate error 0.394 mV; the same 64
+  bits (count 35) in both, and no reset but the wait's and the run's. The clock edge moved the
+  residue by 28 uV. What moves it is reltol: at 1e-4 (the sign-off setting) the nominal run reads
+  56.362 mV, because the OTA's input offset is solved only to about reltol × 0.58 V = 58 uV (vg -
+  vcm at the operating point: -4 uV at 1e-4, +34 uV at 1e-5), and the top plates carry it
+  (C_V + C_A)/C_I = 1.5 times a cycle: 38 uV × 1.5 × 64 = 3.6 mV. The model reads its offsets from
+  the same session's operating point, so its residue follows (59.416 mV at 1e-4, 55.864 mV at
+  1e-5) and the estimate error stays at 0.38 to 0.39 mV. Judging the 1e-5 slow-clock run against
+  the model fed by the 1e-4 operating point gives 0.838 mV, the 0.84 mV that FC4 reported. Fix:
+  none needed in the circuit; a residue compared across runs must come from runs at one tolerance.
+- **A change of cal pulsed v1 or v0 for 3.5 ns at a run's first phi1.** clk_sweep (signoff sim
+  clk_sweep --corner tt --at rclk=2k --at tedge=50n): 10 glitches with the first cut's sheet (v1
+  at cycles 1 and 8, v0 at cycles 3 and 11, 3.5 ns each, with their complements, and two v1/v0
+  overlaps of about 70 ps, vbe1 briefly to VSS), 12 with the first kit-cell sheet. Cause: the
+  flip-flops took cal on phi1e's rise, but phase 2's bottom-plate window B2 ends about 3 ns later
+  (it must outlast t2), and v1 = ... + B2·k, v0 = ... + B2·NOT k with k = cal AND NOT bs, so the new
+  cal re-routed the last 3 ns of B2. Fix: the flip-flops are clocked by NOT B2, at the end of phase
+  2's window, 10 ns before B1 starts. That left one a1/a2 overlap of 57 ps at cal's fall (vbe1 to
+  vbe2): cal drives a1 off and a2 on, or the reverse, through paths one gate apart. Fix: a1 takes
+  NOR(cal, cal delayed) and a2 AND(cal, cal delayed), cal delayed by a dlygate4sd1_1, so cal turns
+  them over break-before-make either way: 0 glitches at the same point (commit bb572d6).
