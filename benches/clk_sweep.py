@@ -11,7 +11,8 @@ count of the cycles after it. Figures:
                      in the next run's, any reset in their other cycles, a number of phi2 pulses between their reset and the next other
                      than their length, or a cycle whose enables break lt_phases' truth table
   glitches           on-pulses under 100 ns of a phase or a switch (X high, Xb low), runts (a quarter
-                     of vdd crossed, half not), and overlaps of t1 with t2, v1 with v0, a1 with a2
+                     of vdd crossed, half not), and overlaps of t1 with t2, v1 with v0, a1 with a2, from
+                     the first CLK fall on (before it, the simulator's start settles the latches)
   min_phase_ns       shortest phi1 or phi2
   nonoverlap_min_ns, nonoverlap_max_ns   phiX's fall to the other phase's early enable tY's rise
   early_min_ns, early_max_ns             tX's fall (phiXe) to phiX's fall
@@ -83,16 +84,20 @@ def measure(table, vdd):
         if got != bool(cal):
             raise lb.BenchError(f"cal is {int(got)} at the rise of cycle {first}, where run {RUNS.index((first, length, cal)) + 1} has cal = {cal}")
 
+    # Glitches are counted from the first CLK fall on: before it is the operating point's phase 1 (cycle 0),
+    # where the latches released from their start values settle; that is the simulator's start, not a clock edge.
+    first_fall = np.searchsorted(t, PERIOD / 2)
+    tg, sg = t[first_fall:], {name: v[first_fall:] for name, v in sig.items()}
     glitches = 0
-    for name, v in sig.items():
+    for name, v in sg.items():
         # A switch is on while X is high or Xb is low: an on-pulse under 100 ns is a glitch. Short off-gaps are
         # by design (v1 and v0 wait for P1D in phi1 after B2 has ended), so they are not counted.
         on = vdd - v if name.endswith("b") else v
-        glitches += sum(1 for r, f in pulses(t, on, half) if f - r < SHORTEST and r > t[0])  # one cut by the start is no glitch
-        glitches += runts(t, v, vdd)
+        glitches += sum(1 for r, f in pulses(tg, on, half) if f - r < SHORTEST and r > tg[0])  # one cut by the window is no glitch
+        glitches += runts(tg, v, vdd)
     for a, b in (("t1", "t2"), ("v1", "v0"), ("a1", "a2")):
-        both = (sig[a] > half) & (sig[b] > half)
-        glitches += int(np.sum(both[1:] & ~both[:-1]))
+        both = (sg[a] > half) & (sg[b] > half)
+        glitches += int(np.sum(both[1:] & ~both[:-1])) + int(both[0])
 
     p1, p2, rs = (pulses(t, sig[n], half) for n in ("phi1", "phi2", "rs"))
     def within(events, k, phase):

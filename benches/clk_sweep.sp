@@ -15,6 +15,7 @@
 *   bad_runs      runs with a missing or extra reset, a transfer count other than their length, or
 *                 a cycle whose bottom-plate enables break lt_phases' truth table
 *   glitches      on-pulses of a phase or a switch under 100 ns, runts (past a quarter of vdd, short of half),
+*                 from the first CLK fall on (before it the simulator settles the latches from their start),
 *                 and overlaps of t1/t2, v1/v0 or a1/a2
 *   min_phase_ns, nonoverlap_min_ns, nonoverlap_max_ns, early_min_ns, early_max_ns, p1d_min_ns
 * Tolerances: a flip-flop's state nodes hold a few fC, far under ngspice's default charge tolerance
