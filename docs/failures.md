@@ -110,3 +110,19 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   vbe2): cal drives a1 off and a2 on, or the reverse, through paths one gate apart. Fix: a1 takes
   NOR(cal, cal delayed) and a2 AND(cal, cal delayed), cal delayed by a dlygate4sd1_1, so cal turns
   them over break-before-make either way: 0 glitches at the same point (commit bb572d6).
+- **A fast decision inside B2's tail, and a1 on a stale bit.** clk_sweep on that sheet over its
+  nine clock points (signoff sim clk_sweep --corner C -j 2): tt clean; ss_cold 4 glitches at every
+  point: a1 on for 10.6 ns at the first phi1 of each conversion run after a calibration run, on
+  the last calibration bit, until the comparator decided and before B1 started (a1 = NOT cal (B1 +
+  bs) follows the live bit between the windows); ff_hot 12 at every point: there the comparator
+  decided 0.4 ns after phi1's rise, while B2 (which ends about 3 ns after t1 closes, 3.7 ns at
+  ff_hot, after phi1's rise) still held phase 2's routing, so a2 = B2 NOT bs turned off as a1 = bs
+  turned on (0.15 ns of vbe1 to vbe2) and, in calibration, v0 = B2 NOT k turned on as v1 turned
+  off (0.09 ns of vbe1 to VSS). The first cut's logic has both. Fix: phase 2's terms and a1 take
+  bs2, the bit taken by a flip-flop 40 ns into phi1 (p1dl) and held through B2's end, so a1 keeps
+  C_A on vbe1 from a bs = 1 transfer until B1 starts; and the path by which a change of cal turns
+  a1 or a2 on is taken again at p1dl (a second cal flip-flop), 37 ns after the other turns off,
+  where a four-gate delay had left the stale-bit pulse. Then 0 glitches at ss_cold (2 kΩ, 50 ns)
+  and ff_hot (2 kΩ, 10 ns) (commit ebc67a2, signoff sim clk_sweep --corner C --at rclk=2k
+  --at tedge=...). integ_settle with this sheet: 114.3 / 174.7 / 90.2 ns at tt / ss_cold / ff_hot
+  (signoff sim integ_settle --corner C), against 114.8 / 174.9 / 91.0 ns with the first cut's.
