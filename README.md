@@ -58,6 +58,13 @@ supply_shift is the reading's move, in C, when the supply goes from 1.80 V to 1.
 1.98 V after the trim and the power-up calibration: VBE, ΔVBE and the offsets that the
 top plates bring 12 times (`benches/supply.sp`); its limit is the plan's budget margin.
 
+The clock pin (the project's own rows clk_runs, clk_glitches, clk_phase, clk_nonoverlap,
+clk_nonoverlap_max, clk_early, clk_early_max, clk_p1d; review of the first cut, FC4): bench
+`benches/clk_sweep.sp` drives the clock through 0.5, 2 and 5 kΩ with 10, 50 and 100 ns edges into
+lt_phases with its real loads, over four runs of known length; no run with a wrong reset or count,
+no glitch, and every timing row met at all 27 points (`signoff sim signoff/letherm.toml clk_sweep
+--corner C -j 2` at each corner, commit ebc67a2; figures in the datasheet's Timing section).
+
 `signoff/pending` lists every row not met and every part not built, with its
 reason; the datasheet (`docs/datasheet.md`) has the block figures and plots.
 
@@ -91,7 +98,10 @@ reason, in `signoff/pending`, which CI prints.
 
 - `xschem/` the leaves (lt_bias, lt_bjt, lt_ota, lt_tg, lt_caps, lt_comp,
   lt_phases) and their symbols; `letherm_leaves.sch` is the sheet that is
-  netlisted hierarchically into `build/xschem/letherm_leaves.spice`.
+  netlisted hierarchically into `build/xschem/letherm_leaves.spice`. lt_phases
+  uses the kit's sky130_fd_sc_hd cells (its xschem symbols, `sky130_stdcells`);
+  signoff takes each cell's subcircuit from the kit's SPICE, and a hand-run deck
+  includes `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`.
 - `spice/` the levels above: `integ_core.spice` (OTA, switches, capacitors:
   the block to be drawn), `letherm_afe.spice` (all analog blocks),
   `letherm_logic.spice` (the logic through d_cosim, for benches).

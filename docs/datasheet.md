@@ -18,7 +18,7 @@ on a clean clone at commit 556ce80 gave the same figures, supply_shift at every 
 |---|---|---|---|
 | Supply VDD (1.8 V devices) | 1.62 V | 1.80 V | 1.98 V |
 | Temperature | -40 C | 25 C | 85 C |
-| Clock (CLK high = phi1, sample) | | 1 MHz, driven through 1 kΩ with 20 ns edges | |
+| Clock (CLK high = phi1, sample) | | 1 MHz, driven through 1 kΩ with 20 ns edges (the benches); 0.5 to 5 kΩ with 10 to 100 ns edges met (clk_sweep) | |
 | Conversion | | N = 1024 cycles (the benches build the logic with N = 64) | |
 
 ## Ports of the front end (`spice/letherm_afe.spice`)
@@ -85,10 +85,24 @@ estimates agree at the end.
 
 Both plots are made by `python3 docs/plots.py` from the run folder.
 
-## Timing (lt_phases, from its designer's plumbing runs, before the bottom-plate windows)
+## Timing (lt_phases, bench clk_sweep)
 
-Non-overlap 8.4 to 9.1 ns, early phases 3.5 to 4.4 ns ahead, the decision delay
-(P1D) 37 to 41 ns after phi1 over the three corners. Since then the bottom plates
-switch only while a top switch holds their top plates: each phase's bottom plates
-open about 3 ns after the other phase's top switch has closed (design failures,
-integration). These timings were measured in scratch runs and are not rows.
+lt_phases is built from the kit's sky130_fd_sc_hd cells (flip-flops, gates, drivers) around a
+transistor Schmitt input and res_high_po RC delays. Bench clk_sweep drives the clock pin through
+0.5, 2 and 5 kΩ with 10, 50 and 100 ns edges (all nine, a 1 MHz square wave at the source) into
+lt_phases with its real loads, over four runs of known length with rst_int and cal timed as the
+logic times them. Figures are the worst over the nine clock points, from `signoff sim
+signoff/letherm.toml clk_sweep --corner C -j 2` at each corner, commit ebc67a2.
+
+| Figure | tt | ss_cold | ff_hot | Limit (project's row) |
+|---|---|---|---|---|
+| Runs with a missing or mid-run reset, a count other than N, or a misrouted cycle | 0 | 0 | 0 | 0 (clk_runs) |
+| Glitches: on-pulses under 100 ns, runts, t1/t2, v1/v0 or a1/a2 overlaps | 0 | 0 | 0 | 0 (clk_glitches) |
+| Shortest phase, phi1 or phi2 (ns; slowest edges) | 476.8 | 463.6 | 473.3 | ≥ 400 (clk_phase) |
+| Non-overlap, a phase's fall to the other's early enable (ns) | 9.01 to 9.03 | 9.57 to 9.60 | 8.69 to 8.71 | 5 to 20 (clk_nonoverlap, clk_nonoverlap_max) |
+| Early phase's lead over its phase's end (ns) | 3.76 to 3.80 | 4.12 to 4.19 | 3.53 to 3.64 | 3 to 5 (clk_early, clk_early_max) |
+| P1D after phi1's rise (ns) | 39.3 | 41.7 | 37.3 | ≥ 30 (clk_p1d) |
+
+cal and rst_int are taken at the end of phase 2's bottom-plate window, about 3 ns after phi1e
+rises; phase 2's bottom-plate terms use the bit taken 40 ns into phi1. Simulations that hold
+lt_phases need chgtol = 1e-16 or less (design failures, FC4).

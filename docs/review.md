@@ -32,3 +32,12 @@ built yet carries the case in its description below and on the pending list.
 | R2-1 | The trim stores one power-up's calibration error; a later power-up leaves another, so the calibrated-offset error counts twice (0.8 + 0.5 + 0.1 + 0.65 + 1.3 = 3.35 C against ±3 C), and model_temp as planned (no calibration, no mismatch offset, one power-up) cannot show it | Reading of the budget: the case holds for the plan. Rule for model_temp: calibrate before the trim and again, independently, before each reading, with model_cal's offset samples; count the calibrated error twice in the budget | open: model_temp and model_cal are not built; the rule is on the pending list (key review2_case1) |
 | R2-2 | No bench or budget covers a supply change after the trim or after calibration | Bench supply, the project's row supply_shift (at most 0.3 C, the budget's margin; 4 mismatch samples at -40, 25 and 85 C, every corner): VBE, ΔVBE and the offsets that count 12 times, at 1.62 and 1.98 V against 1.80 V, turned into C by the code slope. Before the fix: 0.38 C at ss_cold and 0.40 C at ff_hot, so the case held (the unit bias current moved 4 to 7 % over the range; design failures, supply rejection) | fixed for the circuit: lvt cascodes in lt_bias and lt_bjt; supply_shift met, worst 0.228 / 0.095 / 0.102 C at ss_cold / tt / ff_hot (signoff sim supply at each corner, commit ae24214; the same in `.ci/run` at commit 556ce80). Budget with a supply term: ≤ 0.3 C, split as ≤ 0.06 C from VBE (lt_bias and lt_bjt: unit current moving ≤ 1 % over 1.62 to 1.98 V; 0.4 to 1 % now) and ≤ 0.24 C from the offsets (lt_ota and the vcm_s buffer: e = (vcm_s − vcm) − V_os,OTA moving ≤ 40 µV over the range at the worst sample, about 73 dB of rejection; 39 µV now at ss_cold, -40 C, so this part has no margin); the plan's sum becomes 2.7 + 0.3 = 3.0 C, with no margin left, before case 1. Still open: model_temp, not built, is to trim at 1.80 V and read at 1.62 and 1.98 V (pending, key review2_case2) |
 | R2-3 | With the offset multiplied by 12, one power-up calibration cannot hold ±1 code over temperature (no drift term, VREF change 0.17 code) | Reading of the budget: it has no drift term, and with the VREF change alone (0.17 code) over the 0.85 code already used the sum passes 1 code. Shortest run: bench supply at tt with --at temp=-40,25,85 (its 4 mismatch samples, same draw at each temperature), reading at 1.80 V the offsets that the top plates bring, e = (vcm_s − vcm) − V_os,OTA: e moves 29 to 153 µV from -40 to 85 C, 0.35 to 1.8 mV on C_V, which is 0.3 to 1.5 codes (N·12Δe/VREF) from drift alone. The case holds on transistors | open: recalibration (at power-up and whenever CODE has moved a set amount since the last calibration) goes into the calibration sequence, which is a later issue, and model_cal must run it; on the pending list (key review2_case3, and the rule in letherm:spec:model_cal) |
+
+## Review of the first cut: FC4 (phase generator and the clock pin)
+
+The finding as the review of the first cut gives it, the run that covers it, and its status (design
+failures, "Phase generator and the clock pin (FC4)", has the runs that found the causes).
+
+| Id | Finding, in short | Test or run that covers it | Status |
+|---|---|---|---|
+| FC4 | With the clock through 2 kΩ and 50 ns edges, ~9 ns pulses on rs at falling clock edges reset C_I in mid-run; a deck with a shorter stop time showed none; at reltol 1e-5 the residue moved 3.6 mV and the estimate read 0.84 mV from the model's | The project's rows on bench clk_sweep (lt_phases with its real loads, four runs of known length, rst_int and cal timed as the logic times them, clock through 0.5 / 2 / 5 kΩ with 10 / 50 / 100 ns edges, every corner): clk_runs (runs with a reset missing or in mid-run, a count other than N, or a cycle against the truth table: 0), clk_glitches (short on-pulses, runts, overlaps: 0), clk_phase (≥ 400 ns, integ_settle's judged phase), clk_nonoverlap (5 to 20 ns), clk_early (3 to 5 ns), clk_p1d (≥ 30 ns); pytest on synthetic waveforms with planted faults (tests/test_clk_sweep.py); integ_settle at every corner; conv64 at tt with the slow clock against the nominal one at one tolerance | Causes found: the rs pulses were the solver (the latches' charge under ngspice's default chgtol: a latch settled in its other state within one accepted step; no pulse at reltol 1e-5 or with chgtol = 1e-16), and the 3.6 mV was reltol's, not the clock's (the nominal and the slow clock at reltol 1e-5: residues 52.740 and 52.712 mV, the same 64 bits); the 0.84 mV came from a model fed by the reltol-1e-4 operating point. Met on the schematic: all eight clk rows at all 27 points (signoff sim clk_sweep --corner C -j 2 at each corner, commit ebc67a2), with lt_phases rebuilt on the kit's cells and three defects the row found fixed (v1/v0 pulses at a change of cal, a1/a2 and v1/v0 overlaps when the comparator decides inside B2, a1 on a stale bit); integ_settle 114.3 / 174.7 / 90.2 ns. Open: chgtol in the project's [spice] options (the lead's), so that conv64, cal64 and idd run converged too |
