@@ -52,7 +52,8 @@ def pulses(t, v, level):
 
 
 def runts(t, v, vdd):
-    """Excursions that cross a quarter of vdd from a rail and turn back before half of vdd."""
+    """Excursions that cross a quarter of vdd from a rail and turn back before half of vdd (an excursion
+    that the end of the run cuts is not one)."""
     count = 0
     for lo, hi, up in ((vdd / 4, vdd / 2, True), (3 * vdd / 4, vdd / 2, False)):
         above = v > lo if up else v < lo
@@ -60,8 +61,9 @@ def runts(t, v, vdd):
         ends = np.nonzero(~above[1:] & above[:-1])[0]
         for e in edges:
             later = ends[ends > e]
-            stop = later[0] + 1 if len(later) else len(v)
-            seg = v[e:stop + 1]
+            if not len(later):
+                continue  # an edge cut by the end of the run is no runt
+            seg = v[e:later[0] + 2]
             if (up and seg.max() < hi) or (not up and seg.min() > hi):
                 count += 1
     return count

@@ -163,3 +163,11 @@ def test_script_fails_without_its_table(tmp_path):
     out = subprocess.run([sys.executable, "benches/clk_sweep.py", str(tmp_path / "none.txt"), "1.8"], cwd=ROOT,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert out.returncode != 0 and "none.txt" in out.stdout and "=" not in out.stdout.split("error")[0]
+
+
+def test_edge_cut_by_the_end_is_no_runt(tmp_path):
+    table = waveforms()
+    t = table["time"]
+    ramp = (t > t[-1] - 2 * NS)
+    table["v(xafe.t1)"] = np.where(ramp, 0.6, table["v(xafe.t1)"])  # t1 rising as the run ends
+    assert measure(table, tmp_path)["glitches"] == 0
