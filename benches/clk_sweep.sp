@@ -23,6 +23,9 @@
 * step a latch settled in its other state within one step while the clock pin ramped, and the
 * phase edges moved by up to 7 ns from run to run (design failures, FC4). chgtol = 1e-16 C puts the
 * latches' charge under the step control: the same deck then gave the edges of reltol 1e-5 within 0.1 ns.
+* Maximum step 1 ns: with 5 ns, at 5 kOhm and 100 ns edges (tt), the Schmitt input's first rising
+* switch came 5.3 ns early (clk_in at 1.43 V, not 1.52 V); at 1 ns every edge agrees within 0.12 ns
+* with a run at reltol 1e-5, chgtol 1e-17 and 1 ns (build/tolcheck), for 25 % more CPU.
 .include ../spice/letherm_afe.spice
 .param rclk=1k tedge=20n
 .option chgtol=1e-16 method=gear
@@ -46,7 +49,7 @@ xafe vdd 0 clk_in cal rst_int bs phi1 phi2 vint vcm vcm_s vbe1 vbe2 vbp letherm_
 set num_threads=1
 save v(clk_in) v(phi1) v(phi2) v(bs) v(cal) v(rst_int) v(xafe.t1) v(xafe.t1b) v(xafe.t2) v(xafe.t2b)
 + v(xafe.v1) v(xafe.v1b) v(xafe.v0) v(xafe.v0b) v(xafe.a1) v(xafe.a1b) v(xafe.a2) v(xafe.a2b) v(xafe.rs) v(xafe.rsb)
-tran 0.1n 15.6u 0 5n
+tran 0.1n 15.6u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata clk_sweep.txt v(clk_in) v(phi1) v(phi2) v(bs) v(cal) v(rst_int) v(xafe.t1) v(xafe.t1b) v(xafe.t2) v(xafe.t2b)
