@@ -126,3 +126,11 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   and ff_hot (2 kΩ, 10 ns) (commit ebc67a2, signoff sim clk_sweep --corner C --at rclk=2k
   --at tedge=...). integ_settle with this sheet: 114.3 / 174.7 / 90.2 ns at tt / ss_cold / ff_hot
   (signoff sim integ_settle --corner C), against 114.8 / 174.9 / 91.0 ns with the first cut's.
+- **clk_sweep's own numerics at the slowest edge.** Its deck at tt, 5 kΩ and 100 ns edges, rerun
+  by hand at reltol 1e-5, chgtol 1e-17 and a 1 ns maximum step (build/tolcheck, 542 s): every
+  figure within 16 ps of the bench's (reltol 1e-4, chgtol 1e-16, 5 ns maximum step), but the
+  bench's first rising switch of the Schmitt input came 5.3 ns early (at clk_in = 1.43 V where
+  every other edge, and that edge in the tight run, switched at 1.52 V); an earlier sweep had
+  once put one phi2 5 ns short at that point. It moved no figure, but a verdict must not rest on
+  it (which step went wrong inside the solver was not traced further). Fix: the bench's maximum
+  step is 1 ns: every edge then within 0.12 ns of the tight run, for 213 s against about 170 s.
