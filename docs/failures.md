@@ -86,19 +86,27 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   83 s). Fix: chgtol = 1e-16 in every simulation that holds lt_phases (clk_sweep sets it in its
   deck); the project's [spice] options are the lead's, and the report to the lead asks for it
   there, for conv64, cal64 and idd.
-- **The residue "moving" 3.6 mV with the slow edge: tolerance, not the clock.** conv64's deck at
-  tt (signoff sim conv64 --corner tt, its deck copied under build/ and edited), reltol 1e-5 set
-  after the header, logic by d_cosim: nominal clock (1 kΩ, 20 ns) residue 52.740 mV, estimate
-  error 0.391 mV; 2 kΩ with 50 ns edges residue 52.712 mV, estimate error 0.394 mV; the same 64
-  bits (count 35) in both, and no reset but the wait's and the run's. The clock edge moved the
-  residue by 28 uV. What moves it is reltol: at 1e-4 (the sign-off setting) the nominal run reads
-  56.362 mV, because the OTA's input offset is solved only to about reltol × 0.58 V = 58 uV (vg -
-  vcm at the operating point: -4 uV at 1e-4, +34 uV at 1e-5), and the top plates carry it
-  (C_V + C_A)/C_I = 1.5 times a cycle: 38 uV × 1.5 × 64 = 3.6 mV. The model reads its offsets from
-  the same session's operating point, so its residue follows (59.416 mV at 1e-4, 55.864 mV at
-  1e-5) and the estimate error stays at 0.38 to 0.39 mV. Judging the 1e-5 slow-clock run against
-  the model fed by the 1e-4 operating point gives 0.838 mV, the 0.84 mV that FC4 reported. Fix:
-  none needed in the circuit; a residue compared across runs must come from runs at one tolerance.
+- **The residue "moving" 3.6 mV with the slow edge: the session's tolerance, not the clock.**
+  conv64's deck at tt (written by signoff sim conv64 --corner tt at commit c9df382, copied under
+  build/ and edited), reltol 1e-5 set after the header, logic by d_cosim: nominal clock (1 kΩ,
+  20 ns) residue 52.740 mV, estimate error 0.391 mV; 2 kΩ with 50 ns edges residue 52.712 mV,
+  estimate error 0.394 mV; the same 64 bits (count 35) in both, and no reset but the wait's and
+  the run's. The clock edge moved the residue by 28 uV. What moved it by 3.6 mV is the session's
+  tolerance: at reltol 1e-4 the nominal run reads 56.362 mV, and that session's operating point
+  put the OTA's offset (vg - vcm with C_I under reset) at -4 uV where the 1e-5 session put it at
+  +34 uV; the top plates carry the offset (C_V + C_A)/C_I = 1.5 times a cycle, 38 uV × 1.5 × 64
+  = 3.6 mV. The model reads its offsets from the same session's operating point, so its residue
+  follows (59.416 mV at 1e-4, 55.864 mV at 1e-5) and the estimate error stays at 0.38 to 0.39 mV.
+  Judging the 1e-5 slow-clock run against the model fed by the 1e-4 operating point gives
+  0.838 mV, the 0.84 mV that FC4 reported. Fix: none in the circuit; a residue or an offset
+  compared across runs must come from runs at one tolerance. With the kit-cell sheet the operating
+  point reads vg - vcm = -3.09 uV at reltol 1e-4, 1e-5 and 1e-6 alike (op of conv64's deck, commit
+  ebc67a2), and conv64's whole session at reltol 1e-5 (its deck from signoff sim conv64 --corner
+  tt --samples 0 at commit ebc67a2, the 64-cycle run's reltol edited from 1e-4 to 1e-5) gives:
+  nominal clock, 64 transfers between the run's resets and none in mid-run, count 35 against the
+  model's 35, residue 56.058 mV, estimate error 0.470 mV (1057 s); 2 kΩ with 50 ns edges, the
+  same 64 bits, residue 56.035 mV, estimate error 0.474 mV (1046 s). The sign-off run of that
+  deck (reltol 1e-4 for the 64 cycles) read residue 56.130 mV and 0.461 mV.
 - **A change of cal pulsed v1 or v0 for 3.5 ns at a run's first phi1.** clk_sweep (signoff sim
   clk_sweep --corner tt --at rclk=2k --at tedge=50n): 10 glitches with the first cut's sheet (v1
   at cycles 1 and 8, v0 at cycles 3 and 11, 3.5 ns each, with their complements, and two v1/v0
