@@ -63,7 +63,7 @@ clk_nonoverlap_max, clk_early, clk_early_max, clk_p1d; review of the first cut, 
 `benches/clk_sweep.sp` drives the clock through 0.5, 2 and 5 kΩ with 10, 50 and 100 ns edges into
 lt_phases with its real loads, over four runs of known length; no run with a wrong reset or count,
 no glitch, and every timing row met at all 27 points (`signoff sim signoff/letherm.toml clk_sweep
---corner C -j 2` at each corner, commit ebc67a2; figures in the datasheet's Timing section).
+--corner C -j 2` at each corner, commit e3d6443; figures in the datasheet's Timing section).
 
 `signoff/pending` lists every row not met and every part not built, with its
 reason; the datasheet (`docs/datasheet.md`) has the block figures and plots.

@@ -92,15 +92,15 @@ transistor Schmitt input and res_high_po RC delays. Bench clk_sweep drives the c
 0.5, 2 and 5 kΩ with 10, 50 and 100 ns edges (all nine, a 1 MHz square wave at the source) into
 lt_phases with its real loads, over four runs of known length with rst_int and cal timed as the
 logic times them. Figures are the worst over the nine clock points, from `signoff sim
-signoff/letherm.toml clk_sweep --corner C -j 2` at each corner, commit ebc67a2.
+signoff/letherm.toml clk_sweep --corner C -j 2` at each corner, commit e3d6443.
 
 | Figure | tt | ss_cold | ff_hot | Limit (project's row) |
 |---|---|---|---|---|
 | Runs with a missing or mid-run reset, a count other than N, or a misrouted cycle | 0 | 0 | 0 | 0 (clk_runs) |
 | Glitches: on-pulses under 100 ns, runts, t1/t2, v1/v0 or a1/a2 overlaps | 0 | 0 | 0 | 0 (clk_glitches) |
-| Shortest phase, phi1 or phi2 (ns; slowest edges) | 476.8 | 463.6 | 473.3 | ≥ 400 (clk_phase) |
+| Shortest phase, phi1 or phi2 (ns; slowest edges) | 476.8 | 471.3 | 480.2 | ≥ 400 (clk_phase) |
 | Non-overlap, a phase's fall to the other's early enable (ns) | 9.01 to 9.03 | 9.57 to 9.60 | 8.69 to 8.71 | 5 to 20 (clk_nonoverlap, clk_nonoverlap_max) |
-| Early phase's lead over its phase's end (ns) | 3.76 to 3.80 | 4.12 to 4.19 | 3.53 to 3.64 | 3 to 5 (clk_early, clk_early_max) |
+| Early phase's lead over its phase's end (ns) | 3.76 to 3.80 | 4.12 to 4.19 | 3.58 to 3.62 | 3 to 5 (clk_early, clk_early_max) |
 | P1D after phi1's rise (ns) | 39.3 | 41.7 | 37.3 | ≥ 30 (clk_p1d) |
 
 cal and rst_int are taken at the end of phase 2's bottom-plate window, about 3 ns after phi1e

@@ -142,3 +142,8 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   once put one phi2 5 ns short at that point. It moved no figure, but a verdict must not rest on
   it (which step went wrong inside the solver was not traced further). Fix: the bench's maximum
   step is 1 ns: every edge then within 0.12 ns of the tight run, for 213 s against about 170 s.
+  The whole sweep again at 1 ns (signoff sim clk_sweep --corner C -j 2, commit e3d6443) moved
+  the figures of the slowest edges: the shortest phase with 100 ns edges, 463.6 to 464.5 ns over
+  the three source impedances at ss_cold and 473.3 to 473.6 ns at ff_hot with a 5 ns step, is
+  471.3 ns and 480.2 ns at all three with 1 ns; the early phase's lead at ff_hot, 3.525 to 3.637 ns
+  with 5 ns, is 3.577 to 3.615 ns. tt moved by under 0.03 ns.
