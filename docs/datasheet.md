@@ -106,3 +106,8 @@ signoff/letherm.toml clk_sweep --corner C -j 2` at each corner, commit e3d6443.
 cal and rst_int are taken at the end of phase 2's bottom-plate window, about 3 ns after phi1e
 rises; phase 2's bottom-plate terms use the bit taken 40 ns into phi1. Simulations that hold
 lt_phases need chgtol = 1e-16 or less (design failures, FC4).
+
+lt_phases' mean current at tt, with its own supply in the whole front end (switch gates and the
+comparator's clock included), over 16 us of runs: 4.98 uA with the clock through 1 kΩ with 20 ns
+edges, 5.71 uA through 5 kΩ with 100 ns edges (the Schmitt input's crowbar current); budget 15 uA.
+A hand ngspice deck at commit 0452ee6 (not a row; ss_cold and ff_hot not run).
