@@ -83,3 +83,93 @@ The core drawn by `layout/integ_core.tcl` (make layout) and judged by `signoff/i
 ## Start-up over mismatch (FC3)
 
 - **No failure met.** Row startup_mismatch (startup.t90_us, 20 us, 4 mismatch samples at each corner): `signoff sim signoff/letherm.toml startup --corner C --samples 4` (which runs the nominal circuit and the 4 samples) at commit cef294b (the FC5 buffer, extracted core): worst sample 12.74 / 14.18 / 11.46 us at tt / ss_cold / ff_hot (nominal 12.77 / 14.19 / 11.52 us). Every sample started: the start-up node x ends at 0.06 to 3.6 mV (the injector MS1 is off), and vcm settles within 1 mV at 35 to 36 / 43 / 29 to 30 us, inside the 64-cycle wait. Before the buffer's fix (8-unit tail, commit e6ae8d9, schematic core): 12.13 to 12.43 us at tt and 13.52 to 13.94 us at ss_cold over the samples; the 16 more tail units on vbp add about 0.3 us. Why mismatch cannot hold it: the only balance in the start-up branch is the keeper's 2 to 80 nA against MS2's I_u, three decades apart.
+## Phase generator and the clock pin (FC4)
+
+Design review FC4: with the clock pin driven through 2 kΩ with 50 ns edges, conv64 and cal64 at tt
+saw ~9 ns pulses on rs at falling clock edges (C_I reset in mid-run), and at reltol 1e-5 the
+residue moved 3.6 mV with an estimate 0.84 mV from the model's. The runs below were made on the
+first cut's lt_phases (commit c9df382) unless they say otherwise. "Short deck": ngspice -b on a
+hand deck of the whole front end (lt_phases with integ_core, lt_comp, lt_bias and lt_bjt), rst_int
+and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cycles, clock through
+2 kΩ with 50 ns edges, tt, gear, 5 ns maximum step unless said; it became benches/clk_sweep.sp.
+
+- **Spurious resets at a slow clock edge: the solver, not the circuit.** The short deck at reltol
+  1e-4 gave two rs pulses, 5.7 and 7.4 ns, at the falls that end runs 1 and 3 (each run split into
+  2 + 1 and 3 + 1 transfers). Saved nodes: within one accepted step of 0.54 ns, which followed a
+  4 ns step while clk_in ramped and no input of the rst_int flip-flop moved, the master latch, in
+  hold with its feedback on and its input leg off, went from rst_mb = 1.8 V to 0.14 V, a floating
+  stack node of its slave jumped to -0.41 V, and the transparent slave passed the flip to rst_l, so
+  rs = rst_l AND P1D rose until p1 fell. No device does that. Cause: ngspice's time-step control
+  bounds the error of each charge against reltol · max(|q|, chgtol), with chgtol = 1e-14 C by
+  default, while a latch node holds 1 to 4 fC; so the step control does not see the latch at all,
+  and when Newton settles a bistable latch in its other state in a large step (a rejected step's
+  retry starts from the rejected iterate), the step is accepted. The same control lets the phase
+  edges wander: phi1 read 494.6 to 500.1 ns from cycle to cycle at reltol 1e-4 against 493.2 ns in
+  every cycle at 1e-5. Runs that decide it (short deck, 20 us each): reltol 1e-4, 1 ns maximum step:
+  no pulse, edges still moving 1.4 ns; reltol 1e-5: no pulse, phi1 493.2 ns; reltol 1e-4 with
+  chgtol = 1e-16: no pulse, phi1 493.2 ns in all 20 cycles and the resets within 0.1 ns of the
+  reltol 1e-5 run (1.0943 against 1.0942 us), at 2.2 times the CPU of the default (184 against
+  83 s). Fix: chgtol = 1e-16 in every simulation that holds lt_phases (clk_sweep sets it in its
+  deck); the project's [spice] options are the lead's, and the report to the lead asks for it
+  there, for conv64, cal64 and idd.
+- **The residue "moving" 3.6 mV with the slow edge: the session's tolerance, not the clock.**
+  conv64's deck at tt (written by signoff sim conv64 --corner tt at commit c9df382, copied under
+  build/ and edited), reltol 1e-5 set after the header, logic by d_cosim: nominal clock (1 kΩ,
+  20 ns) residue 52.740 mV, estimate error 0.391 mV; 2 kΩ with 50 ns edges residue 52.712 mV,
+  estimate error 0.394 mV; the same 64 bits (count 35) in both, and no reset but the wait's and
+  the run's. The clock edge moved the residue by 28 uV. What moved it by 3.6 mV is the session's
+  tolerance: at reltol 1e-4 the nominal run reads 56.362 mV, and that session's operating point
+  put the OTA's offset (vg - vcm with C_I under reset) at -4 uV where the 1e-5 session put it at
+  +34 uV; the top plates carry the offset (C_V + C_A)/C_I = 1.5 times a cycle, 38 uV × 1.5 × 64
+  = 3.6 mV. The model reads its offsets from the same session's operating point, so its residue
+  follows (59.416 mV at 1e-4, 55.864 mV at 1e-5) and the estimate error stays at 0.38 to 0.39 mV.
+  Judging the 1e-5 slow-clock run against the model fed by the 1e-4 operating point gives
+  0.838 mV, the 0.84 mV that FC4 reported. Fix: none in the circuit; a residue or an offset
+  compared across runs must come from runs at one tolerance. With the kit-cell sheet the operating
+  point reads vg - vcm = -3.09 uV at reltol 1e-4, 1e-5 and 1e-6 alike (op of conv64's deck, commit
+  ebc67a2), and conv64's whole session at reltol 1e-5 (its deck from signoff sim conv64 --corner
+  tt --samples 0 at commit ebc67a2, the 64-cycle run's reltol edited from 1e-4 to 1e-5) gives:
+  nominal clock, 64 transfers between the run's resets and none in mid-run, count 35 against the
+  model's 35, residue 56.058 mV, estimate error 0.470 mV (1057 s); 2 kΩ with 50 ns edges, the
+  same 64 bits, residue 56.035 mV, estimate error 0.474 mV (1046 s). The sign-off run of that
+  deck (reltol 1e-4 for the 64 cycles) read residue 56.130 mV and 0.461 mV.
+- **A change of cal pulsed v1 or v0 for 3.5 ns at a run's first phi1.** clk_sweep (signoff sim
+  clk_sweep --corner tt --at rclk=2k --at tedge=50n): 10 glitches with the first cut's sheet (v1
+  at cycles 1 and 8, v0 at cycles 3 and 11, 3.5 ns each, with their complements, and two v1/v0
+  overlaps of about 70 ps, vbe1 briefly to VSS), 12 with the first kit-cell sheet. Cause: the
+  flip-flops took cal on phi1e's rise, but phase 2's bottom-plate window B2 ends about 3 ns later
+  (it must outlast t2), and v1 = ... + B2·k, v0 = ... + B2·NOT k with k = cal AND NOT bs, so the new
+  cal re-routed the last 3 ns of B2. Fix: the flip-flops are clocked by NOT B2, at the end of phase
+  2's window, 10 ns before B1 starts. That left one a1/a2 overlap of 57 ps at cal's fall (vbe1 to
+  vbe2): cal drives a1 off and a2 on, or the reverse, through paths one gate apart. Fix: a1 takes
+  NOR(cal, cal delayed) and a2 AND(cal, cal delayed), cal delayed by a dlygate4sd1_1, so cal turns
+  them over break-before-make either way: 0 glitches at the same point (commit bb572d6).
+- **A fast decision inside B2's tail, and a1 on a stale bit.** clk_sweep on that sheet over its
+  nine clock points (signoff sim clk_sweep --corner C -j 2): tt clean; ss_cold 4 glitches at every
+  point: a1 on for 10.6 ns at the first phi1 of each conversion run after a calibration run, on
+  the last calibration bit, until the comparator decided and before B1 started (a1 = NOT cal (B1 +
+  bs) follows the live bit between the windows); ff_hot 12 at every point: there the comparator
+  decided 0.4 ns after phi1's rise, while B2 (which ends about 3 ns after t1 closes, 3.7 ns at
+  ff_hot, after phi1's rise) still held phase 2's routing, so a2 = B2 NOT bs turned off as a1 = bs
+  turned on (0.15 ns of vbe1 to vbe2) and, in calibration, v0 = B2 NOT k turned on as v1 turned
+  off (0.09 ns of vbe1 to VSS). The first cut's logic has both. Fix: phase 2's terms and a1 take
+  bs2, the bit taken by a flip-flop 40 ns into phi1 (p1dl) and held through B2's end, so a1 keeps
+  C_A on vbe1 from a bs = 1 transfer until B1 starts; and the path by which a change of cal turns
+  a1 or a2 on is taken again at p1dl (a second cal flip-flop), 37 ns after the other turns off,
+  where a four-gate delay had left the stale-bit pulse. Then 0 glitches at ss_cold (2 kΩ, 50 ns)
+  and ff_hot (2 kΩ, 10 ns) (commit ebc67a2, signoff sim clk_sweep --corner C --at rclk=2k
+  --at tedge=...). integ_settle with this sheet: 114.3 / 174.7 / 90.2 ns at tt / ss_cold / ff_hot
+  (signoff sim integ_settle --corner C), against 114.8 / 174.9 / 91.0 ns with the first cut's.
+- **clk_sweep's own numerics at the slowest edge.** Its deck at tt, 5 kΩ and 100 ns edges, rerun
+  by hand at reltol 1e-5, chgtol 1e-17 and a 1 ns maximum step (build/tolcheck, 542 s): every
+  figure within 16 ps of the bench's (reltol 1e-4, chgtol 1e-16, 5 ns maximum step), but the
+  bench's first rising switch of the Schmitt input came 5.3 ns early (at clk_in = 1.43 V where
+  every other edge, and that edge in the tight run, switched at 1.52 V); an earlier sweep had
+  once put one phi2 5 ns short at that point. It moved no figure, but a verdict must not rest on
+  it (which step went wrong inside the solver was not traced further). Fix: the bench's maximum
+  step is 1 ns: every edge then within 0.12 ns of the tight run, for 213 s against about 170 s.
+  The whole sweep again at 1 ns (signoff sim clk_sweep --corner C -j 2, commit e3d6443) moved
+  the figures of the slowest edges: the shortest phase with 100 ns edges, 463.6 to 464.5 ns over
+  the three source impedances at ss_cold and 473.3 to 473.6 ns at ff_hot with a 5 ns step, is
+  471.3 ns and 480.2 ns at all three with 1 ns; the early phase's lead at ff_hot, 3.525 to 3.637 ns
+  with 5 ns, is 3.577 to 3.615 ns. tt moved by under 0.03 ns.

@@ -42,3 +42,11 @@ that this branch covers; the others are covered elsewhere.
 |---|---|---|---|
 | FC3 (start-up part) | Start-up not run over mismatch: a beta multiplier's start-up fought by mismatch can hang | Project row startup_mismatch: startup.t90_us at most 20 us, 4 mismatch samples at every corner | met: worst sample 12.74 / 14.18 / 11.46 us at tt / ss_cold / ff_hot (nominal 12.77 / 14.19 / 11.52 us), every sample started (the start-up node x ends at 0.06 to 3.6 mV) (`signoff sim signoff/letherm.toml startup --corner C --samples 4` at commit cef294b, lt_bias with the FC5 fix, extracted core). The conv64 part of FC3 is covered on main |
 | FC5 | The vcm_s buffer is a feedback amplifier whose stability no figure showed | Bench vcms_loop, row vcms_pm: loop gain at MI2's gate by double injection on a split copy of the cell made from signoff's netlist, real load in phi1 (conversion and calibration) and phi2, at least 55 deg; the bench checks itself on a known loop (closed-form margin) and prints the closed-loop reading H/(1 − H) beside. Bench vcms_kick, row vcms_residue: after a real phase transition (lt_phases from the clock pin, three kicks), e = vcm_s − vcm against its final value when t1 opens, at most 10 uV; settling time, vbe1's residue and the kick's cost on the transfer printed | met after a fix in lt_bias. First cut: phase margin 71.1 / 73.7 / 68.8 deg (met) but residue 4.3 / 57.4 / 0.48 uV at tt / ss_cold / ff_hot (schematic core), missed at ss_cold: the follower's 18.5 kOhm output resistance in series with vbe1 under the top plates (design failures, "vcm_s buffer stability (FC5)"). Fixed (24-unit tail, 12 load replicas a side, W = 128 pair; commit cef294b, extracted core): residue 0.42 / 4.36 / 0.37 uV, settling 325 / 451 / 241 ns of t1's 490 ns, phase margin 63.0 / 66.3 / 60.5 deg (H/(1 − H) reads 61.1 / 60.7 / 62.3, no bound either way), closed-loop tau 13.8 / 16.4 / 11.7 ns (plan: 50 ns) (`signoff sim ... vcms_loop` and `vcms_kick` at each corner). Rerun after the fix and met: dvbe (worst 0.532 %), supply_shift (worst 0.211 C), startup (above), integ_loop, integ_settle, idd (120.9 uA at tt). conv64 and cal64 were not rerun on this branch. Planted fault vcms_weak_buffer (the tail back to 8 units): vcms_residue reads 31.8 uV at ss_cold on it (`signoff sim ... vcms_kick --corner ss_cold` on a patched copy), so the row fails; not yet run through `signoff run --only faults` |
+## Review of the first cut: FC4 (phase generator and the clock pin)
+
+The finding as the review of the first cut gives it, the run that covers it, and its status (design
+failures, "Phase generator and the clock pin (FC4)", has the runs that found the causes).
+
+| Id | Finding, in short | Test or run that covers it | Status |
+|---|---|---|---|
+| FC4 | With the clock through 2 kΩ and 50 ns edges, ~9 ns pulses on rs at falling clock edges reset C_I in mid-run; a deck with a shorter stop time showed none; at reltol 1e-5 the residue moved 3.6 mV and the estimate read 0.84 mV from the model's | The project's rows on bench clk_sweep (lt_phases with its real loads, four runs of known length, rst_int and cal timed as the logic times them, clock through 0.5 / 2 / 5 kΩ with 10 / 50 / 100 ns edges, every corner): clk_runs (runs with a reset missing or in mid-run, a count other than N, or a cycle against the truth table: 0), clk_glitches (short on-pulses, runts, overlaps: 0), clk_phase (≥ 400 ns, integ_settle's judged phase), clk_nonoverlap (5 to 20 ns), clk_early (3 to 5 ns), clk_p1d (≥ 30 ns); pytest on synthetic waveforms with planted faults (tests/test_clk_sweep.py); integ_settle at every corner; conv64 at tt with the slow clock against the nominal one at one tolerance | Causes found: the rs pulses were the solver (the latches' charge under ngspice's default chgtol: a latch settled in its other state within one accepted step; no pulse at reltol 1e-5 or with chgtol = 1e-16), and the 3.6 mV was reltol's, not the clock's (the nominal and the slow clock at reltol 1e-5: residues 52.740 and 52.712 mV, the same 64 bits); the 0.84 mV came from a model fed by the reltol-1e-4 operating point. Met on the schematic: all eight clk rows at all 27 points (signoff sim clk_sweep --corner C -j 2 at each corner, commit e3d6443; shortest phase 476.8 / 471.3 / 480.2 ns, non-overlap 8.69 to 9.60 ns, early lead 3.58 to 4.19 ns, P1D 37.3 to 41.7 ns), with lt_phases rebuilt on the kit's cells and three defects the row found fixed (v1/v0 pulses at a change of cal, a1/a2 and v1/v0 overlaps when the comparator decides inside B2, a1 on a stale bit); integ_settle 114.3 / 174.7 / 90.2 ns (signoff sim integ_settle --corner C, commit ebc67a2). conv64 at tt, its whole session at reltol 1e-5 (its deck from signoff sim conv64 --corner tt at commit ebc67a2, edited under build/): clock through 2 kΩ with 50 ns edges, 64 transfers between the run's resets, none in mid-run, count 35 as the model's, estimate error 0.474 mV; nominal clock, the same bits, 0.470 mV; residues 56.035 and 56.058 mV. Not run: cal64 with the slow clock. Open: chgtol in the project's [spice] options (the lead's), so that conv64, cal64 and idd run with the latches' charge under the step control too |
