@@ -47,6 +47,7 @@ import lt_bench as lb
 import loopgain as lg
 
 BENCH = "integ_loop"
+BIAS_CELLS = ("lt_bias", "lt_bjt")
 CONFIGS = {  # t1 t2 v1 v0 a1 a2 rs (rs 0: the leak)
     "phi2": (0, 1, 0, 1, 0, 1, 0),
     "hold": (1, 0, 1, 0, 1, 0, 0),
@@ -185,7 +186,13 @@ def main():
     try:
         env = lb.settings()
         folder = env["DIR"]
-        split, moved = lg.split_copy(open(env["SIGNOFF_NETLIST"]).read(), "integ_core", "vgx", select_vg_gates, expose=["vg"])
+        netlist = open(env["SIGNOFF_NETLIST"]).read()
+        split, moved = lg.split_copy(netlist, "integ_core", "vgx", select_vg_gates, expose=["vg"])
+        # the bias cells, from the leaf sheet's netlist where signoff supplies none (the drawn core's own configuration)
+        leaves = lb.project_file("build/xschem/letherm_leaves.spice").read_text()
+        for cell in BIAS_CELLS:
+            if not lg.defines(netlist, cell):
+                split += "\n".join(lg.subckt_lines(leaves, cell)) + "\n"
         if not moved:
             raise lb.BenchError("integ_core: no gate on vg to split (neither an lt_ota instance with inn = vg nor a MOS gate)")
         runs = "".join(RUN.format(name=name, folder=folder, t1=c[0], t2=c[1], v1=c[2], v0=c[3], a1=c[4], a2=c[5], rs=c[6])

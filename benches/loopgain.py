@@ -53,12 +53,9 @@ def statements(text):
     return re.sub(r"\n\+", " ", text).splitlines()
 
 
-def split_copy(netlist_text, cell, port, select, expose=()):
-    """A copy of subcircuit `cell`, named cell_split, with the extra ports `expose` (inner
-    nets that the bench must reach, such as the loop's net itself) and `port`: in each
-    instance line for which select(words) gives a word index, that word (the gate on the
-    loop's net) becomes `port`. select may raise lb.BenchError for a line that is not what the
-    bench expects. Returns (the copy's text, the names of the instances moved)."""
+def subckt_lines(netlist_text, cell):
+    """The statements of subcircuit `cell`, from its .subckt line to its .ends: exactly one
+    definition, or an error."""
     lines = statements(netlist_text)
     starts = [i for i, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{cell}\s", line, re.I)]
     if len(starts) != 1:
@@ -67,9 +64,24 @@ def split_copy(netlist_text, cell, port, select, expose=()):
     end = next((i for i in range(start, len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
     if end is None:
         raise lb.BenchError(f"{cell} has no .ends in the netlist")
-    head = lines[start].split()
+    return lines[start:end + 1]
+
+
+def defines(netlist_text, cell):
+    """Whether the netlist defines subcircuit `cell`."""
+    return any(re.match(rf"\s*\.subckt\s+{cell}\s", line, re.I) for line in statements(netlist_text))
+
+
+def split_copy(netlist_text, cell, port, select, expose=()):
+    """A copy of subcircuit `cell`, named cell_split, with the extra ports `expose` (inner
+    nets that the bench must reach, such as the loop's net itself) and `port`: in each
+    instance line for which select(words) gives a word index, that word (the gate on the
+    loop's net) becomes `port`. select may raise lb.BenchError for a line that is not what the
+    bench expects. Returns (the copy's text, the names of the instances moved)."""
+    lines = subckt_lines(netlist_text, cell)
+    head = lines[0].split()
     body, moved = [], []
-    for line in lines[start + 1:end]:
+    for line in lines[1:-1]:
         words = line.split()
         index = select(words) if words else None
         if index is not None:

@@ -61,6 +61,7 @@ Prints (every figure with a sign is its magnitude):
 import re
 import sys
 
+import loopgain as lg
 import lt_bench as lb
 
 BENCH = "vcms_loop"
@@ -69,46 +70,30 @@ CONFIGS = {  # t1 v1 a1 t2 v0 a2 ck
     "phi1_cal": (1, 0, 0, 0, 1, 1, 1),
     "phi2": (0, 0, 0, 1, 1, 1, 0),
 }
-KNOWN = dict(gm=1e-3, r=100e3, c=15.9155e-12, ro=5e3, cl=1e-12, cg=1e-12)
-CHECK_DEG = 0.5
-
-
-def statements(text):
-    """SPICE statements with their continuation lines joined."""
-    return re.sub(r"\n\+", " ", text).splitlines()
+KNOWN = lg.KNOWN
+CHECK_DEG = lg.CHECK_DEG
 
 
 def split_copy(netlist_text):
     """lt_bias_split: a copy of lt_bias whose feedback device (the MOS whose gate is vcm_s)
     has its gate on an extra port vfb, so that the loop can be broken there."""
-    lines = statements(netlist_text)
-    starts = [i for i, line in enumerate(lines) if re.match(r"\s*\.subckt\s+lt_bias\s", line, re.I)]
-    if len(starts) != 1:
-        raise lb.BenchError(f"the netlist holds {len(starts)} definitions of lt_bias, where one is needed")
-    start = starts[0]
-    end = next((i for i in range(start, len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
-    if end is None:
-        raise lb.BenchError("lt_bias has no .ends in the netlist")
-    head = lines[start].split()
-    ports = [p.lower() for p in head[2:] if "=" not in p]
-    if "vcm_s" not in ports:
+    head = lg.subckt_lines(netlist_text, "lt_bias")[0].split()
+    if "vcm_s" not in [p.lower() for p in head[2:] if "=" not in p]:
         raise lb.BenchError(f"lt_bias has no port vcm_s (ports: {' '.join(head[2:])})")
-    body, found = [], []
-    for line in lines[start + 1:end]:
-        words = line.split()
-        # a MOS instance: X<name> d g s b <model containing "fet"> ...
-        if len(words) > 5 and words[0][:1].lower() in "xm" and "fet" in words[5].lower() and words[2].lower() == "vcm_s":
-            found.append(line)
-            if words[1].lower() != "vcm_s":
-                raise lb.BenchError(f"lt_bias: the device whose gate is vcm_s ({words[0]}) has its drain on {words[1]}, "
-                                    "not on vcm_s: it is not the follower's feedback device")
-            words[2] = "vfb"
-            line = " ".join(words)
-        body.append(line)
-    if len(found) != 1:
-        raise lb.BenchError(f"lt_bias has {len(found)} MOS devices with their gate on vcm_s, where the follower has one "
-                            f"(found: {[f.split()[0] for f in found]})")
-    return "\n".join([f".subckt lt_bias_split {' '.join(head[2:])} vfb", *body, ".ends lt_bias_split"]) + "\n"
+
+    def feedback_gate(words):
+        if not (lg.is_mos(words) and words[2].lower() == "vcm_s"):
+            return None
+        if words[1].lower() != "vcm_s":
+            raise lb.BenchError(f"lt_bias: the device whose gate is vcm_s ({words[0]}) has its drain on {words[1]}, "
+                                "not on vcm_s: it is not the follower's feedback device")
+        return 2
+
+    text, moved = lg.split_copy(netlist_text, "lt_bias", "vfb", feedback_gate)
+    if len(moved) != 1:
+        raise lb.BenchError(f"lt_bias has {len(moved)} MOS devices with their gate on vcm_s, where the follower has one "
+                            f"(found: {moved})")
+    return text
 
 
 DECK = """* vcms_loop: loop gain of the vcm_s buffer with its real load
@@ -166,14 +151,7 @@ vsen ib ia dc 0
 iinj 0 ib dc 0 ac 1
 xli vdd ivbp ivcm ia t1 t1b t2 t2b v1 v1b v0 v0b a1 a1b a2 a2b rs rsb ck vcms_load
 * known case: a one-pole transconductor (gm R, R C), a buffer with Ro into CL, Cg at the feedback input
-.subckt known_amp inp inn out
-gk 0 n1 inp inn {gm}
-rk n1 0 {r}
-ck n1 0 {c}
-ek n2 0 n1 0 1
-rok n2 out {ro}
-ckl out 0 {cl}
-.ends known_amp
+{known_amp}
 * unsplit, symmetric amplifier, + input driven: H/(1 - H)
 xkh kp kho kho known_amp
 ckgh kho 0 {cg}
@@ -298,7 +276,7 @@ def main():
         runs += KNOWN_RUN.format(**KNOWN)
         deck = folder / f"{BENCH}.sp"
         deck.write_text(DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], split=split,
-                                    vdd=env["VDD"], runs=runs, **KNOWN))
+                                    vdd=env["VDD"], runs=runs, known_amp=lg.KNOWN_AMP.format(**KNOWN), **KNOWN))
         log = lb.ngspice(deck, folder / f"{BENCH}.log")
         names = ["known_true_ph", "known_mb_ph", "known_h_ph", "known_tv_ph"]
         for name in CONFIGS:

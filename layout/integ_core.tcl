@@ -299,7 +299,7 @@ set ucs   [device sky130_fd_pr__pfet_01v8 w 2 l 2 nf 2 guard 0 topc 0]       ;# 
 set umir  [device sky130_fd_pr__nfet_01v8 w 6 l 2 nf 1 guard 0 topc 0]       ;# 1 of M3's (M4's) 2 fingers of W = 6
 set um6   [device sky130_fd_pr__nfet_01v8 w 8 l 1.5 nf 4 guard 0 topc 0]     ;# M6: W = 32 in 4 fingers
 set urz   [device sky130_fd_pr__res_high_po_1p41 l 23]                       ;# R_z: 5.6 kOhm at a kit width
-set ucc   [device sky130_fd_pr__cap_mim_m3_1 w 17.2 l 17.2]                  ;# C_c: 0.6 pF
+set ucc   [device sky130_fd_pr__cap_mim_m3_1 w 19.5 l 19.5]                  ;# C_c: 0.76 pF
 foreach c [list $upair $ucs] { set dyoff($c) 0.18 }
 foreach c [list $umir $um6] { set dyoff($c) 0.155 }
 set dyoff($urz) 0

@@ -160,14 +160,15 @@ the Miller zero 1/(2 pi C_c (R_z - 1/gm6)) ~85 MHz is in the left half plane, ab
 crossover (~23 MHz). 4.1 kOhm left 57 deg in reset at ff_hot; 6.1 kOhm flattened the reset loop gain
 near 0 dB at ss_cold (crossover 100-140 MHz over mismatch, PM down to 63 deg); 5.6 kOhm keeps >= 62 deg in both.} 280 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1440 0 0 {name=CC
-W=17.2
-L=17.2
+W=19.5
+L=19.5
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1410 0 1 {name=l32 lab=nz}
 C {devices/lab_pin.sym} 200 1470 0 1 {name=l33 lab=out}
-T {C_c MIM 17.2 x 17.2 um, 0.60 pF: GBW = gm1/(2 pi C_c). 0.50 pF (15.7 um) was the first cut's: on the drawn core
-its wiring (about 100 fF more on the output, 50 fF on n1 and on n1d) left 49.6 deg in reset at ff_hot (integ_loop,
-extracted); 0.60 pF gives 59 deg there, and the settling, set by vbe1's recovery, improves (docs/failures.md,
-"Integrator core layout"). MIM tracks C_I over corners. Bottom plate (c1) on the low-impedance output.} 280 1410 0 0 0.2 0.2 {}
+T {C_c MIM 19.5 x 19.5 um, 0.76 pF: GBW = gm1/(2 pi C_c). The loop gain read by double injection at the input gates
+(integ_loop) on the drawn core left 50.4 deg in reset at ff_hot with 0.60 pF (the closed-loop reading had said 59.8),
+so 0.76 pF: 62.8 deg there in a run of the extracted netlist with C_c resized. 0.50 pF (15.7 um) was the first cut's,
+0.60 pF (17.2 um) the first drawn core's (docs/failures.md, "Integrator core layout" and "The integrator's loop read
+from the closed loop"). MIM tracks C_I over corners. Bottom plate (c1) on the low-impedance output.} 280 1410 0 0 0.2 0.2 {}
