@@ -56,10 +56,12 @@ test: netlists cosim
 # ff at 85 C and 1.62 V, ff with R and C high, ss with R and C low): each block's shortest bench
 # once, nominal devices, outside CI; docs/review.md keeps what they gave. conv64 is there for
 # lt_comp and the chain as a whole, which no shorter bench decides.
+# clk_sweep runs there at its slowest clock (5 kOhm, 100 ns edges) only.
 CROSSINGS := ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low
-CROSS_BENCHES := dvbe startup integ_loop integ_settle vcms_loop vcms_kick clk_sweep conv64
+CROSS_BENCHES := dvbe startup integ_loop integ_settle vcms_loop vcms_kick conv64
 crossings: netlists cosim
 	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
+	signoff sim signoff/crossings.toml clk_sweep --corner $(CROSSINGS) --at rclk=5k --at tedge=100n --out $(BUILD)/crossings_clk
 
 clean:
 	rm -rf $(BUILD)

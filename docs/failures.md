@@ -112,20 +112,26 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   83 s). Fix: chgtol = 1e-16 in every simulation that holds lt_phases (clk_sweep sets it in its
   deck); the project's [spice] options are the lead's, and the report to the lead asks for it
   there, for conv64, cal64 and idd.
-- **The residue "moving" 3.6 mV with the slow edge: the session's tolerance, not the clock.**
+- **The residue "moving" 3.6 mV with the slow edge: the runs' settings, not the clock.**
   conv64's deck at tt (written by signoff sim conv64 --corner tt at commit c9df382, copied under
   build/ and edited), reltol 1e-5 set after the header, logic by d_cosim: nominal clock (1 kΩ,
   20 ns) residue 52.740 mV, estimate error 0.391 mV; 2 kΩ with 50 ns edges residue 52.712 mV,
   estimate error 0.394 mV; the same 64 bits (count 35) in both, and no reset but the wait's and
-  the run's. The clock edge moved the residue by 28 uV. What moved it by 3.6 mV is the session's
-  tolerance: at reltol 1e-4 the nominal run reads 56.362 mV, and that session's operating point
-  put the OTA's offset (vg - vcm with C_I under reset) at -4 uV where the 1e-5 session put it at
-  +34 uV; the top plates carry the offset (C_V + C_A)/C_I = 1.5 times a cycle, 38 uV × 1.5 × 64
-  = 3.6 mV. The model reads its offsets from the same session's operating point, so its residue
-  follows (59.416 mV at 1e-4, 55.864 mV at 1e-5) and the estimate error stays at 0.38 to 0.39 mV.
-  Judging the 1e-5 slow-clock run against the model fed by the 1e-4 operating point gives
-  0.838 mV, the 0.84 mV that FC4 reported. Fix: none in the circuit; a residue or an offset
-  compared across runs must come from runs at one tolerance. With the kit-cell sheet the operating
+  the run's. The clock edge moved the residue by 28 uV. The sign-off run of the same deck reads
+  56.362 mV: its operating point puts the OTA's offset (vg - vcm with C_I under reset) at -4 uV
+  where the edited copies put it at +34 uV, and the top plates carry the offset (C_V + C_A)/C_I =
+  1.5 times a cycle, 38 uV × 1.5 × 64 = 3.6 mV. The model reads its offsets from the same
+  session's operating point, so its residue follows (59.416 mV against 55.864 mV) and the
+  estimate error stays at 0.38 to 0.39 mV; judging a copy's run against the model fed by the
+  sign-off run's operating point gives 0.838 mV, the 0.84 mV that FC4 reported. What differs
+  between the two is not the tolerance but ngspice's compatibility mode: signoff runs every deck
+  in a folder whose .spiceinit sets `ngbehavior=hsa`, and a copy run with ngspice elsewhere
+  does without it. On the conv64 deck of commit 74bae4c (first cut's sheet; op and ac only,
+  build/fc2/opc.sp and its variants) vg - vcm reads +34 uV without that .spiceinit at reltol
+  1e-4, 1e-5 and 1e-6, and -4 uV with it at the same three; of its lines, `set ngbehavior=hsa`
+  alone moves it. (This note first gave the tolerance as the cause; the runs above corrected it.)
+  Fix: none in the circuit; a figure compared across runs must come from runs with signoff's
+  settings, its .spiceinit included, and at one tolerance.
   point reads vg - vcm = -3.09 uV at reltol 1e-4, 1e-5 and 1e-6 alike (op of conv64's deck, commit
   ebc67a2), and conv64's whole session at reltol 1e-5 (its deck from signoff sim conv64 --corner
   tt --samples 0 at commit ebc67a2, the 64-cycle run's reltol edited from 1e-4 to 1e-5) gives:
@@ -173,3 +179,35 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   the three source impedances at ss_cold and 473.3 to 473.6 ns at ff_hot with a 5 ns step, is
   471.3 ns and 480.2 ns at all three with 1 ns; the early phase's lead at ff_hot, 3.525 to 3.637 ns
   with 5 ns, is 3.577 to 3.615 ns. tt moved by under 0.03 ns.
+
+## The integrator's loop read from the closed loop
+
+- **integ_loop overstated the phase margin, and integ_pm missed on the drawn core.** The first
+  cut's integ_loop read the loop gain as T = H/(1 - H), H = v(vg)/v(vcm) with the OTA's + input
+  driven, which holds only for an amplifier with out = A (v+ - v-). The vcm_s buffer's bench
+  found that reading off by up to 7 deg there (vcm_s buffer stability, above), so the
+  integrator's loop was read again by Middlebrook's double injection at the OTA's input gates on
+  a split copy of integ_core (scratch decks in build/loopcheck, then benches/integ_loop.py):
+  on the schematic core at tt the worst phase (reset) has 74.4 deg where H/(1 - H) read 82.7
+  (phi2 97.7 against 99.6, hold 86.9 against 92.4); on the drawn core with C_c = 0.60 pF,
+  61.0 / 71.3 / 50.4 deg at tt / ss_cold / ff_hot where the row had printed 69.5 / 77.9 / 59.8
+  (`signoff sim signoff/letherm.toml integ_loop --corner C` on the new bench, tree of commit
+  b12c531): the row missed at ff_hot by 4.6 deg. Cause of the difference: the OTA answers its two
+  inputs differently near the crossover (the + input moves the tail, the pair's mirror carries
+  half of either input's signal through its pole at n1d), so H/(1 - H) is the gain of another
+  loop. Fix of the reading: integ_loop is a command bench that splits the gates (the lt_ota
+  instance's inn on a schematic, every MOS gate on vg in an extracted netlist: the pair's 12
+  fingers) and checks its own injection on a known loop in the same session (error under
+  1e-9 deg); H/(1 - H) is printed beside as pm_h_deg.
+  Attempts at the margin, each on the extracted netlist of ff_hot with one size edited in the
+  split copy (build/ota_explore, worst phase reset; phi2 crossover in brackets, 25.5 MHz as
+  drawn): the mirror M3/M4 at L = 1 instead of 2, 52.6 deg (26.1 MHz); R_z at L = 18 / 28 / 34
+  instead of 23, 48.6 / 45.9 / 33.2 deg; the second stage's current and M6 1.5 times, 51.4 deg;
+  the reset switch 2 or 3 times wider, 50.2 / 50.4 deg; C_c at 0.69 / 0.73 / 0.76 / 0.80 pF
+  (18.5 / 19 / 19.5 / 20 um), 57.6 / 60.2 / 62.8 / 65.3 deg (22.3 / 21.1 / 20.1 / 19.2 MHz).
+  Fix: C_c = 0.76 pF (19.5 um, lt_ota and layout/integ_core.tcl; it fits the drawn box, area
+  unchanged): integ_pm 63.2 deg at ff_hot, worst of the three corners (signoff run
+  signoff/integ_core.toml, SIGNOFF PASS, commit 945c150 with the change). The price is speed:
+  integ_settle at ss_cold 222.3 ns (the calibration's +VBE step, vbe1's recovery), 110.5 ns at
+  the best corner, row 250 ns (signoff sim integ_loop integ_settle --corner tt,ss_cold,ff_hot,
+  same tree).

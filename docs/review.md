@@ -49,4 +49,4 @@ failures, "Phase generator and the clock pin (FC4)", has the runs that found the
 
 | Id | Finding, in short | Test or run that covers it | Status |
 |---|---|---|---|
-| FC4 | With the clock through 2 kΩ and 50 ns edges, ~9 ns pulses on rs at falling clock edges reset C_I in mid-run; a deck with a shorter stop time showed none; at reltol 1e-5 the residue moved 3.6 mV and the estimate read 0.84 mV from the model's | The project's rows on bench clk_sweep (lt_phases with its real loads, four runs of known length, rst_int and cal timed as the logic times them, clock through 0.5 / 2 / 5 kΩ with 10 / 50 / 100 ns edges, every corner): clk_runs (runs with a reset missing or in mid-run, a count other than N, or a cycle against the truth table: 0), clk_glitches (short on-pulses, runts, overlaps: 0), clk_phase (≥ 400 ns, integ_settle's judged phase), clk_nonoverlap (5 to 20 ns), clk_early (3 to 5 ns), clk_p1d (≥ 30 ns); pytest on synthetic waveforms with planted faults (tests/test_clk_sweep.py); integ_settle at every corner; conv64 at tt with the slow clock against the nominal one at one tolerance | Causes found: the rs pulses were the solver (the latches' charge under ngspice's default chgtol: a latch settled in its other state within one accepted step; no pulse at reltol 1e-5 or with chgtol = 1e-16), and the 3.6 mV was reltol's, not the clock's (the nominal and the slow clock at reltol 1e-5: residues 52.740 and 52.712 mV, the same 64 bits); the 0.84 mV came from a model fed by the reltol-1e-4 operating point. Met on the schematic: all eight clk rows at all 27 points (signoff sim clk_sweep --corner C -j 2 at each corner, commit e3d6443; shortest phase 476.8 / 471.3 / 480.2 ns, non-overlap 8.69 to 9.60 ns, early lead 3.58 to 4.19 ns, P1D 37.3 to 41.7 ns), with lt_phases rebuilt on the kit's cells and three defects the row found fixed (v1/v0 pulses at a change of cal, a1/a2 and v1/v0 overlaps when the comparator decides inside B2, a1 on a stale bit); integ_settle 114.3 / 174.7 / 90.2 ns (signoff sim integ_settle --corner C, commit ebc67a2). conv64 at tt, its whole session at reltol 1e-5 (its deck from signoff sim conv64 --corner tt at commit ebc67a2, edited under build/): clock through 2 kΩ with 50 ns edges, 64 transfers between the run's resets, none in mid-run, count 35 as the model's, estimate error 0.474 mV; nominal clock, the same bits, 0.470 mV; residues 56.035 and 56.058 mV. Not run: cal64 with the slow clock. Open: chgtol in the project's [spice] options (the lead's), so that conv64, cal64 and idd run with the latches' charge under the step control too |
+| FC4 | With the clock through 2 kΩ and 50 ns edges, ~9 ns pulses on rs at falling clock edges reset C_I in mid-run; a deck with a shorter stop time showed none; at reltol 1e-5 the residue moved 3.6 mV and the estimate read 0.84 mV from the model's | The project's rows on bench clk_sweep (lt_phases with its real loads, four runs of known length, rst_int and cal timed as the logic times them, clock through 0.5 / 2 / 5 kΩ with 10 / 50 / 100 ns edges, every corner): clk_runs (runs with a reset missing or in mid-run, a count other than N, or a cycle against the truth table: 0), clk_glitches (short on-pulses, runts, overlaps: 0), clk_phase (≥ 400 ns, integ_settle's judged phase), clk_nonoverlap (5 to 20 ns), clk_early (3 to 5 ns), clk_p1d (≥ 30 ns); pytest on synthetic waveforms with planted faults (tests/test_clk_sweep.py); integ_settle at every corner; conv64 at tt with the slow clock against the nominal one at one tolerance | Causes found: the rs pulses were the solver (the latches' charge under ngspice's default chgtol: a latch settled in its other state within one accepted step; no pulse at reltol 1e-5 or with chgtol = 1e-16), and the 3.6 mV came from the runs' settings, not the clock (the nominal and the slow clock in the same edited copies: residues 52.740 and 52.712 mV, the same 64 bits; the copies ran without signoff's .spiceinit, whose ngbehavior=hsa moves the operating point's OTA offset by 38 uV, design failures); the 0.84 mV came from a model fed by the other run's operating point. Met on the schematic: all eight clk rows at all 27 points (signoff sim clk_sweep --corner C -j 2 at each corner, commit e3d6443; shortest phase 476.8 / 471.3 / 480.2 ns, non-overlap 8.69 to 9.60 ns, early lead 3.58 to 4.19 ns, P1D 37.3 to 41.7 ns), with lt_phases rebuilt on the kit's cells and three defects the row found fixed (v1/v0 pulses at a change of cal, a1/a2 and v1/v0 overlaps when the comparator decides inside B2, a1 on a stale bit); integ_settle 114.3 / 174.7 / 90.2 ns (signoff sim integ_settle --corner C, commit ebc67a2). conv64 at tt, its whole session at reltol 1e-5 (its deck from signoff sim conv64 --corner tt at commit ebc67a2, edited under build/): clock through 2 kΩ with 50 ns edges, 64 transfers between the run's resets, none in mid-run, count 35 as the model's, estimate error 0.474 mV; nominal clock, the same bits, 0.470 mV; residues 56.035 and 56.058 mV. Not run: cal64 with the slow clock. Open: chgtol in the project's [spice] options (the lead's), so that conv64, cal64 and idd run with the latches' charge under the step control too |
