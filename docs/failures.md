@@ -207,7 +207,7 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   (18.5 / 19 / 19.5 / 20 um), 57.6 / 60.2 / 62.8 / 65.3 deg (22.3 / 21.1 / 20.1 / 19.2 MHz).
   Fix: C_c = 0.76 pF (19.5 um, lt_ota and layout/integ_core.tcl; it fits the drawn box, area
   unchanged): integ_pm 63.2 deg at ff_hot, worst of the three corners (signoff run
-  signoff/integ_core.toml, SIGNOFF PASS, commit 945c150 with the change). The price is speed:
+  signoff/integ_core.toml, SIGNOFF PASS, commit 688fafa). The price is speed:
   integ_settle at ss_cold 222.3 ns (the calibration's +VBE step, vbe1's recovery), 110.5 ns at
   the best corner, row 250 ns (signoff sim integ_loop integ_settle --corner tt,ss_cold,ff_hot,
   same tree).
