@@ -75,27 +75,9 @@ erep srep 0 vcm_q 0 1
 irep vdd glk 1n
 xmrep glk glk srep 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 * enables: each a 0/1 source scaled to vdd, complement = vdd - en; rs: 1 closes it, 0 selects the leak gate
-vt1 t1n 0 0
-vt2 t2n 0 0
-vv1 v1n 0 0
-vv0 v0n 0 0
-va1 a1n 0 0
-va2 a2n 0 0
-vrs rsn 0 0
-bt1 t1 0 v = v(t1n)*v(vdd)
-bt2 t2 0 v = v(t2n)*v(vdd)
-bv1 v1 0 v = v(v1n)*v(vdd)
-bv0 v0 0 v = v(v0n)*v(vdd)
-ba1 a1 0 v = v(a1n)*v(vdd)
-ba2 a2 0 v = v(a2n)*v(vdd)
-bt1b t1b 0 v = v(vdd) - v(t1)
-bt2b t2b 0 v = v(vdd) - v(t2)
-bv1b v1b 0 v = v(vdd) - v(v1)
-bv0b v0b 0 v = v(vdd) - v(v0)
-ba1b a1b 0 v = v(vdd) - v(a1)
-ba2b a2b 0 v = v(vdd) - v(a2)
-brs rs 0 v = v(rsn) > 0.5 ? v(vdd) : v(glk)
-brsb rsb 0 v = v(rsn) > 0.5 ? 0 : v(vdd)
+{enables}vcrs crs 0 0
+brs rs 0 v = v(crs) > 0.5 ? v(vdd) : v(glk)
+brsb rsb 0 v = v(crs) > 0.5 ? 0 : v(vdd)
 * the core, its input gates on their own port x; the double injection between vg (y) and x
 xdut vdd 0 vbp vcm vcm_s vbe1 vbe2 vint t1 t1b t2 t2b v1 v1b v0 v0b a1 a1b a2 a2b rs rsb ny nx integ_core_split
 vinj nj ny dc 0 ac 0
@@ -118,13 +100,13 @@ set wr_vecnames
 """
 
 RUN = """* ---- {name}
-alter vt1 dc={t1}
-alter vt2 dc={t2}
-alter vv1 dc={v1}
-alter vv0 dc={v0}
-alter va1 dc={a1}
-alter va2 dc={a2}
-alter vrs dc={rs}
+alter vct1 dc={t1}
+alter vct2 dc={t2}
+alter vcv1 dc={v1}
+alter vcv0 dc={v0}
+alter vca1 dc={a1}
+alter vca2 dc={a2}
+alter vcrs dc={rs}
 op
 let vint_op = v(vint)
 echo "{name}_vint_value: $&vint_op"
@@ -133,32 +115,28 @@ echo "{name}_iu_value: $&iu_ua"
 alter vinj ac=1
 alter vkinj ac=1
 ac dec 40 10 2e9
-let tvr = real(-v(ny)/v(nj))
-let tvi = imag(-v(ny)/v(nj))
-let ktvr = real(-v(ky)/v(kn))
-let ktvi = imag(-v(ky)/v(kn))
-wrdata {folder}/{name}_v.txt tvr tvi ktvr ktvi
-alter vinj ac=0
+{write_v}alter vinj ac=0
 alter vkinj ac=0
 alter iinj ac=1
 alter ikinj ac=1
 ac dec 40 10 2e9
-let tir = real(i(vinj)/i(vam))
-let tii = imag(i(vinj)/i(vam))
-let ktir = real(i(vkinj)/i(vkam))
-let ktii = imag(i(vkinj)/i(vkam))
-wrdata {folder}/{name}_i.txt tir tii ktir ktii
-alter iinj ac=0
+{write_i}alter iinj ac=0
 alter ikinj ac=0
 alter vcm ac=1
 ac dec 40 10 2e9
-let hr = real(v(ny)/v(vcm))
-let hi = imag(v(ny)/v(vcm))
-let ar = real(v(vint)/(v(vcm) - v(nx)))
-let ai = imag(v(vint)/(v(vcm) - v(nx)))
-wrdata {folder}/{name}_h.txt hr hi ar ai
-alter vcm ac=0
+{write_h}alter vcm ac=0
 """
+
+
+def run_text(name, folder, config):
+    """One configuration's runs: the voltage injection, the current injection (the known case's
+    alongside), and the + input's drive, each written to its own file."""
+    t1, t2, v1, v0, a1, a2, rs = config
+    return RUN.format(
+        name=name, t1=t1, t2=t2, v1=v1, v0=v0, a1=a1, a2=a2, rs=rs,
+        write_v=lg.wrdata_complex(folder / f"{name}_v.txt", tv="-v(ny)/v(nj)", ktv="-v(ky)/v(kn)"),
+        write_i=lg.wrdata_complex(folder / f"{name}_i.txt", ti="i(vinj)/i(vam)", kti="i(vkinj)/i(vkam)"),
+        write_h=lg.wrdata_complex(folder / f"{name}_h.txt", h="v(ny)/v(vcm)", a="v(vint)/(v(vcm) - v(nx))"))
 
 
 def select_vg_gates(words):
@@ -195,11 +173,11 @@ def main():
                 split += "\n".join(lg.subckt_lines(leaves, cell)) + "\n"
         if not moved:
             raise lb.BenchError("integ_core: no gate on vg to split (neither an lt_ota instance with inn = vg nor a MOS gate)")
-        runs = "".join(RUN.format(name=name, folder=folder, t1=c[0], t2=c[1], v1=c[2], v0=c[3], a1=c[4], a2=c[5], rs=c[6])
-                       for name, c in CONFIGS.items())
+        runs = "".join(run_text(name, folder, config) for name, config in CONFIGS.items())
         deck = folder / f"{BENCH}.sp"
         deck.write_text(DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], split=split,
-                                    known_amp=lg.KNOWN_AMP.format(**lg.KNOWN), vdd=env["VDD"], runs=runs, cg=lg.KNOWN["cg"]))
+                                    known_amp=lg.KNOWN_AMP.format(**lg.KNOWN), vdd=env["VDD"], runs=runs, cg=lg.KNOWN["cg"],
+                                    enables=lg.static_enables(("t1", "t2", "v1", "v0", "a1", "a2"), ("t1", "t2", "v1", "v0", "a1", "a2"))))
         log = lb.ngspice(deck, folder / f"{BENCH}.log")
         got = lb.read_values(log, [f"{name}_{k}" for name in CONFIGS for k in ("vint", "iu")])
         figures = {}

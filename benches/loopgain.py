@@ -42,6 +42,26 @@ ckl out 0 {cl}
 CHECK_DEG = 0.5  # how far a reading of the known case may lie from its closed form
 
 
+def static_enables(names, complements):
+    """Deck lines for static switch enables: a 0/1 control source vc<name> on node c<name> for
+    each name (a run alters it), the enable <name> = control x vdd, and for each name in
+    complements its complement <name>b = vdd - <name> (lt_tg's enb)."""
+    lines = [f"vc{name} c{name} 0 0" for name in names]
+    lines += [f"b{name} {name} 0 v = v(c{name})*v(vdd)" for name in names]
+    lines += [f"b{name}b {name}b 0 v = v(vdd) - v({name})" for name in complements]
+    return "\n".join(lines) + "\n"
+
+
+def wrdata_complex(path, **quantities):
+    """ngspice lines that write each complex quantity (name = expression) as its real and
+    imaginary parts, columns <name>r and <name>i, to path."""
+    lines = []
+    for name, expression in quantities.items():
+        lines += [f"let {name}r = real({expression})", f"let {name}i = imag({expression})"]
+    lines.append(f"wrdata {path} " + " ".join(f"{name}r {name}i" for name in quantities))
+    return "\n".join(lines) + "\n"
+
+
 def known_loop_gain(freq, gm, r, c, ro, cl, cg):
     """The known case's loop gain in closed form."""
     s = 2j * np.pi * np.asarray(freq)

@@ -102,27 +102,7 @@ DECK = """* vcms_loop: loop gain of the vcm_s buffer with its real load
 {split}
 vdd vdd 0 {vdd}
 * configuration controls (0/1), each enable scaled to vdd, complement = vdd - enable
-vct1 ct1 0 0
-vcv1 cv1 0 0
-vca1 ca1 0 0
-vct2 ct2 0 0
-vcv0 cv0 0 0
-vca2 ca2 0 0
-vcck cck 0 0
-bt1 t1 0 v = v(ct1)*v(vdd)
-bv1 v1 0 v = v(cv1)*v(vdd)
-ba1 a1 0 v = v(ca1)*v(vdd)
-bt2 t2 0 v = v(ct2)*v(vdd)
-bv0 v0 0 v = v(cv0)*v(vdd)
-ba2 a2 0 v = v(ca2)*v(vdd)
-bck ck 0 v = v(cck)*v(vdd)
-bt1b t1b 0 v = v(vdd) - v(t1)
-bv1b v1b 0 v = v(vdd) - v(v1)
-ba1b a1b 0 v = v(vdd) - v(a1)
-bt2b t2b 0 v = v(vdd) - v(t2)
-bv0b v0b 0 v = v(vdd) - v(v0)
-ba2b a2b 0 v = v(vdd) - v(a2)
-brs rs 0 v = v(vdd)
+{enables}brs rs 0 v = v(vdd)
 brsb rsb 0 v = 0
 * the buffer's load: lt_bjt on the buffer's own vbp, integ_core, lt_comp (inp = vcm_s, inn = vint)
 .subckt vcms_load vdd vbp vcm vcm_s t1 t1b t2 t2b v1 v1b v0 v0b a1 a1b a2 a2b rs rsb ck
@@ -276,6 +256,8 @@ def main():
         runs += KNOWN_RUN.format(**KNOWN)
         deck = folder / f"{BENCH}.sp"
         deck.write_text(DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], split=split,
+                                    enables=lg.static_enables(("t1", "v1", "a1", "t2", "v0", "a2", "ck"),
+                                                              ("t1", "v1", "a1", "t2", "v0", "a2")),
                                     vdd=env["VDD"], runs=runs, known_amp=lg.KNOWN_AMP.format(**KNOWN), **KNOWN))
         log = lb.ngspice(deck, folder / f"{BENCH}.log")
         names = ["known_true_ph", "known_mb_ph", "known_h_ph", "known_tv_ph"]
