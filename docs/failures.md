@@ -211,3 +211,19 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   integ_settle at ss_cold 222.3 ns (the calibration's +VBE step, vbe1's recovery), 110.5 ns at
   the best corner, row 250 ns (signoff sim integ_loop integ_settle --corner tt,ss_cold,ff_hot,
   same tree).
+
+## Flip-flops of the kit's cells at the operating point
+
+- **conv64 could not read its offsets at the crossing ff_rc_high.** `make crossings` (ff devices,
+  R and C high, 1.8 V, 25 C; tree of commit 9054f03): "at the operating point vint = 0.0284 V and
+  vg = 0.5541 V differ: C_I is not under reset there". The 64-cycle run itself went through; the
+  bench's check of its operating point stopped it. Cause, from the operating point printed at
+  that corner: rst_l low, so rs open and the OTA railed with vg floating. lt_phases' flip-flops
+  (sky130_fd_sc_hd__dfxtp_1) hold their state through the operating point only by the .nodeset
+  hints of its start block; the point needed more than ngspice's 100 Newton iterations, and the
+  gmin stepping that followed dropped the hints. At tt the same happened with cal_l, which came
+  out high where the hints put it low (rst_l high by chance). Top-level .nodeset lines changed
+  nothing; the transient's own starting point (with lt_phases' .ic lines) was right at every
+  corner. Fix: itl1 = 5000 in the project's [spice] options: Newton then converges from the
+  hints (rst_l high, cal_l low at ff_rc_high; gminsteps = 0 instead went to source stepping and
+  left cal_l high).
