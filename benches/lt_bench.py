@@ -58,6 +58,47 @@ def level_text(relative):
     return "\n".join(line for line in lines if not re.match(r"\s*\.include\b", line, re.I)) + "\n"
 
 
+def ic_holds(netlist, level, top, control):
+    """Switches that hold each .ic node of the cells at its value while the node `control` is
+    high: ngspice keeps .ic nodes only in a transient's operating point, while an op or ac
+    analysis has .nodeset hints alone, which its gmin stepping drops (design failures, "The
+    operating point lost the reset of C_I"). Each held state is one that the cell's latch keeps
+    by itself, so the hold carries no current once it is reached. netlist: the cells' SPICE
+    text; level: the SPICE level that instantiates them (letherm_afe) as `top`. A .ic line in
+    a cell that the level does not instantiate at its top, or a value that is not a number,
+    is an error."""
+    cells, current = {}, None
+    for line in netlist.splitlines():
+        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+        if match:
+            current = match.group(1).lower()
+        elif re.match(r"\s*\.ends\b", line, re.I):
+            current = None
+        elif re.match(r"\s*\.ic\b", line, re.I):
+            if current is None:
+                raise BenchError(f"a .ic line outside any cell in the netlist: {line.strip()}")
+            cells.setdefault(current, []).extend(re.findall(r"v\(([^)\s]+)\)\s*=\s*(\S+)", line, re.I))
+    instances = {}
+    for line in level.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and "=" not in words[-1]:
+            instances.setdefault(words[-1].lower(), []).append(words[0].lower())
+    lines = []
+    for cell, nodes in cells.items():
+        if cell not in instances:
+            raise BenchError(f"{cell} has .ic nodes but the level above does not instantiate it at its top: no hold for them")
+        for inst in instances[cell]:
+            for node, value in nodes:
+                try:
+                    volts = float(value)
+                except ValueError:
+                    raise BenchError(f"{cell}: .ic v({node}) = {value} is not a number") from None
+                k = len(lines)
+                lines.append(f"vhold{k} hold{k} 0 dc {volts:g}\nshold{k} {top}.{inst}.{node} hold{k} {control} 0 lt_hold")
+    lines.append(".model lt_hold sw vt=0.5 vh=0.1 ron=1 roff=1e12")
+    return "\n".join(lines) + "\n"
+
+
 def ngspice(deck, log):
     """Run one deck in batch mode; any error in its log fails the bench."""
     deck, log = Path(deck), Path(log)

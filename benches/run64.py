@@ -8,7 +8,8 @@ One ngspice session holds, on one netlist and so one mismatch draw (kit notes,
 ngspice), the short extractions (at reltol 1e-5, see EXTRACT_RELTOL) and then
 the 64-cycle transient (at signoff's reltol):
   op     VBE and dVBE at the ports; the OTA's offset (vg - vcm with C_I under
-         reset, the clock starting high) and the vcm_s buffer's (vcm_s - vcm);
+         reset, the clock starting high) and the vcm_s buffer's (vcm_s - vcm),
+         with the cells' .ic states held by switches (lt_bench.ic_holds);
   ac     the OTA's dc gain A0 in its configuration at that operating point:
          v(vint)/(v(vcm) - v(vg)) at 10 Hz, driven by an ac probe current into
          vcm that is 0 A at dc and so idle in the transient;
@@ -83,7 +84,11 @@ vxon xon 0 dc 0
 sx1 vbe1 0 xon 0 lt_xsw
 sx2 vbe2 0 xon 0 lt_xsw
 .model lt_xsw sw vt=0.5 vh=0.1 ron=1 roff=1e12
-.save v(vint) v(vcm) v(vcm_s) v(xafe.xcore.vg) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid) v(dc_valid) v(hb) v(vbe1) v(vbe2)
+* The cells' .ic states (lt_phases' flip-flops, lt_comp's latch) held through the op and the ac,
+* which keep .nodeset hints only until gmin stepping drops them; open (1e12 Ohm) in the
+* transients, whose operating points hold the same nodes by .ic.
+vhold_on hold_on 0 dc 1
+{holds}.save v(vint) v(vcm) v(vcm_s) v(xafe.xcore.vg) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid) v(dc_valid) v(hb) v(vbe1) v(vbe2)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
 + v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6) v(dc7) v(dc8) v(dc9) v(dc10)
 .control
@@ -101,6 +106,7 @@ echo vg_value: $&v(xafe.xcore.vg)
 ac lin 1 10 10
 let a0 = mag(v(vint)/(v(vcm) - v(xafe.xcore.vg)))
 echo a0_value: $&a0
+alter vhold_on dc=0
 alter vxon dc=1
 alter vtc dc={vdd}
 tran 2n {t_inj} 0 5n
@@ -249,12 +255,14 @@ def main():
         t_stop = t_clk + (N + 4 + (0 if mode == "conv" else WAIT + 2)) * PERIOD + 0.9e-6
         t_inj = t_clk + (WAIT + K_INJ + 2) * PERIOD  # the wait's resets, the run's reset, K + 2 phi2 pulses
         deck = folder / f"{bench}.sp"
+        afe = lb.level_text("spice/letherm_afe.spice")
         deck.write_text(DECK.format(
             mode=mode, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-            afe=lb.level_text("spice/letherm_afe.spice"), logic=lb.project_file("spice/letherm_logic.spice"),
+            afe=afe, logic=lb.project_file("spice/letherm_logic.spice"),
             vdd=vdd, t_fall=f"{t_clk - 0.5e-6:g}", t_rst=f"{t_clk + 0.7e-6:g}", t_rst2=f"{t_clk + 0.72e-6:g}",
             test_conv=vdd if mode == "conv" else 0, t_stop=f"{t_stop:g}", table=folder / f"{bench}.txt",
             t_inj=f"{t_inj:g}", inj_table=folder / f"{bench}_inj.txt",
+            holds=lb.ic_holds(Path(env["SIGNOFF_NETLIST"]).read_text(), afe, "xafe", "hold_on"),
             extract_reltol=EXTRACT_RELTOL, run_reltol=header_reltol(env["SIGNOFF_HEADER"])))
         lb.ngspice(deck, folder / f"{bench}.log")
         session = read_session(folder, bench, vdd, mode)

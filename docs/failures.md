@@ -227,3 +227,18 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   corner. Fix: itl1 = 5000 in the project's [spice] options: Newton then converges from the
   hints (rst_l high, cal_l low at ff_rc_high; gminsteps = 0 instead went to source stepping and
   left cal_l high).
+- **The same at ss_cold over mismatch, with itl1 = 5000 (the CI run of commit 3d68b8d failed on
+  it).** cal64 at ss_cold, sample 1: "at the operating point vint = 0.0052 V and vg = 0.8100 V
+  differ". Newton failed from the hints at ss_cold whatever itl1 (the nominal ss_cold op, and
+  three of four samples, went to gmin stepping too, and landed on rs closed by chance). Cause,
+  found by cutting the front end into pairs of blocks on copies of that sample's deck
+  (build/opfix): each block converges alone with the bias, and integ_core with lt_phases does
+  not; a .nodeset of every node at the solution converges in Newton, and so does one of vint and
+  vg alone or of the comparator's nodes alone, but neither hint held over mismatch or with the
+  logic in the deck. ngspice keeps a .nodeset only until gmin stepping starts, and keeps a .ic
+  only in a transient's operating point. Fix, in the bench: run64 holds each .ic node of the
+  cells (lt_phases' flip-flops, lt_comp's latch) at its value through switches that are closed
+  for the op and the ac and open (1e12 Ohm) in the transients (lt_bench.ic_holds); each held
+  state is one that its latch keeps by itself. The failing draw then read vint = vg = 0.618037 V
+  and A0 = 8764 (78.9 dB) through the same gmin stepping; the nominal ss_cold deck read
+  vint = vg = 0.606477 V with and without the holds.
