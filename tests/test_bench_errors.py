@@ -82,3 +82,49 @@ def test_read_table_missing_vector(tmp_path):
         assert "v(nokit)" in str(error) and "t.txt" in str(error)
     else:
         raise AssertionError("a missing vector was accepted")
+
+
+LEVEL = """.subckt letherm_afe VDD VSS clk
+xph VDD VSS clk q lt_phases
+xcmp VDD VSS q lt_comp
+.ends letherm_afe
+"""
+
+
+def _lb():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lt_bench
+    return lt_bench
+
+
+def test_ic_holds_every_ic_node_of_the_level():
+    lb = _lb()
+    netlist = (".subckt lt_phases VDD VSS clk q\n.nodeset v(n1)=1.8\n.ic v(xff.a_1#)=0 v(xff.a_2#)=0\n.ends\n"
+               ".subckt lt_comp VDD VSS q\n.ic v(lq)=0\n.ends\n")
+    text = lb.ic_holds(netlist, LEVEL, "xafe", "hold_on")
+    switches = [line for line in text.splitlines() if line.startswith("shold")]
+    assert [line.split()[1] for line in switches] == ["xafe.xph.xff.a_1#", "xafe.xph.xff.a_2#", "xafe.xcmp.lq"]
+    assert all(line.split()[3] == "hold_on" for line in switches)
+    assert ".model lt_hold sw" in text and "n1" not in text  # a .nodeset is no .ic
+
+
+def test_ic_holds_cell_not_in_the_level_is_an_error():
+    lb = _lb()
+    netlist = ".subckt lt_other a\n.ic v(x)=0\n.ends\n"
+    try:
+        lb.ic_holds(netlist, LEVEL, "xafe", "hold_on")
+    except lb.BenchError as error:
+        assert "lt_other" in str(error)
+    else:
+        raise AssertionError("a .ic in a cell that the level lacks gave no error")
+
+
+def test_ic_holds_value_not_a_number_is_an_error():
+    lb = _lb()
+    netlist = ".subckt lt_comp VDD VSS q\n.ic v(lq)={vdd}\n.ends\n"
+    try:
+        lb.ic_holds(netlist, LEVEL, "xafe", "hold_on")
+    except lb.BenchError as error:
+        assert "lt_comp" in str(error) and "{vdd}" in str(error)
+    else:
+        raise AssertionError("a .ic value that is not a number gave no error")
