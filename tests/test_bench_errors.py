@@ -3,6 +3,8 @@
 import os
 import subprocess
 import sys
+
+import pytest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,21 +112,11 @@ def test_ic_holds_every_ic_node_of_the_level():
 
 def test_ic_holds_cell_not_in_the_level_is_an_error():
     lb = _lb()
-    netlist = ".subckt lt_other a\n.ic v(x)=0\n.ends\n"
-    try:
-        lb.ic_holds(netlist, LEVEL, "xafe", "hold_on")
-    except lb.BenchError as error:
-        assert "lt_other" in str(error)
-    else:
-        raise AssertionError("a .ic in a cell that the level lacks gave no error")
+    with pytest.raises(lb.BenchError, match="lt_other"):
+        lb.ic_holds(".subckt lt_other a\n.ic v(x)=0\n.ends\n", LEVEL, "xafe", "hold_on")
 
 
 def test_ic_holds_value_not_a_number_is_an_error():
     lb = _lb()
-    netlist = ".subckt lt_comp VDD VSS q\n.ic v(lq)={vdd}\n.ends\n"
-    try:
-        lb.ic_holds(netlist, LEVEL, "xafe", "hold_on")
-    except lb.BenchError as error:
-        assert "lt_comp" in str(error) and "{vdd}" in str(error)
-    else:
-        raise AssertionError("a .ic value that is not a number gave no error")
+    with pytest.raises(lb.BenchError, match=r"lt_comp.*\{vdd\}"):
+        lb.ic_holds(".subckt lt_comp VDD VSS q\n.ic v(lq)={vdd}\n.ends\n", LEVEL, "xafe", "hold_on")
