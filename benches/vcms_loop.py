@@ -151,6 +151,22 @@ set num_threads=1
 .end
 """
 
+# The loop gain by double injection (Middlebrook) on the split copies and H/(1 - H) on the
+# unsplit one, as ngspice vectors named with the prefix p: {p}tm, {p}th, in dB and degrees.
+LOOP = """let {p}h = v({h_out})/v({h_in})
+let {p}th = {p}h/(1 - {p}h)
+let {p}tv = -v({va})/v({vb})
+let {p}iy = i({sen})
+let {p}ti = {p}iy/(1 - {p}iy)
+let {p}tm = ({p}tv*{p}ti - 1)/({p}tv + {p}ti + 2)
+let {p}tmdb = db({p}tm)
+let {p}tmph = 180/pi*cph({p}tm)
+let {p}thdb = db({p}th)
+let {p}thph = 180/pi*cph({p}th)
+"""
+BUFFER_LOOP = LOOP.format(p="", h_out="hvcms", h_in="hvcm", va="va", vb="vb", sen="vsen")
+KNOWN_LOOP = LOOP.format(p="k", h_out="kho", h_in="kp", va="kva", vb="kvb", sen="vksen")
+
 RUN = """* ---- configuration {name}
 alter vct1 dc={t1}
 alter vcv1 dc={v1}
@@ -175,17 +191,7 @@ echo "{name}_split_uv_value: $&dsv"
 echo "{name}_split2_uv_value: $&dsi"
 echo "{name}_vcm_value: $&v(hvcm)"
 ac dec 40 1k 2g
-let h = v(hvcms)/v(hvcm)
-let th = h/(1 - h)
-let tv = -v(va)/v(vb)
-let iy = i(vsen)
-let ti = iy/(1 - iy)
-let tm = (tv*ti - 1)/(tv + ti + 2)
-let tmdb = db(tm)
-let tmph = 180/pi*cph(tm)
-let thdb = db(th)
-let thph = 180/pi*cph(th)
-let hdb = db(h)
+{loop}let hdb = db(h)
 let zo = mag(v(zvcms))
 meas ac {name}_fm when tmdb=0 fall=1
 meas ac {name}_phm find tmph when tmdb=0 fall=1
@@ -213,20 +219,10 @@ echo "{name}_zout_value: $&zov"
 KNOWN_RUN = """* ---- known case (the last ac plot holds it too)
 let s = j(2*pi*real(frequency))
 let tk = {gm}*{r}/(1 + s*{r}*{c})/(1 + s*{ro}*({cl} + {cg}))
-let kh = v(kho)/v(kp)
-let kth = kh/(1 - kh)
-let ktv = -v(kva)/v(kvb)
-let kiy = i(vksen)
-let kti = kiy/(1 - kiy)
-let ktm = (ktv*kti - 1)/(ktv + kti + 2)
-let ktvdb = db(ktv)
+{loop}let ktvdb = db(ktv)
 let ktvph = 180/pi*cph(ktv)
 let tkdb = db(tk)
 let tkph = 180/pi*cph(tk)
-let ktmdb = db(ktm)
-let ktmph = 180/pi*cph(ktm)
-let kthdb = db(kth)
-let kthph = 180/pi*cph(kth)
 meas ac k_ft when tkdb=0 fall=1
 meas ac k_pt find tkph when tkdb=0 fall=1
 meas ac k_fm when ktmdb=0 fall=1
@@ -251,9 +247,9 @@ def main():
         env = lb.settings()
         folder = env["DIR"]
         split = split_copy(open(env["SIGNOFF_NETLIST"]).read())
-        runs = "".join(RUN.format(name=name, t1=c[0], v1=c[1], a1=c[2], t2=c[3], v0=c[4], a2=c[5], ck=c[6])
-                       for name, c in CONFIGS.items())
-        runs += KNOWN_RUN.format(**KNOWN)
+        runs = "".join(RUN.format(name=name, t1=c[0], v1=c[1], a1=c[2], t2=c[3], v0=c[4], a2=c[5], ck=c[6],
+                                  loop=BUFFER_LOOP) for name, c in CONFIGS.items())
+        runs += KNOWN_RUN.format(loop=KNOWN_LOOP, **KNOWN)
         deck = folder / f"{BENCH}.sp"
         deck.write_text(DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], split=split,
                                     enables=lg.static_enables(("t1", "v1", "a1", "t2", "v0", "a2", "ck"),
