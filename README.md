@@ -8,9 +8,13 @@ gives a 10-bit temperature code from −40 to 85 C. It runs from 1.62 to 1.98 V
 on the 1.8 V devices, cancels its own offset at every power-up by one
 calibration conversion, and takes a one-point digital trim at 25 C.
 
-This is the first cut: every analog block on transistors, the sequencer logic,
-and a bench for each transistor row of the specification. Nothing is drawn yet;
-the calibration arithmetic, trim, CODE and VALID come in a later issue.
+This edition: every analog block on transistors, the sequencer logic, a bench
+for each transistor row of the specification, and the integrator core
+(`integ_core`: the OTA, the seven switches and the unit-capacitor array) drawn
+in Magic, DRC- and LVS-clean, extracted, and simulated in place of its
+schematic in every bench. The other blocks are simulated from their
+schematics. The calibration arithmetic, trim, CODE and VALID come in a later
+issue.
 
 ## Block diagram
 
@@ -31,42 +35,73 @@ the calibration arithmetic, trim, CODE and VALID come in a later issue.
 
 ## Results
 
-All figures are on the schematic (nothing is drawn yet), from the `signoff run
-signoff/letherm.toml` that `.ci/run` made on a clean clone at commit 556ce80 (its
-`make test`; run folder `build/signoff/letherm/`, `spec/table.md` and `spec/values.csv`
-there); the earlier run at commit 87071cc gave the same figures. Corners: tt (1.80 V, 25 C), ss_cold (ss, 1.62 V, -40 C, R and C high),
-ff_hot (ff, 1.98 V, 85 C, R and C low).
+Every figure is on the extracted integrator core (capacitance) with the other blocks
+from their schematics, from `make test` at commit 2651b18 (its `signoff run
+signoff/letherm.toml`, SIGNOFF OPEN: all that fails is on the pending list; run folder
+`build/signoff/letherm/`, `spec/table.md` and `spec/values.csv` there). Corners: tt
+(1.80 V, 25 C), ss_cold (ss, 1.62 V, -40 C, R and C high), ff_hot (ff, 1.98 V, 85 C,
+R and C low).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| integ_gain | integ_loop.gain_db | ≥ 60 dB | 77.2 | 83.0 | 75.4 | met (schematic) |
-| integ_pm | integ_loop.pm_deg | ≥ 55 deg | 74.1 | 82.2 | 62.4 | met (schematic) |
-| integ_settle | integ_settle.settle_ns | ≤ 250 ns | 114.8 | 174.9 | 91.0 | met (schematic) |
-| dvbe | dvbe.err_pct, worst of -40/25/85 C | ≤ 1 % | 0.467 | 0.532 | 0.514 | met |
+| integ_gain | integ_loop.gain_db | ≥ 60 dB | 77.8 | 85.5 | 76.5 | met |
+| integ_pm | integ_loop.pm_deg | ≥ 55 deg | 73.5 | 82.4 | 63.2 | met |
+| integ_settle | integ_settle.settle_ns | ≤ 250 ns | 145.5 | 222.4 | 110.5 | met |
+| dvbe | dvbe.err_pct, worst of -40/25/85 C | ≤ 1 % | 0.468 | 0.532 | 0.514 | met |
 | conv_count | conv64.count_err | ≤ 1 | 0 | 0 | 0 | met |
-| conv_estimate | conv64.estimate_err_mv | ≤ 1 mV | 0.38 | 0.03 | 0.19 | met |
-| startup | startup.t90_us | ≤ 20 us | 12.5 | 14.0 | 11.1 | met |
-| cal_offset | cal64.offset_err_mv, worst of 4 samples | ≤ 0.5 mV | 0.251 | 0.282 | 0.256 | met (schematic) |
+| conv_estimate | conv64.estimate_err_mv | ≤ 1 mV | 0.214 | 0.133 | 0.170 | met |
+| startup | startup.t90_us | ≤ 20 us | 12.77 | 14.20 | 11.52 | met |
+| cal_offset | cal64.offset_err_mv, worst of 4 samples | ≤ 0.5 mV | 0.293 | 0.325 | 0.311 | met |
 | model_cal | model_cal.cal_offset_codes | ≤ 1 code | — | — | — | pending: not built |
 | temp_error | model_temp.err_c | ≤ 3 C | — | — | — | pending: not built |
-| idd | idd.idd_ua | ≤ 220 uA (tt) | 100.1 | — | — | met |
+| idd | idd.idd_ua | ≤ 220 uA (tt) | 120.8 | — | — | met |
 | noise_resolution (stretch) | noise.res_c | ≤ 0.1 C | — | — | — | not built |
 | logic_tb (project's own) | logic_tb.failures | 0 | 0 | — | — | met |
-| supply_shift (project's own) | supply.shift_c, worst of -40/25/85 C and 4 samples | ≤ 0.3 C | 0.095 | 0.228 | 0.102 | met (second review, case 2) |
+| supply_shift (project's own) | supply.shift_c, worst of -40/25/85 C and 4 samples | ≤ 0.3 C | 0.125 | 0.211 | 0.127 | met |
+| conv_count_samples (project's own) | conv64.count_err, 4 samples at tt | ≤ 1 | 0 | — | — | met |
+| conv_estimate_samples (project's own) | conv64.estimate_err_mv, 4 samples at tt | ≤ 1 mV | 0.463 | — | — | met |
+| startup_mismatch (project's own) | startup_short.t90_us, 4 samples | ≤ 20 us | 12.74 | 14.12 | 11.44 | met |
+| vcms_pm (project's own) | vcms_loop.pm_deg | ≥ 55 deg | 63.0 | 66.3 | 60.5 | met |
+| vcms_residue (project's own) | vcms_kick.residue_uv | ≤ 10 uV | 0.42 | 4.50 | 0.37 | met |
+| clk_phase (project's own) | clk_sweep.min_phase_ns, 0.5 and 5 kΩ by 10 and 100 ns edges | ≥ 400 ns | 476.8 | 471.3 | 480.2 | met |
 
-supply_shift is the reading's move, in C, when the supply goes from 1.80 V to 1.62 or
-1.98 V after the trim and the power-up calibration: VBE, ΔVBE and the offsets that the
-top plates bring 12 times (`benches/supply.sp`); its limit is the plan's budget margin.
+The clock rows (clk_runs and clk_glitches 0 everywhere, clk_nonoverlap 8.70 to 9.62 ns,
+clk_early 3.57 to 4.17 ns, clk_p1d 37.3 ns at least) are in the datasheet's Timing
+section. supply_shift is the reading's move, in C, when the supply goes from 1.80 V to
+1.62 or 1.98 V after the trim and the power-up calibration (`benches/supply.sp`); its
+limit is the plan's budget margin. The planted faults no_rc, uncounted_reset_cycle and
+vcms_weak_buffer each failed their row in the same run (faults group).
 
-The clock pin (the project's own rows clk_runs, clk_glitches, clk_phase, clk_nonoverlap,
-clk_nonoverlap_max, clk_early, clk_early_max, clk_p1d; review of the first cut, FC4): bench
-`benches/clk_sweep.sp` drives the clock through 0.5, 2 and 5 kΩ with 10, 50 and 100 ns edges into
-lt_phases with its real loads, over four runs of known length; no run with a wrong reset or count,
-no glitch, and every timing row met at all 27 points (`signoff sim signoff/letherm.toml clk_sweep
---corner C -j 2` at each corner, commit e3d6443; figures in the datasheet's Timing section).
+## The drawn integrator core
+
+![integ_core layout](docs/integ_core_layout.png)
+
+`layout/integ_core.tcl` (`make layout`) places the kit's own devices with Magic's
+sky130 generators and wires them: the 40-unit cap_mim_m3_1 array in a common-centroid
+pattern inside a ring of 30 dummies (C_V 2, C_A 22, C_I 16 units), the OTA with its
+input pair in a two-row common centroid and its mirror interleaved (D A B B A D), a
+shorted dummy at each row's end, the Miller capacitor and nulling resistor beside
+the second stage, and the seven transmission gates beside the array. Its own
+sign-off, `signoff run signoff/integ_core.toml` (drc, lvs, pex, the locked row integ_pm
+on the extracted core, and the planted layout fault ca_unit_on_cv that lvs must catch),
+gave SIGNOFF PASS in the same `make test`.
+
+| | |
+|---|---|
+| Area | 14 924 um² |
+| C_A/C_V (drawn 11) | 10.997, −0.03 % at every corner |
+| C_I/C_V (drawn 8) | 8.045 / 8.039 / 8.052 at tt / ss_cold / ff_hot (+0.56 / +0.48 / +0.64 %) |
+| Wiring capacitance on vg | 104.8 fF (46.5 fF of it to vint) |
+| Wiring capacitance on top | 96.6 fF (58.9 fF of it to C_A's bottom plate) |
+
+Ratios and wiring capacitances are read from the run's extracted netlist by
+`python3 layout/parasitics.py build/signoff/letherm/netlists/integ_core.spice`; the PNG
+is made by `klayout -zz -r layout/png.py -rd gds=build/layout/integ_core.gds -rd
+out=docs/integ_core_layout.png`.
 
 `signoff/pending` lists every row not met and every part not built, with its
-reason; the datasheet (`docs/datasheet.md`) has the block figures and plots.
+reason; the datasheet (`docs/datasheet.md`) has the block figures and plots;
+`docs/review.md` the design review's findings with the runs that cover them.
 
 ## Commands
 
@@ -86,12 +121,14 @@ designing, `make sim B=<bench> C=<corner>` runs one bench at one corner.
 
 ## Tools the project needs
 
-ngspice (45, with XSPICE d_cosim and `vlnggen`), xschem, Verilator, the
-sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and
-pytest, GNU make, and `signoff`, the machine's sign-off command: it judges
-every row of the specification from `signoff/letherm.toml` (which includes the
-locked `signoff/letherm.limits.toml`). Only a last line of SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that all that fails is listed, with its
+ngspice (45, with XSPICE d_cosim and `vlnggen`), xschem, Verilator, Magic (the
+layout script and, through signoff, DRC and extraction), netgen (LVS, through
+signoff), KLayout (the layout's PNG), the sky130A kit under `$PDK_ROOT`, Python 3
+with numpy, scipy, matplotlib and pytest, GNU make, and `signoff`, the machine's
+sign-off command: it judges every row of the specification from
+`signoff/letherm.toml` (which includes the locked `signoff/letherm.limits.toml`)
+and the drawn core from `signoff/integ_core.toml`. Only a last line of SIGNOFF
+PASS is signed off; SIGNOFF OPEN means that all that fails is listed, with its
 reason, in `signoff/pending`, which CI prints.
 
 ## Files
@@ -102,8 +139,10 @@ reason, in `signoff/pending`, which CI prints.
   uses the kit's sky130_fd_sc_hd cells (its xschem symbols, `sky130_stdcells`);
   signoff takes each cell's subcircuit from the kit's SPICE, and a hand-run deck
   includes `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`.
+- `layout/` the drawn core: `integ_core.tcl` (Magic), `parasitics.py` (ratios
+  and wiring capacitance from the extraction), `png.py` (the PNG).
 - `spice/` the levels above: `integ_core.spice` (OTA, switches, capacitors:
-  the block to be drawn), `letherm_afe.spice` (all analog blocks),
+  the drawn block's schematic), `letherm_afe.spice` (all analog blocks),
   `letherm_logic.spice` (the logic through d_cosim, for benches).
 - `rtl/` the sequencer `letherm_ctrl.sv`, the d_cosim wrapper
   `letherm_cosim.sv` and the logic bench.

@@ -1,16 +1,18 @@
-# Letherm datasheet (first cut, schematic)
+# Letherm datasheet (integrator core drawn and extracted)
 
 On-die BJT temperature sensor IP for SKY130 microcontrollers: a pnp_05v5 pair at
 1:8, a first-order incremental switched-capacitor converter of 1024 cycles at
 1 MHz, power-up offset calibration and a one-point digital trim. This edition
-covers the first cut: every analog block on transistors and the sequencer
-logic, judged on the schematic. The calibration arithmetic, the trim, CODE and
-VALID, the model's temperature rows and the drawn core come in later issues
+covers every analog block on transistors and the sequencer logic, with the
+integrator core (OTA, switches, unit-capacitor array) drawn, extracted
+(capacitance) and simulated in place of its schematic in every bench; the other
+blocks are simulated from their schematics. The calibration arithmetic, the trim,
+CODE and VALID and the model's temperature rows come in a later issue
 (`signoff/pending`).
 
-Every figure below comes from one `signoff run signoff/letherm.toml` (`make test`) at
-commit 87071cc (run folder `build/signoff/letherm/`), unless it names another run; `.ci/run`
-on a clean clone at commit 556ce80 gave the same figures, supply_shift at every corner included.
+Every figure below comes from `make test` at commit 2651b18 (its `signoff run
+signoff/letherm.toml`, run folder `build/signoff/letherm/`, and its `signoff run
+signoff/integ_core.toml`), unless it names another run.
 
 ## Operating conditions
 
@@ -38,38 +40,65 @@ test_conv in; cal, rst_int, d[10:0], dc[10:0], d_valid, dc_valid, hb out.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Supply current while converting (front end, 64 conversion cycles) | 100.1 uA | — | — | ≤ 220 uA at tt |
-| Bias t90 after a 10 us supply ramp | 12.5 us | 14.0 us | 11.1 us | ≤ 20 us |
-| vcm settled within 1 mV, from the ramp's start | 35 us | 42 us | 29 us | before calibration (64 us) |
+| Supply current while converting (front end, 64 conversion cycles) | 120.8 uA | — | — | ≤ 220 uA at tt |
+| Bias t90 after a 10 us supply ramp (nominal; worst of 4 mismatch samples) | 12.77 (12.74) us | 14.20 (14.12) us | 11.52 (11.44) us | ≤ 20 us |
+| vcm settled within 1 mV, from the ramp's start | 36 us | 43 us | 29 us | before calibration (64 us) |
 | vcm at the end of start-up | 0.578 V | 0.606 V | 0.561 V | |
 | Unit bias current I_u (at the corner's own temperature) | 1.30 uA | 0.96 uA | 1.75 uA | |
 | Q1 current I (Q2 carries 8I), at the corner's own temperature | 1.31 uA | 0.89 uA | 1.86 uA | ≥ 0.8 uA |
-| lt_bias / lt_bjt supply current, same | 15.5 / 11.8 uA | 11.3 / 8.0 uA | 21.0 / 16.7 uA | 25 / 15 uA budgets |
-| VBE at 25 C | 691.7 mV | 692.9 mV | 690.7 mV | |
+| lt_bias / lt_bjt supply current at 25 C (dvbe bench) | 36.2 / 11.8 uA | 31.7 / 10.6 uA | 42.3 / 13.7 uA | 25 / 15 uA budgets |
+| VBE at 25 C | 691.7 mV | 693.0 mV | 690.7 mV | |
 | ΔVBE error against (kT/q) ln 8, worst of -40/25/85 C | 0.47 % | 0.53 % | 0.51 % | ≤ 1 % |
-| Reading's move for a supply move 1.80 V → 1.62 or 1.98 V after trim and calibration, worst of -40/25/85 C and 4 samples | 0.095 C | 0.228 C | 0.102 C | ≤ 0.3 C (project's row) |
-| Integrator: OTA dc gain in the loop | 77.2 dB | 83.0 dB | 75.4 dB | ≥ 60 dB |
-| Integrator: phase margin, worst phase | 74.1° | 82.2° | 62.4° | ≥ 55° |
-| Integrator settling to 0.1 %, worst step | 115 ns | 175 ns | 91 ns | ≤ 250 ns |
+| Reading's move for a supply move 1.80 V → 1.62 or 1.98 V after trim and calibration, worst of -40/25/85 C and 4 samples | 0.125 C | 0.211 C | 0.127 C | ≤ 0.3 C (project's row) |
+| Integrator: OTA dc gain in the loop | 77.8 dB | 85.5 dB | 76.5 dB | ≥ 60 dB |
+| Integrator: phase margin, worst phase (reset) | 73.5° | 82.4° | 63.2° | ≥ 55° |
+| Integrator settling to 0.1 %, worst step | 145.5 ns | 222.4 ns | 110.5 ns | ≤ 250 ns |
 | 64-cycle conversion: count against the model | 0 | 0 | 0 | ≤ 1 |
-| 64-cycle conversion: estimate against the model | 0.38 mV | 0.03 mV | 0.19 mV | ≤ 1 mV |
-| 64-cycle calibration: offset on C_V, 4 mismatch samples | -22.8 to 51.1 mV | -23.4 to 51.6 mV | -22.6 to 50.1 mV | |
-| 64-cycle calibration: offset against the model's prediction, worst sample | 0.25 mV | 0.28 mV | 0.26 mV | ≤ 0.5 mV |
+| 64-cycle conversion: estimate against the model | 0.214 mV | 0.133 mV | 0.170 mV | ≤ 1 mV |
+| Same over 4 mismatch samples at tt: count; estimate | 0; 0.132 to 0.463 mV | — | — | ≤ 1; ≤ 1 mV (project's rows) |
+| 64-cycle calibration: offset on C_V, 4 mismatch samples | -13.0 to 26.8 mV | -14.7 to 26.8 mV | -12.0 to 26.2 mV | |
+| 64-cycle calibration: offset against the model's prediction, worst sample | 0.293 mV | 0.325 mV | 0.311 mV | ≤ 0.5 mV |
+| Terms the model takes from each session (nominal): A0; Q_inj/C_V | 77.8 dB; −0.004 mV | 85.5 dB; −0.095 mV | 76.5 dB; +0.128 mV | |
 
-The supply figures at ss_cold and ff_hot come from the `.ci/run` at commit 556ce80. Over 1.62 to 1.98 V the unit
-bias current moves 0.4 to 1 % (lvt cascodes in lt_bias and lt_bjt); what remains is
-mostly the offsets' part, (vcm_s − vcm) − V_os,OTA moving up to 39 µV at ss_cold, -40 C.
+The Q1 current and the unit current at ss_cold and ff_hot are read at the corner's
+own temperature (-40 and 85 C; tt at 25 C). Over 1.62 to 1.98 V the unit bias current moves 0.4
+to 1 % (lvt cascodes in lt_bias and lt_bjt); what remains of the supply shift is mostly
+the offsets' part, (vcm_s − vcm) − V_os,OTA. Over the mismatch samples the OTA's dc gain
+reads 67.8 to 113.8 dB and Q_inj/C_V −0.46 to +0.49 mV (conv64 and cal64 sessions).
 
-The ΔVBE figures hold with nominal devices; under mismatch the pair's spread
-is about 0.4 to 0.6 % (σ) in its designer's scratch runs, not a project bench.
-The calibration offsets are mostly the OTA's and the vcm_s buffer's mismatch,
-which the top plates see (C_V + C_A)/C_V = 12 times: at the worst sample they
-exceed the 35 mV that the plan's calibrated-offset budget assumed. They also drift
-with temperature: 29 to 153 µV at the OTA's input from -40 to 85 C at tt over the
-supply bench's 4 samples, up to 1.5 codes (second review, case 3).
+The ΔVBE figures hold with nominal devices. The calibration offsets are mostly the
+OTA's and the vcm_s buffer's mismatch, which the top plates see (C_V + C_A)/C_V = 12
+times. They drift with temperature: 29 to 153 µV at the OTA's input from -40 to 85 C
+at tt over the supply bench's 4 samples, up to 1.5 codes (second review, case 3; a
+`signoff sim supply --at temp=...` run recorded in the review table).
 
 The logic is not on transistors in these benches and its power is not in the
 supply current above; its flow on sky130hd is not built yet.
+
+## Drawn integrator core
+
+![integ_core layout: array (left), switches, OTA](integ_core_layout.png)
+
+`layout/integ_core.tcl` (Magic, the kit's device generators), checked by `signoff run
+signoff/integ_core.toml`: drc, lvs and pex pass, integ_pm on the extracted core 73.5 /
+82.4 / 63.2° (tt / ss_cold / ff_hot), the planted fault ca_unit_on_cv (one C_A unit on
+C_V's bottom plate) caught by lvs: SIGNOFF PASS.
+
+| | |
+|---|---|
+| Area | 14 924 um² |
+| Array | 40 cap_mim_m3_1 units of 4.85 um × 4.85 um (about 50 fF), common centroid, in a ring of 30 dummies |
+| C_A/C_V (drawn 11) | 10.997 (−0.03 %) at every corner |
+| C_I/C_V (drawn 8) | 8.045 / 8.039 / 8.052 (+0.56 / +0.48 / +0.64 %) at tt / ss_cold / ff_hot |
+| Parasitic on C_V / C_A / C_I | 5.4 / 59.1 / 47.9 fF |
+| Wiring capacitance on vg | 104.8 fF (46.5 fF to vint) |
+| Wiring capacitance on top | 96.6 fF (58.9 fF to C_A's bottom plate) |
+| OTA compensation | C_c 0.76 pF (19.5 um square MIM), R_z 5.6 kΩ |
+
+The ratios and wiring capacitances are read from the run's extraction by `python3
+layout/parasitics.py build/signoff/letherm/netlists/integ_core.spice` (Cu from the
+kit's MIM model at each corner's capacitor corner). The model still takes the drawn
+ratios; C_I/C_V's +0.5 % moves the integrator's gain, not the count's balance.
 
 ## Curves
 
@@ -85,13 +114,11 @@ estimates agree at the end.
 
 Both plots are made by `python3 docs/plots.py` from the run folder.
 
-## vcm_s buffer (design review FC5) and start-up over mismatch (FC3)
+## vcm_s buffer (design review FC5)
 
 The buffer that drives the top plates (vcm_s) was resized after the first cut: a 24-unit
 tail, 12 load replicas a side and a W = 128, L = 4 pair (design failures, "vcm_s buffer
-stability (FC5)"). Figures from `signoff sim signoff/letherm.toml BENCH --corner C` at commit
-cef294b (branch buffer, extracted integrator core); they replace the main table's lt_bias
-current, supply current, t90 and supply-shift figures until the next whole run.
+stability (FC5)").
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -99,12 +126,8 @@ current, supply current, t90 and supply-shift figures until the next whole run.
 | Same, read as H/(1 − H) from the + input | 61.1° | 60.7° | 62.3° | |
 | Closed-loop tau into the phi1 load | 13.8 ns | 16.4 ns | 11.7 ns | plan: ≤ 50 ns |
 | Closed-loop output resistance | 5.3 kΩ | 5.7 kΩ | 4.8 kΩ | |
-| vcm_s − vcm from its final value when t1 opens, worst kick (vcms_kick) | 0.42 uV | 4.36 uV | 0.37 uV | ≤ 10 uV (project's row) |
-| Settling within 10 uV after t1 closes (t1 is on for 490 ns) | 325 ns | 451 ns | 241 ns | |
-| Bias t90, worst of 4 mismatch samples (nominal) | 12.74 (12.77) us | 14.18 (14.19) us | 11.46 (11.52) us | ≤ 20 us |
-| lt_bias supply current at 25 C (dvbe bench) | 36.2 uA | 31.7 uA | 42.3 uA | plan's budget 25 uA |
-| Supply current while converting (idd bench, front end) | 120.9 uA | — | — | ≤ 220 uA at tt |
-| Reading's move for a supply move after trim and calibration, worst of -40/25/85 C and 4 samples | 0.125 C | 0.211 C | 0.127 C | ≤ 0.3 C (project's row) |
+| vcm_s − vcm from its final value when t1 opens, worst kick (vcms_kick) | 0.42 uV | 4.50 uV | 0.37 uV | ≤ 10 uV (project's row) |
+| Settling within 10 uV after t1 closes (t1 is on for 489 ns) | 326 ns | 452 ns | 240 ns | |
 
 ![vcm_s buffer: recovery from C_V's kick at each corner, before and after the fix](vcms_kick.png)
 
@@ -114,25 +137,26 @@ the first cut's buffer on the same tree (a scratch copy with lt_bias as at c9df3
 vbe1 recovers from that kick under the top plates, and the follower's output
 resistance, in series, sets how much of it vcm_s carries. Made by
 `python3 docs/vcms_plots.py build/signoff/f_kick build/signoff/fb_kick` from the
-`vcms_kick` runs at the three corners.
+`vcms_kick` runs at the three corners at commit cef294b (`signoff sim ... vcms_kick --out`), not re-made from the run above.
 
 ## Timing (lt_phases, bench clk_sweep)
 
 lt_phases is built from the kit's sky130_fd_sc_hd cells (flip-flops, gates, drivers) around a
 transistor Schmitt input and res_high_po RC delays. Bench clk_sweep drives the clock pin through
-0.5, 2 and 5 kΩ with 10, 50 and 100 ns edges (all nine, a 1 MHz square wave at the source) into
-lt_phases with its real loads, over four runs of known length with rst_int and cal timed as the
-logic times them. Figures are the worst over the nine clock points, from `signoff sim
-signoff/letherm.toml clk_sweep --corner C -j 2` at each corner, commit e3d6443.
+0.5 and 5 kΩ with 10 and 100 ns edges (a 1 MHz square wave at the source) into lt_phases with its
+real loads, over four runs of known length with rst_int and cal timed as the logic times them.
+Figures are the worst over the four clock points. An earlier sweep over nine points (0.5, 2 and
+5 kΩ by 10, 50 and 100 ns; `signoff sim signoff/letherm.toml clk_sweep --corner C` at commit
+e3d6443, schematic core) put every middle point within 0.01 ns of the ends' span.
 
 | Figure | tt | ss_cold | ff_hot | Limit (project's row) |
 |---|---|---|---|---|
 | Runs with a missing or mid-run reset, a count other than N, or a misrouted cycle | 0 | 0 | 0 | 0 (clk_runs) |
 | Glitches: on-pulses under 100 ns, runts, t1/t2, v1/v0 or a1/a2 overlaps | 0 | 0 | 0 | 0 (clk_glitches) |
 | Shortest phase, phi1 or phi2 (ns; slowest edges) | 476.8 | 471.3 | 480.2 | ≥ 400 (clk_phase) |
-| Non-overlap, a phase's fall to the other's early enable (ns) | 9.01 to 9.03 | 9.57 to 9.60 | 8.69 to 8.71 | 5 to 20 (clk_nonoverlap, clk_nonoverlap_max) |
-| Early phase's lead over its phase's end (ns) | 3.76 to 3.80 | 4.12 to 4.19 | 3.58 to 3.62 | 3 to 5 (clk_early, clk_early_max) |
-| P1D after phi1's rise (ns) | 39.3 | 41.7 | 37.3 | ≥ 30 (clk_p1d) |
+| Non-overlap, a phase's fall to the other's early enable (ns) | 9.02 to 9.04 | 9.59 to 9.62 | 8.70 to 8.72 | 5 to 20 (clk_nonoverlap, clk_nonoverlap_max) |
+| Early phase's lead over its phase's end (ns) | 3.75 to 3.79 | 4.11 to 4.17 | 3.57 to 3.61 | 3 to 5 (clk_early, clk_early_max) |
+| P1D after phi1's rise (ns) | 39.3 | 41.8 | 37.3 | ≥ 30 (clk_p1d) |
 
 cal and rst_int are taken at the end of phase 2's bottom-plate window, about 3 ns after phi1e
 rises; phase 2's bottom-plate terms use the bit taken 40 ns into phi1. Simulations that hold

@@ -11,15 +11,15 @@ Runs are `signoff sim signoff/letherm.toml BENCH --corner C` (folder
 |---|---|---|---|
 | O1 | Offset correction scaled by each code's own D | model_cal: calibration at -40, 25, 85 C, readings from -40 to 85 C | open: model_cal not built (calibration arithmetic comes in a later issue); pending |
 | O2 | Sign of the calibration's half step | logic_tb case with a known residue sign, against the model | open: the half-step bit hb is output by letherm_ctrl, the arithmetic D_c' = D_c + 1/4 - 1/2 bs_N+1 is a later issue; pending |
-| O3 | Residue sign and comparator polarity | conv64 and cal64 agreement; a 64-cycle run whose D lies inside 1..N-1 | covered on the schematic for conv64: count_err 0 and estimate_err 0.38 / 0.03 / 0.19 mV at tt / ss_cold / ff_hot, D inside 1..63 at every corner (41 at ss_cold), so the loop closes negatively (signoff run at commit 87071cc); the comparator's reference is now vcm_s (see design failures), its polarity is O3's. cal64 agreement met at every corner and sample after O5's offsets were taken into the model |
+| O3 | Residue sign and comparator polarity | conv64 and cal64 agreement; a 64-cycle run whose D lies inside 1..N-1 | covered: conv64 count error 0 and estimate error 0.214 / 0.133 / 0.170 mV at tt / ss_cold / ff_hot, D = 35 / 41 / 29, inside 1..63, so the loop closes negatively (make test at commit 2651b18, extracted core); the comparator's reference is vcm_s (see design failures), its polarity is O3's. cal64 agreement met at every corner and sample |
 | O4 | Second-order scaling error at the worst of 20 samples | model_cal at its 20 samples; logic_tb against the model's arithmetic | open: not built; pending |
-| O5 | cal64 prediction without the finite-gain leak | cal64 at every corner and sample, the model's own 64-cycle run with A0, V_os, Q_inj | covered in part, met on the schematic: the model's calibration run takes the OTA's offset and the vcm_s buffer's from the session's operating point (same mismatch draw); cal_offset worst 0.251 / 0.282 / 0.256 mV at tt / ss_cold / ff_hot over 4 samples each (signoff run at commit 87071cc; the cfca110 run with the ideal prediction missed by 8 to 57 mV). A0 and Q_inj are not extracted yet: they are inside the remaining 0.28 mV |
-| L1 | The reset cycle made an uncounted transfer | conv64 checks transfers counted = phi2 pulses = N and the logic's count = the bits; conv_estimate row; logic_tb; planted fault uncounted_reset_cycle must fail logic_tb | covered on the schematic: conv64 and cal64 found exactly 64 phi2 pulses between two resets and the logic's count equal to the sampled bits at every corner and sample; conv_estimate met at every corner; logic_tb 0 failures over the full sequence (N = 1024, WAIT = 64) and the short one (signoff run at commit 87071cc); the planted fault uncounted_reset_cycle makes logic_tb report 100 failures (signoff run --only faults, after that commit) |
-| L2 | vcm carried bottom-plate charge, unsettled at calibration | startup prints vcm's settling; buffered vcm_s for the top plates; conv64/cal64 agreement | covered in part: startup on the whole front end prints vcm settled within 1 mV after 35 / 42 / 29 us at tt / ss_cold / ff_hot, inside the 64-cycle wait; the top plates use the buffered vcm_s; conv64 agrees with the model (ideal vcm) at every corner (signoff run at commit 87071cc). The quiet vcm was found disturbed by the comparator's input instead, which now takes vcm_s |
-| B1 | ΔVBE budget without the card's reverse Early and high injection | dvbe row at -40, 25, 85 C at every corner, with R_c in Q1's emitter; planted fault no_rc (R_c cut to ~70 Ω) must fail the dvbe row | met on the schematic: dvbe worst 0.532 % (ss_cold, -40 C) over -40 / 25 / 85 C at every corner, with R_c ~0.89 kOhm in Q1's emitter (signoff run at commit 87071cc; plot docs/dvbe.png); the plan's ±0.5 % residual is passed by 0.03 % since the mirror was cascoded (design failures, supply rejection). The planted fault no_rc (R_c cut to L = 0.5 um) makes dvbe read 1.11 to 2.29 % (signoff run --only faults, after that commit). Not checked over mismatch (the row has no samples) |
-| B2 | Settling could not close at ss_cold | integ_settle and integ_loop at every corner (schematic now; extracted once drawn) | met on the schematic, not yet extracted: integ_settle 114.8 / 174.9 / 91.0 ns at tt / ss_cold / ff_hot (row 250 ns; the plan's 150 ns budget is exceeded at ss_cold), integ_loop gain 75.4 dB and phase margin 62.4 deg at worst, both at ff_hot, the worst phase being reset (signoff run at commit 87071cc). The extracted array waits for the layout (pending integ_core_layout) |
-| B3 | vbe1 recovery at low bias current | I >= 0.8 uA at every corner (dvbe prints I); cal64 at ss_cold | covered in part: dvbe prints Q1's current, 0.894 uA at ss_cold, -40 C (lowest), 1.313 uA at tt, 25 C (signoff run at commit 87071cc); cal64 at ss_cold met, 0.282 mV worst of 4 samples. The bottom-plate timing was changed so vbe1 no longer recharges a thrown C_A pair (design failures, integration) |
-| B4 | 1088 dead cycles in conv64 and idd | N and WAIT are logic parameters; benches build the cosim with N = 64, WAIT = 4; the full sequence runs only in the Verilator logic bench; CI time printed by .ci/run | covered: the benches build the cosim with N = 64 and WAIT = 4 (mk/cosim.mk); the full sequence runs only in logic_tb; .ci/run prints its run time. `.ci/run` on a clean clone at commit 556ce80: 1346 s in all on this machine's 8 cores (spec group 1304 s, faults group 12 s), against CI's 7200 s; the faults group alone, run with --only faults, re-runs every row as its clean baseline and took 2100 s |
+| O5 | cal64 prediction without the finite-gain leak | cal64 at every corner and sample, the model's own 64-cycle run with A0, V_os, Q_inj | covered: the model's 64-cycle run takes the OTA's and the vcm_s buffer's offsets, the OTA's dc gain A0 (ac in the same session) and the top-plate switches' net injection Q_inj (a short transient with the bottom plates on ground, same session, same draw), each printed; cal_offset worst of 4 samples 0.293 / 0.325 / 0.311 mV at tt / ss_cold / ff_hot (make test at commit 2651b18, extracted core; first cut's review, FC2, below) |
+| L1 | The reset cycle made an uncounted transfer | conv64 checks transfers counted = phi2 pulses = N and the logic's count = the bits; conv_estimate row; logic_tb; planted fault uncounted_reset_cycle must fail logic_tb | covered: conv64 and cal64 found exactly 64 phi2 pulses between two resets and the logic's count equal to the sampled bits at every corner and sample (any other count stops the bench with an error); conv_estimate met at every corner; logic_tb 0 failures over the full sequence (N = 1024, WAIT = 64) and the short one; the planted fault uncounted_reset_cycle makes logic_tb report 100 failures (make test at commit 2651b18, extracted core, its faults group) |
+| L2 | vcm carried bottom-plate charge, unsettled at calibration | startup prints vcm's settling; buffered vcm_s for the top plates; conv64/cal64 agreement | covered in part: startup on the whole front end prints vcm settled within 1 mV after 36 / 43 / 29 us at tt / ss_cold / ff_hot, inside the 64-cycle wait; the top plates use the buffered vcm_s; conv64 and cal64 agree with the model at every corner and sample (make test at commit 2651b18, extracted core). The quiet vcm was found disturbed by the comparator's input instead, which now takes vcm_s |
+| B1 | ΔVBE budget without the card's reverse Early and high injection | dvbe row at -40, 25, 85 C at every corner, with R_c in Q1's emitter; planted fault no_rc (R_c cut to ~70 Ω) must fail the dvbe row | met: dvbe worst 0.468 / 0.532 / 0.514 % at tt / ss_cold / ff_hot over -40 / 25 / 85 C (0.532 % at ss_cold, -40 C), with R_c ~0.89 kOhm in Q1's emitter (make test at commit 2651b18, extracted core; plot docs/dvbe.png); the plan's ±0.5 % residual is passed by 0.03 % since the mirror was cascoded (design failures, supply rejection). The planted fault no_rc (R_c cut to L = 0.5 um) makes dvbe read 1.11 to 2.29 % (same run, faults group). Not checked over mismatch (the row has no samples) |
+| B2 | Settling could not close at ss_cold | integ_settle and integ_loop at every corner, on the extracted core | met on the extracted core: integ_settle 145.5 / 222.4 / 110.5 ns at tt / ss_cold / ff_hot (row 250 ns; the plan's 150 ns budget is exceeded at ss_cold; the worst step there is cycle 2's +VBE in calibration, where vbe1 recovers, and at tt cycle 0's −VBE with the reset), integ_loop gain 77.8 / 85.5 / 76.5 dB and phase margin 73.5 / 82.4 / 63.2 deg, the worst phase being reset (make test at commit 2651b18, extracted core). The crossings (below) give 204.7 ns at worst (ss_cold_hv) |
+| B3 | vbe1 recovery at low bias current | I >= 0.8 uA at every corner (dvbe prints I); cal64 at ss_cold | covered in part: dvbe prints Q1's current, 0.894 uA at ss_cold, -40 C (lowest) (make test at commit 2651b18, extracted core); cal64 at ss_cold met, 0.325 mV worst of 4 samples; integ_settle's worst step is vbe1's recovery at ss_cold (222.4 ns, inside 250). The bottom-plate timing was changed so vbe1 no longer recharges a thrown C_A pair (design failures, integration) |
+| B4 | 1088 dead cycles in conv64 and idd | N and WAIT are logic parameters; benches build the cosim with N = 64, WAIT = 4; the full sequence runs only in the Verilator logic bench; CI time printed by .ci/run | covered: the benches build the cosim with N = 64 and WAIT = 4 (mk/cosim.mk); the full sequence runs only in logic_tb; .ci/run prints its run time. The 64-cycle runs are now 19 (cal_offset's 12 samples, conv64 at 3 corners and its 4 samples at tt, FC3) of about 12.5 minutes each on a loaded machine; `make test` at commit 2651b18 took 3271 s on this machine's 8 cores (spec group 2817 s, faults 438 s), over the 30 minutes aimed at, under the hour. What was cut to get there: startup over mismatch on a 24 us bench, clk_sweep at the ends of its ranges (12 runs), ngspice's KLU solver (the CI run of commit 3d68b8d had taken 4736 s) |
 
 ## Cases from a second review of the plan
 
@@ -35,18 +35,41 @@ built yet carries the case in its description below and on the pending list.
 
 ## Findings of the review of the first cut (on transistors, at three corners)
 
-Rows for the findings of the first cut's review (design review, "Review of the first cut")
-that this branch covers; the others are covered elsewhere.
+One row for each finding of the design review's "Review of the first cut". Unless a row names
+another run, its figures come from `make test` at commit 2651b18 (its `signoff run
+signoff/integ_core.toml`: SIGNOFF PASS; its `signoff run signoff/letherm.toml`: SIGNOFF OPEN,
+24 of 26 spec items met, the two others the pending model_cal and temp_error, faults 3 of 3;
+3271 s in all on this machine's 8 cores), with integ_core extracted from its layout
+(capacitance) in every bench. Corners are written tt / ss_cold / ff_hot.
 
 | Id | Finding, in short | Test or run that covers it | Status |
 |---|---|---|---|
-| FC3 (start-up part) | Start-up not run over mismatch: a beta multiplier's start-up fought by mismatch can hang | Project row startup_mismatch: startup.t90_us at most 20 us, 4 mismatch samples at every corner | met: worst sample 12.74 / 14.18 / 11.46 us at tt / ss_cold / ff_hot (nominal 12.77 / 14.19 / 11.52 us), every sample started (the start-up node x ends at 0.06 to 3.6 mV) (`signoff sim signoff/letherm.toml startup --corner C --samples 4` at commit cef294b, lt_bias with the FC5 fix, extracted core). The conv64 part of FC3 is covered on main |
-| FC5 | The vcm_s buffer is a feedback amplifier whose stability no figure showed | Bench vcms_loop, row vcms_pm: loop gain at MI2's gate by double injection on a split copy of the cell made from signoff's netlist, real load in phi1 (conversion and calibration) and phi2, at least 55 deg; the bench checks itself on a known loop (closed-form margin) and prints the closed-loop reading H/(1 − H) beside. Bench vcms_kick, row vcms_residue: after a real phase transition (lt_phases from the clock pin, three kicks), e = vcm_s − vcm against its final value when t1 opens, at most 10 uV; settling time, vbe1's residue and the kick's cost on the transfer printed | met after a fix in lt_bias. First cut: phase margin 71.1 / 73.7 / 68.8 deg (met) but residue 4.3 / 57.4 / 0.48 uV at tt / ss_cold / ff_hot (schematic core), missed at ss_cold: the follower's 18.5 kOhm output resistance in series with vbe1 under the top plates (design failures, "vcm_s buffer stability (FC5)"). Fixed (24-unit tail, 12 load replicas a side, W = 128 pair; commit cef294b, extracted core): residue 0.42 / 4.36 / 0.37 uV, settling 325 / 451 / 241 ns of t1's 490 ns, phase margin 63.0 / 66.3 / 60.5 deg (H/(1 − H) reads 61.1 / 60.7 / 62.3, no bound either way), closed-loop tau 13.8 / 16.4 / 11.7 ns (plan: 50 ns) (`signoff sim ... vcms_loop` and `vcms_kick` at each corner). Rerun after the fix and met: dvbe (worst 0.532 %), supply_shift (worst 0.211 C), startup (above), integ_loop, integ_settle, idd (120.9 uA at tt). conv64 and cal64 were not rerun on this branch. Planted fault vcms_weak_buffer (the tail back to 8 units): vcms_residue reads 31.8 uV at ss_cold on it (`signoff sim ... vcms_kick --corner ss_cold` on a patched copy), so the row fails; not yet run through `signoff run --only faults` |
-## Review of the first cut: FC4 (phase generator and the clock pin)
+| FC1 | integ_loop fed the OTA from an ideal 1.25 uA sink, not the corner's own bias | integ_loop is a command bench (benches/integ_loop.py): vbp, vcm and vcm_s from lt_bias and vbe1, vbe2 from lt_bjt at the corner; it prints the bias current it ran at; the loop gain by double injection at the OTA's input gates on a split copy of the extracted core, checked on a known loop in the same session | met: unit current 1.30 / 0.96 / 1.75 uA; integ_gain 77.8 / 85.5 / 76.5 dB; integ_pm 73.5 / 82.4 / 63.2 deg (worst phase: reset), the same figure in integ_core's own sign-off. Reading the margin from the closed loop (H/(1 − H)) had overstated it (ff_hot reset 59.8 against 50.4 deg by double injection with C_c = 0.60 pF): C_c went to 0.76 pF (design failures, "The integrator's loop read from the closed loop"); H/(1 − H) is printed beside (81.7 / 88.0 / 73.1 deg) |
+| FC2 | The calibration prediction took the offsets only; injection and finite gain were "inside the remaining 0.28 mV" | run64 (conv64 and cal64): in one ngspice session on one netlist and mismatch draw, before the 64-cycle run: op (VBE, ΔVBE, the OTA's and the vcm_s buffer's offsets), ac (the OTA's dc gain A0 in its configuration), a short transient with the bottom plates on ground (the top-plate switches' net injection Q_inj over 5 held transfers, at reltol 1e-5); each term printed, the model's run takes them all; nothing from the measured run. The op and the ac hold the cells' .ic states (lt_bench.ic_holds) | met: conv64 count error 0 / 0 / 0, estimate error 0.214 / 0.133 / 0.170 mV; cal_offset worst of 4 samples 0.293 / 0.325 / 0.311 mV (limit 0.5). Extracted terms: A0 77.8 / 85.5 / 76.5 dB nominal, 67.8 to 113.8 dB over the samples; Q_inj/C_V −0.004 / −0.095 / +0.128 mV nominal, −0.46 to +0.49 mV over the samples, its spread over the 5 transfers at most 0.077 mV. The CI run of commit 3d68b8d failed here: cal64 at ss_cold, sample 1, read its offsets with C_I out of reset, gmin stepping having dropped the flip-flops' .nodeset hints; fixed in the bench (design failures, "Flip-flops of the kit's cells at the operating point"): that draw now meets at 0.129 mV |
+| FC3 | Start-up and conversion not run over mismatch | Project rows startup_mismatch (bench startup_short: the same front end and ramp as startup, stopped at 24 us, a current still moving 1 % after 20 us fails; 4 samples at every corner, at most 20 us) and conv_count_samples, conv_estimate_samples (conv64 at tt, 4 samples, at most 1 count and 1 mV) | met: startup_mismatch worst 12.74 / 14.12 / 11.44 us (startup, nominal, 12.77 / 14.20 / 11.52 us); conv64 over 4 samples at tt: count error 0 in each, estimate error 0.132 to 0.463 mV, with OTA offsets −2.00 to +1.69 mV |
+| FC4 | With the clock through 2 kΩ and 50 ns edges, ~9 ns pulses on rs reset C_I in mid-run; at reltol 1e-5 the residue moved 3.6 mV | Project rows on bench clk_sweep (lt_phases with its real loads, four runs of known length, rst_int and cal timed as the logic times them; pytest on synthetic waveforms, tests/test_clk_sweep.py): clk_runs, clk_glitches (0), clk_phase (≥ 400 ns), clk_nonoverlap (5 to 20 ns), clk_early (3 to 5 ns), clk_p1d (≥ 30 ns), at 0.5 and 5 kΩ by 10 and 100 ns edges, every corner | met: no bad run and no glitch at any point; shortest phase 476.8 / 471.3 / 480.2 ns, non-overlap 9.02 to 9.04 / 9.59 to 9.62 / 8.70 to 8.72 ns, early lead 3.75 to 3.79 / 4.11 to 4.17 / 3.57 to 3.61 ns, P1D 39.3 / 41.8 / 37.3 ns. Causes (design failures, "Phase generator and the clock pin (FC4)"): the rs pulses were the solver (the latches' charge under ngspice's default chgtol), the 3.6 mV the runs' own settings (no signoff .spiceinit), the 0.84 mV a model fed from another run; lt_phases rebuilt on the kit's sky130_fd_sc_hd cells. The earlier sweep of 27 points (0.5, 2, 5 kΩ by 10, 50, 100 ns; commit e3d6443, schematic core) put every middle point inside the ends' span within 0.01 ns, so the rows take the ends. No global chgtol: clk_sweep sets chgtol = 1e-16 for the latches' timing; the 64-cycle runs keep the default, since a conv64 with chgtol = 1e-16 took over 30 minutes of CPU against about 13 and was stopped, and they check N transfers between resets and the logic's count, so a latch flipped by the solver fails them rather than passing |
+| FC5 | The vcm_s buffer's stability had no figure | Bench vcms_loop, row vcms_pm (double injection at MI2's gate, real load, at least 55 deg, checked on a known loop); bench vcms_kick, row vcms_residue (recovery from a real top-plate kick when t1 opens, at most 10 uV); planted fault vcms_weak_buffer (the first cut's 8-unit tail) | met after a fix in lt_bias (24-unit tail, 12 load replicas a side, W = 128 pair; design failures, "vcm_s buffer stability (FC5)"): vcms_pm 63.0 / 66.3 / 60.5 deg; vcms_residue 0.42 / 4.50 / 0.37 uV (the first cut's buffer: 57.4 uV at ss_cold). The fault vcms_weak_buffer makes vcms_residue read 31.9 uV at ss_cold (faults group of the same run) |
+| FC6 | run64's measurement (transfers between resets, bits, residue instants) was untested | tests/test_run64_measure.py: synthetic waveforms with known counts, bits and residues; six mutants of the measurement, each a slip applied to a copy of run64's source (a sample read at the wrong edge, twice; the bits read a cycle late or before the decision; the first transfer left out of the count; the word read before its valid pulse); runs one transfer short or long; tables garbled, empty, missing, short of a vector or holding a value that is no finite number | met: every mutant gives a wrong answer or an error, every bad table an error, the true measurement the known counts (pytest in the same make test: all passed) |
 
-The finding as the review of the first cut gives it, the run that covers it, and its status (design
-failures, "Phase generator and the clock pin (FC4)", has the runs that found the causes).
+### The drawn core
 
-| Id | Finding, in short | Test or run that covers it | Status |
-|---|---|---|---|
-| FC4 | With the clock through 2 kΩ and 50 ns edges, ~9 ns pulses on rs at falling clock edges reset C_I in mid-run; a deck with a shorter stop time showed none; at reltol 1e-5 the residue moved 3.6 mV and the estimate read 0.84 mV from the model's | The project's rows on bench clk_sweep (lt_phases with its real loads, four runs of known length, rst_int and cal timed as the logic times them, clock through 0.5 / 2 / 5 kΩ with 10 / 50 / 100 ns edges, every corner): clk_runs (runs with a reset missing or in mid-run, a count other than N, or a cycle against the truth table: 0), clk_glitches (short on-pulses, runts, overlaps: 0), clk_phase (≥ 400 ns, integ_settle's judged phase), clk_nonoverlap (5 to 20 ns), clk_early (3 to 5 ns), clk_p1d (≥ 30 ns); pytest on synthetic waveforms with planted faults (tests/test_clk_sweep.py); integ_settle at every corner; conv64 at tt with the slow clock against the nominal one at one tolerance | Causes found: the rs pulses were the solver (the latches' charge under ngspice's default chgtol: a latch settled in its other state within one accepted step; no pulse at reltol 1e-5 or with chgtol = 1e-16), and the 3.6 mV came from the runs' settings, not the clock (the nominal and the slow clock in the same edited copies: residues 52.740 and 52.712 mV, the same 64 bits; the copies ran without signoff's .spiceinit, whose ngbehavior=hsa moves the operating point's OTA offset by 38 uV, design failures); the 0.84 mV came from a model fed by the other run's operating point. Met on the schematic: all eight clk rows at all 27 points (signoff sim clk_sweep --corner C -j 2 at each corner, commit e3d6443; shortest phase 476.8 / 471.3 / 480.2 ns, non-overlap 8.69 to 9.60 ns, early lead 3.58 to 4.19 ns, P1D 37.3 to 41.7 ns), with lt_phases rebuilt on the kit's cells and three defects the row found fixed (v1/v0 pulses at a change of cal, a1/a2 and v1/v0 overlaps when the comparator decides inside B2, a1 on a stale bit); integ_settle 114.3 / 174.7 / 90.2 ns (signoff sim integ_settle --corner C, commit ebc67a2). conv64 at tt, its whole session at reltol 1e-5 (its deck from signoff sim conv64 --corner tt at commit ebc67a2, edited under build/): clock through 2 kΩ with 50 ns edges, 64 transfers between the run's resets, none in mid-run, count 35 as the model's, estimate error 0.474 mV; nominal clock, the same bits, 0.470 mV; residues 56.035 and 56.058 mV. Not run: cal64 with the slow clock. Open: chgtol in the project's [spice] options (the lead's), so that conv64, cal64 and idd run with the latches' charge under the step control too |
+| Item | Figure | Run |
+|---|---|---|
+| drc, lvs, pex of integ_core | pass | `signoff run signoff/integ_core.toml` in the make test above (SIGNOFF PASS) |
+| Planted layout fault ca_unit_on_cv (one unit of C_A wired to C_V's bottom plate) | caught by lvs | same |
+| Area | 14 924 um² | same (integ_core.area_um2) |
+| C_A/C_V, C_I/C_V from the extracted netlist | 10.997 (−0.03 %), 8.045 / 8.039 / 8.052 (+0.56 / +0.48 / +0.64 %) | `python3 layout/parasitics.py build/signoff/letherm/netlists/integ_core.spice` on that run's extraction |
+| Wiring capacitance on vg / top | 104.8 fF (46.5 to vint) / 96.6 fF (58.9 to cab) | same |
+
+The model still takes the drawn ratios 2 : 22 : 16; the extracted ratios go to the model with the
+calibration arithmetic (a later issue).
+
+### Crossings of the ranges (outside CI)
+
+`make crossings` runs each block's shortest bench once, nominal devices, at ss at −40 C and 1.98 V
+(ss_cold_hv), ff at 85 C and 1.62 V (ff_hot_lv), ff with R and C high (ff_rc_high) and ss with R and
+C low (ss_rc_low), with the extracted core. At commit 9054f03 (conv64 at ff_rc_high re-run at
+3d68b8d after its operating point was fixed): integ_gain 76.4 to 79.5 dB; integ_pm 63.3 deg at
+worst (ff_hot_lv); integ_settle 107.1 to 204.7 ns (ss_cold_hv worst); dvbe worst 0.540 % (ss_cold_hv,
+−40 C); startup 12.2 / 13.1 / 12.4 / 13.2 us; vcms_pm 60.7 to 66.3 deg; vcms_residue 0.36 to 3.74 uV;
+conv64 count error 0 at all four, estimate error 0.121 / 0.230 / 0.045 / 0.277 mV. clk_sweep at its slowest clock (5 kΩ, 100 ns edges; `make crossings`' second line, commit 000ad25): no bad run and no glitch at any of the four, shortest phase 474.3 ns (ff_rc_high), non-overlap 8.00 to 10.19 ns, early lead 3.35 to 4.24 ns, P1D 34.1 ns at least (ss_rc_low). Every row met.
