@@ -100,14 +100,7 @@ set wr_vecnames
 """
 
 RUN = """* ---- {name}
-alter vct1 dc={t1}
-alter vct2 dc={t2}
-alter vcv1 dc={v1}
-alter vcv0 dc={v0}
-alter vca1 dc={a1}
-alter vca2 dc={a2}
-alter vcrs dc={rs}
-op
+{enables}op
 let vint_op = v(vint)
 echo "{name}_vint_value: $&vint_op"
 let iu_ua = i(vpu)*1e6
@@ -133,7 +126,7 @@ def run_text(name, folder, config):
     alongside), and the + input's drive, each written to its own file."""
     t1, t2, v1, v0, a1, a2, rs = config
     return RUN.format(
-        name=name, t1=t1, t2=t2, v1=v1, v0=v0, a1=a1, a2=a2, rs=rs,
+        name=name, enables=lg.set_enables(t1=t1, t2=t2, v1=v1, v0=v0, a1=a1, a2=a2, rs=rs),
         write_v=lg.wrdata_complex(folder / f"{name}_v.txt", tv="-v(ny)/v(nj)", ktv="-v(ky)/v(kn)"),
         write_i=lg.wrdata_complex(folder / f"{name}_i.txt", ti="i(vinj)/i(vam)", kti="i(vkinj)/i(vkam)"),
         write_h=lg.wrdata_complex(folder / f"{name}_h.txt", h="v(ny)/v(vcm)", a="v(vint)/(v(vcm) - v(nx))"))

@@ -52,6 +52,12 @@ def static_enables(names, complements):
     return "\n".join(lines) + "\n"
 
 
+def set_enables(**levels):
+    """Control lines that set the static enables of static_enables for one run: each name's
+    control source vc<name> to its level (0 or 1)."""
+    return "".join(f"alter vc{name} dc={level}\n" for name, level in levels.items())
+
+
 def wrdata_complex(path, **quantities):
     """ngspice lines that write each complex quantity (name = expression) as its real and
     imaginary parts, columns <name>r and <name>i, to path."""

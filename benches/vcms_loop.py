@@ -168,14 +168,7 @@ BUFFER_LOOP = LOOP.format(p="", h_out="hvcms", h_in="hvcm", va="va", vb="vb", se
 KNOWN_LOOP = LOOP.format(p="k", h_out="kho", h_in="kp", va="kva", vb="kvb", sen="vksen")
 
 RUN = """* ---- configuration {name}
-alter vct1 dc={t1}
-alter vcv1 dc={v1}
-alter vca1 dc={a1}
-alter vct2 dc={t2}
-alter vcv0 dc={v0}
-alter vca2 dc={a2}
-alter vcck dc={ck}
-alter rdrv = 1e15
+{enables}alter rdrv = 1e15
 alter rdz = 1e15
 op
 let vq = v(hvcm)
@@ -247,8 +240,8 @@ def main():
         env = lb.settings()
         folder = env["DIR"]
         split = split_copy(open(env["SIGNOFF_NETLIST"]).read())
-        runs = "".join(RUN.format(name=name, t1=c[0], v1=c[1], a1=c[2], t2=c[3], v0=c[4], a2=c[5], ck=c[6],
-                                  loop=BUFFER_LOOP) for name, c in CONFIGS.items())
+        runs = "".join(RUN.format(name=name, loop=BUFFER_LOOP, enables=lg.set_enables(
+            t1=c[0], v1=c[1], a1=c[2], t2=c[3], v0=c[4], a2=c[5], ck=c[6])) for name, c in CONFIGS.items())
         runs += KNOWN_RUN.format(loop=KNOWN_LOOP, **KNOWN)
         deck = folder / f"{BENCH}.sp"
         deck.write_text(DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], split=split,
