@@ -5,8 +5,8 @@ the logic in Verilator through d_cosim (N = 64, WAIT = 4), against the model.
   python3 benches/run64.py cal     cal64: offset_err_mv
 
 One ngspice session holds, on one netlist and so one mismatch draw (kit notes,
-ngspice), the short extractions (at reltol 1e-5, see EXTRACT_RELTOL) and then
-the 64-cycle transient (at signoff's reltol):
+ngspice), the short extractions (op and ac at reltol 1e-5, the injection run at
+signoff's; see EXTRACT_RELTOL) and then the 64-cycle transient (at signoff's reltol):
   op     VBE and dVBE at the ports; the OTA's offset (vg - vcm with C_I under
          reset, the clock starting high) and the vcm_s buffer's (vcm_s - vcm),
          with the cells' .ic states held by switches (lt_bench.ic_holds);
@@ -52,13 +52,19 @@ WAIT = 4
 CELLS = ("integ_core", "lt_bias", "lt_bjt", "lt_comp", "lt_phases")
 PERIOD = 1e-6
 C_V, C_A, C_I = 2.0, 22.0, 16.0  # unit counts of lt_caps: the first cut takes the drawn ratio
-K_INJ = 5  # held transfers averaged for Q_inj
-# The extractions run at reltol 1e-5. The injection run's held transfers at tt (nominal, under
-# signoff's .spiceinit) read 6.6 to 16 uV each at the run's 1e-4 (about 55 uV of node tolerance
-# at vcm), 10.2 to 12.1 uV at 1e-5 and 10.8 to 11.1 uV at 1e-6, the means within 0.05 uV of each
-# other at the last two (runs of this deck in build/fc2); the operating point and A0 read the same
-# at all three. The 64-cycle run keeps signoff's reltol ([spice] options).
+K_INJ = 7  # held transfers averaged for Q_inj
+# The op and the ac run at reltol 1e-5: the offsets they read go into the prediction whole. The
+# injection run and the 64-cycle run keep signoff's reltol ([spice] options, 1e-4), for CI's time:
+# at tt (nominal) the held transfers read Q_inj/C_V -15.7 to +12.0 uV each at 1e-4 (mean -2.0,
+# sigma 9.0 uV) and -7.6 to -2.2 uV at 1e-5 (mean -5.2, sigma 2.2 uV) in copies of this deck
+# (build/injtol), and the 1e-5 run took 259 s of CPU against 140 s. Seven transfers put the mean's
+# sigma near 3.4 uV, under 1 % of cal_offset's 0.5 mV; over mismatch the term itself is 0.1 to
+# 0.5 mV. Earlier runs (build/fc2) had 10.2 to 12.1 uV each at 1e-5 and 10.8 to 11.1 uV at 1e-6.
 EXTRACT_RELTOL = 1e-5
+# Largest time step: 20 ns. Between the clock's edges the front end settles within some 200 ns
+# and then holds; 5 ns there cost about one point in eight of a run (the flat tenths of each
+# phase in cal64 at tt, sample 1), and the edges' own steps are set by the tolerances.
+TMAX = "20n"
 
 DECK = """* Letherm {mode}64: whole front end on transistors, logic by d_cosim
 .include {header}
@@ -109,12 +115,12 @@ echo a0_value: $&a0
 alter vhold_on dc=0
 alter vxon dc=1
 alter vtc dc={vdd}
-tran 2n {t_inj} 0 5n
+option reltol={run_reltol}
+tran 2n {t_inj} 0 {tmax}
 wrdata {inj_table} v(vint) v(vcm) v(phi2) v(xafe.rs) v(vbe1) v(vbe2)
 alter vxon dc=0
 alter vtc dc={test_conv}
-option reltol={run_reltol}
-tran 2n {t_stop} 0 5n
+tran 2n {t_stop} 0 {tmax}
 wrdata {table} v(vint) v(vcm) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid) v(dc_valid) v(hb)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
 + v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6) v(dc7) v(dc8) v(dc9) v(dc10)
@@ -252,7 +258,9 @@ def main():
         env = lb.settings()
         vdd, folder = env["VDD"], env["DIR"]
         t_clk = 1e-6
-        t_stop = t_clk + (N + 4 + (0 if mode == "conv" else WAIT + 2)) * PERIOD + 0.9e-6
+        # The stop comes 0.38 us after the run's valid pulse (conv64 at tt: d_valid at 69.52 us;
+        # cal64 at tt, sample 1: dc_valid at 72.52 us, the calibration's wait being longer)
+        t_stop = t_clk + (N + 4 + (0 if mode == "conv" else WAIT - 1)) * PERIOD + 0.9e-6
         t_inj = t_clk + (WAIT + K_INJ + 2) * PERIOD  # the wait's resets, the run's reset, K + 2 phi2 pulses
         deck = folder / f"{bench}.sp"
         afe = lb.level_text("spice/letherm_afe.spice")
@@ -263,7 +271,7 @@ def main():
             test_conv=vdd if mode == "conv" else 0, t_stop=f"{t_stop:g}", table=folder / f"{bench}.txt",
             t_inj=f"{t_inj:g}", inj_table=folder / f"{bench}_inj.txt",
             holds=lb.ic_holds(Path(env["SIGNOFF_NETLIST"]).read_text(), afe, "xafe", "hold_on"),
-            extract_reltol=EXTRACT_RELTOL, run_reltol=header_reltol(env["SIGNOFF_HEADER"])))
+            tmax=TMAX, extract_reltol=EXTRACT_RELTOL, run_reltol=header_reltol(env["SIGNOFF_HEADER"])))
         lb.ngspice(deck, folder / f"{bench}.log")
         session = read_session(folder, bench, vdd, mode)
     except lb.BenchError as error:
