@@ -36,7 +36,7 @@ issue.
 ## Results
 
 Every figure is on the extracted integrator core (capacitance) with the other blocks
-from their schematics, from `make test` at commit 2651b18 (its `signoff run
+from their schematics, from `.ci/run` on a clean clone at commit 6050e43 (its `make test`) (its `signoff run
 signoff/letherm.toml`, SIGNOFF OPEN: all that fails is on the pending list; run folder
 `build/signoff/letherm/`, `spec/table.md` and `spec/values.csv` there). Corners: tt
 (1.80 V, 25 C), ss_cold (ss, 1.62 V, -40 C, R and C high), ff_hot (ff, 1.98 V, 85 C,
@@ -49,9 +49,9 @@ R and C low).
 | integ_settle | integ_settle.settle_ns | ≤ 250 ns | 145.5 | 222.4 | 110.5 | met |
 | dvbe | dvbe.err_pct, worst of -40/25/85 C | ≤ 1 % | 0.468 | 0.532 | 0.514 | met |
 | conv_count | conv64.count_err | ≤ 1 | 0 | 0 | 0 | met |
-| conv_estimate | conv64.estimate_err_mv | ≤ 1 mV | 0.214 | 0.133 | 0.170 | met |
+| conv_estimate | conv64.estimate_err_mv | ≤ 1 mV | 0.213 | 0.138 | 0.163 | met |
 | startup | startup.t90_us | ≤ 20 us | 12.77 | 14.20 | 11.52 | met |
-| cal_offset | cal64.offset_err_mv, worst of 4 samples | ≤ 0.5 mV | 0.293 | 0.325 | 0.311 | met |
+| cal_offset | cal64.offset_err_mv, worst of 4 samples | ≤ 0.5 mV | 0.291 | 0.330 | 0.331 | met |
 | model_cal | model_cal.cal_offset_codes | ≤ 1 code | — | — | — | pending: not built |
 | temp_error | model_temp.err_c | ≤ 3 C | — | — | — | pending: not built |
 | idd | idd.idd_ua | ≤ 220 uA (tt) | 120.8 | — | — | met |
@@ -84,7 +84,7 @@ shorted dummy at each row's end, the Miller capacitor and nulling resistor besid
 the second stage, and the seven transmission gates beside the array. Its own
 sign-off, `signoff run signoff/integ_core.toml` (drc, lvs, pex, the locked row integ_pm
 on the extracted core, and the planted layout fault ca_unit_on_cv that lvs must catch),
-gave SIGNOFF PASS in the same `make test`.
+gave SIGNOFF PASS in the same run.
 
 | | |
 |---|---|

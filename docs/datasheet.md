@@ -10,7 +10,7 @@ blocks are simulated from their schematics. The calibration arithmetic, the trim
 CODE and VALID and the model's temperature rows come in a later issue
 (`signoff/pending`).
 
-Every figure below comes from `make test` at commit 2651b18 (its `signoff run
+Every figure below comes from `.ci/run` on a clean clone at commit 6050e43 (its `make test`) (its `signoff run
 signoff/letherm.toml`, run folder `build/signoff/letherm/`, and its `signoff run
 signoff/integ_core.toml`), unless it names another run.
 
@@ -54,17 +54,17 @@ test_conv in; cal, rst_int, d[10:0], dc[10:0], d_valid, dc_valid, hb out.
 | Integrator: phase margin, worst phase (reset) | 73.5° | 82.4° | 63.2° | ≥ 55° |
 | Integrator settling to 0.1 %, worst step | 145.5 ns | 222.4 ns | 110.5 ns | ≤ 250 ns |
 | 64-cycle conversion: count against the model | 0 | 0 | 0 | ≤ 1 |
-| 64-cycle conversion: estimate against the model | 0.214 mV | 0.133 mV | 0.170 mV | ≤ 1 mV |
-| Same over 4 mismatch samples at tt: count; estimate | 0; 0.132 to 0.463 mV | — | — | ≤ 1; ≤ 1 mV (project's rows) |
+| 64-cycle conversion: estimate against the model | 0.213 mV | 0.138 mV | 0.163 mV | ≤ 1 mV |
+| Same over 4 mismatch samples at tt: count; estimate | 0; 0.130 to 0.463 mV | — | — | ≤ 1; ≤ 1 mV (project's rows) |
 | 64-cycle calibration: offset on C_V, 4 mismatch samples | -13.0 to 26.8 mV | -14.7 to 26.8 mV | -12.0 to 26.2 mV | |
-| 64-cycle calibration: offset against the model's prediction, worst sample | 0.293 mV | 0.325 mV | 0.311 mV | ≤ 0.5 mV |
-| Terms the model takes from each session (nominal): A0; Q_inj/C_V | 77.8 dB; −0.004 mV | 85.5 dB; −0.095 mV | 76.5 dB; +0.128 mV | |
+| 64-cycle calibration: offset against the model's prediction, worst sample | 0.291 mV | 0.330 mV | 0.331 mV | ≤ 0.5 mV |
+| Terms the model takes from each session (nominal): A0; Q_inj/C_V | 77.8 dB; −0.005 mV | 85.5 dB; −0.093 mV | 76.5 dB; +0.121 mV | |
 
 The Q1 current and the unit current at ss_cold and ff_hot are read at the corner's
 own temperature (-40 and 85 C; tt at 25 C). Over 1.62 to 1.98 V the unit bias current moves 0.4
 to 1 % (lvt cascodes in lt_bias and lt_bjt); what remains of the supply shift is mostly
 the offsets' part, (vcm_s − vcm) − V_os,OTA. Over the mismatch samples the OTA's dc gain
-reads 67.8 to 113.8 dB and Q_inj/C_V −0.46 to +0.49 mV (conv64 and cal64 sessions).
+reads 67.8 to 113.8 dB and Q_inj/C_V −0.45 to +0.49 mV (conv64 and cal64 sessions).
 
 The ΔVBE figures hold with nominal devices. The calibration offsets are mostly the
 OTA's and the vcm_s buffer's mismatch, which the top plates see (C_V + C_A)/C_V = 12

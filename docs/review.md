@@ -11,15 +11,15 @@ Runs are `signoff sim signoff/letherm.toml BENCH --corner C` (folder
 |---|---|---|---|
 | O1 | Offset correction scaled by each code's own D | model_cal: calibration at -40, 25, 85 C, readings from -40 to 85 C | open: model_cal not built (calibration arithmetic comes in a later issue); pending |
 | O2 | Sign of the calibration's half step | logic_tb case with a known residue sign, against the model | open: the half-step bit hb is output by letherm_ctrl, the arithmetic D_c' = D_c + 1/4 - 1/2 bs_N+1 is a later issue; pending |
-| O3 | Residue sign and comparator polarity | conv64 and cal64 agreement; a 64-cycle run whose D lies inside 1..N-1 | covered: conv64 count error 0 and estimate error 0.214 / 0.133 / 0.170 mV at tt / ss_cold / ff_hot, D = 35 / 41 / 29, inside 1..63, so the loop closes negatively (make test at commit 2651b18, extracted core); the comparator's reference is vcm_s (see design failures), its polarity is O3's. cal64 agreement met at every corner and sample |
+| O3 | Residue sign and comparator polarity | conv64 and cal64 agreement; a 64-cycle run whose D lies inside 1..N-1 | covered: conv64 count error 0 and estimate error 0.213 / 0.138 / 0.163 mV at tt / ss_cold / ff_hot, D = 35 / 41 / 29, inside 1..63, so the loop closes negatively (the .ci/run at commit 6050e43, extracted core); the comparator's reference is vcm_s (see design failures), its polarity is O3's. cal64 agreement met at every corner and sample |
 | O4 | Second-order scaling error at the worst of 20 samples | model_cal at its 20 samples; logic_tb against the model's arithmetic | open: not built; pending |
-| O5 | cal64 prediction without the finite-gain leak | cal64 at every corner and sample, the model's own 64-cycle run with A0, V_os, Q_inj | covered: the model's 64-cycle run takes the OTA's and the vcm_s buffer's offsets, the OTA's dc gain A0 (ac in the same session) and the top-plate switches' net injection Q_inj (a short transient with the bottom plates on ground, same session, same draw), each printed; cal_offset worst of 4 samples 0.293 / 0.325 / 0.311 mV at tt / ss_cold / ff_hot (make test at commit 2651b18, extracted core; first cut's review, FC2, below) |
-| L1 | The reset cycle made an uncounted transfer | conv64 checks transfers counted = phi2 pulses = N and the logic's count = the bits; conv_estimate row; logic_tb; planted fault uncounted_reset_cycle must fail logic_tb | covered: conv64 and cal64 found exactly 64 phi2 pulses between two resets and the logic's count equal to the sampled bits at every corner and sample (any other count stops the bench with an error); conv_estimate met at every corner; logic_tb 0 failures over the full sequence (N = 1024, WAIT = 64) and the short one; the planted fault uncounted_reset_cycle makes logic_tb report 100 failures (make test at commit 2651b18, extracted core, its faults group) |
-| L2 | vcm carried bottom-plate charge, unsettled at calibration | startup prints vcm's settling; buffered vcm_s for the top plates; conv64/cal64 agreement | covered in part: startup on the whole front end prints vcm settled within 1 mV after 36 / 43 / 29 us at tt / ss_cold / ff_hot, inside the 64-cycle wait; the top plates use the buffered vcm_s; conv64 and cal64 agree with the model at every corner and sample (make test at commit 2651b18, extracted core). The quiet vcm was found disturbed by the comparator's input instead, which now takes vcm_s |
-| B1 | ΔVBE budget without the card's reverse Early and high injection | dvbe row at -40, 25, 85 C at every corner, with R_c in Q1's emitter; planted fault no_rc (R_c cut to ~70 Ω) must fail the dvbe row | met: dvbe worst 0.468 / 0.532 / 0.514 % at tt / ss_cold / ff_hot over -40 / 25 / 85 C (0.532 % at ss_cold, -40 C), with R_c ~0.89 kOhm in Q1's emitter (make test at commit 2651b18, extracted core; plot docs/dvbe.png); the plan's ±0.5 % residual is passed by 0.03 % since the mirror was cascoded (design failures, supply rejection). The planted fault no_rc (R_c cut to L = 0.5 um) makes dvbe read 1.11 to 2.29 % (same run, faults group). Not checked over mismatch (the row has no samples) |
-| B2 | Settling could not close at ss_cold | integ_settle and integ_loop at every corner, on the extracted core | met on the extracted core: integ_settle 145.5 / 222.4 / 110.5 ns at tt / ss_cold / ff_hot (row 250 ns; the plan's 150 ns budget is exceeded at ss_cold; the worst step there is cycle 2's +VBE in calibration, where vbe1 recovers, and at tt cycle 0's −VBE with the reset), integ_loop gain 77.8 / 85.5 / 76.5 dB and phase margin 73.5 / 82.4 / 63.2 deg, the worst phase being reset (make test at commit 2651b18, extracted core). The crossings (below) give 204.7 ns at worst (ss_cold_hv) |
-| B3 | vbe1 recovery at low bias current | I >= 0.8 uA at every corner (dvbe prints I); cal64 at ss_cold | covered in part: dvbe prints Q1's current, 0.894 uA at ss_cold, -40 C (lowest) (make test at commit 2651b18, extracted core); cal64 at ss_cold met, 0.325 mV worst of 4 samples; integ_settle's worst step is vbe1's recovery at ss_cold (222.4 ns, inside 250). The bottom-plate timing was changed so vbe1 no longer recharges a thrown C_A pair (design failures, integration) |
-| B4 | 1088 dead cycles in conv64 and idd | N and WAIT are logic parameters; benches build the cosim with N = 64, WAIT = 4; the full sequence runs only in the Verilator logic bench; CI time printed by .ci/run | covered: the benches build the cosim with N = 64 and WAIT = 4 (mk/cosim.mk); the full sequence runs only in logic_tb; .ci/run prints its run time. The 64-cycle runs are now 19 (cal_offset's 12 samples, conv64 at 3 corners and its 4 samples at tt, FC3) of about 12.5 minutes each on a loaded machine; `make test` at commit 2651b18 took 3271 s on this machine's 8 cores (spec group 2817 s, faults 438 s), over the 30 minutes aimed at, under the hour. What was cut to get there: startup over mismatch on a 24 us bench, clk_sweep at the ends of its ranges (12 runs), ngspice's KLU solver (the CI run of commit 3d68b8d had taken 4736 s) |
+| O5 | cal64 prediction without the finite-gain leak | cal64 at every corner and sample, the model's own 64-cycle run with A0, V_os, Q_inj | covered: the model's 64-cycle run takes the OTA's and the vcm_s buffer's offsets, the OTA's dc gain A0 (ac in the same session) and the top-plate switches' net injection Q_inj (a short transient with the bottom plates on ground, same session, same draw), each printed; cal_offset worst of 4 samples 0.291 / 0.330 / 0.331 mV at tt / ss_cold / ff_hot (the .ci/run at commit 6050e43, extracted core; first cut's review, FC2, below) |
+| L1 | The reset cycle made an uncounted transfer | conv64 checks transfers counted = phi2 pulses = N and the logic's count = the bits; conv_estimate row; logic_tb; planted fault uncounted_reset_cycle must fail logic_tb | covered: conv64 and cal64 found exactly 64 phi2 pulses between two resets and the logic's count equal to the sampled bits at every corner and sample (any other count stops the bench with an error); conv_estimate met at every corner; logic_tb 0 failures over the full sequence (N = 1024, WAIT = 64) and the short one; the planted fault uncounted_reset_cycle makes logic_tb report 100 failures (the .ci/run at commit 6050e43, extracted core, its faults group) |
+| L2 | vcm carried bottom-plate charge, unsettled at calibration | startup prints vcm's settling; buffered vcm_s for the top plates; conv64/cal64 agreement | covered in part: startup on the whole front end prints vcm settled within 1 mV after 36 / 43 / 29 us at tt / ss_cold / ff_hot, inside the 64-cycle wait; the top plates use the buffered vcm_s; conv64 and cal64 agree with the model at every corner and sample (the .ci/run at commit 6050e43, extracted core). The quiet vcm was found disturbed by the comparator's input instead, which now takes vcm_s |
+| B1 | ΔVBE budget without the card's reverse Early and high injection | dvbe row at -40, 25, 85 C at every corner, with R_c in Q1's emitter; planted fault no_rc (R_c cut to ~70 Ω) must fail the dvbe row | met: dvbe worst 0.468 / 0.532 / 0.514 % at tt / ss_cold / ff_hot over -40 / 25 / 85 C (0.532 % at ss_cold, -40 C), with R_c ~0.89 kOhm in Q1's emitter (the .ci/run at commit 6050e43, extracted core; plot docs/dvbe.png); the plan's ±0.5 % residual is passed by 0.03 % since the mirror was cascoded (design failures, supply rejection). The planted fault no_rc (R_c cut to L = 0.5 um) makes dvbe read 1.11 to 2.29 % (same run, faults group). Not checked over mismatch (the row has no samples) |
+| B2 | Settling could not close at ss_cold | integ_settle and integ_loop at every corner, on the extracted core | met on the extracted core: integ_settle 145.5 / 222.4 / 110.5 ns at tt / ss_cold / ff_hot (row 250 ns; the plan's 150 ns budget is exceeded at ss_cold; the worst step there is cycle 2's +VBE in calibration, where vbe1 recovers, and at tt cycle 0's −VBE with the reset), integ_loop gain 77.8 / 85.5 / 76.5 dB and phase margin 73.5 / 82.4 / 63.2 deg, the worst phase being reset (the .ci/run at commit 6050e43, extracted core). The crossings (below) give 204.7 ns at worst (ss_cold_hv) |
+| B3 | vbe1 recovery at low bias current | I >= 0.8 uA at every corner (dvbe prints I); cal64 at ss_cold | covered in part: dvbe prints Q1's current, 0.894 uA at ss_cold, -40 C (lowest) (the .ci/run at commit 6050e43, extracted core); cal64 at ss_cold met, 0.330 mV worst of 4 samples; integ_settle's worst step is vbe1's recovery at ss_cold (222.4 ns, inside 250). The bottom-plate timing was changed so vbe1 no longer recharges a thrown C_A pair (design failures, integration) |
+| B4 | 1088 dead cycles in conv64 and idd | N and WAIT are logic parameters; benches build the cosim with N = 64, WAIT = 4; the full sequence runs only in the Verilator logic bench; CI time printed by .ci/run | covered: the benches build the cosim with N = 64 and WAIT = 4 (mk/cosim.mk); the full sequence runs only in logic_tb; .ci/run prints its run time. The 64-cycle runs are now 19 (cal_offset's 12 samples, conv64 at 3 corners and its 4 samples at tt, FC3) of about 12.5 minutes each on a loaded machine; `.ci/run` on a clean clone at commit 6050e43 took 3038 s on this machine's 8 cores (spec group 2613 s, faults 387 s), over the 30 minutes aimed at, under the hour. What was cut to get there (the CI run of commit 3d68b8d had taken 4736 s, and a `.ci/run` at 6b4b5fb on a loaded machine 3649 s): startup over mismatch on a 24 us bench, clk_sweep at the ends of its ranges (12 runs), ngspice's KLU solver, the injection run at signoff's reltol, a 20 ns largest step and a shorter cal64 |
 
 ## Cases from a second review of the plan
 
@@ -36,17 +36,18 @@ built yet carries the case in its description below and on the pending list.
 ## Findings of the review of the first cut (on transistors, at three corners)
 
 One row for each finding of the design review's "Review of the first cut". Unless a row names
-another run, its figures come from `make test` at commit 2651b18 (its `signoff run
+another run, its figures come from `.ci/run` on a clean clone at commit 6050e43 (its `make test`) (its `signoff run
 signoff/integ_core.toml`: SIGNOFF PASS; its `signoff run signoff/letherm.toml`: SIGNOFF OPEN,
 24 of 26 spec items met, the two others the pending model_cal and temp_error, faults 3 of 3;
-3271 s in all on this machine's 8 cores), with integ_core extracted from its layout
+3038 s in all on this machine's 8 cores); `make test` at commit 2651b18 gave the same figures but
+for the 64-cycle runs' (their injection run and time step changed since; 0.02 mV at most apart), with integ_core extracted from its layout
 (capacitance) in every bench. Corners are written tt / ss_cold / ff_hot.
 
 | Id | Finding, in short | Test or run that covers it | Status |
 |---|---|---|---|
 | FC1 | integ_loop fed the OTA from an ideal 1.25 uA sink, not the corner's own bias | integ_loop is a command bench (benches/integ_loop.py): vbp, vcm and vcm_s from lt_bias and vbe1, vbe2 from lt_bjt at the corner; it prints the bias current it ran at; the loop gain by double injection at the OTA's input gates on a split copy of the extracted core, checked on a known loop in the same session | met: unit current 1.30 / 0.96 / 1.75 uA; integ_gain 77.8 / 85.5 / 76.5 dB; integ_pm 73.5 / 82.4 / 63.2 deg (worst phase: reset), the same figure in integ_core's own sign-off. Reading the margin from the closed loop (H/(1 − H)) had overstated it (ff_hot reset 59.8 against 50.4 deg by double injection with C_c = 0.60 pF): C_c went to 0.76 pF (design failures, "The integrator's loop read from the closed loop"); H/(1 − H) is printed beside (81.7 / 88.0 / 73.1 deg) |
-| FC2 | The calibration prediction took the offsets only; injection and finite gain were "inside the remaining 0.28 mV" | run64 (conv64 and cal64): in one ngspice session on one netlist and mismatch draw, before the 64-cycle run: op (VBE, ΔVBE, the OTA's and the vcm_s buffer's offsets), ac (the OTA's dc gain A0 in its configuration), a short transient with the bottom plates on ground (the top-plate switches' net injection Q_inj, the mean over 7 held transfers; op and ac at reltol 1e-5, the transient at signoff's 1e-4, for CI's time: at tt the mean's sigma is about 3.4 uV on C_V against 1 uV at 1e-5, under 1 % of cal_offset's limit; benches/run64.py); each term printed, the model's run takes them all; nothing from the measured run. The op and the ac hold the cells' .ic states (lt_bench.ic_holds) | met: conv64 count error 0 / 0 / 0, estimate error 0.214 / 0.133 / 0.170 mV; cal_offset worst of 4 samples 0.293 / 0.325 / 0.311 mV (limit 0.5). Extracted terms: A0 77.8 / 85.5 / 76.5 dB nominal, 67.8 to 113.8 dB over the samples; Q_inj/C_V −0.004 / −0.095 / +0.128 mV nominal, −0.46 to +0.49 mV over the samples, its spread over the 5 transfers at most 0.077 mV. The CI run of commit 3d68b8d failed here: cal64 at ss_cold, sample 1, read its offsets with C_I out of reset, gmin stepping having dropped the flip-flops' .nodeset hints; fixed in the bench (design failures, "Flip-flops of the kit's cells at the operating point"): that draw now meets at 0.129 mV |
-| FC3 | Start-up and conversion not run over mismatch | Project rows startup_mismatch (bench startup_short: the same front end and ramp as startup, stopped at 24 us, a current still moving 1 % after 20 us fails; 4 samples at every corner, at most 20 us) and conv_count_samples, conv_estimate_samples (conv64 at tt, 4 samples, at most 1 count and 1 mV) | met: startup_mismatch worst 12.74 / 14.12 / 11.44 us (startup, nominal, 12.77 / 14.20 / 11.52 us); conv64 over 4 samples at tt: count error 0 in each, estimate error 0.132 to 0.463 mV, with OTA offsets −2.00 to +1.69 mV |
+| FC2 | The calibration prediction took the offsets only; injection and finite gain were "inside the remaining 0.28 mV" | run64 (conv64 and cal64): in one ngspice session on one netlist and mismatch draw, before the 64-cycle run: op (VBE, ΔVBE, the OTA's and the vcm_s buffer's offsets), ac (the OTA's dc gain A0 in its configuration), a short transient with the bottom plates on ground (the top-plate switches' net injection Q_inj, the mean over 7 held transfers; op and ac at reltol 1e-5, the transient at signoff's 1e-4, for CI's time: at tt the mean's sigma is about 3.4 uV on C_V against 1 uV at 1e-5, under 1 % of cal_offset's limit; benches/run64.py); each term printed, the model's run takes them all; nothing from the measured run. The op and the ac hold the cells' .ic states (lt_bench.ic_holds) | met: conv64 count error 0 / 0 / 0, estimate error 0.213 / 0.138 / 0.163 mV; cal_offset worst of 4 samples 0.291 / 0.330 / 0.331 mV (limit 0.5). Extracted terms: A0 77.8 / 85.5 / 76.5 dB nominal, 67.8 to 113.8 dB over the samples; Q_inj/C_V −0.005 / −0.093 / +0.121 mV nominal, −0.45 to +0.49 mV over the samples, its spread over the 7 transfers at most 0.074 mV. The CI run of commit 3d68b8d failed here: cal64 at ss_cold, sample 1, read its offsets with C_I out of reset, gmin stepping having dropped the flip-flops' .nodeset hints; fixed in the bench (design failures, "Flip-flops of the kit's cells at the operating point"): that draw now meets at 0.130 mV |
+| FC3 | Start-up and conversion not run over mismatch | Project rows startup_mismatch (bench startup_short: the same front end and ramp as startup, stopped at 24 us, a current still moving 1 % after 20 us fails; 4 samples at every corner, at most 20 us) and conv_count_samples, conv_estimate_samples (conv64 at tt, 4 samples, at most 1 count and 1 mV) | met: startup_mismatch worst 12.74 / 14.12 / 11.44 us (startup, nominal, 12.77 / 14.20 / 11.52 us); conv64 over 4 samples at tt: count error 0 in each, estimate error 0.130 to 0.463 mV, with OTA offsets −2.00 to +1.69 mV |
 | FC4 | With the clock through 2 kΩ and 50 ns edges, ~9 ns pulses on rs reset C_I in mid-run; at reltol 1e-5 the residue moved 3.6 mV | Project rows on bench clk_sweep (lt_phases with its real loads, four runs of known length, rst_int and cal timed as the logic times them; pytest on synthetic waveforms, tests/test_clk_sweep.py): clk_runs, clk_glitches (0), clk_phase (≥ 400 ns), clk_nonoverlap (5 to 20 ns), clk_early (3 to 5 ns), clk_p1d (≥ 30 ns), at 0.5 and 5 kΩ by 10 and 100 ns edges, every corner | met: no bad run and no glitch at any point; shortest phase 476.8 / 471.3 / 480.2 ns, non-overlap 9.02 to 9.04 / 9.59 to 9.62 / 8.70 to 8.72 ns, early lead 3.75 to 3.79 / 4.11 to 4.17 / 3.57 to 3.61 ns, P1D 39.3 / 41.8 / 37.3 ns. Causes (design failures, "Phase generator and the clock pin (FC4)"): the rs pulses were the solver (the latches' charge under ngspice's default chgtol), the 3.6 mV the runs' own settings (no signoff .spiceinit), the 0.84 mV a model fed from another run; lt_phases rebuilt on the kit's sky130_fd_sc_hd cells. The earlier sweep of 27 points (0.5, 2, 5 kΩ by 10, 50, 100 ns; commit e3d6443, schematic core) put every middle point inside the ends' span within 0.01 ns, so the rows take the ends. No global chgtol: clk_sweep sets chgtol = 1e-16 for the latches' timing; the 64-cycle runs keep the default, since a conv64 with chgtol = 1e-16 took over 30 minutes of CPU against about 13 and was stopped, and they check N transfers between resets and the logic's count, so a latch flipped by the solver fails them rather than passing |
 | FC5 | The vcm_s buffer's stability had no figure | Bench vcms_loop, row vcms_pm (double injection at MI2's gate, real load, at least 55 deg, checked on a known loop); bench vcms_kick, row vcms_residue (recovery from a real top-plate kick when t1 opens, at most 10 uV); planted fault vcms_weak_buffer (the first cut's 8-unit tail) | met after a fix in lt_bias (24-unit tail, 12 load replicas a side, W = 128 pair; design failures, "vcm_s buffer stability (FC5)"): vcms_pm 63.0 / 66.3 / 60.5 deg; vcms_residue 0.42 / 4.50 / 0.37 uV (the first cut's buffer: 57.4 uV at ss_cold). The fault vcms_weak_buffer makes vcms_residue read 31.9 uV at ss_cold (faults group of the same run) |
 | FC6 | run64's measurement (transfers between resets, bits, residue instants) was untested | tests/test_run64_measure.py: synthetic waveforms with known counts, bits and residues; six mutants of the measurement, each a slip applied to a copy of run64's source (a sample read at the wrong edge, twice; the bits read a cycle late or before the decision; the first transfer left out of the count; the word read before its valid pulse); runs one transfer short or long; tables garbled, empty, missing, short of a vector or holding a value that is no finite number | met: every mutant gives a wrong answer or an error, every bad table an error, the true measurement the known counts (pytest in the same make test: all passed) |
