@@ -74,15 +74,10 @@ def known_loop_gain(freq, gm, r, c, ro, cl, cg):
     return gm * r / (1 + s * r * c) / (1 + s * ro * (cl + cg))
 
 
-def statements(text):
-    """SPICE statements with their continuation lines joined."""
-    return re.sub(r"\n\+", " ", text).splitlines()
-
-
 def subckt_lines(netlist_text, cell):
     """The statements of subcircuit `cell`, from its .subckt line to its .ends: exactly one
     definition, or an error."""
-    lines = statements(netlist_text)
+    lines = lb.statements(netlist_text)
     starts = [i for i, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{cell}\s", line, re.I)]
     if len(starts) != 1:
         raise lb.BenchError(f"the netlist holds {len(starts)} definitions of {cell}, where one is needed")
@@ -95,7 +90,7 @@ def subckt_lines(netlist_text, cell):
 
 def defines(netlist_text, cell):
     """Whether the netlist defines subcircuit `cell`."""
-    return any(re.match(rf"\s*\.subckt\s+{cell}\s", line, re.I) for line in statements(netlist_text))
+    return any(re.match(rf"\s*\.subckt\s+{cell}\s", line, re.I) for line in lb.statements(netlist_text))
 
 
 def split_copy(netlist_text, cell, port, select, expose=()):

@@ -58,17 +58,22 @@ def level_text(relative):
     return "\n".join(line for line in lines if not re.match(r"\s*\.include\b", line, re.I)) + "\n"
 
 
+def statements(text):
+    """SPICE statements with their continuation lines joined."""
+    return re.sub(r"\n\+", " ", text).splitlines()
+
+
 def ic_holds(netlist, level, top, control):
     """Switches that hold each .ic node of the cells at its value while the node `control` is
     high: ngspice keeps .ic nodes only in a transient's operating point, while an op or ac
-    analysis has .nodeset hints alone, which its gmin stepping drops (design failures, "The
-    operating point lost the reset of C_I"). Each held state is one that the cell's latch keeps
+    analysis has .nodeset hints alone, which its gmin stepping drops (design failures, "Flip-flops
+    of the kit's cells at the operating point"). Each held state is one that the cell's latch keeps
     by itself, so the hold carries no current once it is reached. netlist: the cells' SPICE
     text; level: the SPICE level that instantiates them (letherm_afe) as `top`. A .ic line in
     a cell that the level does not instantiate at its top, or a value that is not a number,
     is an error."""
     cells, current = {}, None
-    for line in netlist.splitlines():
+    for line in statements(netlist):
         match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
         if match:
             current = match.group(1).lower()
@@ -79,7 +84,7 @@ def ic_holds(netlist, level, top, control):
                 raise BenchError(f"a .ic line outside any cell in the netlist: {line.strip()}")
             cells.setdefault(current, []).extend(re.findall(r"v\(([^)\s]+)\)\s*=\s*(\S+)", line, re.I))
     instances = {}
-    for line in level.splitlines():
+    for line in statements(level):
         words = line.split()
         if words and words[0][0] in "xX" and "=" not in words[-1]:
             instances.setdefault(words[-1].lower(), []).append(words[0].lower())

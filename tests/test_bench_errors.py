@@ -3,9 +3,9 @@
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
-from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -101,7 +101,7 @@ def _lb():
 
 def test_ic_holds_every_ic_node_of_the_level():
     lb = _lb()
-    netlist = (".subckt lt_phases VDD VSS clk q\n.nodeset v(n1)=1.8\n.ic v(xff.a_1#)=0 v(xff.a_2#)=0\n.ends\n"
+    netlist = (".subckt lt_phases VDD VSS clk q\n.nodeset v(n1)=1.8\n.ic v(xff.a_1#)=0\n+ v(xff.a_2#)=0\n.ends\n"
                ".subckt lt_comp VDD VSS q\n.ic v(lq)=0\n.ends\n")
     text = lb.ic_holds(netlist, LEVEL, "xafe", "hold_on")
     switches = [line for line in text.splitlines() if line.startswith("shold")]
