@@ -1,0 +1,120 @@
+"""model_cal: the model's calibrated offset over -40 to 85 C, with the logic's sequence.
+
+One extraction (benches/model_extract.py: one ngspice session, this corner and mismatch draw,
+at the corner's supply) gives every parameter of the model (model/converter.py); the model
+then runs N = 1024 cycles a run through the logic's arithmetic (model/calibration.py):
+
+  power-up at each temperature, -40 to 85 C by 5: the calibration run, its half step, the
+      first conversion D1 and the correction C, then two more conversions there;
+  the logic's sequence over a temperature sweep, -40 -> 85 -> -40 C by 5 C, two conversions a
+      step, from one power-up at -40 C: a conversion whose CODE has moved RECAL_DELTA codes
+      from the CODE after the last calibration, or the RECAL_MAX-th since it, is not published,
+      and a calibration follows at that temperature (second review, case 3).
+
+The calibrated offset of a published conversion is its count refined by the residue, less C,
+against the offset-free count N VBE / VREF of the same part there (codes):
+  cal_offset_codes    the worst over both, every published conversion
+  uncal_offset_codes  the worst refined count against N VBE / VREF with no correction
+  code_err_codes      the worst whole CODE (TRIM 0) against N - N VBE / VREF (quantisation in)
+Every extracted parameter is printed first.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+import lt_bench as lb
+import model_extract as mx
+
+sys.path.insert(0, str(lb.ROOT))
+from model import calibration as cal  # noqa: E402
+from model import converter as mc  # noqa: E402
+
+N = 1024
+CONVERSIONS = 3  # at each power-up temperature: D1 and two more
+SWEEP_CONVERSIONS = 2  # a step of the sweep
+STEP_C = 5
+
+
+def seed(bench):
+    """The noise's seed: signoff's sample seed (0 for nominal devices) and the bench's own number."""
+    return np.random.default_rng([int(os.environ.get("SIGNOFF_SEED", "0") or 0), bench])
+
+
+def offsets(part, result, c16):
+    """Calibrated and uncalibrated offsets (codes) of conversions on every lane."""
+    fine = mc.fine_count(part, result, N)
+    ideal = part.ideal_count(N)
+    return fine - c16 / 16.0 - ideal, fine - ideal
+
+
+def power_up_each(params, supply, rng):
+    temps = np.array(mx.TEMPS, dtype=float)
+    part = mx.part_at(params, supply, temps)
+    c = mc.calibrate(part, N, rng)
+    result, worst_cal, worst_uncal, worst_code = c.first, 0.0, 0.0, 0.0
+    for k in range(CONVERSIONS):
+        if k:
+            result = mc.run(part, N, mc.CONVERSION, result.next_bit, rng)
+        off_cal, off_uncal = offsets(part, result, c.c16)
+        code = mc.codes(result.d, c.c16, 0, N)
+        worst_cal = max(worst_cal, float(np.max(np.abs(off_cal))))
+        worst_uncal = max(worst_uncal, float(np.max(np.abs(off_uncal))))
+        worst_code = max(worst_code, float(np.max(np.abs(code - (N - part.ideal_count(N))))))
+    return worst_cal, worst_uncal, worst_code
+
+
+def sweep_sequence(params, supply, rng):
+    """The logic's sequence over the sweep; returns the worst offsets and the recalibrations."""
+    path = list(range(-40, 86, STEP_C)) + list(range(85 - STEP_C, -41, -STEP_C))
+    parts = {t: mx.part_at(params, supply, [float(t)]) for t in set(path)}
+    part = parts[path[0]]
+    c = mc.calibrate(part, N, rng)
+    c16, last = c.c16, c.first.next_bit
+    code_ref, count, recals = int(mc.codes(c.d1, c16, 0, N)[0]), 1, 0
+    worst_cal, worst_uncal = 0.0, 0.0
+    published = [(part, c.first, c16)]
+    for temp in path:
+        part = parts[temp]
+        for _ in range(SWEEP_CONVERSIONS):
+            result = mc.run(part, N, mc.CONVERSION, last, rng)
+            last, count = result.next_bit, count + 1
+            code = int(mc.codes(result.d, c16, 0, N)[0])
+            if cal.recalibrate(code, code_ref, count):
+                recals += 1
+                c = mc.calibrate(part, N, rng, first_bit=last)
+                c16, last, count = c.c16, c.first.next_bit, 1
+                code_ref = int(mc.codes(c.d1, c16, 0, N)[0])
+                published.append((part, c.first, c16))
+            else:
+                published.append((part, result, c16))
+    for part, result, c16 in published:
+        off_cal, off_uncal = offsets(part, result, c16)
+        worst_cal = max(worst_cal, float(np.max(np.abs(off_cal))))
+        worst_uncal = max(worst_uncal, float(np.max(np.abs(off_uncal))))
+    return worst_cal, worst_uncal, recals, len(published)
+
+
+def main():
+    try:
+        env = lb.settings()
+        supply = round(env["VDD"], 2)
+        params = mx.extract(env, env["DIR"], (supply,))
+        mx.print_parameters(params, supply)
+        rng = seed(1)
+        each_cal, each_uncal, each_code = power_up_each(params, supply, rng)
+        sweep_cal, sweep_uncal, recals, published = sweep_sequence(params, supply, rng)
+    except (lb.BenchError, ValueError) as error:
+        lb.fail("model_cal", str(error))
+    lb.figure("cal_offset_power_up_codes", each_cal)
+    lb.figure("cal_offset_sweep_codes", sweep_cal)
+    lb.figure("recalibrations", recals)
+    lb.figure("sweep_conversions", published)
+    lb.figure("code_err_codes", each_code)
+    lb.figure("uncal_offset_codes", max(each_uncal, sweep_uncal))
+    lb.figure("cal_offset_codes", max(each_cal, sweep_cal))
+
+
+if __name__ == "__main__":
+    main()

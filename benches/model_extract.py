@@ -1,0 +1,339 @@
+"""The model's parameters, extracted in one ngspice session (one corner, one mismatch draw) from
+the front end's blocks: lt_bias, lt_bjt, the extracted integ_core and lt_comp. model_cal and
+model_temp each run this extraction themselves (benches share no results and write no cache).
+
+The deck joins the blocks as letherm_afe does, with the phase generator replaced by ideal enable
+sources: the model needs the blocks' analog parameters, and the phases' own timing has its rows
+(clk_sweep). Two hooks, idle at dc: a series source vstep between lt_bias's vcm and the OTA's +
+input (0 V; it carries the ac probe and the slew step), and a second comparator instance xcq whose
+inn is vcm_s plus a search voltage, for the comparator's offset. Analyses, in order:
+
+  dc temp -40..85 C by 5, at the supplies that the bench asks for (model_temp: 1.80, 1.62, 1.98 V), C_I under reset (phi1, the OTA a follower):
+      VBE = v(vbe1), dVBE = v(vbe2) - v(vbe1); the OTA's offset vg - vcm; vcm_s - vcm.
+  ac at -40, 25 and 85 C (1.80 V), same state: the OTA's gain A(f) = v(vint)/(v(vp) - v(vg)),
+      A0 at 10 Hz and GBW, the frequency where |A| = 1.
+  tran, slew (the corner's temperature): a 0.3 V step up, then down, on the follower's input;
+      SR = the fastest slope of vint, the slower direction.
+  tran, injection (the corner's temperature): four cycles of ideal enables in which no bottom
+      plate moves (C_V on VSS, C_A on vbe1) and only the top plates switch; the transfer
+      equation solved for Q_inj (model.charge_balance, Integrator.injection) over cycles 2 and 3.
+  tran, comparator: a binary search of 12 decisions for the inn - inp that flips xcq's bit.
+The capacitor ratios and the wiring on vg and top come from the extracted netlist (layout/
+parasitics.py's reading), at the corner's capacitor corner (read from signoff's header).
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import lt_bench as lb
+
+sys.path.insert(0, str(lb.ROOT))
+sys.path.insert(0, str(lb.ROOT / "layout"))
+from model import charge_balance as cb  # noqa: E402
+from model import converter  # noqa: E402
+from model.converter import Part  # noqa: E402
+import parasitics  # noqa: E402
+
+TEMPS = list(range(-40, 90, 5))  # -40 .. 85 C by 5
+SUPPLIES = (1.80, 1.62, 1.98)
+AC_TEMPS = (-40, 25, 85)
+# The comparator's offset only moves where the residue lies (architecture, letherm_afe's notes) and
+# the half step's decision: 0.31 mV is 0.4 % of a calibration step ((C_V/C_I) VBE, some 85 mV).
+SEARCH_STEPS = 6
+SEARCH_SPAN = 0.02  # V, the comparator offset searched within +-20 mV (0.63 mV steps, +-0.31 mV)
+PERIOD = 1e-6
+EDGE = 1e-9
+INJ_CYCLES = 4
+
+# Ideal enables, one cycle (CLK high = phi1 first), times in ns: phi1e opens t1 4 ns before phi1
+# ends, t2 closes 10 ns after it (the non-overlap that clk_sweep measures, 8.7 to 9.6 ns), and
+# opens 4 ns before phi2 ends.
+T1_OFF, T2_ON, T2_OFF, T1_ON = 495.0, 509.0, 995.0, 1009.0
+
+DECK = """* Letherm model parameters: blocks of the front end, ideal enables
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+xbias vdd 0 vbp vbn vcm vcm_s lt_bias
+xbjt vdd 0 vbp vbe1 vbe2 lt_bjt
+* vstep: 0 V at dc, the ac probe and the slew step on the OTA's + input
+vstep vp vcm dc 0 ac 1 pulse(0 0 0 1n 1n 1 2)
+xcore vdd 0 vbp vp vcm_s vbe1 vbe2 vint t1 t1b t2 t2b v1 v1b v0 v0b a1 a1b a2 a2b rs rsb integ_core
+* the comparator's offset: a second instance with inn = vcm_s + vcin, clocked by vck
+vcin cin vcm_s dc 0
+vck ck 0 pulse(0 {vdd} 500n 1n 1n 1 2)
+xcq vdd 0 vcm_s cin ck cq lt_comp
+{enables}
+.control
+set wr_singlescale
+set wr_vecnames
+* reltol 1e-5 for the offsets; itl1 and itl2 at ngspice's defaults (signoff's header raises itl1 to
+* 5000 for the flip-flops of lt_phases, which this deck does not hold): a temperature step whose
+* Newton run fails then goes to gmin stepping after 100 iterations, not 5000 (the same VBE to
+* 1e-10 V, a quarter of the time, in build/mx2)
+option reltol=1e-5 itl1=100 itl2=50
+{dc_sweeps}
+{ac_runs}
+option temp={temp}
+* the transients at reltol 1e-4 (signoff's): the offsets come from the op and the sweeps above
+option reltol=1e-4
+alter @vstep[pulse] = [ 0 0.3 20n 1n 1n 80n 1 ]
+tran 0.5n 180n 0 0.5n
+let sr = maximum(deriv(v(vint)))
+echo sr_up_value: $&sr
+let sr = maximum(-1 * deriv(v(vint)))
+echo sr_down_value: $&sr
+alter @vstep[pulse] = [ 0 0 0 1n 1n 1 2 ]
+{inj_alters}
+tran 2n {t_inj} 0 20n
+wrdata {inj_table} v(vint) v(vp) v(t2)
+* the comparator's search: its bounds live in shell variables, since each tran opens a new plot
+set lo = -{span}
+set hi = {span}
+repeat {steps}
+  let mid = ($lo + $hi) / 2
+  set midv = "$&mid"
+  alter vcin dc = $midv
+  tran 2n 600n 0 20n
+  let q = v(cq)[length(v(cq)) - 1]
+  if q > {half}
+    set lo = $midv
+  else
+    set hi = $midv
+  end
+end
+let cmp_os = ($lo + $hi) / 2
+echo cmp_os_value: $&cmp_os
+.endc
+.end
+"""
+
+# The enables' levels while C_I is under reset in phi1: top plates on vcm_s, C_V on vbe1, C_A on vbe1.
+STATIC = {"t1": 1, "t2": 0, "v1": 1, "v0": 0, "a1": 1, "a2": 0, "rs": 1}
+
+
+def enable_sources():
+    """Each enable and its complement: a level from 0 to 1 (a pwl source, l_NAME) times the supply,
+    so that the enables follow vdd in the supply sweeps; the injection run's waveforms replace the
+    static levels through alter (inj_alters)."""
+    lines = []
+    for name, level in STATIC.items():
+        for pin, value in ((name, level), (name + "b", 1 - level)):
+            lines.append(f"vl_{pin} l_{pin} 0 pwl(0 {value})")
+            lines.append(f"b_{pin} {pin} 0 v = v(vdd) * v(l_{pin})")
+    return "\n".join(lines)
+
+
+def injection_waves(cycles=INJ_CYCLES):
+    """pwl points (s, level 0 to 1) of each enable in the injection run: C_I reset in cycle 1's phi1; C_V's
+    bottom on VSS and C_A's on vbe1 throughout, so that no bottom plate moves; t1 and t2 as in
+    every cycle."""
+    ns, vdd = 1e-9, 1.0
+    t1, t2, rs = [(0.0, vdd)], [(0.0, 0.0)], [(0.0, vdd)]
+    for k in range(cycles):
+        base = k * 1000.0
+        t1 += [((base + T1_OFF) * ns, vdd), ((base + T1_OFF + 1) * ns, 0.0),
+               ((base + T1_ON) * ns, 0.0), ((base + T1_ON + 1) * ns, vdd)]
+        t2 += [((base + T2_ON) * ns, 0.0), ((base + T2_ON + 1) * ns, vdd),
+               ((base + T2_OFF) * ns, vdd), ((base + T2_OFF + 1) * ns, 0.0)]
+    rs += [((T1_OFF + 2) * ns, vdd), ((T1_OFF + 3) * ns, 0.0)]  # opens after t1, before t2 closes
+    waves = {"t1": t1, "t2": t2, "rs": rs, "v1": [(0.0, 0.0)], "v0": [(0.0, vdd)], "a1": [(0.0, vdd)], "a2": [(0.0, 0.0)]}
+    out = {}
+    for name, points in waves.items():
+        out[name] = points
+        out[name + "b"] = [(t, vdd - v) for t, v in points]
+    return out
+
+
+def pwl_alters(waves):
+    """alter lines that give each enable source its pwl."""
+    lines = []
+    for name, points in waves.items():
+        flat = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+        lines.append(f"alter @vl_{name}[pwl] = [ {flat} ]")
+    return "\n".join(lines)
+
+
+def dc_sweeps(folder, vdd, supplies):
+    """The temperature sweeps at each supply, then the corner's supply again."""
+    lines = []
+    for vdd in supplies:
+        lines += [f"alter vdd dc={vdd:g}", f"dc temp {TEMPS[0]} {TEMPS[-1]} 5",
+                  f"wrdata {folder / f'dc_{vdd:.2f}.txt'} v(vbe1) v(vbe2) v(xcore.vg) v(vp) v(vcm_s) v(vint)"]
+    lines.append(f"alter vdd dc={vdd:g}")
+    return "\n".join(lines)
+
+
+def ac_runs(folder):
+    lines = []
+    for temp in AC_TEMPS:
+        lines += [f"option temp={temp}", "ac dec 20 10 1e9",
+                  "let again = mag(v(vint)/(v(vp) - v(xcore.vg)))",
+                  f"wrdata {folder / f'ac_{temp}.txt'} again"]
+    return "\n".join(lines)
+
+
+def cap_corner(header):
+    """The capacitor corner (nom, high, low) of signoff's header: its parameters_cap_* include."""
+    found = re.findall(r"parameters_cap_(\w+)\.spice", Path(header).read_text())
+    if len(found) != 1:
+        raise lb.BenchError(f"{header}: {len(found)} capacitor corners in the header where one is expected")
+    return found[0]
+
+
+def capacitors(netlist, corner):
+    """C_V, C_A, C_I (F) with their wiring, and the other capacitance on vg and top (C_p), from the
+    extracted integ_core in signoff's netlist and the kit's unit at the capacitor corner."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt integ_core\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise lb.BenchError(f"{netlist}: no .subckt integ_core in signoff's netlist")
+    caps = {}
+    for line in match.group(0).splitlines():
+        if line[:1].upper() == "C":
+            words = line.split()
+            if len(words) != 4:
+                raise lb.BenchError(f"{netlist}: a capacitor line that is not 'C a b value': {line!r}")
+            pair = tuple(sorted(words[1:3]))
+            caps[pair] = caps.get(pair, 0.0) + parasitics.number(words[3])
+    if not caps:
+        raise lb.BenchError(f"{netlist}: integ_core has no capacitor lines: is it the extracted netlist (parasitics = \"c\")?")
+    c = lambda a, b: caps.get(tuple(sorted((a, b))), 0.0)
+    cu = parasitics.kit_cu(corner)
+    c_v = 2 * cu + c("cvb", "top") + c("cvb", "vg")
+    c_a = 22 * cu + c("cab", "top") + c("cab", "vg")
+    c_i = 16 * cu + c("vg", "vint") + c("top", "vint")
+    counted = {tuple(sorted(p)) for p in (("cvb", "top"), ("cvb", "vg"), ("cab", "top"), ("cab", "vg"), ("vg", "vint"), ("top", "vint"))}
+    c_p = sum(v for pair, v in caps.items() if pair not in counted and ({"vg", "top"} & set(pair)) and pair != ("top", "vg"))
+    return dict(cu=cu, c_v=c_v, c_a=c_a, c_i=c_i, c_p=c_p)
+
+
+def gbw(freq, gain):
+    """A0 (at the first point) and the frequency where |A| falls through 1 (log interpolation)."""
+    below = np.nonzero(gain < 1.0)[0]
+    if not len(below) or below[0] == 0:
+        raise lb.BenchError(f"the OTA's gain does not fall through 1 between {freq[0]:g} and {freq[-1]:g} Hz")
+    i = below[0]
+    f0, f1, g0, g1 = np.log(freq[i - 1]), np.log(freq[i]), np.log(gain[i - 1]), np.log(gain[i])
+    return float(gain[0]), float(np.exp(f0 + (0 - g0) * (f1 - f0) / (g1 - g0)))
+
+
+def injection(table, integ, vdd, cycles=INJ_CYCLES):
+    """Q_inj (in the integrator's capacitance unit times V) of the held transfers 2 .. cycles - 1,
+    each from x = vint - vp 1 ns before t2 closes and 1 ns before it closes again."""
+    t = table["time"]
+    rises = lb.crossings(t, table["v(t2)"], vdd / 2)
+    if len(rises) < cycles:
+        raise lb.BenchError(f"injection run: {len(rises)} t2 pulses where {cycles} are due")
+    x = lb.at(t, table["v(vint)"] - table["v(vp)"], rises - 1e-9)
+    x = np.append(x, lb.at(t, table["v(vint)"] - table["v(vp)"], t[-1]))
+    return [integ.injection(x[k], x[k + 1]) for k in range(1, cycles - 1)]
+
+
+def extract(env, folder, supplies):
+    """Run the session and return every parameter; each is printed by the bench that asked.
+    supplies: the supplies of the temperature sweeps; the corner's own must be one of them."""
+    folder = Path(folder)
+    vdd = env["VDD"]
+    if not any(abs(s - vdd) < 1e-6 for s in supplies):
+        raise lb.BenchError(f"the corner's supply {vdd} V is not among the sweeps' {supplies}")
+    temp = float(lb.os.environ.get("SIGNOFF_TEMP", "25"))
+    deck = folder / "model_params.sp"
+    deck.write_text(DECK.format(
+        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd, enables=enable_sources(),
+        dc_sweeps=dc_sweeps(folder, vdd, supplies), ac_runs=ac_runs(folder), temp=f"{temp:g}",
+        inj_alters=pwl_alters(injection_waves()), t_inj=f"{INJ_CYCLES * PERIOD:g}",
+        inj_table=folder / "inj.txt", span=SEARCH_SPAN, steps=SEARCH_STEPS, half=vdd / 2))
+    log = lb.ngspice(deck, folder / "model_params.log")
+    values = lb.read_values(log, ["sr_up", "sr_down", "cmp_os"])
+    out = {"temps": np.array(TEMPS, float)}
+    for supply in supplies:
+        table = lb.read_table(folder / f"dc_{supply:.2f}.txt", ["v(vbe1)", "v(vbe2)", "v(xcore.vg)", "v(vp)", "v(vcm_s)"])
+        if "temp-sweep" not in table or not np.allclose(table["temp-sweep"], TEMPS):
+            raise lb.BenchError(f"dc_{supply:.2f}.txt: its temperatures are not {TEMPS[0]} to {TEMPS[-1]} C by 5")
+        out[supply] = dict(vbe=table["v(vbe1)"], dvbe=table["v(vbe2)"] - table["v(vbe1)"],
+                           v_os=table["v(xcore.vg)"] - table["v(vp)"], vcms=table["v(vcm_s)"] - table["v(vp)"])
+    a0, f_u = [], []
+    for t_ac in AC_TEMPS:
+        table = lb.read_table(folder / f"ac_{t_ac}.txt", ["frequency", "again"])
+        a, f = gbw(table["frequency"], table["again"])
+        a0.append(a)
+        f_u.append(f)
+    out["a0"], out["gbw"] = np.array(a0), np.array(f_u)
+    out["sr"] = min(values["sr_up"], values["sr_down"])
+    out["cmp_os"] = values["cmp_os"]
+    if abs(out["cmp_os"]) > SEARCH_SPAN * (1 - 2.0 ** -SEARCH_STEPS):
+        raise lb.BenchError(f"the comparator's offset search ended at its limit ({out['cmp_os']*1e3:.2f} mV): the offset lies outside +-{SEARCH_SPAN*1e3:g} mV")
+    caps = capacitors(env["SIGNOFF_NETLIST"], cap_corner(env["SIGNOFF_HEADER"]))
+    out["caps"] = caps
+    # Q_inj at the corner's temperature and supply, in unit capacitors times V: the offsets of
+    # that state come from that supply's sweep at that temperature.
+    i = int(np.argmin(np.abs(np.array(TEMPS) - temp)))
+    supply = min(supplies, key=lambda s: abs(s - vdd))
+    unit = caps["cu"]
+    bare = cb.Integrator(c_v=caps["c_v"] / unit, c_a=caps["c_a"] / unit, c_i=caps["c_i"] / unit, c_p=caps["c_p"] / unit,
+                         a0=float(np.interp(temp, AC_TEMPS, out["a0"])), v_os=float(out[supply]["v_os"][i]),
+                         vcm_s_err=float(out[supply]["vcms"][i]))
+    q = injection(lb.read_table(folder / "inj.txt", ["time", "v(vint)", "v(vp)", "v(t2)"]), bare, vdd)
+    out["q_inj"] = float(np.mean(q))  # unit capacitors times V
+    out["q_inj_spread"] = float(np.std(q))
+    return out
+
+
+def quadratic(temps_known, values, temps):
+    """A parameter extracted at three temperatures, at others: the parabola through the three."""
+    return np.polyval(np.polyfit(temps_known, values, 2), temps)
+
+
+def part_at(params, supply, temps):
+    """The model's Part at the given temperatures (one lane each) and supply, from one extraction:
+    VBE, dVBE and the offsets interpolated on the 5 C sweep, A0 and GBW on the parabola through
+    -40, 25 and 85 C; the slew rate, the comparator's offset and Q_inj as extracted (at the
+    corner's temperature)."""
+    if supply not in params:
+        raise lb.BenchError(f"no temperature sweep at {supply} V in this extraction")
+    temps = np.atleast_1d(np.asarray(temps, dtype=float))
+    known = params["temps"]
+    if temps.min() < known[0] or temps.max() > known[-1]:
+        raise lb.BenchError(f"temperatures {temps.min()} to {temps.max()} C lie outside the sweep's {known[0]} to {known[-1]} C")
+    sweep = params[supply]
+    caps = params["caps"]
+    cu = caps["cu"]
+    return Part(vbe=np.interp(temps, known, sweep["vbe"]), dvbe=np.interp(temps, known, sweep["dvbe"]),
+                v_os=np.interp(temps, known, sweep["v_os"]), vcms=np.interp(temps, known, sweep["vcms"]),
+                cmp_os=params["cmp_os"], a0=quadratic(AC_TEMPS, params["a0"], temps),
+                gbw=quadratic(AC_TEMPS, params["gbw"], temps), sr=params["sr"], q_inj=params["q_inj"],
+                c_v=caps["c_v"] / cu, c_a=caps["c_a"] / cu, c_i=caps["c_i"] / cu, c_p=caps["c_p"] / cu, cu=cu,
+                temp_c=temps)
+
+
+def print_parameters(params, supply):
+    """Every extracted parameter, as figures (the bench's log of what the model took)."""
+    sweep = params[supply]
+    for temp in (-40, 25, 85):
+        i = int(np.argmin(np.abs(params["temps"] - temp)))
+        tag = f"m{-temp}" if temp < 0 else f"{temp}"
+        lb.figure(f"vbe_{tag}c_mv", sweep["vbe"][i] * 1e3)
+        lb.figure(f"dvbe_{tag}c_mv", sweep["dvbe"][i] * 1e3)
+        lb.figure(f"ota_os_{tag}c_mv", sweep["v_os"][i] * 1e3)
+        lb.figure(f"vcms_os_{tag}c_mv", sweep["vcms"][i] * 1e3)
+    for temp, a0, f_u in zip(AC_TEMPS, params["a0"], params["gbw"]):
+        tag = f"m{-temp}" if temp < 0 else f"{temp}"
+        lb.figure(f"a0_{tag}c_db", 20 * np.log10(a0))
+        lb.figure(f"gbw_{tag}c_mhz", f_u / 1e6)
+    caps = params["caps"]
+    lb.figure("sr_v_per_us", params["sr"] / 1e6)
+    lb.figure("cmp_os_mv", params["cmp_os"] * 1e3)
+    lb.figure("q_inj_cv_mv", params["q_inj"] / (caps["c_v"] / caps["cu"]) * 1e3)
+    lb.figure("q_inj_spread_cv_mv", params["q_inj_spread"] / (caps["c_v"] / caps["cu"]) * 1e3)
+    lb.figure("c_a_over_c_v", caps["c_a"] / caps["c_v"])
+    lb.figure("c_i_over_c_v", caps["c_i"] / caps["c_v"])
+    lb.figure("c_v_ff", caps["c_v"] * 1e15)
+    lb.figure("c_p_ff", caps["c_p"] * 1e15)
+    part = part_at(params, supply, [25.0])
+    lb.figure("beta", part.beta)
+    lb.figure("tau_ns", float(part.tau[0]) * 1e9)
+    lb.figure("ktc_uv", float(converter.ktc_sigma(part)[0]) * 1e6)
