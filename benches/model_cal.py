@@ -59,9 +59,9 @@ def power_up_each(params, supply, rng):
             result = mc.run(part, N, mc.CONVERSION, result.next_bit, rng)
         off_cal, off_uncal = offsets(part, result, c.c16)
         code = mc.codes(result.d, c.c16, 0, N)
-        worst_cal = max(worst_cal, float(np.max(np.abs(off_cal))))
-        worst_uncal = max(worst_uncal, float(np.max(np.abs(off_uncal))))
-        worst_code = max(worst_code, float(np.max(np.abs(code - (N - part.ideal_count(N))))))
+        worst_cal = mx.worst(worst_cal, off_cal)
+        worst_uncal = mx.worst(worst_uncal, off_uncal)
+        worst_code = mx.worst(worst_code, code - (N - part.ideal_count(N)))
     return worst_cal, worst_uncal, worst_code
 
 
@@ -91,8 +91,8 @@ def sweep_sequence(params, supply, rng):
                 published.append((part, result, c16))
     for part, result, c16 in published:
         off_cal, off_uncal = offsets(part, result, c16)
-        worst_cal = max(worst_cal, float(np.max(np.abs(off_cal))))
-        worst_uncal = max(worst_uncal, float(np.max(np.abs(off_uncal))))
+        worst_cal = mx.worst(worst_cal, off_cal)
+        worst_uncal = mx.worst(worst_uncal, off_uncal)
     return worst_cal, worst_uncal, recals, len(published)
 
 
@@ -112,8 +112,8 @@ def main():
     lb.figure("recalibrations", recals)
     lb.figure("sweep_conversions", published)
     lb.figure("code_err_codes", each_code)
-    lb.figure("uncal_offset_codes", max(each_uncal, sweep_uncal))
-    lb.figure("cal_offset_codes", max(each_cal, sweep_cal))
+    lb.figure("uncal_offset_codes", mx.worst(each_uncal, sweep_uncal))
+    lb.figure("cal_offset_codes", mx.worst(each_cal, sweep_cal))
 
 
 if __name__ == "__main__":

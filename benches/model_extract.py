@@ -283,6 +283,18 @@ def extract(env, folder, supplies):
     return out
 
 
+def worst(*groups):
+    """The largest magnitude over every value of every group (a figure with a sign is printed as
+    its worst magnitude); an empty group or a value that is not finite is an error."""
+    values = [np.atleast_1d(np.asarray(g, dtype=float)) for g in groups]
+    if not values or any(v.size == 0 for v in values):
+        raise lb.BenchError("worst: nothing to judge")
+    flat = np.concatenate(values)
+    if not np.all(np.isfinite(flat)):
+        raise lb.BenchError("worst: a value that is not a finite number")
+    return float(np.max(np.abs(flat)))
+
+
 def quadratic(temps_known, values, temps):
     """A parameter extracted at three temperatures, at others: the parabola through the three."""
     return np.polyval(np.polyfit(temps_known, values, 2), temps)

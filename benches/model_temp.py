@@ -67,10 +67,9 @@ def main():
     lb.figure("trim_codes", value)
     lb.figure("code_25c_untrimmed", raw)
     for supply, err in errors.items():
-        lb.figure(f"err_{supply * 100:.0f}cv_c", float(np.max(np.abs(err))))
-    everything = np.concatenate(list(errors.values()))
-    lb.figure("err_mean_c", float(np.mean(everything)))
-    lb.figure("err_c", float(np.max(np.abs(everything))))
+        lb.figure(f"err_{supply * 100:.0f}cv_c", mx.worst(err))
+    lb.figure("err_mean_c", float(np.mean(np.concatenate(list(errors.values())))))
+    lb.figure("err_c", mx.worst(*errors.values()))
 
 
 if __name__ == "__main__":
