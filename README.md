@@ -55,7 +55,7 @@ R and C low).
 | model_cal | model_cal.cal_offset_codes | ≤ 1 code | — | — | — | pending: not built |
 | temp_error | model_temp.err_c | ≤ 3 C | — | — | — | pending: not built |
 | idd | idd.idd_ua | ≤ 220 uA (tt) | 120.8 | — | — | met |
-| noise_resolution (stretch) | noise.res_c | ≤ 0.1 C | — | — | — | not built |
+| noise_resolution (stretch) | noise.res_c, an estimate | ≤ 0.1 C | 0.0230 | 0.0184 | 0.0265 | met in `signoff sim ... noise` at commit c1b2ea2 (after the .ci/run above; datasheet, "Thermal-noise resolution") |
 | logic_tb (project's own) | logic_tb.failures | 0 | 0 | — | — | met |
 | supply_shift (project's own) | supply.shift_c, worst of -40/25/85 C and 4 samples | ≤ 0.3 C | 0.125 | 0.211 | 0.127 | met |
 | conv_count_samples (project's own) | conv64.count_err, 4 samples at tt | ≤ 1 | 0 | — | — | met |

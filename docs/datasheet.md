@@ -59,6 +59,7 @@ test_conv in; cal, rst_int, d[10:0], dc[10:0], d_valid, dc_valid, hb out.
 | 64-cycle calibration: offset on C_V, 4 mismatch samples | -13.0 to 26.8 mV | -14.7 to 26.8 mV | -12.0 to 26.2 mV | |
 | 64-cycle calibration: offset against the model's prediction, worst sample | 0.291 mV | 0.330 mV | 0.331 mV | ≤ 0.5 mV |
 | Terms the model takes from each session (nominal): A0; Q_inj/C_V | 77.8 dB; −0.005 mV | 85.5 dB; −0.093 mV | 76.5 dB; +0.121 mV | |
+| Thermal-noise resolution of one conversion, an estimate (noise bench, commit c1b2ea2; section below) | 0.0230 C | 0.0184 C | 0.0265 C | ≤ 0.1 C (stretch) |
 
 The Q1 current and the unit current at ss_cold and ff_hot are read at the corner's
 own temperature (-40 and 85 C; tt at 25 C). Over 1.62 to 1.98 V the unit bias current moves 0.4
@@ -74,6 +75,54 @@ at tt over the supply bench's 4 samples, up to 1.5 codes (second review, case 3;
 
 The logic is not on transistors in these benches and its power is not in the
 supply current above; its flow on sky130hd is not built yet.
+
+## Thermal-noise resolution (stretch row noise_resolution)
+
+An estimate, from `.noise` of the front end (bench `noise`, `benches/noise.py`, whose
+header states the equations): lt_bias, lt_bjt and the extracted integ_core at the corner,
+the switches held in each of the four conversion configurations (phi1 and phi2, bs = 1
+and bs = 0), the top node's charge read through a 0 V source in series with t1 or t2 on a
+copy of integ_core; each sample's charge over C_V, summed over the 1024 cycles of one
+conversion with the bit sequence's own kernel, so that white noise adds as independent
+samples, slow noise coherently, and noise common to phi1 and phi2 (the quiet vcm, the
+bias line) cancels; then σ_D = σ_E/VREF and σ_T = σ_D/|dD/dT|, with dD/dT from VBE and
+ΔVBE at the corner ± 2.5 K. Thermal and shot noise of every device; flicker left out of
+the figure (printed beside). The figures below are from `signoff sim
+signoff/letherm.toml noise --corner tt --out build/noise_sim` and `--corner
+ss_cold,ff_hot --out build/noise_sim_x` at commit c1b2ea2 (extracted core), not yet
+from a whole `signoff run`.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| rms temperature noise of one conversion, thermal (res_c) | 0.0230 C | 0.0184 C | 0.0265 C | ≤ 0.1 C (stretch) |
+| rms count noise σ_D | 0.035 | 0.028 | 0.041 | |
+| count slope dD/dT | −1.526 /K | −1.519 /K | −1.544 /K | |
+| σ_E over one conversion (volts on C_V) | 44.8 mV | 35.2 mV | 52.7 mV | |
+| of it: lt_bjt and lt_bias / integ_core (switches, OTA) | 27.3 / 35.5 mV | 21.3 / 28.1 mV | 33.3 / 40.9 mV | |
+| one sample, phi1 / phi2 (bs = 1; bs = 0), against kT/(C_V + C_A) | 0.90 / 1.07 (0.92 / 1.36) mV; 0.68 mV | 0.73 / 0.87 (0.74 / 1.04) mV; 0.56 mV | 1.08 / 1.26 (1.10 / 1.61) mV; 0.81 mV | |
+| res_c with every sample independent | 0.0252 C | 0.0205 C | 0.0289 C | |
+| res_c with no cancellation between phi1 and phi2 (no sign assumption) | 0.0510 C | 0.0471 C | 0.0533 C | |
+| res_c with flicker added (1/f held flat below 1 Hz) | 0.098 C | 0.103 C | 0.093 C | not judged |
+| largest poly-resistor shares of σ_E: OTA's R_z; R_c; each of the vcm_s buffer's RB1, RB2 | 8.0; 4.7; 4.7 mV | 6.1; 3.5; 3.6 mV | 9.0; 5.8; 5.8 mV | |
+
+Every poly resistor of lt_bias, lt_bjt and integ_core makes noise in these runs: each
+has a nonzero share, and a replica of R_c shows 1.000 × 4kTR at its terminal at every
+corner; a known RC read through the same sense gives sqrt(kT C) within 0.07 %. The
+estimate takes each noise generator's charge in phi1 and phi2 as of one sign at low
+frequency; a 1 kHz drive into vcm or vbp checks it in the same session (the two phases'
+charges agree within 0.6 % for vcm and 1.8 % for vbp, so vcm's slow noise cancels);
+without it (phases adding) the figure is the "no cancellation" row, still under 0.1 C.
+
+Flicker noise is not the row's figure, but it is as large as the limit: with each
+generator's 1/f held flat below 1 Hz, a conversion reads 0.093 to 0.103 C rms, mostly
+from the OTA's NMOS mirror (nfet_01v8, W = 12, L = 2), whose low-frequency noise the top
+plates see 12 times like its offset, and from Q1. Calibration removes the static part
+only. Chopping or correlated double sampling in the integrator, or a larger mirror, are
+where it would go down.
+
+![noise: one sample's charge noise per configuration at tt; res_c and the bench's other readings per corner](noise.png)
+
+Made by `python3 docs/noise_plots.py build/noise_sim build/noise_sim_x` from the runs above.
 
 ## Drawn integrator core
 
