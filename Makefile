@@ -2,6 +2,7 @@
 # make netlists     xschem leaves -> build/xschem/letherm_leaves.spice
 # make sim B=dvbe C=tt   one bench at one corner through signoff (while designing)
 # make test         pytest, the logic bench, the drawn core's sign-off, then the whole signoff run (the README's test command)
+# make flow         letherm_ctrl through OpenROAD-flow-scripts on sky130hd -> build/flow (mk/flow.mk; bench logic_flow)
 SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/letherm.toml

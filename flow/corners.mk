@@ -1,0 +1,12 @@
+# The corners of letherm_ctrl's flow and bench: the kit's sky130_fd_sc_hd
+# Liberty, at the ends of the specification's range (1.62 to 1.98 V,
+# -40 to 85 C).
+#   slow: ss, 1.60 V (the kit's nearest view at or below 1.62 V), -40 C
+#   fast: ff, 1.95 V (the kit's nearest to 1.98 V; the 5 % early derate
+#         covers the last 30 mV), -40 C
+#   typical: tt, 1.80 V, 25 C (power)
+# Read by flow/config.mk (ORFS) and by benches/logic_flow.py, which parses
+# these three lines; keep them as NAME := path.
+LETHERM_SLOW_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+LETHERM_FAST_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+LETHERM_TYP_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
