@@ -73,7 +73,8 @@ at tt over the supply bench's 4 samples, up to 1.5 codes (second review, case 3;
 `signoff sim supply --at temp=...` run recorded in the review table).
 
 The logic is not on transistors in these benches and its power is not in the
-supply current above; its flow on sky130hd is not built yet.
+supply current above; its power from the flow on sky130hd (6.36 uW at 1 MHz, tt,
+about 3.5 uA from 1.80 V) is in "Logic on sky130hd" below.
 
 ## Drawn integrator core
 
@@ -166,3 +167,29 @@ lt_phases' mean current at tt, with its own supply in the whole front end (switc
 comparator's clock included), over 16 us of runs: 4.98 uA with the clock through 1 kΩ with 20 ns
 edges, 5.71 uA through 5 kΩ with 100 ns edges (the Schmitt input's crowbar current); budget 15 uA.
 A hand ngspice deck at commit 0452ee6 (not a row; ss_cold and ff_hot not run).
+
+## Logic on sky130hd (letherm_ctrl)
+
+`letherm_ctrl` (N = 1024, WAIT = 64) through OpenROAD-flow-scripts on sky130hd at 1 MHz
+(`make flow`: flow/config.mk, flow/constraint.sdc), repaired at the slow and the fast corner.
+Figures from `signoff sim signoff/letherm.toml logic_flow --out build/flow_sim` at commit 91b50d7.
+Slacks are the routed design's with the flow's extraction and 5 % derates early and late, one
+corner's Liberty a session. The ports: inputs change on CLK's rise and are sampled on its fall;
+outputs change on the fall and are captured on the next rise, with 200 ns (20 % of the period)
+outside at most, 20 fF of load, and a clock edge of 0.5 ns at the pin (the pad's 20 ns edge needs a
+Schmitt buffer ahead of the block, as lt_phases has).
+
+| Figure | Value |
+|---|---|
+| Setup / hold slack, ss 1.60 V -40 C | 294.111 / 0.153 ns |
+| Setup / hold slack, ff 1.95 V -40 C | 298.151 / 0.104 ns |
+| DRC (router, KLayout back-end deck, Magic's full sky130A deck) | 0 / 0 / 0 |
+| Antenna violations (check_antennas) | 0 nets |
+| Cells (fill, taps and decaps aside) | 337 |
+| Cell area / die | 3980 um² / 9177 um² (95.8 × 95.8 um) |
+| Power at 1 MHz, tt 1.80 V 25 C | 6.36 uW (activities propagated from bs at one transition a cycle: an estimate) |
+
+![letherm_ctrl routed on sky130hd](letherm_ctrl_layout.png)
+
+The layout: the flow's own picture of the routed block (final_routing) of that run, scaled to 500 px.
+

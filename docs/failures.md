@@ -242,3 +242,7 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   state is one that its latch keeps by itself. The failing draw then read vint = vg = 0.618037 V
   and A0 = 8764 (78.9 dB) through the same gmin stepping; the nominal ss_cold deck read
   vint = vg = 0.606477 V with and without the holds.
+
+## The logic's flow: letherm_ctrl on sky130hd (OpenROAD-flow-scripts)
+
+- **Magic's full deck found 60 licon.8a errors in the final GDS** ("poly overlap of poly contact < 0.08um in one direction"), while the detailed router's DRC and the flow's KLayout deck (back-end and off-grid rules only) found none. Cause: the flow streams the cells' layout from the platform's own copy of the sky130_fd_sc_hd GDS, in which sky130_fd_sc_hd__clkdlybuf4s15_1 (30 of them here, as hold buffers) has two such errors each; the same cell in the kit's GDS ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds) has none under the same deck. Fix: GDS_FILES is the kit's GDS (flow/config.mk), and Magic's full deck on the final GDS is part of `make flow` and of the figure drc_violations. Runs: Magic by hand on the first flow's GDS (60, all in that cell; each cell of the kit's GDS alone: 0); a copy of the project with the platform's GDS put back, `python3 benches/logic_flow.py` in build/plant_gds: drc_magic_violations = 60, drc_route_violations = 0, drc_klayout_violations = 0; with the fix, 0 (signoff sim logic_flow, build/flow_sim, commit 91b50d7).

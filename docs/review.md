@@ -65,6 +65,21 @@ for the 64-cycle runs' (their injection run and time step changed since; 0.02 mV
 The model still takes the drawn ratios 2 : 22 : 16; the extracted ratios go to the model with the
 calibration arithmetic (a later issue).
 
+### The logic's flow (letherm_ctrl on sky130hd)
+
+The project's rows on bench logic_flow (`benches/logic_flow.py`: `make flow`, then the routed
+design timed one corner's Liberty a session, with the flow's extraction and 5 % derates early and
+late). Run: `signoff sim signoff/letherm.toml logic_flow --out build/flow_sim` at commit 91b50d7,
+about 2 minutes on 2 threads (B4: that much more CI time).
+
+| Item | Figure | Status |
+|---|---|---|
+| flow_setup_slow, flow_hold_slow (ss, 1.60 V, -40 C) | 294.111 / 0.153 ns | met (at least 0) |
+| flow_setup_fast, flow_hold_fast (ff, 1.95 V, -40 C) | 298.151 / 0.104 ns | met (at least 0) |
+| flow_drc: router, KLayout deck (back end, off-grid), Magic's full deck | 0 + 0 + 0 | met; Magic's deck caught 60 licon.8a from the platform's cell GDS, in a copy of the project with it put back (design failures, "The logic's flow") |
+| flow_antenna (check_antennas, nets) | 0 | met |
+| Cells, cell area, die, power at 1 MHz (tt, activities propagated from bs at one transition a cycle) | 337, 3980 um², 9177 um², 6.36 uW | printed, no row |
+
 ### Crossings of the ranges (outside CI)
 
 `make crossings` runs each block's shortest bench once, nominal devices, at ss at −40 C and 1.98 V
