@@ -8,7 +8,8 @@ sources: the model needs the blocks' analog parameters, and the phases' own timi
 input (0 V; it carries the ac probe and the slew step), and a second comparator instance xcq whose
 inn is vcm_s plus a search voltage, for the comparator's offset. Analyses, in order:
 
-  dc temp -40..85 C by 5, at the supplies that the bench asks for (model_temp: 1.80, 1.62, 1.98 V), C_I under reset (phi1, the OTA a follower):
+  op at each temperature, -40..85 C by 5, at the supplies that the bench asks for (model_temp:
+      1.80, 1.62, 1.98 V), C_I under reset (phi1, the OTA a follower):
       VBE = v(vbe1), dVBE = v(vbe2) - v(vbe1); the OTA's offset vg - vcm; vcm_s - vcm.
   ac at -40, 25 and 85 C (1.80 V), same state: the OTA's gain A(f) = v(vint)/(v(vp) - v(vg)),
       A0 at 10 Hz and GBW, the frequency where |A| = 1.
@@ -65,7 +66,10 @@ xcore vdd 0 vbp vp vcm_s vbe1 vbe2 vint t1 t1b t2 t2b v1 v1b v0 v0b a1 a1b a2 a2
 * the comparator's offset: a second instance with inn = vcm_s + vcin, clocked by vck
 vcin cin vcm_s dc 0
 vck ck 0 pulse(0 {vdd} 500n 1n 1n 1 2)
-xcq vdd 0 vcm_s cin ck cq lt_comp
+* its own supply, off until the search: its latch made every temperature's operating point slower
+* to find (27 s against 12 s for 78 points, build/mx3)
+vddc vddc 0 dc 0
+xcq vddc 0 vcm_s cin ck cq lt_comp
 {enables}
 .control
 set wr_singlescale
@@ -91,6 +95,7 @@ alter @vstep[pulse] = [ 0 0 0 1n 1n 1 2 ]
 tran 2n {t_inj} 0 20n
 wrdata {inj_table} v(vint) v(vp) v(t2)
 * the comparator's search: its bounds live in shell variables, since each tran opens a new plot
+alter vddc dc={vdd}
 set lo = -{span}
 set hi = {span}
 repeat {steps}
@@ -157,14 +162,55 @@ def pwl_alters(waves):
     return "\n".join(lines)
 
 
-def dc_sweeps(folder, vdd, supplies):
-    """The temperature sweeps at each supply, then the corner's supply again."""
+SWEEP_NAMES = ("vbe", "dvbe", "v_os", "vcms")
+
+
+def dc_sweeps(vdd, supplies):
+    """An operating point at each temperature and supply (option temp, then op), echoed as
+    'sweep_value: supply temp VBE dVBE v_os vcms', the differences formed in ngspice at full
+    precision; then the corner's supply again. Not 'dc temp': its sweeps gave dVBE that jumps
+    between neighbouring temperatures and, from a second sweep on, dVBE at 25 C's value at -40 C
+    (build/mx3, ss_cold sample 2), where an op at each temperature agrees with a deck at that
+    .temp to the last digit."""
     lines = []
-    for vdd in supplies:
-        lines += [f"alter vdd dc={vdd:g}", f"dc temp {TEMPS[0]} {TEMPS[-1]} 5",
-                  f"wrdata {folder / f'dc_{vdd:.2f}.txt'} v(vbe1) v(vbe2) v(xcore.vg) v(vp) v(vcm_s) v(vint)"]
+    for supply in supplies:
+        lines.append(f"alter vdd dc={supply:g}")
+        for temp in TEMPS:
+            lines += [f"option temp={temp}", "op",
+                      "let sw1 = v(vbe1)", "let sw2 = v(vbe2) - v(vbe1)", "let sw3 = v(xcore.vg) - v(vp)",
+                      "let sw4 = v(vcm_s) - v(vp)",
+                      f"echo sweep_value: {supply:.2f} {temp} $&sw1 $&sw2 $&sw3 $&sw4"]
     lines.append(f"alter vdd dc={vdd:g}")
     return "\n".join(lines)
+
+
+def read_sweeps(log, supplies):
+    """{supply: {name: array over TEMPS}} from the 'sweep_value:' lines; a point missing, twice or
+    unreadable is an error."""
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("sweep_value:"):
+            words = line.split()[1:]
+            try:
+                supply, temp, *values = (float(w) for w in words)
+            except ValueError:
+                raise lb.BenchError(f"an unreadable sweep line: {line!r}") from None
+            if len(values) != len(SWEEP_NAMES):
+                raise lb.BenchError(f"a sweep line without its {len(SWEEP_NAMES)} values: {line!r}")
+            key = (round(supply, 2), round(temp))
+            if key in found:
+                raise lb.BenchError(f"the sweep point {key} appears twice in the log")
+            found[key] = values
+    out = {}
+    for supply in supplies:
+        rows = []
+        for temp in TEMPS:
+            if (round(supply, 2), temp) not in found:
+                raise lb.BenchError(f"the log lacks the operating point at {supply:.2f} V and {temp} C")
+            rows.append(found[(round(supply, 2), temp)])
+        rows = np.array(rows)
+        out[round(supply, 2)] = {name: rows[:, i] for i, name in enumerate(SWEEP_NAMES)}
+    return out
 
 
 def ac_runs(folder):
@@ -244,18 +290,13 @@ def extract(env, folder, supplies):
     deck = folder / "model_params.sp"
     deck.write_text(DECK.format(
         header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd, enables=enable_sources(),
-        dc_sweeps=dc_sweeps(folder, vdd, supplies), ac_runs=ac_runs(folder), temp=f"{temp:g}",
+        dc_sweeps=dc_sweeps(vdd, supplies), ac_runs=ac_runs(folder), temp=f"{temp:g}",
         inj_alters=pwl_alters(injection_waves()), t_inj=f"{INJ_CYCLES * PERIOD:g}",
         inj_table=folder / "inj.txt", span=SEARCH_SPAN, steps=SEARCH_STEPS, half=vdd / 2))
     log = lb.ngspice(deck, folder / "model_params.log")
     values = lb.read_values(log, ["sr_up", "sr_down", "cmp_os"])
     out = {"temps": np.array(TEMPS, float)}
-    for supply in supplies:
-        table = lb.read_table(folder / f"dc_{supply:.2f}.txt", ["v(vbe1)", "v(vbe2)", "v(xcore.vg)", "v(vp)", "v(vcm_s)"])
-        if "temp-sweep" not in table or not np.allclose(table["temp-sweep"], TEMPS):
-            raise lb.BenchError(f"dc_{supply:.2f}.txt: its temperatures are not {TEMPS[0]} to {TEMPS[-1]} C by 5")
-        out[supply] = dict(vbe=table["v(vbe1)"], dvbe=table["v(vbe2)"] - table["v(vbe1)"],
-                           v_os=table["v(xcore.vg)"] - table["v(vp)"], vcms=table["v(vcm_s)"] - table["v(vp)"])
+    out.update(read_sweeps(log, supplies))
     a0, f_u = [], []
     for t_ac in AC_TEMPS:
         table = lb.read_table(folder / f"ac_{t_ac}.txt", ["frequency", "again"])
@@ -295,15 +336,17 @@ def worst(*groups):
     return float(np.max(np.abs(flat)))
 
 
-def quadratic(temps_known, values, temps):
-    """A parameter extracted at three temperatures, at others: the parabola through the three."""
-    return np.polyval(np.polyfit(temps_known, values, 2), temps)
+def between(temps_known, values, temps):
+    """A parameter extracted at three temperatures, at the others: linear in its logarithm
+    between them. A parabola through the three overshot: A0 at ss_cold sample 2 (114, 80.7 and
+    78.1 dB at -40, 25 and 85 C, in the reset configuration) went below zero near 60 C."""
+    return np.exp(np.interp(temps, temps_known, np.log(values)))
 
 
 def part_at(params, supply, temps):
     """The model's Part at the given temperatures (one lane each) and supply, from one extraction:
-    VBE, dVBE and the offsets interpolated on the 5 C sweep, A0 and GBW on the parabola through
-    -40, 25 and 85 C; the slew rate, the comparator's offset and Q_inj as extracted (at the
+    VBE, dVBE and the offsets interpolated on the 5 C sweep, A0 and GBW between -40, 25 and
+    85 C (between()); the slew rate, the comparator's offset and Q_inj as extracted (at the
     corner's temperature)."""
     if supply not in params:
         raise lb.BenchError(f"no temperature sweep at {supply} V in this extraction")
@@ -316,8 +359,8 @@ def part_at(params, supply, temps):
     cu = caps["cu"]
     return Part(vbe=np.interp(temps, known, sweep["vbe"]), dvbe=np.interp(temps, known, sweep["dvbe"]),
                 v_os=np.interp(temps, known, sweep["v_os"]), vcms=np.interp(temps, known, sweep["vcms"]),
-                cmp_os=params["cmp_os"], a0=quadratic(AC_TEMPS, params["a0"], temps),
-                gbw=quadratic(AC_TEMPS, params["gbw"], temps), sr=params["sr"], q_inj=params["q_inj"],
+                cmp_os=params["cmp_os"], a0=between(AC_TEMPS, params["a0"], temps),
+                gbw=between(AC_TEMPS, params["gbw"], temps), sr=params["sr"], q_inj=params["q_inj"],
                 c_v=caps["c_v"] / cu, c_a=caps["c_a"] / cu, c_i=caps["c_i"] / cu, c_p=caps["c_p"] / cu, cu=cu,
                 temp_c=temps)
 

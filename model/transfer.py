@@ -51,23 +51,23 @@ def fit(temps, vbe, dvbe, alpha, trim_temp=25.0):
 
 
 def main():
-    """python3 -m model.transfer FOLDER: fit A and B on a model_temp run folder's 1.80 V sweep."""
+    """python3 -m model.transfer FOLDER: fit A and B on a model_temp run folder's 1.80 V points
+    (its ngspice log's 'sweep_value: 1.80 T VBE dVBE ...' lines) and its C_A/C_V (command.log)."""
     import re
 
     if len(sys.argv) != 2:
-        raise SystemExit("usage: python3 -m model.transfer FOLDER (a model_temp run folder with dc_1.80.txt and its log)")
+        raise SystemExit("usage: python3 -m model.transfer FOLDER (a model_temp run folder)")
     folder = Path(sys.argv[1])
-    table = folder / "dc_1.80.txt"
-    if not table.is_file():
-        raise SystemExit(f"{table}: missing; run model_temp at tt first")
-    data = np.loadtxt(table, skiprows=1, ndmin=2)
-    log = (folder / "command.log").read_text() if (folder / "command.log").is_file() else ""
-    match = re.search(r"^c_a_over_c_v = ([-+0-9.eE]+)", log, re.M)
-    if not match:
-        raise SystemExit(f"{folder}/command.log: no line 'c_a_over_c_v = number'")
-    temps = data[:, 0]
-    vbe, vbe2 = data[:, 1], data[:, 2]
-    a, b, worst = fit(temps, vbe, vbe2 - vbe, float(match[1]))
+    files = {name: folder / name for name in ("model_params.log", "command.log")}
+    for path in files.values():
+        if not path.is_file():
+            raise SystemExit(f"{path}: missing; run model_temp at tt first")
+    rows = re.findall(r"^sweep_value: 1\.80 (\S+) (\S+) (\S+)", files["model_params.log"].read_text(), re.M)
+    match = re.search(r"^c_a_over_c_v = ([-+0-9.eE]+)", files["command.log"].read_text(), re.M)
+    if len(rows) != 26 or not match:
+        raise SystemExit(f"{folder}: {len(rows)} points at 1.80 V where 26 are due, or no 'c_a_over_c_v = number' line")
+    temps, vbe, dvbe = np.array(rows, dtype=float).T
+    a, b, worst = fit(temps, vbe, dvbe, float(match[1]))
     print(f"A_K = {a:.3f}\nB_C = {b:.4f}\n# curvature error after a trim at 25 C: {worst:.3f} C at worst")
 
 

@@ -213,7 +213,7 @@ def test_part_at_interpolates_the_sweep_and_refuses_outside_it():
     part = mx.part_at(params, 1.8, [27.5, -40.0])
     assert part.vbe[0] == pytest.approx(0.7 - 2e-3 * 2.5)
     assert part.a0[1] == pytest.approx(5000.0)
-    assert part.a0[0] == pytest.approx(6000.0 + 1000.0 * 2.5 / 62.5, rel=0.01)
+    assert part.a0[0] == pytest.approx(6000.0 * (7000.0 / 6000.0) ** (2.5 / 60.0), rel=1e-6)
     assert part.c_a == pytest.approx(22.0)
     with pytest.raises(lb.BenchError, match="outside the sweep"):
         mx.part_at(params, 1.8, [90.0])
@@ -240,3 +240,33 @@ def test_transfer_fit_on_a_straight_line():
     code = N - N * vbe / vref
     assert worst < 0.01
     assert np.allclose(b + a * code / N, temps, atol=0.01)
+
+
+def sweep_log(supplies=(1.80,), temps=None, drop=None, twice=None, garble=None):
+    lines = []
+    for supply in supplies:
+        for temp in (temps or mx.TEMPS):
+            if (supply, temp) == drop:
+                continue
+            line = f"sweep_value: {supply:.2f} {temp} {0.7 - 2e-3 * temp} {0.05 + 2e-4 * temp} 1e-3 -2e-4"
+            if (supply, temp) == garble:
+                line = line.replace("1e-3", "1e-3x")
+            lines.append(line)
+            if (supply, temp) == twice:
+                lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_read_sweeps_known_points_and_bad_logs():
+    got = mx.read_sweeps(sweep_log((1.80, 1.62)), (1.80, 1.62))
+    assert got[1.62]["vbe"][0] == pytest.approx(0.78)
+    assert got[1.80]["dvbe"][-1] == pytest.approx(0.05 + 2e-4 * 85)
+    assert got[1.80]["v_os"][3] == pytest.approx(1e-3) and got[1.80]["vcms"][3] == pytest.approx(-2e-4)
+    with pytest.raises(lb.BenchError, match="lacks the operating point at 1.80 V and 25 C"):
+        mx.read_sweeps(sweep_log(drop=(1.80, 25)), (1.80,))
+    with pytest.raises(lb.BenchError, match="twice"):
+        mx.read_sweeps(sweep_log(twice=(1.80, 25)), (1.80,))
+    with pytest.raises(lb.BenchError, match="unreadable"):
+        mx.read_sweeps(sweep_log(garble=(1.80, 25)), (1.80,))
+    with pytest.raises(lb.BenchError, match="1.98 V"):
+        mx.read_sweeps(sweep_log(), (1.80, 1.98))
