@@ -15,9 +15,9 @@ inn is vcm_s plus a search voltage, for the comparator's offset. Analyses, in or
       A0 at 10 Hz and GBW, the frequency where |A| = 1.
   tran, slew (the corner's temperature): a 0.3 V step up, then down, on the follower's input;
       SR = the fastest slope of vint, the slower direction.
-  tran, injection (the corner's temperature): four cycles of ideal enables in which no bottom
+  tran, injection (the corner's temperature): three cycles of ideal enables in which no bottom
       plate moves (C_V on VSS, C_A on vbe1) and only the top plates switch; the transfer
-      equation solved for Q_inj (model.charge_balance, Integrator.injection) over cycles 2 and 3.
+      equation solved for Q_inj (model.charge_balance, Integrator.injection) over cycles 2 and 3, the last read at the run's end.
   tran, comparator: a binary search of 12 decisions for the inn - inp that flips xcq's bit.
 The capacitor ratios and the wiring on vg and top come from the extracted netlist (layout/
 parasitics.py's reading), at the corner's capacitor corner (read from signoff's header).
@@ -47,7 +47,7 @@ SEARCH_STEPS = 6
 SEARCH_SPAN = 0.02  # V, the comparator offset searched within +-20 mV (0.63 mV steps, +-0.31 mV)
 PERIOD = 1e-6
 EDGE = 1e-9
-INJ_CYCLES = 4
+INJ_CYCLES = 3  # the reset's cycle and two held transfers (15 s of CPU for four cycles, build/model_s2t)
 
 # Ideal enables, one cycle (CLK high = phi1 first), times in ns: phi1e opens t1 4 ns before phi1
 # ends, t2 closes 10 ns after it (the non-overlap that clk_sweep measures, 8.7 to 9.6 ns), and
@@ -268,15 +268,17 @@ def gbw(freq, gain):
 
 
 def injection(table, integ, vdd, cycles=INJ_CYCLES):
-    """Q_inj (in the integrator's capacitance unit times V) of the held transfers 2 .. cycles - 1,
-    each from x = vint - vp 1 ns before t2 closes and 1 ns before it closes again."""
+    """Q_inj (in the integrator's capacitance unit times V) of the held transfers 2 .. cycles,
+    each from x = vint - vp 1 ns before its t2 closes to 1 ns before the next closes (for the
+    last, the run's end, 5 ns after its t2 opened). The first transfer is left out: the OTA is
+    still settling the reset switch's own injection when it starts."""
     t = table["time"]
     rises = lb.crossings(t, table["v(t2)"], vdd / 2)
     if len(rises) < cycles:
         raise lb.BenchError(f"injection run: {len(rises)} t2 pulses where {cycles} are due")
     x = lb.at(t, table["v(vint)"] - table["v(vp)"], rises - 1e-9)
     x = np.append(x, lb.at(t, table["v(vint)"] - table["v(vp)"], t[-1]))
-    return [integ.injection(x[k], x[k + 1]) for k in range(1, cycles - 1)]
+    return [integ.injection(x[k], x[k + 1]) for k in range(1, cycles)]
 
 
 def extract(env, folder, supplies):
