@@ -59,7 +59,7 @@ class Part:
             if not np.all(np.isfinite(value)):
                 raise ValueError(f"{where}: {name} holds a value that is not a finite number")
             setattr(self, name, value)
-        checks = {"vbe": (0.2, 1.2), "dvbe": (0.0, 0.2), "v_os": (-0.1, 0.1), "vcms": (-0.1, 0.1),
+        checks = {"vbe": (0.2, 1.2), "dvbe": (-0.2, 0.2), "v_os": (-0.1, 0.1), "vcms": (-0.1, 0.1),
                   "a0": (10.0, 1e9), "gbw": (1e5, 1e10), "temp_c": (-60.0, 150.0)}
         for name, (low, high) in checks.items():
             value = getattr(self, name)
