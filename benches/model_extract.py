@@ -45,14 +45,16 @@ AC_TEMPS = (-40, 25, 85)
 # the half step's decision: 0.31 mV is 0.4 % of a calibration step ((C_V/C_I) VBE, some 85 mV).
 SEARCH_STEPS = 6
 SEARCH_SPAN = 0.02  # V, the comparator offset searched within +-20 mV (0.63 mV steps, +-0.31 mV)
-PERIOD = 1e-6
-EDGE = 1e-9
+# The injection run's cycle: 0.5 us, half the clock's. The switches' edges and the top node's charge
+# are those of a 1 us cycle; the phases, 236 ns of t2 against 486 ns, still leave 30 taus of the
+# loop (tau 8 ns) after each edge, and the run costs half (build/model_s2t).
+PERIOD = 0.5e-6
 INJ_CYCLES = 3  # the reset's cycle and two held transfers (15 s of CPU for four cycles, build/model_s2t)
 
-# Ideal enables, one cycle (CLK high = phi1 first), times in ns: phi1e opens t1 4 ns before phi1
-# ends, t2 closes 10 ns after it (the non-overlap that clk_sweep measures, 8.7 to 9.6 ns), and
+# Ideal enables, one cycle of the injection run (phi1 first), times in ns: phi1e opens t1 4 ns before
+# phi1 ends, t2 closes 10 ns after it (the non-overlap that clk_sweep measures, 8.7 to 9.6 ns), and
 # opens 4 ns before phi2 ends.
-T1_OFF, T2_ON, T2_OFF, T1_ON = 495.0, 509.0, 995.0, 1009.0
+T1_OFF, T2_ON, T2_OFF, T1_ON = 245.0, 259.0, 495.0, 509.0
 
 DECK = """* Letherm model parameters: blocks of the front end, ideal enables
 .include {header}
@@ -65,7 +67,7 @@ vstep vp vcm dc 0 ac 1 pulse(0 0 0 1n 1n 1 2)
 xcore vdd 0 vbp vp vcm_s vbe1 vbe2 vint t1 t1b t2 t2b v1 v1b v0 v0b a1 a1b a2 a2b rs rsb integ_core
 * the comparator's offset: a second instance with inn = vcm_s + vcin, clocked by vck
 vcin cin vcm_s dc 0
-vck ck 0 pulse(0 {vdd} 500n 1n 1n 1 2)
+vck ck 0 pulse(0 {vdd} 20n 1n 1n 1 2)
 * its own supply, off until the search: its latch made every temperature's operating point slower
 * to find (27 s against 12 s for 78 points, build/mx3)
 vddc vddc 0 dc 0
@@ -75,10 +77,12 @@ xcq vddc 0 vcm_s cin ck cq lt_comp
 set wr_singlescale
 set wr_vecnames
 * reltol 1e-5 for the offsets; itl1 and itl2 at ngspice's defaults (signoff's header raises itl1 to
-* 5000 for the flip-flops of lt_phases, which this deck does not hold): a temperature step whose
-* Newton run fails then goes to gmin stepping after 100 iterations, not 5000 (the same VBE to
-* 1e-10 V, a quarter of the time, in build/mx2)
-option reltol=1e-5 itl1=100 itl2=50
+* 5000 for the flip-flops of lt_phases, which this deck does not hold), and noopiter: an operating
+* point of this deck from ngspice's zero start fails Newton's first run and is found by gmin
+* stepping, so the Newton run is skipped (the same VBE to 1e-10 V in a quarter of the time with
+* itl1 = 100 against 5000, build/mx2; the same figures in two thirds of that with noopiter,
+* build/model_t1)
+option reltol=1e-5 itl1=100 itl2=50 noopiter
 {dc_sweeps}
 {ac_runs}
 option temp={temp}
@@ -102,7 +106,7 @@ repeat {steps}
   let mid = ($lo + $hi) / 2
   set midv = "$&mid"
   alter vcin dc = $midv
-  tran 2n 600n 0 20n
+  tran 1n 80n 0 5n
   let q = v(cq)[length(v(cq)) - 1]
   if q > {half}
     set lo = $midv
@@ -139,7 +143,7 @@ def injection_waves(cycles=INJ_CYCLES):
     ns, vdd = 1e-9, 1.0
     t1, t2, rs = [(0.0, vdd)], [(0.0, 0.0)], [(0.0, vdd)]
     for k in range(cycles):
-        base = k * 1000.0
+        base = k * PERIOD * 1e9
         t1 += [((base + T1_OFF) * ns, vdd), ((base + T1_OFF + 1) * ns, 0.0),
                ((base + T1_ON) * ns, 0.0), ((base + T1_ON + 1) * ns, vdd)]
         t2 += [((base + T2_ON) * ns, 0.0), ((base + T2_ON + 1) * ns, vdd),
@@ -270,14 +274,13 @@ def gbw(freq, gain):
 def injection(table, integ, vdd, cycles=INJ_CYCLES):
     """Q_inj (in the integrator's capacitance unit times V) of the held transfers 2 .. cycles,
     each from x = vint - vp 1 ns before its t2 closes to 1 ns before the next closes (for the
-    last, the run's end, 5 ns after its t2 opened). The first transfer is left out: the OTA is
+    last, 1 ns before the run's end, where the next t2 would close). The first transfer is left out: the OTA is
     still settling the reset switch's own injection when it starts."""
     t = table["time"]
     rises = lb.crossings(t, table["v(t2)"], vdd / 2)
     if len(rises) < cycles:
         raise lb.BenchError(f"injection run: {len(rises)} t2 pulses where {cycles} are due")
-    x = lb.at(t, table["v(vint)"] - table["v(vp)"], rises - 1e-9)
-    x = np.append(x, lb.at(t, table["v(vint)"] - table["v(vp)"], t[-1]))
+    x = lb.at(t, table["v(vint)"] - table["v(vp)"], np.append(rises[:cycles], t[-1]) - 1e-9)
     return [integ.injection(x[k], x[k + 1]) for k in range(1, cycles)]
 
 
@@ -293,7 +296,7 @@ def extract(env, folder, supplies):
     deck.write_text(DECK.format(
         header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd, enables=enable_sources(),
         dc_sweeps=dc_sweeps(vdd, supplies), ac_runs=ac_runs(folder), temp=f"{temp:g}",
-        inj_alters=pwl_alters(injection_waves()), t_inj=f"{INJ_CYCLES * PERIOD:g}",
+        inj_alters=pwl_alters(injection_waves()), t_inj=f"{INJ_CYCLES * PERIOD + T2_ON * 1e-9:g}",
         inj_table=folder / "inj.txt", span=SEARCH_SPAN, steps=SEARCH_STEPS, half=vdd / 2))
     log = lb.ngspice(deck, folder / "model_params.log")
     values = lb.read_values(log, ["sr_up", "sr_down", "cmp_os"])

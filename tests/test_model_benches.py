@@ -136,17 +136,18 @@ def test_gbw_of_a_single_pole():
 def test_injection_from_held_transfers():
     # x moves by -Q/(C_I) per held transfer with ideal offsets: Q = 0.01 Cu V on C_I = 16 Cu.
     integ = mx.cb.Integrator(a0=1e12)
-    t = np.linspace(0, 3e-6, 3001)
+    ns = mx.PERIOD * 1e9
+    t = np.linspace(0, 3 * mx.PERIOD + mx.T2_ON * 1e-9, 3001)
     t2 = np.zeros_like(t)
     x = np.zeros_like(t)
     for k in range(3):
-        on = (t > (k * 1000 + mx.T2_ON) * 1e-9) & (t < (k * 1000 + mx.T2_OFF) * 1e-9)
+        on = (t > (k * ns + mx.T2_ON) * 1e-9) & (t < (k * ns + mx.T2_OFF) * 1e-9)
         t2[on] = 1.8
-        x[t > (k * 1000 + mx.T2_ON + 5) * 1e-9] -= 0.01 / 16
+        x[t > (k * ns + mx.T2_ON + 5) * 1e-9] -= 0.01 / 16
     table = {"time": t, "v(vint)": 0.6 + x, "v(vp)": np.full_like(t, 0.6), "v(t2)": t2}
     q = mx.injection(table, integ, 1.8)
     assert q == pytest.approx([0.01, 0.01], rel=1e-6)
-    table["v(t2)"] = np.where(t < 1.5e-6, t2, 0.0)
+    table["v(t2)"] = np.where(t < 1.5 * mx.PERIOD, t2, 0.0)
     with pytest.raises(lb.BenchError, match="t2 pulses"):
         mx.injection(table, integ, 1.8)
 
