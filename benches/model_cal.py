@@ -16,7 +16,8 @@ against the offset-free count N VBE / VREF of the same part there (codes):
   cal_offset_codes    the worst over both, every published conversion
   uncal_offset_codes  the worst refined count against N VBE / VREF with no correction
   code_err_codes      the worst whole CODE (TRIM 0) against N - N VBE / VREF (quantisation in)
-Every extracted parameter is printed first.
+Every extracted parameter is printed first; the power-up offsets go to offsets.csv in the run's
+folder (docs/model_plots.py draws them).
 """
 
 import os
@@ -49,19 +50,24 @@ def offsets(part, result, c16):
     return fine - c16 / 16.0 - ideal, fine - ideal
 
 
-def power_up_each(params, supply, rng):
+def power_up_each(params, supply, rng, table=None):
+    """Power-up at each temperature and CONVERSIONS conversions there; the worst offsets. table: a
+    file to which each conversion's offsets are written (temperature, calibrated, uncalibrated)."""
     temps = np.array(mx.TEMPS, dtype=float)
     part = mx.part_at(params, supply, temps)
     c = mc.calibrate(part, N, rng)
-    result, worst_cal, worst_uncal, worst_code = c.first, 0.0, 0.0, 0.0
+    result, worst_cal, worst_uncal, worst_code, rows = c.first, 0.0, 0.0, 0.0, []
     for k in range(CONVERSIONS):
         if k:
             result = mc.run(part, N, mc.CONVERSION, result.next_bit, rng)
         off_cal, off_uncal = offsets(part, result, c.c16)
+        rows += [f"{t:g},{k + 1},{a:.4f},{b:.4f}" for t, a, b in zip(temps, off_cal, off_uncal)]
         code = mc.codes(result.d, c.c16, 0, N)
         worst_cal = mx.worst(worst_cal, off_cal)
         worst_uncal = mx.worst(worst_uncal, off_uncal)
         worst_code = mx.worst(worst_code, code - (N - part.ideal_count(N)))
+    if table is not None:
+        table.write_text("temp_c,conversion,cal_offset_codes,uncal_offset_codes\n" + "\n".join(rows) + "\n")
     return worst_cal, worst_uncal, worst_code
 
 
@@ -103,7 +109,7 @@ def main():
         params = mx.extract(env, env["DIR"], (supply,))
         mx.print_parameters(params, supply)
         rng = seed(1)
-        each_cal, each_uncal, each_code = power_up_each(params, supply, rng)
+        each_cal, each_uncal, each_code = power_up_each(params, supply, rng, env["DIR"] / "offsets.csv")
         sweep_cal, sweep_uncal, recals, published = sweep_sequence(params, supply, rng)
     except (lb.BenchError, ValueError) as error:
         lb.fail("model_cal", str(error))

@@ -11,7 +11,8 @@ the logic's arithmetic (model/calibration.py) and the datasheet's transfer (mode
   read    at every 5 C from -40 to 85 C and at 1.62, 1.80 and 1.98 V (case 2): a new,
           independent power-up calibration, then the first CODE with TRIM;
   err_c   the worst |temperature(CODE) - T| over every reading.
-Every extracted parameter is printed first, then the trim and the worst error at each supply.
+Every extracted parameter is printed first, then the trim and the worst error at each supply;
+each reading goes to readings.csv in the run's folder (docs/model_plots.py draws them).
 """
 
 import os
@@ -43,14 +44,19 @@ def trim(params, rng):
     return value, raw
 
 
-def readings(params, value, rng):
-    """Every reading's error (C), by supply: each lane one power-up and its first CODE."""
+def readings(params, value, rng, table=None):
+    """Every reading's error (C), by supply: each lane one power-up and its first CODE. table:
+    a file to which each reading is written (supply, temperature, CODE, reading, error)."""
     temps = np.array(mx.TEMPS, dtype=float)
-    errors = {}
+    errors, rows = {}, []
     for supply in mx.SUPPLIES:
         part = mx.part_at(params, supply, temps)
         c = mc.calibrate(part, N, rng)
-        errors[supply] = transfer.temperature(mc.codes(c.d1, c.c16, value, N)) - temps
+        code = mc.codes(c.d1, c.c16, value, N)
+        errors[supply] = transfer.temperature(code) - temps
+        rows += [f"{supply:.2f},{t:g},{k},{transfer.temperature(k):.4f},{e:.4f}" for t, k, e in zip(temps, code, errors[supply])]
+    if table is not None:
+        table.write_text("supply_v,temp_c,code,reading_c,error_c\n" + "\n".join(rows) + "\n")
     return errors
 
 
@@ -61,7 +67,7 @@ def main():
         mx.print_parameters(params, TRIM_SUPPLY)
         rng = np.random.default_rng([int(os.environ.get("SIGNOFF_SEED", "0") or 0), 2])
         value, raw = trim(params, rng)
-        errors = readings(params, value, rng)
+        errors = readings(params, value, rng, env["DIR"] / "readings.csv")
     except (lb.BenchError, ValueError) as error:
         lb.fail("model_temp", str(error))
     lb.figure("trim_codes", value)
