@@ -147,11 +147,12 @@ class RunResult:
 
 
 def run(part, n, mode, first_bit, rng, noise=True, lanes=None):
-    """One incremental run of n cycles on every lane: C_I reset (x = the OTA's offset, its
-    follower's output) in cycle 1's phi1, after the decision that is bit 1 (design review L1)."""
+    """One incremental run of n cycles on every lane: C_I reset in cycle 1's phi1, after the
+    decision that is bit 1 (design review L1). Under reset rs joins vint to vg, so x starts at
+    the OTA's offset as extracted (vg - vcm in that state, its finite gain included)."""
     _check("n", n, 1, 1 << 20, "run")
     lanes = lanes if lanes is not None else np.broadcast(part.vbe, part.v_os, part.a0).shape or (1,)
-    x0 = np.broadcast_to(part.v_os * part.a0 / (1.0 + part.a0), lanes).astype(float)
+    x0 = np.broadcast_to(part.v_os, lanes).astype(float)
     x = x0.copy()
     bs = np.broadcast_to(np.asarray(first_bit, dtype=np.int64), lanes).copy()
     d = np.zeros(lanes, dtype=np.int64)
@@ -190,7 +191,7 @@ def calibrate(part, n, rng, first_bit=None, noise=True):
     and the correction C16 of model.calibration, lane by lane."""
     shape = np.broadcast(part.vbe, part.v_os, part.a0).shape or (1,)
     if first_bit is None:
-        x0 = np.broadcast_to(part.v_os * part.a0 / (1.0 + part.a0), shape)
+        x0 = np.broadcast_to(part.v_os, shape)
         first_bit = decide(part, x0)
     c = run(part, n, CALIBRATION, first_bit, rng, noise, shape)
     first = run(part, n, CONVERSION, c.next_bit, rng, noise, shape)
