@@ -246,3 +246,14 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
 ## The logic's flow: letherm_ctrl on sky130hd (OpenROAD-flow-scripts)
 
 - **Magic's full deck found 60 licon.8a errors in the final GDS** ("poly overlap of poly contact < 0.08um in one direction"), while the detailed router's DRC and the flow's KLayout deck (back-end and off-grid rules only) found none. Cause: the flow streams the cells' layout from the platform's own copy of the sky130_fd_sc_hd GDS, in which sky130_fd_sc_hd__clkdlybuf4s15_1 (30 of them here, as hold buffers) has two such errors each; the same cell in the kit's GDS ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds) has none under the same deck. Fix: GDS_FILES is the kit's GDS (flow/config.mk), and Magic's full deck on the final GDS is part of `make flow` and of the figure drc_violations. Runs: Magic by hand on the first flow's GDS (60, all in that cell; each cell of the kit's GDS alone: 0); a copy of the project with the platform's GDS put back, `python3 benches/logic_flow.py` in build/plant_gds: drc_magic_violations = 60, drc_route_violations = 0, drc_klayout_violations = 0; with the fix, 0 (signoff sim logic_flow, build/flow_sim, commit 91b50d7).
+
+## The model's extraction (benches/model_extract.py)
+
+- **ΔVBE from a `dc temp` sweep.** The first extraction swept temperature with ngspice's `dc temp -40 85 5`. At ss_cold, sample 2, the sweeps at 1.62 and 1.98 V read ΔVBE = 53.76 mV at -40 C, which is its 25 C value. At 1.80 V, ΔVBE went 41.11, 42.90, 42.86 mV at -40, -35, -30 C, which is not monotonic. A separate operating point at -40 C read 41.5 mV. The model_temp run gave 44 C of error (build/model_s4t). Cause: the `dc temp` sweep does not bring every device to the swept temperature. Fix: `option temp=T` and an `op` at each temperature. These agree with decks run at that `.temp` to the last printed digit (build/mx3, 1.98 V at -40 and 85 C). The differences are formed inside ngspice, so the 6-digit echo keeps 0.1 µV of ΔVBE.
+- **A0 between temperatures.** A0 was read at -40, 25 and 85 C and put on a parabola through those three points. At ss_cold, sample 2, the points were 114, 80.7 and 78.1 dB (in the reset configuration), and the parabola went below zero near 60 C. The model then refused the part (build/model_s2t). Fix: interpolate log A0 (and log GBW) piecewise linearly between the three points.
+- **Q_inj read during t2's opening.** With the injection run cut to three cycles, the last x was taken at the run's end, 5 ns after t2 opened, while the OTA was still answering that edge. The two held transfers then disagreed by 1.7 to 2.2 mV on C_V (build/model_t1). Fix: the run stops where the next t2 would close, and every x is read 1 ns before a t2 closes.
+- **Extraction time.** The first deck took 160 s of CPU a run. Two things cost most:
+  - itl1 = 5000 from signoff's header: an operating point from ngspice's zero start fails Newton and is found by gmin stepping, so each temperature paid for 5000 iterations first.
+  - the comparator's search: every decision came 500 ns into a transient of the whole deck.
+
+  Fix: `itl1=100 noopiter`, which gives the same values; the comparator powered only for its search, deciding 20 ns into each transient; and the injection run on three half-length cycles. model_temp now takes 19 s of CPU at ss_cold (build/model_t1, three supplies).
