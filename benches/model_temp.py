@@ -11,7 +11,10 @@ the logic's arithmetic (model/calibration.py) and the datasheet's transfer (mode
   read    at every 5 C from -40 to 85 C and at 1.62, 1.80 and 1.98 V (case 2): a new,
           independent power-up calibration, then the first CODE with TRIM;
   err_c   the worst |temperature(CODE) - T| over every reading.
-Every extracted parameter is printed first, then the trim and the worst error at each supply;
+The error's terms are printed beside it (budget()): the same readings taken apart into an ideal
+converter (curvature, VBE and dVBE), the supply's move, the calibration residues and the
+quantisation. Every extracted parameter is printed first, then the trim, the terms and the worst
+error at each supply;
 each reading goes to readings.csv in the run's folder (docs/model_plots.py draws them).
 """
 
@@ -33,31 +36,73 @@ TRIM_TEMP = 25.0
 TRIM_SUPPLY = 1.80
 
 
+def power_up(params, supply, temps, rng):
+    """One power-up on each lane at these temperatures: the part, and the logic's calibration
+    with its first conversion (model.converter.calibrate)."""
+    part = mx.part_at(params, supply, temps)
+    return part, mc.calibrate(part, N, rng)
+
+
+def codes_three_ways(part, c, trim_codes, trim_frac, trim_cal):
+    """The reading's code three ways, so that the budget's terms can be told apart:
+    ideal: N - N VBE/VREF, no offset, no quantisation, with the ideal trim;
+    calibrated: the residue-refined count less the exact C (the calibration residue in, the
+    quantisation out), with its own fractional trim;
+    logic: the logic's CODE (whole counts, C16, one rounding, the whole TRIM)."""
+    ideal = N - part.ideal_count(N) + trim_frac
+    fine = N - (mc.fine_count(part, c.first, N) - c.c16 / 16.0) + trim_cal
+    logic = mc.codes(c.d1, c.c16, trim_codes, N)
+    return ideal, fine, logic
+
+
 def trim(params, rng):
-    """The tester's one-point trim: one power-up and one CODE at 25 C and 1.80 V."""
-    part = mx.part_at(params, TRIM_SUPPLY, [TRIM_TEMP])
-    c = mc.calibrate(part, N, rng)
+    """The tester's one-point trim: one power-up and one CODE at 25 C and 1.80 V. Returns the
+    logic's whole TRIM, and for the budget the trims that the ideal and the calibrated codes
+    would take; a TRIM outside 12 bits is an error."""
+    part, c = power_up(params, TRIM_SUPPLY, [TRIM_TEMP], rng)
+    target = (TRIM_TEMP - transfer.B_C) * N / transfer.A_K
     raw = int(mc.codes(c.d1, c.c16, 0, N)[0])
     value = transfer.code_at(TRIM_TEMP) - raw
     if not cal.TRIM_MIN <= value <= cal.TRIM_MAX:
         raise lb.BenchError(f"the trim {value} (code {raw} at 25 C against {transfer.code_at(TRIM_TEMP)}) overflows the 12-bit TRIM")
-    return value, raw
+    ideal, fine, _ = codes_three_ways(part, c, 0, 0.0, 0.0)
+    return dict(codes=value, raw=raw, frac=float(target - ideal[0]), cal=float(target - fine[0]))
 
 
-def readings(params, value, rng, table=None):
-    """Every reading's error (C), by supply: each lane one power-up and its first CODE. table:
-    a file to which each reading is written (supply, temperature, CODE, reading, error)."""
+def readings(params, trims, rng, table=None):
+    """Every reading (a new power-up at each temperature and supply) three ways, as errors in C
+    by supply: {"ideal", "calibrated", "logic"}. table: a file to which each reading of the
+    logic is written (supply, temperature, CODE, reading, error)."""
     temps = np.array(mx.TEMPS, dtype=float)
-    errors, rows = {}, []
+    errors, rows = {"ideal": {}, "calibrated": {}, "logic": {}}, []
     for supply in mx.SUPPLIES:
-        part = mx.part_at(params, supply, temps)
-        c = mc.calibrate(part, N, rng)
-        code = mc.codes(c.d1, c.c16, value, N)
-        errors[supply] = transfer.temperature(code) - temps
-        rows += [f"{supply:.2f},{t:g},{k},{transfer.temperature(k):.4f},{e:.4f}" for t, k, e in zip(temps, code, errors[supply])]
+        part, c = power_up(params, supply, temps, rng)
+        ideal, fine, code = codes_three_ways(part, c, trims["codes"], trims["frac"], trims["cal"])
+        for name, value in (("ideal", ideal), ("calibrated", fine), ("logic", code)):
+            errors[name][supply] = transfer.temperature(value) - temps
+        rows += [f"{supply:.2f},{t:g},{k},{transfer.temperature(k):.4f},{e:.4f}"
+                 for t, k, e in zip(temps, code, errors["logic"][supply])]
     if table is not None:
         table.write_text("supply_v,temp_c,code,reading_c,error_c\n" + "\n".join(rows) + "\n")
     return errors
+
+
+def budget(errors):
+    """The error's terms, each the worst over the readings (C):
+    ideal_180     curvature and this part's VBE and dVBE (process, mismatch), ideal converter,
+                  ideal trim, at 1.80 V
+    supply        the ideal reading's move at 1.62 and 1.98 V against 1.80 V (VBE, dVBE)
+    calibration   the calibrated reading against the ideal one: the residue of the trim's
+                  power-up and of the reading's own (second review, case 1)
+    quantisation  the logic's reading against the calibrated one: whole counts, C16, the
+                  rounding and the whole TRIM"""
+    ideal, fine, logic = errors["ideal"], errors["calibrated"], errors["logic"]
+    return {
+        "ideal_180": mx.worst(ideal[TRIM_SUPPLY]),
+        "supply": mx.worst(*[ideal[s] - ideal[TRIM_SUPPLY] for s in mx.SUPPLIES if s != TRIM_SUPPLY]),
+        "calibration": mx.worst(*[fine[s] - ideal[s] for s in mx.SUPPLIES]),
+        "quantisation": mx.worst(*[logic[s] - fine[s] for s in mx.SUPPLIES]),
+    }
 
 
 def main():
@@ -66,16 +111,20 @@ def main():
         params = mx.extract(env, env["DIR"], mx.SUPPLIES)
         mx.print_parameters(params, TRIM_SUPPLY)
         rng = np.random.default_rng([int(os.environ.get("SIGNOFF_SEED", "0") or 0), 2])
-        value, raw = trim(params, rng)
-        errors = readings(params, value, rng, env["DIR"] / "readings.csv")
+        trims = trim(params, rng)
+        errors = readings(params, trims, rng, env["DIR"] / "readings.csv")
+        terms = budget(errors)
     except (lb.BenchError, ValueError) as error:
         lb.fail("model_temp", str(error))
-    lb.figure("trim_codes", value)
-    lb.figure("code_25c_untrimmed", raw)
-    for supply, err in errors.items():
+    lb.figure("trim_codes", trims["codes"])
+    lb.figure("code_25c_untrimmed", trims["raw"])
+    for name, value in terms.items():
+        lb.figure(f"budget_{name}_c", value)
+    logic = errors["logic"]
+    for supply, err in logic.items():
         lb.figure(f"err_{supply * 100:.0f}cv_c", mx.worst(err))
-    lb.figure("err_mean_c", float(np.mean(np.concatenate(list(errors.values())))))
-    lb.figure("err_c", mx.worst(*errors.values()))
+    lb.figure("err_mean_c", float(np.mean(np.concatenate(list(logic.values())))))
+    lb.figure("err_c", mx.worst(*logic.values()))
 
 
 if __name__ == "__main__":

@@ -271,3 +271,15 @@ def test_read_sweeps_known_points_and_bad_logs():
         mx.read_sweeps(sweep_log(garble=(1.80, 25)), (1.80,))
     with pytest.raises(lb.BenchError, match="1.98 V"):
         mx.read_sweeps(sweep_log(), (1.80, 1.98))
+
+
+def test_budget_terms_from_known_readings():
+    import model_temp
+    ideal = {1.80: np.array([0.1, -0.2]), 1.62: np.array([0.15, -0.2]), 1.98: np.array([0.1, -0.5])}
+    fine = {s: v + np.array([0.0, 0.3]) for s, v in ideal.items()}
+    logic = {s: v + np.array([-0.4, 0.1]) for s, v in fine.items()}
+    terms = model_temp.budget({"ideal": ideal, "calibrated": fine, "logic": logic})
+    assert terms == pytest.approx({"ideal_180": 0.2, "supply": 0.3, "calibration": 0.3, "quantisation": 0.4})
+    # the supply term is the move against 1.80 V, in either direction
+    ideal[1.62] = np.array([0.1, 0.2])
+    assert model_temp.budget({"ideal": ideal, "calibrated": fine, "logic": logic})["supply"] == pytest.approx(0.4)
