@@ -5,9 +5,14 @@
 #                 N = 64, WAIT = 4 as the benches use, architecture B4) and
 #                 build/cosim/letherm_cosim_model.spice, the d_cosim .model line
 #                 that spice/letherm_logic.spice includes.
-# make logic_tb   the Verilator logic bench (rtl/tb_letherm_ctrl.sv): full
-#                 sequence at N = 1024, WAIT = 64 and the short one; prints
-#                 "failures = <n>" last and fails on any failure.
+# make logic_tb   the Verilator logic bench (rtl/tb_letherm_ctrl.sv): the
+#                 calibration arithmetic against model/calibration.py's, over
+#                 the vectors that model/cal_vectors.py writes, and the
+#                 sequence (full at N = 1024, WAIT = 64, the short one,
+#                 recalibration, trim, reset); prints "failures = <n>" last and
+#                 fails on any failure.
+# make logic_reset  the reset test in Icarus (rtl/tb_reset.sv): prints
+#                 "unknown_outputs = <n>" last and fails on any failure.
 #
 # How a deck names the library: spice/letherm_logic.spice includes
 # ../build/cosim/letherm_cosim_model.spice by a path relative to itself (ngspice
@@ -27,13 +32,14 @@ COSIM_WAIT  ?= 4
 # the CLK fall that changes them, so any value from 1 ns to 100 ns gives the
 # same conversion; XSPICE's default (1 ns) is not relied on.
 COSIM_DELAY ?= 5e-9
-COSIM_RTL   := rtl/letherm_ctrl.sv rtl/letherm_cosim.sv
+LOGIC_RTL   := rtl/letherm_ctrl.sv rtl/letherm_cal.sv rtl/letherm_code.sv
+COSIM_RTL   := $(LOGIC_RTL) rtl/letherm_cosim.sv
 COSIM_LIB   := $(COSIM_DIR)/letherm_cosim.so
 COSIM_MODEL := $(COSIM_DIR)/letherm_cosim_model.spice
 # Never -march=native (kit notes: gcc 12.2 miscompiles under it here).
 VERILATOR_FLAGS := -Wall --timescale 1ns/1ps
 
-.PHONY: cosim logic_tb cosim_params_check
+.PHONY: cosim logic_tb logic_reset cosim_params_check
 
 cosim: $(COSIM_LIB) $(COSIM_MODEL)
 
@@ -55,7 +61,7 @@ $(COSIM_LIB): $(COSIM_RTL) $(COSIM_DIR)/params mk/cosim.mk
 	rm -rf $(COSIM_DIR)/letherm_cosim_obj_dir $@
 	ln -sfn $(abspath rtl/letherm_cosim.sv) $(COSIM_DIR)/letherm_cosim.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- $(VERILATOR_FLAGS) --top-module letherm_cosim \
-	  -GN=$(COSIM_N) -GWAIT=$(COSIM_WAIT) $(abspath rtl/letherm_ctrl.sv) letherm_cosim.v \
+	  -GN=$(COSIM_N) -GWAIT=$(COSIM_WAIT) $(foreach f,$(LOGIC_RTL),$(abspath $(f))) letherm_cosim.v \
 	  > vlnggen.log 2>&1 || true
 	@if [ ! -f $@ ] || grep -q '%Error' $(COSIM_DIR)/vlnggen.log; then \
 	  grep -E '%(Error|Warning)' $(COSIM_DIR)/vlnggen.log | head -20; rm -f $@; \
@@ -68,16 +74,29 @@ $(COSIM_MODEL): $(COSIM_LIB) $(COSIM_DIR)/params
 	  "* the library's absolute path, and the logic's output delay (COSIM_DELAY)." \
 	  ".model letherm_cosim_lib d_cosim simulation=\"$(abspath $(COSIM_LIB))\" delay=$(COSIM_DELAY)" > $@
 
-# The logic bench: its own C++ main prints the verdict last.
+# The logic bench: its own C++ main prints the verdict last. The vectors are written
+# from the model at each run (seeded: the same file each time).
 LOGIC_TB_DIR := $(BUILD)/logic_tb
+LOGIC_VECTORS := $(LOGIC_TB_DIR)/cal_vectors.txt
 logic_tb: $(LOGIC_TB_DIR)/tb
-	$(LOGIC_TB_DIR)/tb
+	python3 model/cal_vectors.py $(LOGIC_VECTORS)
+	$(LOGIC_TB_DIR)/tb +vectors=$(LOGIC_VECTORS)
 
-$(LOGIC_TB_DIR)/tb: rtl/letherm_ctrl.sv rtl/tb_letherm_ctrl.sv rtl/tb_letherm_ctrl.cpp mk/cosim.mk
+$(LOGIC_TB_DIR)/tb: $(LOGIC_RTL) rtl/tb_letherm_ctrl.sv rtl/tb_letherm_ctrl.cpp mk/cosim.mk
 	@mkdir -p $(LOGIC_TB_DIR)
-	verilator --lint-only $(VERILATOR_FLAGS) --top-module letherm_ctrl rtl/letherm_ctrl.sv
+	verilator --lint-only $(VERILATOR_FLAGS) --top-module letherm_ctrl $(LOGIC_RTL)
 	verilator --cc --exe --build --timing --timescale 1ns/1ps -j 2 --top-module tb_letherm_ctrl \
 	  --Mdir $(LOGIC_TB_DIR)/obj -o $(abspath $@) \
-	  rtl/letherm_ctrl.sv rtl/tb_letherm_ctrl.sv $(abspath rtl/tb_letherm_ctrl.cpp) > $(LOGIC_TB_DIR)/build.log 2>&1 \
+	  $(LOGIC_RTL) rtl/tb_letherm_ctrl.sv $(abspath rtl/tb_letherm_ctrl.cpp) > $(LOGIC_TB_DIR)/build.log 2>&1 \
 	  || { grep -E -A3 '%(Error|Warning)' $(LOGIC_TB_DIR)/build.log | head -30; \
 	       echo "logic_tb: the bench did not build (log: $(LOGIC_TB_DIR)/build.log)"; exit 1; }
+
+# The reset test in Icarus (iverilog -g2012): letherm_ctrl as Icarus reads it,
+# with x for every flip-flop until it is reset.
+LOGIC_RESET_DIR := $(BUILD)/logic_reset
+logic_reset: $(LOGIC_RTL) rtl/tb_reset.sv mk/cosim.mk
+	@mkdir -p $(LOGIC_RESET_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_RESET_DIR)/tb_reset -s tb_reset $(LOGIC_RTL) rtl/tb_reset.sv \
+	  > $(LOGIC_RESET_DIR)/build.log 2>&1 \
+	  || { cat $(LOGIC_RESET_DIR)/build.log; echo "logic_reset: Icarus did not build the test (log: $(LOGIC_RESET_DIR)/build.log)"; exit 1; }
+	vvp -n $(LOGIC_RESET_DIR)/tb_reset
