@@ -13,8 +13,13 @@ rclk clks clk_in 1k
 vrst rst_n 0 pwl(0 0 1.7u 0 1.72u {vdd})
 vtc test_conv 0 {vdd}
 xafe vdd 0 clk_in cal rst_int bs phi1 phi2 vint vcm vcm_s vbe1 vbe2 vbp letherm_afe
-xlog clks rst_n bs test_conv cal rst_int d_valid dc_valid hb
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 letherm_logic
+* TRIM, dc_load and hb_load tied to 0: the arithmetic they feed drives no analog node
+xlog clks rst_n bs test_conv
++ 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0
++ 0 cal rst_int d_valid dc_valid hb
++ d0 d1 d2 d3 d4 d5 d6 dc0 dc1 dc2 dc3 dc4 dc5 dc6
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid letherm_logic
 .save i(vdd) v(phi2)
 .control
 set num_threads=1

@@ -29,6 +29,14 @@ that the transfers counted (phi2 pulses between two resets) equal N and that
 the logic's count equals the bits it sampled; a mismatch is an error, not a
 figure.
 
+CODE (conv64): the logic starts in test mode with D_c = DC_LOAD, hb = HB_LOAD
+and TRIM on its pins, so the conversion is D1; its CODE comes with VALID
+2L + 5 = 17 cycles after its count (letherm_ctrl's header), and the transient
+runs on to read it. The bench fails if the logic's CODE differs from
+model.calibration's CODE of the logic's own count (a logic error, not a
+figure), and prints code, model_code (the same arithmetic on the model's
+count) and code_err = |code - model_code|.
+
 Sample instants (architecture, "Timing"): vint after the reset is read at the
 rise of cycle 1's phi2; vint after the N-th transfer at the rise of the next
 phi1 (before its delayed reset); bit k in the middle of phi2 of cycle k, when
@@ -45,6 +53,7 @@ import numpy as np
 import lt_bench as lb
 
 sys.path.insert(0, str(lb.ROOT))
+from model import calibration as cal  # noqa: E402
 from model import charge_balance as cb  # noqa: E402
 
 N = 64
@@ -53,6 +62,13 @@ CELLS = ("integ_core", "lt_bias", "lt_bjt", "lt_comp", "lt_phases")
 PERIOD = 1e-6
 C_V, C_A, C_I = 2.0, 22.0, 16.0  # unit counts of lt_caps: the first cut takes the drawn ratio
 K_INJ = 7  # held transfers averaged for Q_inj
+# The logic's test-mode loads and trim (conv64 and cal64 alike; only conv64 reads CODE): a
+# calibration count 3 below mid-scale with a positive residue, as an offset of some 20 to 30 mV
+# gives at N = 64, and a small trim, so that CODE sits well inside 0 ... 1023.
+DC_LOAD, HB_LOAD, TRIM = 29, 1, 5
+COUNT_BITS = 7  # the cosim wrapper carries 7-bit counts (rtl/letherm_cosim.sv)
+CODE_BITS = 10
+CODE_LATENCY = 2 * 6 + 5  # cycles from D1's d_valid to its CODE: 2L + 5 at N = 64 (L = 6)
 # The op and the ac run at reltol 1e-5: the offsets they read go into the prediction whole. The
 # injection run and the 64-cycle run keep signoff's reltol ([spice] options, 1e-4), for CI's time:
 # at tt (nominal) the held transfers read Q_inj/C_V -15.7 to +12.0 uV each at 1e-4 (mean -2.0,
@@ -79,9 +95,15 @@ vclk clks 0 pulse({vdd} 0 {t_fall} 20n 20n 480n 1u)
 rclk clks clk_in 1k
 vrst rst_n 0 pwl(0 0 {t_rst} 0 {t_rst2} {vdd})
 vtc test_conv 0 {test_conv}
+* the logic's pins for TRIM, D_c and hb in test mode, tied to 0 or to hi (vdd)
+vhi hi 0 {vdd}
 xafe vdd 0 clk_in cal rst_int bs phi1 phi2 vint vcm vcm_s vbe1 vbe2 vbp letherm_afe
-xlog clks rst_n bs test_conv cal rst_int d_valid dc_valid hb
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 letherm_logic
+xlog clks rst_n bs test_conv
++ {trim_pins}
++ {dc_load_pins}
++ {hb_load_pin} cal rst_int d_valid dc_valid hb
++ d0 d1 d2 d3 d4 d5 d6 dc0 dc1 dc2 dc3 dc4 dc5 dc6
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid letherm_logic
 * Extraction hooks, idle in the 64-cycle run: an ac probe current into vcm (0 A at dc) for
 * the OTA's dc gain, and two switches that hold vbe1 and vbe2 on ground for the injection run
 * (open: 1e12 Ohm, under 1 pA against Q1's 1 uA).
@@ -95,8 +117,9 @@ sx2 vbe2 0 xon 0 lt_xsw
 * transients, whose operating points hold the same nodes by .ic.
 vhold_on hold_on 0 dc 1
 {holds}.save v(vint) v(vcm) v(vcm_s) v(xafe.xcore.vg) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid) v(dc_valid) v(hb) v(vbe1) v(vbe2)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
-+ v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6) v(dc7) v(dc8) v(dc9) v(dc10)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
++ v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6)
++ v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .control
 set num_threads=1
 set wr_singlescale
@@ -122,8 +145,9 @@ alter vxon dc=0
 alter vtc dc={test_conv}
 tran 2n {t_stop} 0 {tmax}
 wrdata {table} v(vint) v(vcm) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid) v(dc_valid) v(hb)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
-+ v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6) v(dc7) v(dc8) v(dc9) v(dc10)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
++ v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6)
++ v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .endc
 .end
 """
@@ -169,9 +193,25 @@ def header_reltol(header):
 OP_VALUES = ["vbe", "vbe2", "vcm", "vcms", "vint", "vg", "a0"]
 
 
-def word(table, prefix, when, vdd):
-    """An 11-bit word from the logic's bridged outputs, read at time when."""
-    return sum(int(lb.at(table["time"], table[f"v({prefix}{i})"], when) > vdd / 2) << i for i in range(11))
+def word(table, prefix, when, vdd, bits=COUNT_BITS):
+    """A word from the logic's bridged outputs (LSB first), read at time when."""
+    return sum(int(lb.at(table["time"], table[f"v({prefix}{i})"], when) > vdd / 2) << i for i in range(bits))
+
+
+def pins(value, bits):
+    """Nodes for a word on the logic's input pins, LSB first: hi for a 1, 0 for a 0 (two's
+    complement for a negative value)."""
+    return " ".join("hi" if (value >> i) & 1 else "0" for i in range(bits))
+
+
+def read_code(table, vdd, after):
+    """CODE as the logic publishes it: the word at VALID's first rise after time after (the
+    measured run's start), read 100 ns on. No such rise is an error."""
+    rises = lb.crossings(table["time"], table["v(valid)"], vdd / 2)
+    rises = rises[rises > after]
+    if not len(rises):
+        raise lb.BenchError(f"the logic's VALID did not rise after {after*1e6:.3f} us: no CODE in the transient")
+    return word(table, "code", rises[0] + 100e-9, vdd, bits=CODE_BITS)
 
 
 def first_after(times, when, what):
@@ -228,7 +268,8 @@ def measure(table, vdd, mode, n=N):
 
 
 TABLE_NAMES = (["time", "v(vint)", "v(vcm)", "v(phi1)", "v(phi2)", "v(bs)", "v(cal)", "v(xafe.rs)", "v(d_valid)", "v(dc_valid)"]
-               + [f"v(d{i})" for i in range(11)] + [f"v(dc{i})" for i in range(11)])
+               + [f"v(d{i})" for i in range(COUNT_BITS)] + [f"v(dc{i})" for i in range(COUNT_BITS)]
+               + ["v(valid)"] + [f"v(code{i})" for i in range(CODE_BITS)])
 INJ_NAMES = ["time", "v(vint)", "v(vcm)", "v(phi2)", "v(xafe.rs)", "v(vbe1)", "v(vbe2)"]
 
 
@@ -242,7 +283,10 @@ def read_session(folder, bench, vdd, mode):
     if abs(op["vint"] - op["vg"]) > 1e-3:
         raise lb.BenchError(f"at the operating point vint = {op['vint']:.4f} V and vg = {op['vg']:.4f} V differ: "
                             "C_I is not under reset there, so the offsets cannot be read")
-    got = measure(lb.read_table(folder / f"{bench}.txt", TABLE_NAMES), vdd, mode)
+    table = lb.read_table(folder / f"{bench}.txt", TABLE_NAMES)
+    got = measure(table, vdd, mode)
+    if mode == "conv":
+        got["code"] = read_code(table, vdd, got["start"])
     steps = injection_steps(lb.read_table(folder / f"{bench}_inj.txt", INJ_NAMES), vdd)
     bare = integrator(op, a0=op["a0"])
     q_each = [bare.injection(x, x_next) for x, x_next in steps]
@@ -259,8 +303,9 @@ def main():
         vdd, folder = env["VDD"], env["DIR"]
         t_clk = 1e-6
         # The stop comes 0.38 us after the run's valid pulse (conv64 at tt: d_valid at 69.52 us;
-        # cal64 at tt, sample 1: dc_valid at 72.52 us, the calibration's wait being longer)
-        t_stop = t_clk + (N + 4 + (0 if mode == "conv" else WAIT - 1)) * PERIOD + 0.9e-6
+        # cal64 at tt, sample 1: dc_valid at 72.52 us, the calibration's wait being longer), and in
+        # conv64 0.38 us after VALID, CODE_LATENCY cycles after d_valid
+        t_stop = t_clk + (N + 4 + (CODE_LATENCY if mode == "conv" else WAIT - 1)) * PERIOD + 0.9e-6
         t_inj = t_clk + (WAIT + K_INJ + 2) * PERIOD  # the wait's resets, the run's reset, K + 2 phi2 pulses
         deck = folder / f"{bench}.sp"
         afe = lb.level_text("spice/letherm_afe.spice")
@@ -271,7 +316,8 @@ def main():
             test_conv=vdd if mode == "conv" else 0, t_stop=f"{t_stop:g}", table=folder / f"{bench}.txt",
             t_inj=f"{t_inj:g}", inj_table=folder / f"{bench}_inj.txt",
             holds=lb.ic_holds(Path(env["SIGNOFF_NETLIST"]).read_text(), afe, "xafe", "hold_on"),
-            tmax=TMAX, extract_reltol=EXTRACT_RELTOL, run_reltol=header_reltol(env["SIGNOFF_HEADER"])))
+            tmax=TMAX, extract_reltol=EXTRACT_RELTOL, run_reltol=header_reltol(env["SIGNOFF_HEADER"]),
+            trim_pins=pins(TRIM, 12), dc_load_pins=pins(DC_LOAD, 11), hb_load_pin=pins(HB_LOAD, 1)))
         lb.ngspice(deck, folder / f"{bench}.log")
         session = read_session(folder, bench, vdd, mode)
     except lb.BenchError as error:
@@ -299,11 +345,19 @@ def main():
     lb.figure("vres_mv", v_res_tr * 1e3)
     lb.figure("model_vres_mv", model.v_res * 1e3)
     if mode == "conv":
+        # CODE: the logic's against the model's arithmetic on the logic's own count (D1 = d_tr).
+        code_logic = cal.code(d_tr, cal.correction16(DC_LOAD, HB_LOAD, d_tr, N), TRIM, N)
+        if got["code"] != code_logic:
+            lb.fail(bench, f"the logic's CODE is {got['code']} where model.calibration gives {code_logic} for its count {d_tr}")
+        model_code = cal.code(model.d, cal.correction16(DC_LOAD, HB_LOAD, model.d, N), TRIM, N)
         est_tr = cb.estimate(d_tr, N, v_res_tr, vbe, dvbe, C_V, C_A, C_I)
         est_m = cb.estimate(model.d, N, model.v_res, vbe, dvbe, C_V, C_A, C_I)
         lb.figure("count_err", abs(d_tr - model.d))
         lb.figure("estimate_mv", est_tr * 1e3)
         lb.figure("estimate_err_mv", abs(est_tr - est_m) * 1e3)
+        lb.figure("code", got["code"])
+        lb.figure("model_code", model_code)
+        lb.figure("code_err", abs(got["code"] - model_code))
     else:
         os_tr = cb.offset_from_calibration(d_tr, N, v_res_tr, vbe, C_V, C_I)
         os_m = cb.offset_from_calibration(model.d, N, model.v_res, vbe, C_V, C_I)

@@ -31,7 +31,7 @@ VDD = 1.8
 P = 1e-6  # clock period
 EDGE = 2e-9
 NAMES = (["time", "v(vint)", "v(vcm)", "v(phi1)", "v(phi2)", "v(bs)", "v(cal)", "v(xafe.rs)", "v(d_valid)", "v(dc_valid)"]
-         + [f"v(d{i})" for i in range(11)] + [f"v(dc{i})" for i in range(11)])
+         + [f"v(d{i})" for i in range(run64.COUNT_BITS)] + [f"v(dc{i})" for i in range(run64.COUNT_BITS)])
 
 
 def pulse(t, start, stop):
@@ -78,7 +78,7 @@ def synth(runs, wait=2):
         count = bits.count(0)
         valid[key] += pulse(t, r1 * P + 505e-9, (r1 + 1) * P + 505e-9)
         words[key][t >= r1 * P + 505e-9] = count
-        words[key][(t >= r0 * P) & (t < r1 * P + 505e-9)] = (count + 5) % 2048  # another word before valid
+        words[key][(t >= r0 * P) & (t < r1 * P + 505e-9)] = (count + 5) % 128  # another word before valid
         expected.append(dict(bits=list(bits), x_reset=xs[0], x_end=xs[-1], next_bit=next_bit,
                              logic_count=count, start=r0 * P + 45e-9 + EDGE / 2))
         cycle = r1
@@ -86,7 +86,7 @@ def synth(runs, wait=2):
     table = {"time": t, "v(vint)": vcm + x, "v(vcm)": vcm, "v(phi1)": phi1, "v(phi2)": phi2, "v(bs)": bs,
              "v(cal)": cal, "v(xafe.rs)": rs, "v(d_valid)": valid["d"], "v(dc_valid)": valid["dc"]}
     for key in ("d", "dc"):
-        for i in range(11):
+        for i in range(run64.COUNT_BITS):
             table[f"v({key}{i})"] = VDD * ((words[key] >> i) & 1).astype(float)
     return table, expected
 
@@ -224,6 +224,33 @@ def test_missing_vector_in_the_measurement_is_an_error():
     del table["v(bs)"]
     with pytest.raises(KeyError):
         run64.measure(table, VDD, "conv", n=8)
+
+
+def code_table(rises, words):
+    """VALID and CODE: VALID high from each of rises on (to the next), CODE = words[k] from rise k
+    on, and another word before the first."""
+    t = np.arange(0.0, 20 * P, 1e-9)
+    valid, code = np.zeros_like(t), np.full(t.shape, 0b0101010101, dtype=int)
+    for k, (start, w) in enumerate(zip(rises, words)):
+        stop = rises[k + 1] - 0.5 * P if k + 1 < len(rises) else t[-1] + 1
+        valid += pulse(t, start, stop)
+        code[t >= start] = w
+    table = {"time": t, "v(valid)": valid}
+    for i in range(run64.CODE_BITS):
+        table[f"v(code{i})"] = VDD * ((code >> i) & 1).astype(float)
+    return table
+
+
+def test_code_is_read_at_valid_after_the_run():
+    table = code_table([3.5 * P, 9.5 * P], [0b1011001110, 0b0110010001])
+    assert run64.read_code(table, VDD, 0.0) == 0b1011001110
+    assert run64.read_code(table, VDD, 5 * P) == 0b0110010001  # a rise before the run is not its CODE
+
+
+def test_no_valid_after_the_run_is_an_error():
+    table = code_table([3.5 * P], [0b1011001110])
+    with pytest.raises(lb.BenchError, match="VALID did not rise"):
+        run64.read_code(table, VDD, 5 * P)
 
 
 # ---- mutants: copies of the measurement with a slip each (deliberate test bugs, applied
