@@ -1,7 +1,7 @@
 # Letherm: netlists, the cosim library, benches at one corner, tests.
 # make netlists     xschem leaves -> build/xschem/letherm_leaves.spice
 # make sim B=dvbe C=tt   one bench at one corner through signoff (while designing)
-# make test         pytest, the logic bench, the drawn core's sign-off, then the whole signoff run (the README's test command)
+# make test         pytest, the logic bench, the reset test, the drawn core's sign-off, then the whole signoff run (the README's test command)
 SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/letherm.toml
@@ -44,11 +44,13 @@ pytest: cosim
 signoff: netlists cosim
 	signoff run $(CONFIG)
 
-# The README's test command: the model's and the wrapper's tests, the logic bench, the drawn
-# core's own sign-off (drc, lvs, pex, integ_pm, its planted layout fault), then the whole front end.
+# The README's test command: the model's and the wrapper's tests, the logic bench, the logic's
+# reset test in Icarus, the drawn core's own sign-off (drc, lvs, pex, integ_pm, its planted layout
+# fault), then the whole front end.
 test: netlists cosim
 	python3 -m pytest -q tests
 	$(MAKE) logic_tb
+	$(MAKE) logic_reset
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 

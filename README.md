@@ -57,6 +57,7 @@ R and C low).
 | idd | idd.idd_ua | ≤ 220 uA (tt) | 120.8 | — | — | met |
 | noise_resolution (stretch) | noise.res_c | ≤ 0.1 C | — | — | — | not built |
 | logic_tb (project's own) | logic_tb.failures | 0 | 0 | — | — | met |
+| logic_reset (project's own) | logic_reset.unknown_outputs | 0 | 0 | — | — | met (one corner: the RTL in Icarus) |
 | supply_shift (project's own) | supply.shift_c, worst of -40/25/85 C and 4 samples | ≤ 0.3 C | 0.125 | 0.211 | 0.127 | met |
 | conv_count_samples (project's own) | conv64.count_err, 4 samples at tt | ≤ 1 | 0 | — | — | met |
 | conv_estimate_samples (project's own) | conv64.estimate_err_mv, 4 samples at tt | ≤ 1 mV | 0.463 | — | — | met |
@@ -71,6 +72,11 @@ section. supply_shift is the reading's move, in C, when the supply goes from 1.8
 1.62 or 1.98 V after the trim and the power-up calibration (`benches/supply.sp`); its
 limit is the plan's budget margin. The planted faults no_rc, uncounted_reset_cycle and
 vcms_weak_buffer each failed their row in the same run (faults group).
+The logic rows with the calibration arithmetic, CODE and VALID (logic_tb: 14,076
+vectors against model/calibration.py and 15 sequence cases; logic_reset) come from
+`signoff sim signoff/letherm.toml logic_tb logic_reset --corner tt --out build/sim_logic`
+on the rtl branch, not from that CI run; see docs/review.md (O2, O4) for the faults
+half_step_sign and one_pass_dropped.
 
 ## The drawn integrator core
 
@@ -112,7 +118,8 @@ ngspice's d_cosim, against the model):
     make conversion
 
 Run the tests (pytest of the model and the cosim wrapper, the Verilator logic
-bench, then every row of the specification through `signoff run`):
+bench, the logic's reset test in Icarus, then every row of the specification
+through `signoff run`):
 
     make test
 
@@ -121,7 +128,8 @@ designing, `make sim B=<bench> C=<corner>` runs one bench at one corner.
 
 ## Tools the project needs
 
-ngspice (45, with XSPICE d_cosim and `vlnggen`), xschem, Verilator, Magic (the
+ngspice (45, with XSPICE d_cosim and `vlnggen`), xschem, Verilator, Icarus
+Verilog (`iverilog -g2012`, the reset test), Magic (the
 layout script and, through signoff, DRC and extraction), netgen (LVS, through
 signoff), KLayout (the layout's PNG), the sky130A kit under `$PDK_ROOT`, Python 3
 with numpy, scipy, matplotlib and pytest, GNU make, and `signoff`, the machine's
@@ -144,11 +152,15 @@ reason, in `signoff/pending`, which CI prints.
 - `spice/` the levels above: `integ_core.spice` (OTA, switches, capacitors:
   the drawn block's schematic), `letherm_afe.spice` (all analog blocks),
   `letherm_logic.spice` (the logic through d_cosim, for benches).
-- `rtl/` the sequencer `letherm_ctrl.sv`, the d_cosim wrapper
-  `letherm_cosim.sv` and the logic bench.
+- `rtl/` the sequencer `letherm_ctrl.sv`, its calibration arithmetic
+  `letherm_cal.sv` (C in two serial shift-add passes) and `letherm_code.sv`
+  (CODE with trim and saturation), the d_cosim wrapper `letherm_cosim.sv`, the
+  Verilator logic bench `tb_letherm_ctrl.sv` (with its vectors from
+  `model/cal_vectors.py`) and the Icarus reset test `tb_reset.sv`.
 - `tests/faults/` deliberate test bugs that `signoff run` plants in a copy of
-  the project (R_c cut, design review B1; the reset cycle's bit uncounted, L1):
-  each must fail its row.
+  the project (R_c cut, design review B1; the reset cycle's bit uncounted, L1;
+  the half step's sign flipped, O2; one shift-add pass dropped, O4): each must
+  fail its row.
 - `benches/` ngspice decks and command benches, `model/` the Python model,
   `tests/` pytest, `signoff/` the sign-off configuration and the pending list,
   `docs/` the review table, design failures and datasheet.

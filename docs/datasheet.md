@@ -6,9 +6,9 @@ On-die BJT temperature sensor IP for SKY130 microcontrollers: a pnp_05v5 pair at
 covers every analog block on transistors and the sequencer logic, with the
 integrator core (OTA, switches, unit-capacitor array) drawn, extracted
 (capacitance) and simulated in place of its schematic in every bench; the other
-blocks are simulated from their schematics. The calibration arithmetic, the trim,
-CODE and VALID and the model's temperature rows come in a later issue
-(`signoff/pending`).
+blocks are simulated from their schematics. The logic forms CODE and VALID with
+the calibration arithmetic, the trim and recalibration (below); the model's
+temperature rows come in a later issue (`signoff/pending`).
 
 Every figure below comes from `.ci/run` on a clean clone at commit 6050e43 (its `make test`) (its `signoff run
 signoff/letherm.toml`, run folder `build/signoff/letherm/`, and its `signoff run
@@ -33,8 +33,33 @@ signoff/integ_core.toml`), unless it names another run.
 | bs | out | the comparator's bit to the logic, 1 when vint < vcm |
 | phi1, phi2, vint, vcm, vcm_s, vbe1, vbe2, vbp | out | observation points for benches |
 
-The logic, `letherm_ctrl` (parameters N = 1024, WAIT = 64): clk, rst_n, bs,
-test_conv in; cal, rst_int, d[10:0], dc[10:0], d_valid, dc_valid, hb out.
+## The logic (`rtl/letherm_ctrl.sv`)
+
+Parameters N = 1024 (a power of two, 4 to 1024), WAIT = 64, RECAL_DELTA = 16,
+RECAL_MAX = 256. Every flip-flop runs on CLK's fall.
+
+| Pin | Dir | What |
+|---|---|---|
+| clk | in | CLK, high = phi1 |
+| rst_n | in | reset, active low, asynchronous; released through two CLK falls. Hold it low for at least two CLK cycles after VDD is in range (the bias and vcm then settle in the 64-cycle wait) |
+| bs | in | the comparator's bit |
+| trim[11:0] | in | TRIM, two's complement (-2048 to 2047), written by the tester; read each time a CODE is formed |
+| test_conv, dc_load[10:0], hb_load | in | test mode (benches, production test): with test_conv high at the release the first run is a conversion, with D_c and hb from dc_load (taken as N above N) and hb_load; tie low in use |
+| cal, rst_int | out | to the front end (lt_phases) |
+| code[9:0] | out | CODE = N − D_corr + TRIM, saturated to 0 … 1023; changes only when a reading is published |
+| valid | out | high while CODE is a reading of the present calibration |
+| d, dc, hb, d_valid, dc_valid | out | debug: the last conversion's and calibration's counts, the half-step bit, one-cycle pulses |
+
+Sequence: reset → 64-cycle wait → calibration (1024 cycles) → conversions of
+1024 cycles back to back. The first conversion after a calibration, D1, sets the
+correction C = k·D1·(1 − k), k = (2D_c′ − N)/N, D_c′ = D_c + ¼ − ½·hb, in two
+serial shift-add passes (2L + 5 = 25 cycles at N = 1024); D1's CODE comes 26
+cycles after D1 ends, and VALID rises with it. Each later CODE comes one cycle
+after its conversion ends: D_corr = D − C with four fraction bits, rounded once.
+A conversion whose CODE has moved 16 codes or more from D1's, or the 256th since
+the calibration, is not published: VALID falls one cycle after it, the next run is
+a calibration, and VALID rises again with the next D1's CODE (about 2.1 ms at
+1 MHz). While rst_n is low CODE and VALID are 0.
 
 ## Main figures
 

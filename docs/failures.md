@@ -242,3 +242,27 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   state is one that its latch keeps by itself. The failing draw then read vint = vg = 0.618037 V
   and A0 = 8764 (78.9 dB) through the same gmin stepping; the nominal ss_cold deck read
   vint = vg = 0.606477 V with and without the holds.
+
+## Calibration arithmetic, CODE and VALID (letherm_ctrl, letherm_cal, letherm_code)
+
+- **The half step's hb term added where it should subtract.** The first letherm_cal formed
+  K = 4 D_c + 1 - 2 hb - 2N with the term written as `signed'({hb, 1'b0})`, a 2-bit signed value
+  that reads -2 for hb = 1, so K came out 4 high whenever hb = 1 (the sign fault of design review
+  O2, made by a width). The first `make logic_tb` reported 11,980 failures, every one with hb = 1
+  (C16 against model/calibration.py's correction16). Fix: `signed'({1'b0, hb, 1'b0})`, which is
+  +2 hb; logic_tb 0 failures over the 14,076 vectors. The planted fault half_step_sign keeps the
+  sign covered.
+- **CODE and VALID through d_cosim read as other bits.** With a 38-bit output vector
+  (`{valid, code[9:0], cal, rst_int, d_valid, dc_valid, hb, d[10:0], dc[10:0]}`) the ngspice run of
+  tests/test_cosim_bits.py saw VALID high with CODE = 160 from cycle 1 of the first conversion
+  on, 17 cycles before D1's CODE was due; the same RTL and stimulus in Icarus and in Verilator
+  (--binary) gave VALID low until D1's CODE (345 at TRIM = 300). Cause: ngspice's Verilator shim
+  (scripts/src/verilator_shim.cpp, compiled in by vlnggen) tests each output bit with
+  `(1 << i)` in a 32-bit int, so bit 32 + j of the vector reads bit j: VALID read dc[5] and
+  CODE[9:5] read dc[4:0] (dc = 37 = 0b100101 gives VALID = 1 and CODE = 160). Fix: the wrapper
+  carries 30 bits, the counts d and dc with 7 bits (every count of a run of N <= 64, the benches'
+  N), and stops with an elaboration error for N > 64; letherm_logic's ports are d0..d6, dc0..dc6.
+  The ngspice runs of test_cosim_bits then read D, D_c, hb, CODE and VALID as the model says.
+- **Icarus stopped on the elaboration checks' messages.** `$error("... N = %0d ...", N)` in a
+  generate block is a "sorry: Elaboration tasks currently only support a single string argument"
+  in Icarus 13, which ends the build without the check's own words. Fix: one string each.

@@ -9,12 +9,12 @@ Runs are `signoff sim signoff/letherm.toml BENCH --corner C` (folder
 
 | Id | Finding, in short | Test or run that covers it | Status |
 |---|---|---|---|
-| O1 | Offset correction scaled by each code's own D | model_cal: calibration at -40, 25, 85 C, readings from -40 to 85 C | open: model_cal not built (calibration arithmetic comes in a later issue); pending |
-| O2 | Sign of the calibration's half step | logic_tb case with a known residue sign, against the model | open: the half-step bit hb is output by letherm_ctrl, the arithmetic D_c' = D_c + 1/4 - 1/2 bs_N+1 is a later issue; pending |
+| O1 | Offset correction scaled by each code's own D | model_cal: calibration at -40, 25, 85 C, readings from -40 to 85 C; logic_tb: C formed once from D1 and subtracted from every later CODE | open in part: the logic forms C = k·D1·(1 − k) once from D1 (letherm_cal) and subtracts the same C16 from every CODE until the next calibration; logic_tb checks every published CODE of its 15 sequence cases against model/calibration.py's code with that C16, 0 failures (`signoff sim signoff/letherm.toml logic_tb logic_reset --corner tt --out build/sim_logic`, rtl branch). model_cal, which shows the fix over temperature, is not built; pending |
+| O2 | Sign of the calibration's half step | logic_tb case with a known residue sign, against the model; planted fault half_step_sign must fail logic_tb | covered in the logic: letherm_cal forms Q = 4 D_c + 1 − 2 hb; logic_tb compares C16 and CODE with model/calibration.py over 14,076 vectors (10,800 seeded random, hb 0 and 1 in each N from 4 to 1024, and the edges) and in sequence cases whose hb is the behavioural modulator's own bs_N+1: 0 failures (build/sim_logic, as O1). The planted fault half_step_sign (D_c − ¼ + ½·hb) makes logic_tb report 12,729 failures (`signoff run` of the faults group on a copy of signoff/letherm.toml with the logic's three faults only, build/faults_logic/out/faults/half_step_sign) |
 | O3 | Residue sign and comparator polarity | conv64 and cal64 agreement; a 64-cycle run whose D lies inside 1..N-1 | covered: conv64 count error 0 and estimate error 0.213 / 0.138 / 0.163 mV at tt / ss_cold / ff_hot, D = 35 / 41 / 29, inside 1..63, so the loop closes negatively (the .ci/run at commit 6050e43, extracted core); the comparator's reference is vcm_s (see design failures), its polarity is O3's. cal64 agreement met at every corner and sample |
-| O4 | Second-order scaling error at the worst of 20 samples | model_cal at its 20 samples; logic_tb against the model's arithmetic | open: not built; pending |
+| O4 | Second-order scaling error at the worst of 20 samples | model_cal at its 20 samples; logic_tb against the model's arithmetic; planted fault one_pass_dropped must fail logic_tb | open in part: the logic always runs both passes (P1 = K·D1, P2 = P1·(2^(L+1) − K)), and logic_tb matches the model's C16 and CODE bit for bit over the 14,076 vectors, 0 failures (build/sim_logic); the planted fault one_pass_dropped (C = k·D1) makes logic_tb report 27,916 failures (signoff's fault item run by hand on a patched copy: `signoff run ... --only =spec --items=logic_tb`, build/faults_logic/one_pass_dropped). model_cal at its 20 samples is not built; pending |
 | O5 | cal64 prediction without the finite-gain leak | cal64 at every corner and sample, the model's own 64-cycle run with A0, V_os, Q_inj | covered: the model's 64-cycle run takes the OTA's and the vcm_s buffer's offsets, the OTA's dc gain A0 (ac in the same session) and the top-plate switches' net injection Q_inj (a short transient with the bottom plates on ground, same session, same draw), each printed; cal_offset worst of 4 samples 0.291 / 0.330 / 0.331 mV at tt / ss_cold / ff_hot (the .ci/run at commit 6050e43, extracted core; first cut's review, FC2, below) |
-| L1 | The reset cycle made an uncounted transfer | conv64 checks transfers counted = phi2 pulses = N and the logic's count = the bits; conv_estimate row; logic_tb; planted fault uncounted_reset_cycle must fail logic_tb | covered: conv64 and cal64 found exactly 64 phi2 pulses between two resets and the logic's count equal to the sampled bits at every corner and sample (any other count stops the bench with an error); conv_estimate met at every corner; logic_tb 0 failures over the full sequence (N = 1024, WAIT = 64) and the short one; the planted fault uncounted_reset_cycle makes logic_tb report 100 failures (the .ci/run at commit 6050e43, extracted core, its faults group) |
+| L1 | The reset cycle made an uncounted transfer | conv64 checks transfers counted = phi2 pulses = N and the logic's count = the bits; conv_estimate row; logic_tb; planted fault uncounted_reset_cycle must fail logic_tb | covered: conv64 and cal64 found exactly 64 phi2 pulses between two resets and the logic's count equal to the sampled bits at every corner and sample (any other count stops the bench with an error); conv_estimate met at every corner; logic_tb 0 failures over the full sequence (N = 1024, WAIT = 64) and the short one; the planted fault uncounted_reset_cycle makes logic_tb report 100 failures (the .ci/run at commit 6050e43, extracted core, its faults group), and 20,591 with the calibration arithmetic's bench (the logic's section below) |
 | L2 | vcm carried bottom-plate charge, unsettled at calibration | startup prints vcm's settling; buffered vcm_s for the top plates; conv64/cal64 agreement | covered in part: startup on the whole front end prints vcm settled within 1 mV after 36 / 43 / 29 us at tt / ss_cold / ff_hot, inside the 64-cycle wait; the top plates use the buffered vcm_s; conv64 and cal64 agree with the model at every corner and sample (the .ci/run at commit 6050e43, extracted core). The quiet vcm was found disturbed by the comparator's input instead, which now takes vcm_s |
 | B1 | ΔVBE budget without the card's reverse Early and high injection | dvbe row at -40, 25, 85 C at every corner, with R_c in Q1's emitter; planted fault no_rc (R_c cut to ~70 Ω) must fail the dvbe row | met: dvbe worst 0.468 / 0.532 / 0.514 % at tt / ss_cold / ff_hot over -40 / 25 / 85 C (0.532 % at ss_cold, -40 C), with R_c ~0.89 kOhm in Q1's emitter (the .ci/run at commit 6050e43, extracted core; plot docs/dvbe.png); the plan's ±0.5 % residual is passed by 0.03 % since the mirror was cascoded (design failures, supply rejection). The planted fault no_rc (R_c cut to L = 0.5 um) makes dvbe read 1.11 to 2.29 % (same run, faults group). Not checked over mismatch (the row has no samples) |
 | B2 | Settling could not close at ss_cold | integ_settle and integ_loop at every corner, on the extracted core | met on the extracted core: integ_settle 145.5 / 222.4 / 110.5 ns at tt / ss_cold / ff_hot (row 250 ns; the plan's 150 ns budget is exceeded at ss_cold; the worst step there is cycle 2's +VBE in calibration, where vbe1 recovers, and at tt cycle 0's −VBE with the reset), integ_loop gain 77.8 / 85.5 / 76.5 dB and phase margin 73.5 / 82.4 / 63.2 deg, the worst phase being reset (the .ci/run at commit 6050e43, extracted core). The crossings (below) give 204.7 ns at worst (ss_cold_hv) |
@@ -31,7 +31,7 @@ built yet carries the case in its description below and on the pending list.
 |---|---|---|---|
 | R2-1 | The trim stores one power-up's calibration error; a later power-up leaves another, so the calibrated-offset error counts twice (0.8 + 0.5 + 0.1 + 0.65 + 1.3 = 3.35 C against ±3 C), and model_temp as planned (no calibration, no mismatch offset, one power-up) cannot show it | Reading of the budget: the case holds for the plan. Rule for model_temp: calibrate before the trim and again, independently, before each reading, with model_cal's offset samples; count the calibrated error twice in the budget | open: model_temp and model_cal are not built; the rule is on the pending list (key review2_case1) |
 | R2-2 | No bench or budget covers a supply change after the trim or after calibration | Bench supply, the project's row supply_shift (at most 0.3 C, the budget's margin; 4 mismatch samples at -40, 25 and 85 C, every corner): VBE, ΔVBE and the offsets that count 12 times, at 1.62 and 1.98 V against 1.80 V, turned into C by the code slope. Before the fix: 0.38 C at ss_cold and 0.40 C at ff_hot, so the case held (the unit bias current moved 4 to 7 % over the range; design failures, supply rejection) | fixed for the circuit: lvt cascodes in lt_bias and lt_bjt; supply_shift met, worst 0.228 / 0.095 / 0.102 C at ss_cold / tt / ff_hot (signoff sim supply at each corner, commit ae24214; the same in `.ci/run` at commit 556ce80). Budget with a supply term: ≤ 0.3 C, split as ≤ 0.06 C from VBE (lt_bias and lt_bjt: unit current moving ≤ 1 % over 1.62 to 1.98 V; 0.4 to 1 % now) and ≤ 0.24 C from the offsets (lt_ota and the vcm_s buffer: e = (vcm_s − vcm) − V_os,OTA moving ≤ 40 µV over the range at the worst sample, about 73 dB of rejection; 39 µV now at ss_cold, -40 C, so this part has no margin); the plan's sum becomes 2.7 + 0.3 = 3.0 C, with no margin left, before case 1. Still open: model_temp, not built, is to trim at 1.80 V and read at 1.62 and 1.98 V (pending, key review2_case2) |
-| R2-3 | With the offset multiplied by 12, one power-up calibration cannot hold ±1 code over temperature (no drift term, VREF change 0.17 code) | Reading of the budget: it has no drift term, and with the VREF change alone (0.17 code) over the 0.85 code already used the sum passes 1 code. Shortest run: bench supply at tt with --at temp=-40,25,85 (its 4 mismatch samples, same draw at each temperature), reading at 1.80 V the offsets that the top plates bring, e = (vcm_s − vcm) − V_os,OTA: e moves 29 to 153 µV from -40 to 85 C, 0.35 to 1.8 mV on C_V, which is 0.3 to 1.5 codes (N·12Δe/VREF) from drift alone. The case holds on transistors | open: recalibration (at power-up and whenever CODE has moved a set amount since the last calibration) goes into the calibration sequence, which is a later issue, and model_cal must run it; on the pending list (key review2_case3, and the rule in letherm:spec:model_cal) |
+| R2-3 | With the offset multiplied by 12, one power-up calibration cannot hold ±1 code over temperature (no drift term, VREF change 0.17 code) | Reading of the budget: it has no drift term, and with the VREF change alone (0.17 code) over the 0.85 code already used the sum passes 1 code. Shortest run: bench supply at tt with --at temp=-40,25,85 (its 4 mismatch samples, same draw at each temperature), reading at 1.80 V the offsets that the top plates bring, e = (vcm_s − vcm) − V_os,OTA: e moves 29 to 153 µV from -40 to 85 C, 0.35 to 1.8 mV on C_V, which is 0.3 to 1.5 codes (N·12Δe/VREF) from drift alone. The case holds on transistors | open in part: the logic recalibrates (letherm_ctrl: at power-up, and when a conversion's CODE has moved RECAL_DELTA = 16 codes from D1's, or at the RECAL_MAX = 256th conversion since the calibration; VALID low meanwhile), and logic_tb shows it: 2 recalibrations on CODE's move in a VBE ramp at N = 1024, 1 on the bound at N = 64 and 3 on a bound of 4 at N = 16, each with the CODE not published, VALID falling one cycle after the run and rising with the next D1's CODE, 0 failures (build/sim_logic, as O1). model_cal must run the sequence and is not built; on the pending list (key review2_case3, and the rule in letherm:spec:model_cal) |
 
 ## Findings of the review of the first cut (on transistors, at three corners)
 
@@ -74,3 +74,13 @@ C low (ss_rc_low), with the extracted core. At commit 9054f03 (conv64 at ff_rc_h
 worst (ff_hot_lv); integ_settle 107.1 to 204.7 ns (ss_cold_hv worst); dvbe worst 0.540 % (ss_cold_hv,
 −40 C); startup 12.2 / 13.1 / 12.4 / 13.2 us; vcms_pm 60.7 to 66.3 deg; vcms_residue 0.36 to 3.74 uV;
 conv64 count error 0 at all four, estimate error 0.121 / 0.230 / 0.045 / 0.277 mV. clk_sweep at its slowest clock (5 kΩ, 100 ns edges; `make crossings`' second line, commit 000ad25): no bad run and no glitch at any of the four, shortest phase 474.3 ns (ff_rc_high), non-overlap 8.00 to 10.19 ns, early lead 3.35 to 4.24 ns, P1D 34.1 ns at least (ss_rc_low). Every row met.
+
+### The logic: calibration arithmetic, CODE, VALID, recalibration (rtl branch)
+
+| Item | Figure | Run |
+|---|---|---|
+| logic_tb (C16 and CODE against model/calibration.py over 14,076 vectors, 10,800 random; 15 sequence cases) | 0 failures | `signoff sim signoff/letherm.toml logic_tb logic_reset --corner tt --out build/sim_logic` |
+| logic_reset (Icarus, every flip-flop x until reset: rst_n at power-up, in mid-conversion, during the arithmetic, a 100 ns pulse; N = 64 and N = 1024) | 0 unknown samples | same |
+| Planted faults half_step_sign / one_pass_dropped / uncounted_reset_cycle | logic_tb 12,729 / 27,916 / 20,591 failures | build/faults_logic (half_step_sign and uncounted_reset_cycle through `signoff run --only faults` on a copy of the configuration with the logic's three faults, stopped in its clean whole-spec run; one_pass_dropped by signoff's own item command on a patched copy) |
+| conv64 at tt: the logic's CODE of the run (D_c = 29, hb = 1, TRIM = 5 on its test pins) against model.calibration's CODE of the model's count | code 30, model_code 30, code_err 0 (nominal; 30 to 32 over the 4 samples, code_err 0); count_err 0, estimate_err 0.217 mV | `signoff sim signoff/letherm.toml conv64 --corner tt --out build/conv64_rtl` |
+| idd at tt with the logic's new ports | 120.78 uA | `signoff sim signoff/letherm.toml idd --corner tt --out build/idd_rtl` |
