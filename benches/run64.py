@@ -61,7 +61,7 @@ WAIT = 4
 CELLS = ("integ_core", "lt_bias", "lt_bjt", "lt_comp", "lt_phases")
 PERIOD = 1e-6
 C_V, C_A, C_I = 2.0, 22.0, 16.0  # unit counts of lt_caps: the first cut takes the drawn ratio
-K_INJ = 7  # held transfers averaged for Q_inj
+K_INJ = 4  # held transfers averaged for Q_inj
 # The logic's test-mode loads and trim (conv64 and cal64 alike; only conv64 reads CODE): a
 # calibration count 3 below mid-scale with a positive residue, as an offset of some 20 to 30 mV
 # gives at N = 64, and a small trim, so that CODE sits well inside 0 ... 1023.
@@ -73,8 +73,9 @@ CODE_LATENCY = 2 * 6 + 5  # cycles from D1's d_valid to its CODE: 2L + 5 at N = 
 # injection run and the 64-cycle run keep signoff's reltol ([spice] options, 1e-4), for CI's time:
 # at tt (nominal) the held transfers read Q_inj/C_V -15.7 to +12.0 uV each at 1e-4 (mean -2.0,
 # sigma 9.0 uV) and -7.6 to -2.2 uV at 1e-5 (mean -5.2, sigma 2.2 uV) in copies of this deck
-# (build/injtol), and the 1e-5 run took 259 s of CPU against 140 s. Seven transfers put the mean's
-# sigma near 3.4 uV, under 1 % of cal_offset's 0.5 mV; over mismatch the term itself is 0.1 to
+# (build/injtol), and the 1e-5 run took 259 s of CPU against 140 s. Four transfers put the mean's
+# sigma near 4.5 uV, under 1 % of cal_offset's 0.5 mV (seven, until the model benches came into CI,
+# cost 3 us more of the whole front end in each of the 19 runs); over mismatch the term itself is 0.1 to
 # 0.5 mV. Earlier runs (build/fc2) had 10.2 to 12.1 uV each at 1e-5 and 10.8 to 11.1 uV at 1e-6.
 EXTRACT_RELTOL = 1e-5
 # Largest time step: 20 ns. Between the clock's edges the front end settles within some 200 ns
