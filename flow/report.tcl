@@ -37,8 +37,11 @@ set_propagated_clock [all_clocks]
 read_spef $::env(LETHERM_SPEF)
 # Drivers that the extraction left without parasitics: the flow leaves some
 # outputs unconnected (the clock tree's dummy loads, a tie cell's unused
-# side), which is harmless; a connected one would be timed without its wire,
-# and the bench fails on it.
+# side), or on a net that nothing reads (a half adder's unused SUM or COUT in
+# letherm_cal's accumulator, which synthesis keeps with the cell's other
+# output), which is harmless: OpenRCX writes no parasitics for a net with no
+# load. A driver whose net has a load pin or a port would be timed without its
+# wire, and the bench fails on it.
 set unannotated_file [file join $::env(LETHERM_WORK) unannotated_$::env(LETHERM_CORNER).txt]
 report_parasitic_annotation -report_unannotated > $unannotated_file
 set f [open $unannotated_file]
@@ -47,7 +50,10 @@ foreach line [split [read $f] "\n"] {
   set p [string trim $line]
   if { $p eq "" || [string match "Found *" $p] } { continue }
   set net [[get_pins $p] net]
-  if { $net ne "NULL" } {
+  if { $net eq "NULL" } { continue }
+  set loads [llength [get_pins -quiet -of_objects $net -filter "direction == input"]]
+  set ports [llength [get_ports -quiet -of_objects $net]]
+  if { $loads + $ports > 0 } {
     puts "letherm unannotated connected driver: $p"
     incr n_connected
   }
