@@ -281,3 +281,7 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
 - **Icarus stopped on the elaboration checks' messages.** `$error("... N = %0d ...", N)` in a
   generate block is a "sorry: Elaboration tasks currently only support a single string argument"
   in Icarus 13, which ends the build without the check's own words. Fix: one string each.
+
+## The logic's flow on the new arithmetic
+
+- **Unannotated drivers.** With letherm_cal in the flow, logic_flow stopped with "50 connected drivers have no parasitics from 6_final.spef" (build/flow_new). Cause: the accumulator's half and full adders have some SUM or COUT outputs that nothing reads. Synthesis keeps such a cell for its other output, so its unused output sits on a net with no load. OpenRCX writes no parasitics for a net without a load. flow/report.tcl counted any driver on a net as connected. Fix: a driver counts only where its net has a load pin or a port. In the same routed design, _2905_/COUT (one load) is counted and _2905_/SUM (none) is not, and the slow corner then reads 0 connected unannotated drivers.
