@@ -46,6 +46,11 @@ vcal cal 0 pwl(0 {vdd} {2.505u+tedge/2} {vdd} {2.506u+tedge/2} 0
 xafe vdd 0 clk_in cal rst_int bs phi1 phi2 vint vcm vcm_s vbe1 vbe2 vbp letherm_afe
 
 .control
+* noopiter: the transient's operating point goes straight to gmin stepping. From ngspice's start,
+* Newton fails on this deck anyway, after the itl1 = 5000 iterations of signoff's options, and the
+* flip-flops and latches are held by their .ic through it (idd's operating point: 1.8 s against
+* 29 s of CPU, the same start; build/optest2).
+option noopiter
 set num_threads=1
 save v(clk_in) v(phi1) v(phi2) v(bs) v(cal) v(rst_int) v(xafe.t1) v(xafe.t1b) v(xafe.t2) v(xafe.t2b)
 + v(xafe.v1) v(xafe.v1b) v(xafe.v0) v(xafe.v0b) v(xafe.a1) v(xafe.a1b) v(xafe.a2) v(xafe.a2b) v(xafe.rs) v(xafe.rsb)

@@ -22,6 +22,11 @@ xlog clks rst_n bs test_conv
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid letherm_logic
 .save i(vdd) v(phi2)
 .control
+* noopiter: the transient's operating point goes straight to gmin stepping. From ngspice's start,
+* Newton fails on this deck anyway, after the itl1 = 5000 iterations of signoff's options, and the
+* flip-flops and latches are held by their .ic through it (idd's operating point: 1.8 s against
+* 29 s of CPU, the same start; build/optest2).
+option noopiter
 set num_threads=1
 tran 2n 68u 0 5n
 * mean over 64 whole cycles, from the 3rd clock rise (the run under way) on

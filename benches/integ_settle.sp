@@ -42,6 +42,11 @@ xdut vdd 0 vbp vcm vcm_s vbe1 vbe2 vint t1 t1b t2 t2b v1 v1b v0 v0b a1 a1b a2 a2
 ccomp vint 0 50f
 
 .control
+* noopiter: the transient's operating point goes straight to gmin stepping. From ngspice's start,
+* Newton fails on this deck anyway, after the itl1 = 5000 iterations of signoff's options, and the
+* flip-flops and latches are held by their .ic through it (idd's operating point: 1.8 s against
+* 29 s of CPU, the same start; build/optest2).
+option noopiter
 set num_threads=1
 save v(vint) v(vcm) v(phi2) v(vbe1) v(vbe2) v(vdd)
 tran 0.1n 10.1u 0 0.2n

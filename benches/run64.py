@@ -6,7 +6,11 @@ the logic in Verilator through d_cosim (N = 64, WAIT = 4), against the model.
 
 One ngspice session holds, on one netlist and so one mismatch draw (kit notes,
 ngspice), the short extractions (op and ac at reltol 1e-5, the injection run at
-signoff's; see EXTRACT_RELTOL) and then the 64-cycle transient (at signoff's reltol):
+signoff's; see EXTRACT_RELTOL) and then the 64-cycle transient (at signoff's reltol). Every
+operating point of the session goes straight to gmin stepping (noopiter): Newton from ngspice's
+start fails on this deck after signoff's itl1 = 5000 iterations anyway, and the cells' states are
+held through it (lt_bench.ic_holds in the op and ac, .ic in the transients). The op and ac took
+45 s of CPU before, 1.7 s after, with the same values (build/optest, conv64 at tt):
   op     VBE and dVBE at the ports; the OTA's offset (vg - vcm with C_I under
          reset, the clock starting high) and the vcm_s buffer's (vcm_s - vcm),
          with the cells' .ic states held by switches (lt_bench.ic_holds);
@@ -125,7 +129,7 @@ vhold_on hold_on 0 dc 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol={extract_reltol}
+option reltol={extract_reltol} noopiter
 op
 echo vbe_value: $&v(vbe1)
 echo vbe2_value: $&v(vbe2)

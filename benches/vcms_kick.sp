@@ -62,6 +62,11 @@ xcmp vdd 0 vcm_s vint phi1 q lt_comp
 .save v(vcm) v(vcm_s) v(vint) v(vbe1) v(t1) v(t2) v(vdd)
 
 .control
+* noopiter: the transient's operating point goes straight to gmin stepping. From ngspice's start,
+* Newton fails on this deck anyway, after the itl1 = 5000 iterations of signoff's options, and the
+* flip-flops and latches are held by their .ic through it (idd's operating point: 1.8 s against
+* 29 s of CPU, the same start; build/optest2).
+option noopiter
 set num_threads=1
 option reltol=1e-5
 * results of each run are carried in variables (a vector lives in its own run's plot)
