@@ -110,29 +110,22 @@ module letherm_cal #(
             step   <= '0;
           end
         end
-        C_PASS1: begin
-          if (last1) begin
+        C_PASS1, C_PASS2: begin
+          if (cstate == C_PASS1 && last1) begin
             // acc_next = P1. Pass 2: multiplicand P1, multiplier R.
             cstate <= C_PASS2;
             acc    <= '0;
             mc     <= acc_next;
             mq     <= r_val;
             step   <= '0;
-          end else begin
-            acc  <= acc_next;
-            mc   <= mc <<< 1;
-            mq   <= mq >> 1;
-            step <= step + 1'b1;
-          end
-        end
-        C_PASS2: begin
-          if (last2) begin
+          end else if (cstate == C_PASS2 && last2) begin
             // acc_next = P2: four fraction bits of C = P2 / 2^(2L+2).
             cstate <= C_IDLE;
             acc    <= acc_next;
             c16    <= (L + 7)'(acc_next >>> (2 * L - 2));
             done   <= 1'b1;
           end else begin
+            // One step of either pass: the next multiplier bit and the multiplicand's weight.
             acc  <= acc_next;
             mc   <= mc <<< 1;
             mq   <= mq >> 1;
