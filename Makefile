@@ -11,7 +11,7 @@ C ?= tt
 LEAVES := lt_bias lt_bjt lt_ota lt_tg lt_caps lt_comp lt_phases
 XSCHEM := xschem --rcfile xschemrc -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 export HOME ?= /tmp
-.PHONY: netlists sim test conversion pytest signoff crossings clean
+.PHONY: netlists sim test conversion pytest signoff crossings conv_samples model_corners clean
 
 
 netlists: $(BUILD)/xschem/letherm_leaves.spice
@@ -65,6 +65,12 @@ CROSS_BENCHES := dvbe startup integ_loop integ_settle vcms_loop vcms_kick conv64
 crossings: netlists cosim
 	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
 	signoff sim signoff/crossings.toml clk_sweep --corner $(CROSSINGS) --at rclk=5k --at tedge=100n --out $(BUILD)/crossings_clk
+
+# Rows over mismatch outside CI (signoff/sweeps.toml); docs/review.md keeps their figures.
+conv_samples: netlists cosim
+	signoff sim signoff/sweeps.toml conv64 --corner tt --out $(BUILD)/conv_samples
+model_corners: netlists cosim
+	signoff sim signoff/sweeps.toml model_cal --corner ss_cold,ff_hot --out $(BUILD)/model_corners
 
 clean:
 	rm -rf $(BUILD)
