@@ -1,18 +1,22 @@
-# Letherm datasheet (integrator core drawn and extracted)
+# Letherm datasheet
 
 On-die BJT temperature sensor IP for SKY130 microcontrollers: a pnp_05v5 pair at
 1:8, a first-order incremental switched-capacitor converter of 1024 cycles at
-1 MHz, power-up offset calibration and a one-point digital trim. This edition
-covers every analog block on transistors and the sequencer logic, with the
-integrator core (OTA, switches, unit-capacitor array) drawn, extracted
-(capacitance) and simulated in place of its schematic in every bench; the other
-blocks are simulated from their schematics. The logic forms CODE and VALID with
-the calibration arithmetic, the trim and recalibration (below); the model's
-temperature rows come in a later issue (`signoff/pending`).
+1 MHz, a calibration of its own offset at every power-up and again as the
+temperature moves, and a one-point digital trim: a 10-bit CODE within ±3 C from
+-40 to 85 C. Every analog block is on transistors; the integrator core (OTA,
+switches, unit-capacitor array) is drawn, extracted (capacitance) and simulated
+in place of its schematic in every bench, and the other blocks from their
+schematics. The logic (`letherm_ctrl`) is SystemVerilog, run in the benches
+through ngspice's d_cosim and placed and routed on sky130hd. The temperature
+rows are judged on the project's behavioural model, whose parameters each model
+run extracts from the circuit at its corner and mismatch draw.
 
-Every figure below comes from `.ci/run` on a clean clone at commit 6050e43 (its `make test`) (its `signoff run
-signoff/letherm.toml`, run folder `build/signoff/letherm/`, and its `signoff run
-signoff/integ_core.toml`), unless it names another run.
+Every figure below comes from `.ci/run` on a clean clone at commit «ci_commit» («ci_seconds» s
+on this machine's 8 cores; its `make test`: `signoff run signoff/integ_core.toml`, SIGNOFF
+PASS, and `signoff run signoff/letherm.toml`, SIGNOFF OPEN with only pending items open,
+run folder `build/signoff/letherm/`), unless it names another run. Each row of the
+specification, with its figure, is in "Every row of the specification" below.
 
 ## Operating conditions
 
@@ -60,6 +64,156 @@ A conversion whose CODE has moved 16 codes or more from D1's, or the 256th since
 the calibration, is not published: VALID falls one cycle after it, the next run is
 a calibration, and VALID rises again with the next D1's CODE (about 2.1 ms at
 1 MHz). While rst_n is low CODE and VALID are 0.
+
+### Timing in cycles of CLK (1 MHz: one cycle is 1 us)
+
+| Event | Cycles from the previous one | From rst_n's release |
+|---|---|---|
+| rst_n released (on a CLK fall it takes two falls to pass the synchroniser) | 2 | 2 |
+| wait (the bias and vcm settle, C_I held in reset) | 64 | 66 |
+| calibration run (cal high) | 1024 | 1090 |
+| first conversion D1 | 1024 | 2114 |
+| D1's CODE published, VALID rises (two shift-add passes, 2L + 5 = 25 cycles, and one) | 26 | 2140 (2.14 ms) |
+| each later CODE, one cycle after its conversion ends | 1024 | every 1.024 ms |
+| a recalibration: the CODE that started it is not published, VALID falls one cycle after that conversion; calibration, D1, passes | 1024 + 1024 + 26 | VALID low for 2074 cycles |
+
+### Reset requirement
+
+Hold rst_n low until VDD is within 1.62 to 1.98 V. The 64-cycle wait counts from the
+release, and it is what lets the bias and vcm settle before the calibration: after a
+10 us supply ramp the bias is at 90 % of its current within 12.8 / 14.2 / 11.5 us of
+the ramp's start and vcm within 1 mV at 36 / 43 / 29 us (tt / ss_cold / ff_hot, bench
+startup). After a 100 us ramp vcm settled 4 to 17 us after the ramp's end (the review
+of the first cut, measured at the three corners), so a release at the ramp's end still
+leaves the wait 47 us of margin. A reset at any time, in mid-conversion too, drops VALID
+and CODE to 0 at once; the sequence restarts with the wait and a calibration (logic_tb
+and the Icarus reset test logic_reset).
+
+## Transfer: CODE to temperature
+
+    T = B + A · CODE / 1024,   A = «A_K» K,   B = «B_C» C      (0.6545 C a code)
+
+A and B are the same for every part (model/transfer.py): a line through the model's
+offset-free code N − N·VBE/VREF at 25 C, with tt devices at 1.80 V, whose slope puts
+the curvature's error equally above and below it, «curv» C at worst from -40 to 85 C
+(`python3 -m model.transfer` on `signoff sim signoff/letherm.toml model_temp --corner tt
+--samples 0`, run folder build/model_nominal). The one-point trim makes each part read
+25 C there: the tester powers the part up at 25 C and 1.80 V, reads its first CODE and
+writes TRIM = 470 − CODE (code_at(25 C) = 470). CODE runs from about 371 at -40 C to
+562 at 85 C, so TRIM has room for any part (the model's trims were «trim_range»).
+
+## Temperature error (model_temp)
+
+Each reading comes from its own power-up at every 5 C from -40 to 85 C. It is taken at
+1.62, 1.80 and 1.98 V after the trim at 25 C and 1.80 V, which came from another
+power-up (second review, cases 1 and 2). The readings cover 20 mismatch samples and
+nominal devices at each corner.
+
+![temperature error against temperature, every corner and sample](temp_error.png)
+
+| | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Worst \|reading − T\| over 20 mismatch samples (err_c) | «te_tt» C | «te_ss» C | «te_ff» C | ≤ 3 C (temp_error); ≤ 1.5 C stretch (temp_error_tight) |
+| Nominal devices (err_c) | «tn_tt» C | «tn_ss» C | «tn_ff» C | ≤ 3 C (temp_error_typ, project's row) |
+
+The stretch bar of 1.5 C is missed by «tight_outside» of the 60 mismatch runs (pending,
+key temp_error_tight).
+
+Made by `python3 docs/model_plots.py` from the run folder.
+
+## Calibrated and uncalibrated offset (model_cal)
+
+The test powers up at each temperature from -40 to 85 C in 5 C steps. At each
+temperature it runs the calibration, then D1 and two more conversions. On top of
+that, it runs the logic's sequence over a sweep from -40 to 85 to -40 C, two
+conversions a step. The sweep recalibrates as letherm_ctrl does: when CODE has moved
+16 codes from D1's, or at the 256th conversion. Each conversion's offset is its count
+refined by the residue, less C, compared with the offset-free count N·VBE/VREF of
+the same part.
+
+![calibrated and uncalibrated offset against temperature, every corner and sample](offsets.png)
+
+| | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Calibrated offset, worst of power-up and sweep, 20 samples (cal_offset_codes; ss_cold and ff_hot by `make model_corners` at commit 26e18f6, outside CI) | «mc_tt» | «mc_ss» | «mc_ff» | ≤ 1 code (model_cal) |
+| of it: power-up at each temperature / the sweep with recalibration | «mcp_tt» / «mcs_tt» | «mcp_ss» / «mcs_ss» | «mcp_ff» / «mcs_ff» | |
+| Uncalibrated offset, worst (uncal_offset_codes) | «mu_tt» | «mu_ss» | «mu_ff» | reported (stretch row model_uncal) |
+| Recalibrations in the sweep (-40 → 85 → -40 C by 5 C, 102 conversions) | «rc_range» | | | |
+| Whole CODE (TRIM 0) against N − N·VBE/VREF, quantisation included (code_err_codes) | «ce_tt» | «ce_ss» | «ce_ff» | printed |
+
+## Error budget (the model's, term by term)
+
+Each model_temp run also splits its readings into terms (benches/model_temp.py, budget()).
+The terms are the reading of an ideal converter with that part's VBE and ΔVBE; the same
+reading's move with the supply; the calibrated reading against the ideal one (the trim's
+power-up residue and the reading's own, counted twice as the second review's case 1 asks);
+and the logic's whole CODE and TRIM against the calibrated reading (quantisation). The table
+gives the worst of each term over the 63 runs of each corner (20 samples and nominal). The
+terms' worsts do not fall on the same reading, so they add up to more than err_c.
+
+| Term | Source | Worst, tt / ss_cold / ff_hot | Plan's budget |
+|---|---|---|---|
+| Curvature of VREF after the trim (nominal devices) | model/transfer.py fit, build/model_nominal | «curv» C | ≤ 0.8 C |
+| Curvature, VBE's process shift and ΔVBE mismatch together (ideal converter, each part's VBE and ΔVBE, 1.80 V) | budget_ideal_180_c | «bi» C | 0.8 + 0.5 + 0.1 C |
+| Supply: 1.62 and 1.98 V against 1.80 V (VBE, ΔVBE) | budget_supply_c | «bs» C | ≤ 0.3 C (with the offsets' part, supply_shift on transistors: «ss» C) |
+| Calibration residue, twice (trim's power-up and reading's) | budget_calibration_c | «bc» C | ±0.65 C twice |
+| Quantisation: whole count, C16, one rounding, whole TRIM | budget_quantisation_c | «bq» C | ±0.65 C |
+| Offset drift between calibrations (model_cal: the sweep's worst less the power-up's, × 0.6545 C a code) | model_cal | «dr» C | not in the plan (second review, case 3) |
+| Total: err_c, worst | model_temp | «te_tt» / «te_ss» / «te_ff» C | ≤ 3 C |
+
+Quantisation is the largest term. An incremental converter's count is within one of
+N·VBE/VREF, and the trim's reading adds its own. That term alone keeps the 1.5 C stretch
+out of reach with the specified arithmetic (D_corr = D − C, rounded once).
+
+## The model and the parameters it takes
+
+`model/converter.py` runs the incremental converter cycle by cycle over many parts at once.
+It follows the SC integrator of "Precision behavioural modelling of circuit components for data
+converters", section 2:
+- charge conservation on vg across each transfer, with the OTA's finite gain, its offset, vcm_s's
+  error and the top plates' net injection Q_inj;
+- the transfer's settling over the phase's 486 ns, exponential with τ = 1/(2π·β·GBW), where
+  β = C_I/(C_I + C_V + C_A + C_p), turning into slewing at SR while the step asks for more;
+- kT/C noise of the sampled top plates on every transfer, seeded;
+- the comparator with its offset.
+
+Calibration, trim and CODE go through `model/calibration.py`, the logic's arithmetic bit for bit
+(logic_tb checks the RTL against it). Each model run extracts the parameters from the circuit at
+its own corner and mismatch draw (`benches/model_extract.py`, one ngspice session) and prints them.
+
+| Parameter (extracted in each run) | tt, nominal | ss_cold, nominal | ff_hot, nominal |
+|---|---|---|---|
+| VBE at -40 / 25 / 85 C (mV) | «p_vbe_tt» | «p_vbe_ss» | «p_vbe_ff» |
+| ΔVBE at -40 / 25 / 85 C (mV) | «p_dvbe_tt» | «p_dvbe_ss» | «p_dvbe_ff» |
+| OTA dc gain at -40 / 25 / 85 C, reset configuration (dB) | «p_a0_tt» | «p_a0_ss» | «p_a0_ff» |
+| OTA GBW at 25 C (MHz); slew rate, slower direction (V/us) | «p_gbw_tt» | «p_gbw_ss» | «p_gbw_ff» |
+| Loop time constant τ at 25 C (ns), β | «p_tau_tt» | «p_tau_ss» | «p_tau_ff» |
+| Q_inj / C_V (mV); comparator offset (mV, ±0.31 mV search) | «p_q_tt» | «p_q_ss» | «p_q_ff» |
+| C_A/C_V, C_I/C_V (extracted core) | «p_c_tt» | «p_c_ss» | «p_c_ff» |
+| kT/C on x per transfer (µV rms) | «p_k_tt» | «p_k_ss» | «p_k_ff» |
+
+Over the 20 mismatch samples the OTA's offset at its input reads «os_spread» mV, and VBE at 25 C
+spreads by «vbe_spread» mV.
+
+## Every row of the specification
+
+Marked by what was simulated. "extracted": the drawn integ_core as extracted
+(capacitance), with the other blocks from their schematics. "schematic": schematics
+only. "model": the behavioural model, with parameters extracted in each run from the
+extracted core and the other blocks' schematics at that corner and draw.
+
+«rows_table»
+
+## Supply current, power and area
+
+| | Value | Run |
+|---|---|---|
+| Front end while converting, tt (64 conversion cycles, transistors) | «idd» uA | idd |
+| Logic at 1 MHz, tt, 1.80 V (the flow's estimate, activity propagated from bs) | «pwr» uW, about «pwr_ua» uA | logic_flow |
+| Sensor in all | about «itot» uA against 220 uA | |
+| integ_core (drawn) | 14 924 um² | integ_core.toml's layout |
+| letherm_ctrl (placed and routed, sky130hd) | «flow_area» um² of cells, die «flow_die» | logic_flow |
+| lt_bias, lt_bjt, lt_comp, lt_phases | not drawn (schematics) | |
 
 ## Main figures
 
@@ -246,7 +400,7 @@ A hand ngspice deck at commit 0452ee6 (not a row; ss_cold and ff_hot not run).
 
 `letherm_ctrl` (N = 1024, WAIT = 64) through OpenROAD-flow-scripts on sky130hd at 1 MHz
 (`make flow`: flow/config.mk, flow/constraint.sdc), repaired at the slow and the fast corner.
-Figures from `signoff sim signoff/letherm.toml logic_flow --out build/flow_sim` at commit 91b50d7.
+Figures from the .ci/run named at the top (the logic with its calibration arithmetic).
 Slacks are the routed design's with the flow's extraction and 5 % derates early and late, one
 corner's Liberty a session. The ports: inputs change on CLK's rise and are sampled on its fall;
 outputs change on the fall and are captured on the next rise, with 200 ns (20 % of the period)
@@ -255,15 +409,16 @@ Schmitt buffer ahead of the block, as lt_phases has).
 
 | Figure | Value |
 |---|---|
-| Setup / hold slack, ss 1.60 V -40 C | 294.111 / 0.153 ns |
-| Setup / hold slack, ff 1.95 V -40 C | 298.151 / 0.104 ns |
-| DRC (router, KLayout back-end deck, Magic's full sky130A deck) | 0 / 0 / 0 |
-| Antenna violations (check_antennas) | 0 nets |
-| Cells (fill, taps and decaps aside) | 337 |
-| Cell area / die | 3980 um² / 9177 um² (95.8 × 95.8 um) |
-| Power at 1 MHz, tt 1.80 V 25 C | 6.36 uW (activities propagated from bs at one transition a cycle: an estimate) |
+| Setup / hold slack, ss 1.60 V -40 C | «fl_ss» ns |
+| Setup / hold slack, ff 1.95 V -40 C | «fl_ff» ns |
+| DRC (router, KLayout back-end deck, Magic's full sky130A deck) | «fl_drc» |
+| Antenna violations (check_antennas) | «fl_ant» nets |
+| Cells (fill, taps and decaps aside) | «fl_ncells» |
+| Cell area / die | «flow_area» um² / «flow_die» |
+| Power at 1 MHz, tt 1.80 V 25 C | «pwr» uW (activities propagated from bs at one transition a cycle: an estimate) |
 
 ![letherm_ctrl routed on sky130hd](letherm_ctrl_layout.png)
 
-The layout: the flow's own picture of the routed block (final_routing) of that run, scaled to 500 px.
+The layout: the flow's own picture of the routed block (final_routing) of the run at commit
+91b50d7 (the sequencer alone, 337 cells), scaled to 500 px; «png_note»
 
