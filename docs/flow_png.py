@@ -1,5 +1,5 @@
 """Makes docs/letherm_ctrl_layout.png, the routed letherm_ctrl, from a finished flow: the flow's own
-picture of the routed block (reports/.../final_routing.webp.png) scaled to 500 px. This script is
+picture of the routed block (reports/.../final_routing.webp.png) scaled to 400 px and 32 colours. This script is
 the PNG's generator.
 
   python3 docs/flow_png.py [FLOW_FOLDER]      (default build/flow, as `make flow` leaves it)
@@ -19,8 +19,8 @@ def main():
     if not source.is_file():
         raise SystemExit(f"{source}: missing (run make flow first)")
     image = Image.open(source).convert("RGB")
-    image.thumbnail((500, 500))
-    image.quantize(colors=256).save(ROOT / "docs/letherm_ctrl_layout.png", optimize=True)
+    image.thumbnail((400, 400))
+    image.quantize(colors=32).save(ROOT / "docs/letherm_ctrl_layout.png", optimize=True)
 
 
 if __name__ == "__main__":

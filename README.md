@@ -8,13 +8,20 @@ gives a 10-bit temperature code from −40 to 85 C. It runs from 1.62 to 1.98 V
 on the 1.8 V devices, cancels its own offset at every power-up by one
 calibration conversion, and takes a one-point digital trim at 25 C.
 
-This edition: every analog block on transistors, the sequencer logic, a bench
-for each transistor row of the specification, and the integrator core
-(`integ_core`: the OTA, the seven switches and the unit-capacitor array) drawn
-in Magic, DRC- and LVS-clean, extracted, and simulated in place of its
-schematic in every bench. The other blocks are simulated from their
-schematics. The calibration arithmetic, trim, CODE and VALID come in a later
-issue.
+This edition is the whole sensor. Every analog block is on transistors, and
+there is a bench for each row of the specification. The integrator core
+(`integ_core`: the OTA, the seven switches and the unit-capacitor array) is
+drawn in Magic, DRC- and LVS-clean, extracted, and simulated in place of its
+schematic in every bench; the other blocks are simulated from their schematics.
+
+The logic `letherm_ctrl` holds the sequencer, the calibration arithmetic (two
+serial shift-add passes), the 12-bit trim, CODE, VALID and recalibration. It is
+placed and routed on sky130hd with OpenROAD-flow-scripts.
+
+The behavioural model runs the full 1024-cycle conversions over -40 to 85 C.
+Each model run extracts its parameters from the circuit at its own corner and
+mismatch draw, and the model judges the temperature rows: the calibrated offset
+within ±1 code, and a temperature error within ±3 C after the one-point trim.
 
 ## Block diagram
 
@@ -35,48 +42,62 @@ issue.
 
 ## Results
 
-Every figure is on the extracted integrator core (capacitance) with the other blocks
-from their schematics, from `.ci/run` on a clean clone at commit 6050e43 (its `make test`) (its `signoff run
-signoff/letherm.toml`, SIGNOFF OPEN: all that fails is on the pending list; run folder
-`build/signoff/letherm/`, `spec/table.md` and `spec/values.csv` there). Corners: tt
-(1.80 V, 25 C), ss_cold (ss, 1.62 V, -40 C, R and C high), ff_hot (ff, 1.98 V, 85 C,
-R and C low).
+Every figure comes from `.ci/run` on a clean clone at commit 26e18f6 (3414 s on this
+machine's 8 cores). Its `make test` gave SIGNOFF PASS for `signoff run signoff/integ_core.toml`
+and SIGNOFF PASS for `signoff run signoff/letherm.toml`; the run folder is `build/signoff/letherm/`,
+with `spec/table.md` and `spec/values.csv` there. Each corner's figure is the worst over what the
+row runs there: mismatch samples, temperatures, clock points. The table is made by
+`python3 docs/row_table.py` from that run. Corners:
+- tt: 1.80 V, 25 C
+- ss_cold: ss, 1.62 V, -40 C, R and C high
+- ff_hot: ff, 1.98 V, 85 C, R and C low
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| integ_gain | integ_loop.gain_db | ≥ 60 dB | 77.8 | 85.5 | 76.5 | met |
-| integ_pm | integ_loop.pm_deg | ≥ 55 deg | 73.5 | 82.4 | 63.2 | met |
-| integ_settle | integ_settle.settle_ns | ≤ 250 ns | 145.5 | 222.4 | 110.5 | met |
-| dvbe | dvbe.err_pct, worst of -40/25/85 C | ≤ 1 % | 0.468 | 0.532 | 0.514 | met |
-| conv_count | conv64.count_err | ≤ 1 | 0 | 0 | 0 | met |
-| conv_estimate | conv64.estimate_err_mv | ≤ 1 mV | 0.213 | 0.138 | 0.163 | met |
-| startup | startup.t90_us | ≤ 20 us | 12.77 | 14.20 | 11.52 | met |
-| cal_offset | cal64.offset_err_mv, worst of 4 samples | ≤ 0.5 mV | 0.291 | 0.330 | 0.331 | met |
-| model_cal | model_cal.cal_offset_codes | ≤ 1 code | — | — | — | pending: not built |
-| temp_error | model_temp.err_c | ≤ 3 C | — | — | — | pending: not built |
-| idd | idd.idd_ua | ≤ 220 uA (tt) | 120.8 | — | — | met |
-| noise_resolution (stretch) | noise.res_c, an estimate | ≤ 0.1 C | 0.0230 | 0.0184 | 0.0265 | met in `signoff sim ... noise` at commit c1b2ea2 (after the .ci/run above; datasheet, "Thermal-noise resolution") |
-| logic_tb (project's own) | logic_tb.failures | 0 | 0 | — | — | met |
-| logic_reset (project's own) | logic_reset.unknown_outputs | 0 | 0 | — | — | met (one corner: the RTL in Icarus) |
-| supply_shift (project's own) | supply.shift_c, worst of -40/25/85 C and 4 samples | ≤ 0.3 C | 0.125 | 0.211 | 0.127 | met |
-| conv_count_samples (project's own) | conv64.count_err, 4 samples at tt | ≤ 1 | 0 | — | — | met |
-| conv_estimate_samples (project's own) | conv64.estimate_err_mv, 4 samples at tt | ≤ 1 mV | 0.463 | — | — | met |
-| startup_mismatch (project's own) | startup_short.t90_us, 4 samples | ≤ 20 us | 12.74 | 14.12 | 11.44 | met |
-| vcms_pm (project's own) | vcms_loop.pm_deg | ≥ 55 deg | 63.0 | 66.3 | 60.5 | met |
-| vcms_residue (project's own) | vcms_kick.residue_uv | ≤ 10 uV | 0.42 | 4.50 | 0.37 | met |
-| clk_phase (project's own) | clk_sweep.min_phase_ns, 0.5 and 5 kΩ by 10 and 100 ns edges | ≥ 400 ns | 476.8 | 471.3 | 480.2 | met |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Simulated | Status |
+|---|---|---|---|---|---|---|---|
+| integ_gain | integ_loop.gain_db | ≥ 60 dB | 77.77 | 85.45 | 76.54 | extracted | met |
+| integ_pm | integ_loop.pm_deg | ≥ 55 deg | 73.49 | 82.4 | 63.2 | extracted | met |
+| integ_settle | integ_settle.settle_ns | ≤ 250 ns | 145.5 | 222.4 | 110.5 | extracted | met |
+| dvbe | dvbe.err_pct | ≤ 1 % | 0.4675 | 0.5318 | 0.5139 | schematic | met |
+| conv_count | conv64.count_err | ≤ 1 counts | 0 | 0 | 0 | extracted | met |
+| conv_estimate | conv64.estimate_err_mv | ≤ 1 mV | 0.2161 | 0.1354 | 0.1664 | extracted | met |
+| startup | startup.t90_us | ≤ 20 us | 12.77 | 14.2 | 11.52 | extracted | met |
+| cal_offset | cal64.offset_err_mv, 4 samples | ≤ 0.5 mV | 0.286 | 0.3257 | 0.3048 | extracted | met |
+| model_cal | model_cal.cal_offset_codes, 20 samples | ≤ 1 codes | 0.718 | — | — | model | met |
+| model_uncal (stretch) | model_cal.uncal_offset_codes, 20 samples | reported | 45.51 | — | — | model | reported |
+| temp_error | model_temp.err_c, 20 samples | ≤ 3 C | 1.562 | — | — | model | met |
+| idd | idd.idd_ua | ≤ 220 uA | 120.8 | — | — | extracted | met |
+| noise_resolution (stretch) | noise.res_c | ≤ 0.1 C | 0.02296 | 0.01836 | 0.02647 | extracted | met |
+| temp_error_tight (stretch) | model_temp.err_c, 20 samples | ≤ 1.5 C | 1.562 | — | — | model | missed (stretch) |
+| clk_runs | clk_sweep.bad_runs | ≤ 0 runs | 0 | 0 | 0 | extracted | met |
+| clk_glitches | clk_sweep.glitches | ≤ 0 glitches | 0 | 0 | 0 | extracted | met |
+| clk_phase | clk_sweep.min_phase_ns | ≥ 400 ns | 476.8 | 471.3 | 480.2 | extracted | met |
+| clk_nonoverlap | clk_sweep.nonoverlap_min_ns | ≥ 5 ns | 9.02 | 9.588 | 8.699 | extracted | met |
+| clk_nonoverlap_max | clk_sweep.nonoverlap_max_ns | ≤ 20 ns | 9.044 | 9.62 | 8.722 | extracted | met |
+| clk_early | clk_sweep.early_min_ns | ≥ 3 ns | 3.747 | 4.108 | 3.569 | extracted | met |
+| clk_early_max | clk_sweep.early_max_ns | ≤ 5 ns | 3.792 | 4.173 | 3.607 | extracted | met |
+| clk_p1d | clk_sweep.p1d_min_ns | ≥ 30 ns | 39.34 | 41.75 | 37.28 | extracted | met |
+| flow_setup_slow | logic_flow.setup_slack_slow_ns | ≥ 0 ns | 275.3 | — | — | layout (sky130hd) | met |
+| flow_hold_slow | logic_flow.hold_slack_slow_ns | ≥ 0 ns | 0.533 | — | — | layout (sky130hd) | met |
+| flow_setup_fast | logic_flow.setup_slack_fast_ns | ≥ 0 ns | 293.8 | — | — | layout (sky130hd) | met |
+| flow_hold_fast | logic_flow.hold_slack_fast_ns | ≥ 0 ns | 0.126 | — | — | layout (sky130hd) | met |
+| flow_drc | logic_flow.drc_violations | ≤ 0 violations | 0 | — | — | layout (sky130hd) | met |
+| flow_antenna | logic_flow.antenna_violations | ≤ 0 nets | 0 | — | — | layout (sky130hd) | met |
+| vcms_pm | vcms_loop.pm_deg | ≥ 55 deg | 63.04 | 66.32 | 60.53 | extracted | met |
+| vcms_residue | vcms_kick.residue_uv | ≤ 10 uV | 0.421 | 4.423 | 0.3707 | extracted | met |
+| startup_mismatch | startup_short.t90_us, 4 samples | ≤ 20 us | 12.74 | 14.12 | 11.44 | extracted | met |
+| temp_error_typ | model_temp.err_c | ≤ 3 C | 0.8587 | 0.8587 | 0.7602 | model | met |
+| temp_error_corners | model_temp.err_c, 20 samples | ≤ 3 C | — | 1.513 | 1.292 | model | met |
+| temp_error_tight_corners (stretch) | model_temp.err_c, 20 samples | ≤ 1.5 C | — | 1.513 | 1.292 | model | missed (stretch) |
+| logic_tb | logic_tb.failures | ≤ 0 failures | 0 | — | — | RTL | met |
+| logic_reset | logic_reset.unknown_outputs | ≤ 0 samples | 0 | — | — | RTL | met |
+| supply_shift | supply.shift_c, 4 samples | ≤ 0.3 C | 0.1249 | 0.2114 | 0.127 | extracted | met |
 
-The clock rows (clk_runs and clk_glitches 0 everywhere, clk_nonoverlap 8.70 to 9.62 ns,
-clk_early 3.57 to 4.17 ns, clk_p1d 37.3 ns at least) are in the datasheet's Timing
-section. supply_shift is the reading's move, in C, when the supply goes from 1.80 V to
-1.62 or 1.98 V after the trim and the power-up calibration (`benches/supply.sp`); its
-limit is the plan's budget margin. The planted faults no_rc, uncounted_reset_cycle and
-vcms_weak_buffer each failed their row in the same run (faults group).
-The logic rows with the calibration arithmetic, CODE and VALID (logic_tb: 14,076
-vectors against model/calibration.py and 15 sequence cases; logic_reset) come from
-`signoff sim signoff/letherm.toml logic_tb logic_reset --corner tt --out build/sim_logic`
-on the rtl branch, not from that CI run; see docs/review.md (O2, O4) for the faults
-half_step_sign and one_pass_dropped.
+Beside the table:
+- The temperature code: the datasheet's transfer T = B + A·CODE/1024 (A = 670.24 K, B = −282.63 C). The trim at 25 C gives CODE 470 there.
+- The logic: 14,076 vectors and 15 sequences in logic_tb, 0 failures; the Icarus reset test finds 0 unknown outputs; the flow routes it on sky130hd with positive slack at the slow and fast corners, 0 DRC and 0 antenna violations (1708 cells, 20.8 uW at 1 MHz).
+- The planted faults no_rc, uncounted_reset_cycle, half_step_sign, one_pass_dropped, q2_area_ratio and vcms_weak_buffer each failed their row in the same run (faults group).
+- Outside CI (signoff/sweeps.toml, recorded in docs/review.md): conv64 over 4 mismatch draws at tt (`make conv_samples`) and model_cal over 20 draws at ss_cold and ff_hot (`make model_corners`, worst 0.694 / 0.744 codes).
+- The stretch row temp_error_tight (1.5 C) is missed, and stays on the pending list with its figure.
 
 ## The drawn integrator core
 
@@ -124,14 +145,18 @@ through `signoff run`):
     make test
 
 Both build what they need (the xschem netlists, the cosim library). While
-designing, `make sim B=<bench> C=<corner>` runs one bench at one corner.
+designing, `make sim B=<bench> C=<corner>` runs one bench at one corner. Outside CI,
+`make conv_samples` and `make model_corners` run the rows over mismatch of
+`signoff/sweeps.toml`, `make crossings` the corners' crossings, and `make flow` the logic's
+flow alone; docs/review.md keeps what they gave.
 
 ## Tools the project needs
 
 ngspice (45, with XSPICE d_cosim and `vlnggen`), xschem, Verilator, Icarus
 Verilog (`iverilog -g2012`, the reset test), Magic (the
-layout script and, through signoff, DRC and extraction), netgen (LVS, through
-signoff), KLayout (the layout's PNG), the sky130A kit under `$PDK_ROOT`, Python 3
+layout script, the flow's full DRC and, through signoff, DRC and extraction), netgen
+(LVS, through signoff), KLayout (the layout's PNG, the flow's DRC), Yosys with
+read_slang and OpenROAD-flow-scripts (`$FLOW_HOME`: the logic's flow on sky130hd), the sky130A kit under `$PDK_ROOT`, Python 3
 with numpy, scipy, matplotlib and pytest, GNU make, and `signoff`, the machine's
 sign-off command: it judges every row of the specification from
 `signoff/letherm.toml` (which includes the locked `signoff/letherm.limits.toml`)
@@ -159,8 +184,19 @@ reason, in `signoff/pending`, which CI prints.
   `model/cal_vectors.py`) and the Icarus reset test `tb_reset.sv`.
 - `tests/faults/` deliberate test bugs that `signoff run` plants in a copy of
   the project (R_c cut, design review B1; the reset cycle's bit uncounted, L1;
-  the half step's sign flipped, O2; one shift-add pass dropped, O4): each must
+  the half step's sign flipped, O2; one shift-add pass dropped, O4; Q2 drawn with m = 8, the model's circuit fault; the vcm_s buffer's weak tail, FC5): each must
   fail its row.
 - `benches/` ngspice decks and command benches, `model/` the Python model,
   `tests/` pytest, `signoff/` the sign-off configuration and the pending list,
-  `docs/` the review table, design failures and datasheet.
+  `docs/` the review table, design failures and datasheet with its plots and their
+  generators (`plots.py`, `model_plots.py`, `noise_plots.py`, `vcms_plots.py`).
+- `model/` the Python model: `charge_balance.py` (the transfer equation, run64's
+  64-cycle model), `converter.py` (the 1024-cycle converter with settling, slewing,
+  kT/C noise and the comparator), `calibration.py` (the logic's arithmetic, bit for
+  bit, and the recalibration rule), `transfer.py` (CODE to temperature, and the fit of
+  its constants), `cal_vectors.py` (the logic bench's vectors).
+- `benches/model_extract.py` the model's parameters in one ngspice session a run;
+  `model_cal.py`, `model_temp.py` the model benches; `noise.py` the noise estimate;
+  `logic_flow.py` the flow's figures.
+- `flow/` the ORFS configuration of letherm_ctrl (config, SDC, corners, report and
+  Magic DRC scripts); `make flow` runs it into build/flow.

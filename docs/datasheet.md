@@ -12,7 +12,7 @@ through ngspice's d_cosim and placed and routed on sky130hd. The temperature
 rows are judged on the project's behavioural model, whose parameters each model
 run extracts from the circuit at its corner and mismatch draw.
 
-Every figure below comes from `.ci/run` on a clean clone at commit «ci_commit» («ci_seconds» s
+Every figure below comes from `.ci/run` on a clean clone at commit 26e18f6 (3414 s
 on this machine's 8 cores; its `make test`: `signoff run signoff/integ_core.toml`, SIGNOFF
 PASS, and `signoff run signoff/letherm.toml`, SIGNOFF OPEN with only pending items open,
 run folder `build/signoff/letherm/`), unless it names another run. Each row of the
@@ -91,16 +91,16 @@ and the Icarus reset test logic_reset).
 
 ## Transfer: CODE to temperature
 
-    T = B + A · CODE / 1024,   A = «A_K» K,   B = «B_C» C      (0.6545 C a code)
+    T = B + A · CODE / 1024,   A = 670.24 K,   B = −282.63 C      (0.6545 C a code)
 
 A and B are the same for every part (model/transfer.py): a line through the model's
 offset-free code N − N·VBE/VREF at 25 C, with tt devices at 1.80 V, whose slope puts
-the curvature's error equally above and below it, «curv» C at worst from -40 to 85 C
+the curvature's error equally above and below it, 0.175 C at worst from -40 to 85 C
 (`python3 -m model.transfer` on `signoff sim signoff/letherm.toml model_temp --corner tt
 --samples 0`, run folder build/model_nominal). The one-point trim makes each part read
 25 C there: the tester powers the part up at 25 C and 1.80 V, reads its first CODE and
 writes TRIM = 470 − CODE (code_at(25 C) = 470). CODE runs from about 371 at -40 C to
-562 at 85 C, so TRIM has room for any part (the model's trims were «trim_range»).
+562 at 85 C, so TRIM has room for any part (the model's trims were -3 to 4 codes).
 
 ## Temperature error (model_temp)
 
@@ -113,13 +113,13 @@ nominal devices at each corner.
 
 | | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Worst \|reading − T\| over 20 mismatch samples (err_c) | «te_tt» C | «te_ss» C | «te_ff» C | ≤ 3 C (temp_error); ≤ 1.5 C stretch (temp_error_tight) |
-| Nominal devices (err_c) | «tn_tt» C | «tn_ss» C | «tn_ff» C | ≤ 3 C (temp_error_typ, project's row) |
+| Worst \|reading − T\| over 20 mismatch samples (err_c) | 1.56 C | 1.51 C | 1.29 C | ≤ 3 C (temp_error); ≤ 1.5 C stretch (temp_error_tight) |
+| Nominal devices (err_c) | 0.859 C | 0.859 C | 0.76 C | ≤ 3 C (temp_error_typ, project's row) |
 
-The stretch bar of 1.5 C is missed by «tight_outside» of the 60 mismatch runs (pending,
+The stretch bar of 1.5 C is missed by 3 of the 60 mismatch runs (pending,
 key temp_error_tight).
 
-Made by `python3 docs/model_plots.py` from the run folder.
+Made by `python3 docs/model_plots.py build/signoff/letherm/spec build/model_corners/spec` from the run above and from `make model_corners` (model_cal at ss_cold and ff_hot, commit 26e18f6).
 
 ## Calibrated and uncalibrated offset (model_cal)
 
@@ -135,11 +135,11 @@ the same part.
 
 | | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Calibrated offset, worst of power-up and sweep, 20 samples (cal_offset_codes; ss_cold and ff_hot by `make model_corners` at commit 26e18f6, outside CI) | «mc_tt» | «mc_ss» | «mc_ff» | ≤ 1 code (model_cal) |
-| of it: power-up at each temperature / the sweep with recalibration | «mcp_tt» / «mcs_tt» | «mcp_ss» / «mcs_ss» | «mcp_ff» / «mcs_ff» | |
-| Uncalibrated offset, worst (uncal_offset_codes) | «mu_tt» | «mu_ss» | «mu_ff» | reported (stretch row model_uncal) |
-| Recalibrations in the sweep (-40 → 85 → -40 C by 5 C, 102 conversions) | «rc_range» | | | |
-| Whole CODE (TRIM 0) against N − N·VBE/VREF, quantisation included (code_err_codes) | «ce_tt» | «ce_ss» | «ce_ff» | printed |
+| Calibrated offset, worst of power-up and sweep, 20 samples (cal_offset_codes; ss_cold and ff_hot by `make model_corners` at commit 26e18f6, outside CI) | 0.718 | 0.694 | 0.744 | ≤ 1 code (model_cal) |
+| of it: power-up at each temperature / the sweep with recalibration | 0.544 / 0.718 | 0.588 / 0.694 | 0.557 / 0.744 | |
+| Uncalibrated offset, worst (uncal_offset_codes) | 45.5 | 45.3 | 45.9 | reported (stretch row model_uncal) |
+| Recalibrations in the sweep (-40 → 85 → -40 C by 5 C, 102 conversions) | 16 to 21 | | | |
+| Whole CODE (TRIM 0) against N − N·VBE/VREF, quantisation included (code_err_codes) | 1.34 | 1.18 | 1.29 | printed |
 
 ## Error budget (the model's, term by term)
 
@@ -148,22 +148,23 @@ The terms are the reading of an ideal converter with that part's VBE and ΔVBE; 
 reading's move with the supply; the calibrated reading against the ideal one (the trim's
 power-up residue and the reading's own, counted twice as the second review's case 1 asks);
 and the logic's whole CODE and TRIM against the calibrated reading (quantisation). The table
-gives the worst of each term over the 63 runs of each corner (20 samples and nominal). The
+gives the worst of each term over the 21 runs at each corner (20 samples and nominal devices). The
 terms' worsts do not fall on the same reading, so they add up to more than err_c.
 
 | Term | Source | Worst, tt / ss_cold / ff_hot | Plan's budget |
 |---|---|---|---|
-| Curvature of VREF after the trim (nominal devices) | model/transfer.py fit, build/model_nominal | «curv» C | ≤ 0.8 C |
-| Curvature, VBE's process shift and ΔVBE mismatch together (ideal converter, each part's VBE and ΔVBE, 1.80 V) | budget_ideal_180_c | «bi» C | 0.8 + 0.5 + 0.1 C |
-| Supply: 1.62 and 1.98 V against 1.80 V (VBE, ΔVBE) | budget_supply_c | «bs» C | ≤ 0.3 C (with the offsets' part, supply_shift on transistors: «ss» C) |
-| Calibration residue, twice (trim's power-up and reading's) | budget_calibration_c | «bc» C | ±0.65 C twice |
-| Quantisation: whole count, C16, one rounding, whole TRIM | budget_quantisation_c | «bq» C | ±0.65 C |
-| Offset drift between calibrations (model_cal: the sweep's worst less the power-up's, × 0.6545 C a code) | model_cal | «dr» C | not in the plan (second review, case 3) |
-| Total: err_c, worst | model_temp | «te_tt» / «te_ss» / «te_ff» C | ≤ 3 C |
+| Curvature of VREF after the trim (nominal devices) | model/transfer.py fit, build/model_nominal | 0.175 C | ≤ 0.8 C |
+| Curvature, VBE's process shift and ΔVBE mismatch together (ideal converter, each part's VBE and ΔVBE, 1.80 V) | budget_ideal_180_c | 0.757 / 0.872 / 0.943 C | 0.8 + 0.5 + 0.1 C |
+| Supply: 1.62 and 1.98 V against 1.80 V (VBE, ΔVBE) | budget_supply_c | 0.0528 / 0.0609 / 0.0459 C | ≤ 0.3 C (with the offsets' part, supply_shift on transistors: 0.125 / 0.211 / 0.127 C) |
+| Calibration residue, twice (trim's power-up and reading's) | budget_calibration_c | 0.402 / 0.416 / 0.425 C | ±0.65 C twice |
+| Quantisation: whole count, C16, one rounding, whole TRIM | budget_quantisation_c | 1.14 / 1.19 / 1.03 C | ±0.65 C |
+| Offset drift between calibrations (model_cal: the sweep's worst less the power-up's, × 0.6545 C a code) | model_cal | 0.146 / 0.158 / 0.173 C | not in the plan (second review, case 3) |
+| Total: err_c, worst | model_temp | 1.56 / 1.51 / 1.29 C | ≤ 3 C |
 
 Quantisation is the largest term. An incremental converter's count is within one of
-N·VBE/VREF, and the trim's reading adds its own. That term alone keeps the 1.5 C stretch
-out of reach with the specified arithmetic (D_corr = D − C, rounded once).
+N·VBE/VREF, and the trim's reading adds its own. That term, up to 1.19 C, leaves the 1.5 C
+stretch bar little room with the specified arithmetic (D_corr = D − C, rounded once), and the
+stretch row is missed (pending).
 
 ## The model and the parameters it takes
 
@@ -183,17 +184,17 @@ its own corner and mismatch draw (`benches/model_extract.py`, one ngspice sessio
 
 | Parameter (extracted in each run) | tt, nominal | ss_cold, nominal | ff_hot, nominal |
 |---|---|---|---|
-| VBE at -40 / 25 / 85 C (mV) | «p_vbe_tt» | «p_vbe_ss» | «p_vbe_ff» |
-| ΔVBE at -40 / 25 / 85 C (mV) | «p_dvbe_tt» | «p_dvbe_ss» | «p_dvbe_ff» |
-| OTA dc gain at -40 / 25 / 85 C, reset configuration (dB) | «p_a0_tt» | «p_a0_ss» | «p_a0_ff» |
-| OTA GBW at 25 C (MHz); slew rate, slower direction (V/us) | «p_gbw_tt» | «p_gbw_ss» | «p_gbw_ff» |
-| Loop time constant τ at 25 C (ns), β | «p_tau_tt» | «p_tau_ss» | «p_tau_ff» |
-| Q_inj / C_V (mV); comparator offset (mV, ±0.31 mV search) | «p_q_tt» | «p_q_ss» | «p_q_ff» |
-| C_A/C_V, C_I/C_V (extracted core) | «p_c_tt» | «p_c_ss» | «p_c_ff» |
-| kT/C on x per transfer (µV rms) | «p_k_tt» | «p_k_ss» | «p_k_ff» |
+| VBE at -40 / 25 / 85 C (mV) | 805.0 / 691.7 / 582.1 | 806.1 / 693.0 / 583.6 | 804.2 / 690.6 / 580.9 |
+| ΔVBE at -40 / 25 / 85 C (mV) | 41.58 / 53.36 / 64.37 | 41.55 / 53.30 / 64.27 | 41.62 / 53.44 / 64.51 |
+| OTA dc gain at -40 / 25 / 85 C, reset configuration (dB) | 78.3 / 77.8 / 77.1 | 85.5 / 80.6 / 79.0 | 77.7 / 77.1 / 76.5 |
+| OTA GBW at 25 C (MHz); slew rate, slower direction (V/us) | 51.2; 28.2 | 42.7; 19.9 | 61.9; 39.8 |
+| Loop time constant τ at 25 C (ns), β | 8.00, 0.389 | 9.56, 0.390 | 6.64, 0.387 |
+| Q_inj / C_V (mV); comparator offset (mV, ±0.31 mV search) | +0.83; +0.31 | +0.17; -0.31 | +2.07; +0.31 |
+| C_A/C_V, C_I/C_V (extracted core) | 10.997, 8.045 | 10.997, 8.039 | 10.996, 8.052 |
+| kT/C on x per transfer (µV rms) | 120 | 112 | 129 |
 
-Over the 20 mismatch samples the OTA's offset at its input reads «os_spread» mV, and VBE at 25 C
-spreads by «vbe_spread» mV.
+Over the 60 mismatch runs (20 at each corner) the OTA's offset at its input reads -4.63 to +3.42 mV
+at 25 C, and VBE at 25 C spreads from 685.7 to 697.1 mV.
 
 ## Every row of the specification
 
@@ -202,17 +203,61 @@ Marked by what was simulated. "extracted": the drawn integ_core as extracted
 only. "model": the behavioural model, with parameters extracted in each run from the
 extracted core and the other blocks' schematics at that corner and draw.
 
-«rows_table»
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Simulated | Status |
+|---|---|---|---|---|---|---|---|
+| integ_gain | integ_loop.gain_db | ≥ 60 dB | 77.77 | 85.45 | 76.54 | extracted | met |
+| integ_pm | integ_loop.pm_deg | ≥ 55 deg | 73.49 | 82.4 | 63.2 | extracted | met |
+| integ_settle | integ_settle.settle_ns | ≤ 250 ns | 145.5 | 222.4 | 110.5 | extracted | met |
+| dvbe | dvbe.err_pct | ≤ 1 % | 0.4675 | 0.5318 | 0.5139 | schematic | met |
+| conv_count | conv64.count_err | ≤ 1 counts | 0 | 0 | 0 | extracted | met |
+| conv_estimate | conv64.estimate_err_mv | ≤ 1 mV | 0.2161 | 0.1354 | 0.1664 | extracted | met |
+| startup | startup.t90_us | ≤ 20 us | 12.77 | 14.2 | 11.52 | extracted | met |
+| cal_offset | cal64.offset_err_mv, 4 samples | ≤ 0.5 mV | 0.286 | 0.3257 | 0.3048 | extracted | met |
+| model_cal | model_cal.cal_offset_codes, 20 samples | ≤ 1 codes | 0.718 | — | — | model | met |
+| model_uncal (stretch) | model_cal.uncal_offset_codes, 20 samples | reported | 45.51 | — | — | model | reported |
+| temp_error | model_temp.err_c, 20 samples | ≤ 3 C | 1.562 | — | — | model | met |
+| idd | idd.idd_ua | ≤ 220 uA | 120.8 | — | — | extracted | met |
+| noise_resolution (stretch) | noise.res_c | ≤ 0.1 C | 0.02296 | 0.01836 | 0.02647 | extracted | met |
+| temp_error_tight (stretch) | model_temp.err_c, 20 samples | ≤ 1.5 C | 1.562 | — | — | model | missed (stretch) |
+| clk_runs | clk_sweep.bad_runs | ≤ 0 runs | 0 | 0 | 0 | extracted | met |
+| clk_glitches | clk_sweep.glitches | ≤ 0 glitches | 0 | 0 | 0 | extracted | met |
+| clk_phase | clk_sweep.min_phase_ns | ≥ 400 ns | 476.8 | 471.3 | 480.2 | extracted | met |
+| clk_nonoverlap | clk_sweep.nonoverlap_min_ns | ≥ 5 ns | 9.02 | 9.588 | 8.699 | extracted | met |
+| clk_nonoverlap_max | clk_sweep.nonoverlap_max_ns | ≤ 20 ns | 9.044 | 9.62 | 8.722 | extracted | met |
+| clk_early | clk_sweep.early_min_ns | ≥ 3 ns | 3.747 | 4.108 | 3.569 | extracted | met |
+| clk_early_max | clk_sweep.early_max_ns | ≤ 5 ns | 3.792 | 4.173 | 3.607 | extracted | met |
+| clk_p1d | clk_sweep.p1d_min_ns | ≥ 30 ns | 39.34 | 41.75 | 37.28 | extracted | met |
+| flow_setup_slow | logic_flow.setup_slack_slow_ns | ≥ 0 ns | 275.3 | — | — | layout (sky130hd) | met |
+| flow_hold_slow | logic_flow.hold_slack_slow_ns | ≥ 0 ns | 0.533 | — | — | layout (sky130hd) | met |
+| flow_setup_fast | logic_flow.setup_slack_fast_ns | ≥ 0 ns | 293.8 | — | — | layout (sky130hd) | met |
+| flow_hold_fast | logic_flow.hold_slack_fast_ns | ≥ 0 ns | 0.126 | — | — | layout (sky130hd) | met |
+| flow_drc | logic_flow.drc_violations | ≤ 0 violations | 0 | — | — | layout (sky130hd) | met |
+| flow_antenna | logic_flow.antenna_violations | ≤ 0 nets | 0 | — | — | layout (sky130hd) | met |
+| vcms_pm | vcms_loop.pm_deg | ≥ 55 deg | 63.04 | 66.32 | 60.53 | extracted | met |
+| vcms_residue | vcms_kick.residue_uv | ≤ 10 uV | 0.421 | 4.423 | 0.3707 | extracted | met |
+| startup_mismatch | startup_short.t90_us, 4 samples | ≤ 20 us | 12.74 | 14.12 | 11.44 | extracted | met |
+| temp_error_typ | model_temp.err_c | ≤ 3 C | 0.8587 | 0.8587 | 0.7602 | model | met |
+| temp_error_corners | model_temp.err_c, 20 samples | ≤ 3 C | — | 1.513 | 1.292 | model | met |
+| temp_error_tight_corners (stretch) | model_temp.err_c, 20 samples | ≤ 1.5 C | — | 1.513 | 1.292 | model | missed (stretch) |
+| logic_tb | logic_tb.failures | ≤ 0 failures | 0 | — | — | RTL | met |
+| logic_reset | logic_reset.unknown_outputs | ≤ 0 samples | 0 | — | — | RTL | met |
+| supply_shift | supply.shift_c, 4 samples | ≤ 0.3 C | 0.1249 | 0.2114 | 0.127 | extracted | met |
+
+The table is made by `python3 docs/row_table.py` from the run folder. Rows run outside CI
+(signoff/sweeps.toml): model_cal_corners, 20 samples at ss_cold and ff_hot, 0.694 / 0.744 codes
+(≤ 1, met; `make model_corners` at commit 26e18f6); conv_count_samples and conv_estimate_samples,
+4 samples at tt, count error 0 and estimate error 0.457 mV at worst (≤ 1 and ≤ 1 mV, met; in CI
+until commit 26e18f6, figures from the .ci/run at commit d2f2809).
 
 ## Supply current, power and area
 
 | | Value | Run |
 |---|---|---|
-| Front end while converting, tt (64 conversion cycles, transistors) | «idd» uA | idd |
-| Logic at 1 MHz, tt, 1.80 V (the flow's estimate, activity propagated from bs) | «pwr» uW, about «pwr_ua» uA | logic_flow |
-| Sensor in all | about «itot» uA against 220 uA | |
+| Front end while converting, tt (64 conversion cycles, transistors) | 120.8 uA | idd |
+| Logic at 1 MHz, tt, 1.80 V (the flow's estimate, activity propagated from bs) | 20.8 uW, about 11.6 uA | logic_flow |
+| Sensor in all | about 132 uA against 220 uA | |
 | integ_core (drawn) | 14 924 um² | integ_core.toml's layout |
-| letherm_ctrl (placed and routed, sky130hd) | «flow_area» um² of cells, die «flow_die» | logic_flow |
+| letherm_ctrl (placed and routed, sky130hd) | 17 009 um² of cells, die 39 726 um² (about 199 × 199 um) | logic_flow |
 | lt_bias, lt_bjt, lt_comp, lt_phases | not drawn (schematics) | |
 
 ## Main figures
@@ -233,12 +278,12 @@ extracted core and the other blocks' schematics at that corner and draw.
 | Integrator: phase margin, worst phase (reset) | 73.5° | 82.4° | 63.2° | ≥ 55° |
 | Integrator settling to 0.1 %, worst step | 145.5 ns | 222.4 ns | 110.5 ns | ≤ 250 ns |
 | 64-cycle conversion: count against the model | 0 | 0 | 0 | ≤ 1 |
-| 64-cycle conversion: estimate against the model | 0.213 mV | 0.138 mV | 0.163 mV | ≤ 1 mV |
-| Same over 4 mismatch samples at tt: count; estimate | 0; 0.130 to 0.463 mV | — | — | ≤ 1; ≤ 1 mV (project's rows) |
+| 64-cycle conversion: estimate against the model | 0.216 mV | 0.135 mV | 0.166 mV | ≤ 1 mV |
+| Same over 4 mismatch samples at tt: count; estimate (outside CI since 26e18f6: .ci/run at commit d2f2809) | 0; 0.137 to 0.457 mV | — | — | ≤ 1; ≤ 1 mV (project's rows) |
 | 64-cycle calibration: offset on C_V, 4 mismatch samples | -13.0 to 26.8 mV | -14.7 to 26.8 mV | -12.0 to 26.2 mV | |
-| 64-cycle calibration: offset against the model's prediction, worst sample | 0.291 mV | 0.330 mV | 0.331 mV | ≤ 0.5 mV |
-| Terms the model takes from each session (nominal): A0; Q_inj/C_V | 77.8 dB; −0.005 mV | 85.5 dB; −0.093 mV | 76.5 dB; +0.121 mV | |
-| Thermal-noise resolution of one conversion, an estimate (noise bench, commit c1b2ea2; section below) | 0.0230 C | 0.0184 C | 0.0265 C | ≤ 0.1 C (stretch) |
+| 64-cycle calibration: offset against the model's prediction, worst sample | 0.286 mV | 0.326 mV | 0.305 mV | ≤ 0.5 mV |
+| Terms run64's model takes from each session (conv64, nominal): A0; Q_inj/C_V | 77.8 dB; -0.002 mV | 85.5 dB; -0.097 mV | 76.5 dB; +0.123 mV | |
+| Thermal-noise resolution of one conversion, an estimate (noise bench; section below) | 0.0230 C | 0.0184 C | 0.0265 C | ≤ 0.1 C (stretch) |
 
 The Q1 current and the unit current at ss_cold and ff_hot are read at the corner's
 own temperature (-40 and 85 C; tt at 25 C). Over 1.62 to 1.98 V the unit bias current moves 0.4
@@ -253,8 +298,8 @@ at tt over the supply bench's 4 samples, up to 1.5 codes (second review, case 3;
 `signoff sim supply --at temp=...` run recorded in the review table).
 
 The logic is not on transistors in these benches and its power is not in the
-supply current above; its power from the flow on sky130hd (6.36 uW at 1 MHz, tt,
-about 3.5 uA from 1.80 V) is in "Logic on sky130hd" below.
+supply current above; its power from the flow on sky130hd (20.8 uW at 1 MHz, tt,
+about 11.6 uA from 1.80 V) is in "Supply current, power and area" and "Logic on sky130hd".
 
 ## Thermal-noise resolution (stretch row noise_resolution)
 
@@ -269,8 +314,8 @@ bias line) cancels; then σ_D = σ_E/VREF and σ_T = σ_D/|dD/dT|, with dD/dT fr
 ΔVBE at the corner ± 2.5 K. Thermal and shot noise of every device; flicker left out of
 the figure (printed beside). The figures below are from `signoff sim
 signoff/letherm.toml noise --corner tt --out build/noise_sim` and `--corner
-ss_cold,ff_hot --out build/noise_sim_x` at commit c1b2ea2 (extracted core), not yet
-from a whole `signoff run`.
+ss_cold,ff_hot --out build/noise_sim_x` at commit c1b2ea2 (extracted core); the .ci/run
+named at the top gave the same res_c (0.0230 / 0.0184 / 0.0265 C).
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -326,8 +371,9 @@ C_V's bottom plate) caught by lvs: SIGNOFF PASS.
 
 The ratios and wiring capacitances are read from the run's extraction by `python3
 layout/parasitics.py build/signoff/letherm/netlists/integ_core.spice` (Cu from the
-kit's MIM model at each corner's capacitor corner). The model still takes the drawn
-ratios; C_I/C_V's +0.5 % moves the integrator's gain, not the count's balance.
+kit's MIM model at each corner's capacitor corner). run64's 64-cycle model takes the drawn
+ratios (C_I/C_V's +0.5 % moves the integrator's gain, not the count's balance); the model
+benches, model_cal and model_temp, take the extracted ones in each run.
 
 ## Curves
 
@@ -409,16 +455,16 @@ Schmitt buffer ahead of the block, as lt_phases has).
 
 | Figure | Value |
 |---|---|
-| Setup / hold slack, ss 1.60 V -40 C | «fl_ss» ns |
-| Setup / hold slack, ff 1.95 V -40 C | «fl_ff» ns |
-| DRC (router, KLayout back-end deck, Magic's full sky130A deck) | «fl_drc» |
-| Antenna violations (check_antennas) | «fl_ant» nets |
-| Cells (fill, taps and decaps aside) | «fl_ncells» |
-| Cell area / die | «flow_area» um² / «flow_die» |
-| Power at 1 MHz, tt 1.80 V 25 C | «pwr» uW (activities propagated from bs at one transition a cycle: an estimate) |
+| Setup / hold slack, ss 1.60 V -40 C | 275.331 / 0.533 ns |
+| Setup / hold slack, ff 1.95 V -40 C | 293.753 / 0.126 ns |
+| DRC (router, KLayout back-end deck, Magic's full sky130A deck) | 0 / 0 / 0 |
+| Antenna violations (check_antennas) | 0 nets |
+| Cells (fill, taps and decaps aside) | 1708 |
+| Cell area / die | 17 009 um² / 39 726 um² (about 199 × 199 um) |
+| Power at 1 MHz, tt 1.80 V 25 C | 20.8 uW (activities propagated from bs at one transition a cycle: an estimate) |
 
 ![letherm_ctrl routed on sky130hd](letherm_ctrl_layout.png)
 
-The layout: the flow's own picture of the routed block (final_routing) of the run at commit
-91b50d7 (the sequencer alone, 337 cells), scaled to 500 px; «png_note»
+The layout: the flow's own picture of the routed block (final_routing) in the .ci/run named at the
+top, scaled to 400 px by `python3 docs/flow_png.py` (its generator).
 

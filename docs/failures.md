@@ -285,3 +285,12 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
 ## The logic's flow on the new arithmetic
 
 - **Unannotated drivers.** With letherm_cal in the flow, logic_flow stopped with "50 connected drivers have no parasitics from 6_final.spef" (build/flow_new). Cause: the accumulator's half and full adders have some SUM or COUT outputs that nothing reads. Synthesis keeps such a cell for its other output, so its unused output sits on a net with no load. OpenRCX writes no parasitics for a net without a load. flow/report.tcl counted any driver on a net as connected. Fix: a driver counts only where its net has a load pin or a port. In the same routed design, _2905_/COUT (one load) is counted and _2905_/SUM (none) is not, and the slow corner then reads 0 connected unannotated drivers.
+
+## CI time with the model, the flow and the logic's checks
+
+- **Past the hour.** `.ci/run` on a clean clone at commit d2f2809 took 3642 s (spec group 2991 s, faults 578 s). The hour is a hard limit, so this failed. Cause: the spec group was bound by its 8 cores, with 22,900 core-seconds of runs. Two thirds of that is the 64-cycle transistor runs: cal_offset's 12 draws, conv64 at 3 corners, FC3's 4 conv64 draws, and idd. conv64 also runs 17 cycles longer now, because it waits for D1's CODE. Fix: commit 26e18f6.
+  - FC3's four conv64 draws moved to signoff/sweeps.toml (`make conv_samples`), with their figures recorded in docs/review.md. Guidance puts mismatch rows on short benches in CI.
+  - temp_error's draws at ss_cold and ff_hot came into CI: 40 model runs of about 18 s.
+  - The project's rows are listed longest runs first.
+
+  The next `.ci/run` (commit 26e18f6) took 3414 s: spec 2732 s, faults 614 s. The faults group is bound by vcms_weak_buffer, whose vcms_kick reruns go two corners at a time, with ff_hot's slowest under the weak buffer.
