@@ -20,7 +20,6 @@ Every extracted parameter is printed first; the power-up offsets go to offsets.c
 folder (docs/model_plots.py draws them).
 """
 
-import os
 import sys
 
 import numpy as np
@@ -36,11 +35,6 @@ N = 1024
 CONVERSIONS = 3  # at each power-up temperature: D1 and two more
 SWEEP_CONVERSIONS = 2  # a step of the sweep
 STEP_C = 5
-
-
-def seed(bench):
-    """The noise's seed: signoff's sample seed (0 for nominal devices) and the bench's own number."""
-    return np.random.default_rng([int(os.environ.get("SIGNOFF_SEED", "0") or 0), bench])
 
 
 def offsets(part, result, c16):
@@ -108,7 +102,7 @@ def main():
         supply = round(env["VDD"], 2)
         params = mx.extract(env, env["DIR"], (supply,))
         mx.print_parameters(params, supply)
-        rng = seed(1)
+        rng = mx.noise_rng(1)
         each_cal, each_uncal, each_code = power_up_each(params, supply, rng, env["DIR"] / "offsets.csv")
         sweep_cal, sweep_uncal, recals, published = sweep_sequence(params, supply, rng)
     except (lb.BenchError, ValueError) as error:

@@ -23,6 +23,7 @@ The capacitor ratios and the wiring on vg and top come from the extracted netlis
 parasitics.py's reading), at the corner's capacitor corner (read from signoff's header).
 """
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -241,22 +242,16 @@ def capacitors(netlist, corner):
     match = re.search(r"^\.subckt integ_core\b.*?^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise lb.BenchError(f"{netlist}: no .subckt integ_core in signoff's netlist")
-    caps = {}
-    for line in match.group(0).splitlines():
-        if line[:1].upper() == "C":
-            words = line.split()
-            if len(words) != 4:
-                raise lb.BenchError(f"{netlist}: a capacitor line that is not 'C a b value': {line!r}")
-            pair = tuple(sorted(words[1:3]))
-            caps[pair] = caps.get(pair, 0.0) + parasitics.number(words[3])
+    try:
+        caps = parasitics.capacitor_lines(match.group(0).splitlines(), netlist)
+    except ValueError as error:
+        raise lb.BenchError(str(error)) from None
     if not caps:
         raise lb.BenchError(f"{netlist}: integ_core has no capacitor lines: is it the extracted netlist (parasitics = \"c\")?")
-    c = lambda a, b: caps.get(tuple(sorted((a, b))), 0.0)
     cu = parasitics.kit_cu(corner)
-    c_v = 2 * cu + c("cvb", "top") + c("cvb", "vg")
-    c_a = 22 * cu + c("cab", "top") + c("cab", "vg")
-    c_i = 16 * cu + c("vg", "vint") + c("top", "vint")
-    counted = {tuple(sorted(p)) for p in (("cvb", "top"), ("cvb", "vg"), ("cab", "top"), ("cab", "vg"), ("vg", "vint"), ("top", "vint"))}
+    c_v, c_a, c_i = (parasitics.array_capacitors(caps, cu)[name] for name in ("C_V", "C_A", "C_I"))
+    # Everything else on vg and top; top and vg are one node in phi2, so their coupling is left out.
+    counted = {tuple(sorted(pair)) for _, pairs in parasitics.ARRAY.values() for pair in pairs}
     c_p = sum(v for pair, v in caps.items() if pair not in counted and ({"vg", "top"} & set(pair)) and pair != ("top", "vg"))
     return dict(cu=cu, c_v=c_v, c_a=c_a, c_i=c_i, c_p=c_p)
 
@@ -291,7 +286,7 @@ def extract(env, folder, supplies):
     vdd = env["VDD"]
     if not any(abs(s - vdd) < 1e-6 for s in supplies):
         raise lb.BenchError(f"the corner's supply {vdd} V is not among the sweeps' {supplies}")
-    temp = float(lb.os.environ.get("SIGNOFF_TEMP", "25"))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "25"))
     deck = folder / "model_params.sp"
     deck.write_text(DECK.format(
         header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd, enables=enable_sources(),
@@ -327,6 +322,17 @@ def extract(env, folder, supplies):
     out["q_inj"] = float(np.mean(q))  # unit capacitors times V
     out["q_inj_spread"] = float(np.std(q))
     return out
+
+
+def noise_rng(bench):
+    """The model's kT/C noise generator: seeded by signoff's sample seed (0 for nominal devices)
+    and the bench's own number, so a run repeats and two benches draw apart."""
+    return np.random.default_rng([int(os.environ.get("SIGNOFF_SEED", "0") or 0), bench])
+
+
+def temp_tag(temp):
+    """A temperature in a figure's name: m40 for -40 C."""
+    return f"m{-temp}" if temp < 0 else f"{temp}"
 
 
 def worst(*groups):
@@ -375,13 +381,13 @@ def print_parameters(params, supply):
     sweep = params[supply]
     for temp in (-40, 25, 85):
         i = int(np.argmin(np.abs(params["temps"] - temp)))
-        tag = f"m{-temp}" if temp < 0 else f"{temp}"
+        tag = temp_tag(temp)
         lb.figure(f"vbe_{tag}c_mv", sweep["vbe"][i] * 1e3)
         lb.figure(f"dvbe_{tag}c_mv", sweep["dvbe"][i] * 1e3)
         lb.figure(f"ota_os_{tag}c_mv", sweep["v_os"][i] * 1e3)
         lb.figure(f"vcms_os_{tag}c_mv", sweep["vcms"][i] * 1e3)
     for temp, a0, f_u in zip(AC_TEMPS, params["a0"], params["gbw"]):
-        tag = f"m{-temp}" if temp < 0 else f"{temp}"
+        tag = temp_tag(temp)
         lb.figure(f"a0_{tag}c_db", 20 * np.log10(a0))
         lb.figure(f"gbw_{tag}c_mhz", f_u / 1e6)
     caps = params["caps"]

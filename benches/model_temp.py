@@ -18,7 +18,6 @@ error at each supply;
 each reading goes to readings.csv in the run's folder (docs/model_plots.py draws them).
 """
 
-import os
 import sys
 
 import numpy as np
@@ -110,7 +109,7 @@ def main():
         env = lb.settings()
         params = mx.extract(env, env["DIR"], mx.SUPPLIES)
         mx.print_parameters(params, TRIM_SUPPLY)
-        rng = np.random.default_rng([int(os.environ.get("SIGNOFF_SEED", "0") or 0), 2])
+        rng = mx.noise_rng(2)
         trims = trim(params, rng)
         errors = readings(params, trims, rng, env["DIR"] / "readings.csv")
         terms = budget(errors)

@@ -72,7 +72,7 @@ K_INJ = 4  # held transfers averaged for Q_inj
 DC_LOAD, HB_LOAD, TRIM = 29, 1, 5
 COUNT_BITS = 7  # the cosim wrapper carries 7-bit counts (rtl/letherm_cosim.sv)
 CODE_BITS = 10
-CODE_LATENCY = 2 * 6 + 5  # cycles from D1's d_valid to its CODE: 2L + 5 at N = 64 (L = 6)
+CODE_LATENCY = 2 * (N.bit_length() - 1) + 5  # cycles from D1's d_valid to its CODE: 2L + 5, N = 2^L
 # The op and the ac run at reltol 1e-5: the offsets they read go into the prediction whole. The
 # injection run and the 64-cycle run keep signoff's reltol ([spice] options, 1e-4), for CI's time:
 # at tt (nominal) the held transfers read Q_inj/C_V -15.7 to +12.0 uV each at 1e-4 (mean -2.0,

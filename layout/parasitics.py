@@ -31,18 +31,46 @@ def number(text):
     return float(match[1]) * UNITS[match[2]]
 
 
-def couplings(path):
-    """{(net, net): F} of the extracted netlist's capacitors (sorted net pairs)."""
+# Each array capacitor: its units of Cu and the wiring that counts with it (module docstring).
+ARRAY = {"C_V": (2, (("cvb", "top"), ("cvb", "vg"))),
+         "C_A": (22, (("cab", "top"), ("cab", "vg"))),
+         "C_I": (16, (("vg", "vint"), ("top", "vint")))}
+
+
+def capacitor_lines(lines, where):
+    """{(net, net): F} of the capacitors ('C a b value') among lines, net pairs sorted; a
+    capacitor line of another form is a ValueError naming where and the line's number."""
     caps = defaultdict(float)
-    lines = Path(path).read_text().splitlines()
-    if not any(line.startswith(".subckt integ_core ") for line in lines):
-        raise SystemExit(f"{path}: no .subckt integ_core line (run signoff extract first)")
     for number_line, line in enumerate(lines, 1):
         if line[:1].upper() == "C":
             words = line.split()
             if len(words) != 4:
-                raise SystemExit(f"{path}:{number_line}: a capacitor line that is not 'C a b value': {line!r}")
+                raise ValueError(f"{where}:{number_line}: a capacitor line that is not 'C a b value': {line!r}")
             caps[tuple(sorted(words[1:3]))] += number(words[3])
+    return caps
+
+
+def array_wiring(caps):
+    """The wiring capacitance that counts with each array capacitor: {"C_V": F, "C_A": F, "C_I": F}."""
+    c = lambda a, b: caps.get(tuple(sorted((a, b))), 0.0)
+    return {name: sum(c(a, b) for a, b in pairs) for name, (_, pairs) in ARRAY.items()}
+
+
+def array_capacitors(caps, cu):
+    """C_V, C_A and C_I (F): their units of Cu and their wiring."""
+    wiring = array_wiring(caps)
+    return {name: units * cu + wiring[name] for name, (units, _) in ARRAY.items()}
+
+
+def couplings(path):
+    """{(net, net): F} of the extracted netlist's capacitors (sorted net pairs)."""
+    lines = Path(path).read_text().splitlines()
+    if not any(line.startswith(".subckt integ_core ") for line in lines):
+        raise SystemExit(f"{path}: no .subckt integ_core line (run signoff extract first)")
+    try:
+        caps = capacitor_lines(lines, path)
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
     if not caps:
         raise SystemExit(f"{path}: no capacitor lines: was it extracted with parasitics?")
     return caps
@@ -64,14 +92,11 @@ def kit_cu(corner):
 
 def main():
     caps = couplings(sys.argv[1] if len(sys.argv) > 1 else "build/extracted/integ_core.spice")
-    c = lambda a, b: caps.get(tuple(sorted((a, b))), 0.0)
-    extra = {"C_V": c("cvb", "top") + c("cvb", "vg"), "C_A": c("cab", "top") + c("cab", "vg"),
-             "C_I": c("vg", "vint") + c("top", "vint")}
-    for name, value in extra.items():
+    for name, value in array_wiring(caps).items():
         print(f"parasitic on {name}: {value * 1e15:.3f} fF")
     for corner, kit in (("tt", "nom"), ("ss_cold", "high"), ("ff_hot", "low")):
         cu = kit_cu(kit)
-        cv, ca, ci = 2 * cu + extra["C_V"], 22 * cu + extra["C_A"], 16 * cu + extra["C_I"]
+        cv, ca, ci = array_capacitors(caps, cu).values()
         print(f"{corner}: Cu = {cu * 1e15:.2f} fF, C_A/C_V = {ca / cv:.4f} ({(ca / cv / 11 - 1) * 100:+.2f} %), "
               f"C_I/C_V = {ci / cv:.4f} ({(ci / cv / 8 - 1) * 100:+.2f} %)")
     for net in ("vg", "top"):

@@ -86,11 +86,6 @@ def code(d, c16, trim, n):
     return min(max(wide, 0), CODE_MAX)
 
 
-def corrected(d, c16):
-    """D_corr = D - C as a fraction of a code (for the model's error figures, unrounded)."""
-    return d - c16 / 16.0
-
-
 def exact_correction(d_c, hb, d1, n):
     """k D1 / (1 + k): the correction that the two passes approximate (for tests and budgets)."""
     k = scale(d_c, hb, n) / (2.0 * n)

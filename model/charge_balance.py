@@ -85,12 +85,19 @@ class Integrator:
 
     def transfer(self, x, moved):
         """x after one phi2. moved: list of (C_j, Vb1_j, Vb2_j) for the bottom plates that the cycle uses."""
-        g = 1.0 / self.a0
-        c_s = self.c_v + self.c_a
-        kept = self.c_i * (1.0 + g) + self.c_p * g
         bottom = sum(c * (vb2 - vb1) for c, vb1, vb2 in moved)
-        top = c_s * (self.vcm_s_err - self.v_os)
-        return (x * kept - bottom - top - self.q_inj) / (kept + c_s * g)
+        return conserve(x, bottom, self.c_v, self.c_a, self.c_i, self.c_p, self.a0, self.vcm_s_err, self.v_os, self.q_inj)
+
+
+def conserve(x, bottom, c_v, c_a, c_i, c_p, a0, vcm_s_err, v_os, q_inj):
+    """x after one phi2 by charge conservation on vg (the module's transfer equation), given the
+    bottom plates' step bottom = sum_j C_j (Vb2_j - Vb1_j). Works on numbers and on numpy arrays
+    alike: Integrator.transfer and model.converter (every lane at once) both take it."""
+    g = 1.0 / a0
+    c_s = c_v + c_a
+    kept = c_i * (1.0 + g) + c_p * g
+    top = c_s * (vcm_s_err - v_os)
+    return (x * kept - bottom - top - q_inj) / (kept + c_s * g)
 
 
 def bottom_plates(mode, bs, vbe, dvbe, integ):

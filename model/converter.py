@@ -25,7 +25,7 @@ import math
 import numpy as np
 
 from model import calibration as cal
-from model.charge_balance import CALIBRATION, CONVERSION, _check
+from model.charge_balance import CALIBRATION, CONVERSION, _check, conserve
 
 K_BOLTZMANN = 1.380649e-23
 T_PHASE = 486e-9  # phi2 as the top plates see it: t2 closed from 509 to 995 ns of a 1 us cycle
@@ -90,25 +90,26 @@ class Part:
     def tau(self):
         return 1.0 / (2 * math.pi * self.beta * self.gbw)
 
+    @property
+    def lanes(self):
+        """The lanes' shape: one lane a temperature (or supply) where the parameters are arrays."""
+        return np.broadcast(self.vbe, self.v_os, self.a0).shape or (1,)
+
     def ideal_count(self, n):
         """N VBE / VREF: the count of an offset-free converter with this part's VBE, dVBE and alpha."""
         return n * self.vbe / self.vref
 
 
 def transfer_target(part, x, bs, mode):
-    """Where phi2 takes x once settled: charge conservation on vg (model.charge_balance,
-    Integrator.transfer, for every lane at once)."""
-    g = 1.0 / part.a0
-    c_s = part.c_v + part.c_a
-    kept = part.c_i * (1.0 + g) + part.c_p * g
+    """Where phi2 takes x once settled: charge conservation on vg (model.charge_balance.conserve,
+    which Integrator.transfer takes too), for every lane at once."""
     if mode == CONVERSION:  # bs = 1: C_V vbe1 -> ground; bs = 0: C_A vbe1 -> vbe2
         bottom = np.where(bs, -part.c_v * part.vbe, part.c_a * part.dvbe)
     elif mode == CALIBRATION:  # bs = 1: C_V vbe1 -> ground; bs = 0: C_V ground -> vbe1
         bottom = np.where(bs, -part.c_v * part.vbe, part.c_v * part.vbe)
     else:
         raise ValueError(f"transfer_target: mode {mode!r} is neither {CONVERSION!r} nor {CALIBRATION!r}")
-    top = c_s * (part.vcms - part.v_os)
-    return (x * kept - bottom - top - part.q_inj) / (kept + c_s * g)
+    return conserve(x, bottom, part.c_v, part.c_a, part.c_i, part.c_p, part.a0, part.vcms, part.v_os, part.q_inj)
 
 
 def settle(x, target, tau, sr, t=T_PHASE):
@@ -151,7 +152,7 @@ def run(part, n, mode, first_bit, rng, noise=True, lanes=None):
     decision that is bit 1 (design review L1). Under reset rs joins vint to vg, so x starts at
     the OTA's offset as extracted (vg - vcm in that state, its finite gain included)."""
     _check("n", n, 1, 1 << 20, "run")
-    lanes = lanes if lanes is not None else np.broadcast(part.vbe, part.v_os, part.a0).shape or (1,)
+    lanes = lanes if lanes is not None else part.lanes
     x0 = np.broadcast_to(part.v_os, lanes).astype(float)
     x = x0.copy()
     bs = np.broadcast_to(np.asarray(first_bit, dtype=np.int64), lanes).copy()
@@ -189,7 +190,7 @@ def calibrate(part, n, rng, first_bit=None, noise=True):
     """The logic's power-up sequence: the calibration run (its bit 1 is the comparator's decision
     on C_I's reset level), the half step bs_N+1, the first conversion D1 (its bit 1 is bs_N+1),
     and the correction C16 of model.calibration, lane by lane."""
-    shape = np.broadcast(part.vbe, part.v_os, part.a0).shape or (1,)
+    shape = part.lanes
     if first_bit is None:
         x0 = np.broadcast_to(part.v_os, shape)
         first_bit = decide(part, x0)

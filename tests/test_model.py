@@ -88,3 +88,20 @@ def test_bad_run_inputs_are_refused():
         cb.run(8, 0.6, 0.05, mode="nokit")
     with pytest.raises(ValueError, match="first_bit"):
         cb.run(8, 0.6, 0.05, first_bit=2)
+
+
+def test_two_passes_stay_within_the_documented_bound_of_the_exact_correction():
+    # model.calibration: C = k D1 (1 - k) differs from the exact k D1 / (1 + k) by about k^3 D1,
+    # under 0.1 code for |k| up to 0.045; C16 adds at most 1/16 of truncation. Both signs of k,
+    # both half-step bits and a D1 near full scale.
+    from model import calibration as cal
+    n = 1024
+    for d_c in (490, 500, 512, 524, 534):  # k from -0.043 to +0.043
+        for hb in (0, 1):
+            k = cal.scale(d_c, hb, n) / (2.0 * n)
+            assert abs(k) <= 0.045
+            for d1 in (300, 600, 1000):
+                err = cal.correction16(d_c, hb, d1, n) / 16.0 - cal.exact_correction(d_c, hb, d1, n)
+                assert abs(err) <= 0.1 + 1 / 16
+    # outside the bound, k = -0.09 (D_c = 466), the third-order term passes 0.1 code
+    assert abs(cal.correction16(466, 0, 1000, n) / 16.0 - cal.exact_correction(466, 0, 1000, n)) > 0.1
