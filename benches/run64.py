@@ -54,6 +54,7 @@ from pathlib import Path
 
 import numpy as np
 
+import clock
 import lt_bench as lb
 
 sys.path.insert(0, str(lb.ROOT))
@@ -82,10 +83,13 @@ CODE_LATENCY = 2 * (N.bit_length() - 1) + 5  # cycles from D1's d_valid to its C
 # cost 3 us more of the whole front end in each of the 19 runs); over mismatch the term itself is 0.1 to
 # 0.5 mV. Earlier runs (build/fc2) had 10.2 to 12.1 uV each at 1e-5 and 10.8 to 11.1 uV at 1e-6.
 EXTRACT_RELTOL = 1e-5
-# Largest time step: 20 ns. Between the clock's edges the front end settles within some 200 ns
-# and then holds; 5 ns there cost about one point in eight of a run (the flat tenths of each
-# phase in cal64 at tt, sample 1), and the edges' own steps are set by the tolerances.
-TMAX = "20n"
+# The transients' solver settings and the clock's source (benches/clock.py, design review BR7):
+# clock.CHOSEN holds the largest step, the clock's breakpoints and the tolerances that bench clk_bits
+# checks over the datasheet's clock range against a 1 ns, reltol 1e-5 run. The clock itself is the
+# nominal one (1 MHz, 50 %, 20 ns edges through 1 kOhm) unless signoff's --at sets rclk, tedge, duty
+# or freq (clock.from_env).
+SOLVER = clock.CHOSEN
+TMAX = f"{SOLVER.tmax:g}"
 
 DECK = """* Letherm {mode}64: whole front end on transistors, logic by d_cosim
 .include {header}
@@ -93,17 +97,17 @@ DECK = """* Letherm {mode}64: whole front end on transistors, logic by d_cosim
 {afe}
 .include {logic}
 vdd vdd 0 {vdd}
-* the clock pin: 1 MHz through 1 kOhm, 20 ns edges, CLK high = phi1; it starts high, so the
+* the clock pin (benches/clock.py: {clock_about}), CLK high = phi1; it starts high, so the
 * operating point is phi1 with C_I under reset (started low, the OTA rails there and the
 * first reset throws vcm, whose slow recovery then shifts every transfer)
-vclk clks 0 pulse({vdd} 0 {t_fall} 20n 20n 480n 1u)
-rclk clks clk_in 1k
+{clock}
 vrst rst_n 0 pwl(0 0 {t_rst} 0 {t_rst2} {vdd})
 vtc test_conv 0 {test_conv}
 * the logic's pins for TRIM, D_c and hb in test mode, tied to 0 or to hi (vdd)
 vhi hi 0 {vdd}
 xafe vdd 0 clk_in cal rst_int bs phi1 phi2 vint vcm vcm_s vbe1 vbe2 vbp letherm_afe
-xlog clks rst_n bs test_conv
+* the logic is clocked from the pin, as lt_phases is (in a chip both hang on clk_in)
+xlog clk_in rst_n bs test_conv
 + {trim_pins}
 + {dc_load_pins}
 + {hb_load_pin} cal rst_int d_valid dc_valid hb
@@ -144,6 +148,7 @@ alter vhold_on dc=0
 alter vxon dc=1
 alter vtc dc={vdd}
 option reltol={run_reltol}
+{solver_options}
 tran 2n {t_inj} 0 {tmax}
 wrdata {inj_table} v(vint) v(vcm) v(phi2) v(xafe.rs) v(vbe1) v(vbe2)
 alter vxon dc=0
@@ -306,18 +311,21 @@ def main():
     try:
         env = lb.settings()
         vdd, folder = env["VDD"], env["DIR"]
-        t_clk = 1e-6
+        clk = clock.from_env()
+        t_clk = clk.period  # cycle 1 rises one period in (benches/clock.py)
         # The stop comes 0.38 us after the run's valid pulse (conv64 at tt: d_valid at 69.52 us;
         # cal64 at tt, sample 1: dc_valid at 72.52 us, the calibration's wait being longer), and in
         # conv64 0.38 us after VALID, CODE_LATENCY cycles after d_valid
-        t_stop = t_clk + (N + 4 + (CODE_LATENCY if mode == "conv" else WAIT - 1)) * PERIOD + 0.9e-6
-        t_inj = t_clk + (WAIT + K_INJ + 2) * PERIOD  # the wait's resets, the run's reset, K + 2 phi2 pulses
+        t_stop = t_clk + (N + 4 + (CODE_LATENCY if mode == "conv" else WAIT - 1)) * clk.period + 0.9e-6
+        t_inj = t_clk + (WAIT + K_INJ + 2) * clk.period  # the wait's resets, the run's reset, K + 2 phi2 pulses
         deck = folder / f"{bench}.sp"
         afe = lb.level_text("spice/letherm_afe.spice")
         deck.write_text(DECK.format(
             mode=mode, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
             afe=afe, logic=lb.project_file("spice/letherm_logic.spice"),
-            vdd=vdd, t_fall=f"{t_clk - 0.5e-6:g}", t_rst=f"{t_clk + 0.7e-6:g}", t_rst2=f"{t_clk + 0.72e-6:g}",
+            vdd=vdd, t_rst=f"{t_clk + 0.7 * clk.period:g}", t_rst2=f"{t_clk + 0.7 * clk.period + 20e-9:g}",
+            clock=SOLVER.source(clk, vdd, max(t_stop, t_inj)), solver_options=SOLVER.options(),
+            clock_about=f"{clk.freq / 1e6:g} MHz, {clk.duty * 100:g} % duty, {clk.tedge * 1e9:g} ns edges through {clk.rclk:g} Ohm",
             test_conv=vdd if mode == "conv" else 0, t_stop=f"{t_stop:g}", table=folder / f"{bench}.txt",
             t_inj=f"{t_inj:g}", inj_table=folder / f"{bench}_inj.txt",
             holds=lb.ic_holds(Path(env["SIGNOFF_NETLIST"]).read_text(), afe, "xafe", "hold_on"),
