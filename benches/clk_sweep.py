@@ -4,9 +4,10 @@ prints whether lt_phases made clean phases from the clock pin's edge (design rev
   python3 benches/clk_sweep.py            (signoff runs it after each run of the deck)
   python3 benches/clk_sweep.py TABLE VDD  (by hand, on a table that the deck wrote)
 
-Cycle k is the source clock's period [k us, k + 1 us): its phi1 follows the rise at k us, its phi2
-the fall at k + 0.5 us. Everything is counted inside these windows, so a glitch cannot shift the
-count of the cycles after it. Figures:
+Cycle k is the source clock's period [k T, (k + 1) T): its phi1 follows the rise at k T, its phi2
+the fall at k T + H. T and H (the source's period and high time, 50 % to 50 %) are read from the
+source node clks itself, so the deck's freq and duty need no copy here (benches/clock.py). Everything
+is counted inside these windows, so a glitch cannot shift the count of the cycles after it. Figures:
   bad_runs           runs (of RUNS below) without one reset of 100 ns or more in their first cycle and
                      in the next run's, any reset in their other cycles, a number of phi2 pulses between their reset and the next other
                      than their length, or a cycle whose enables break lt_phases' truth table
@@ -30,13 +31,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lt_bench as lb  # noqa: E402
 
-PERIOD = 1e-6
+PERIOD = 1e-6  # the nominal period; measure() reads the run's own from clks
 # (first cycle, length, cal) of each run, as the deck's sources make them; the reset of cycle 15 ends run 4.
 RUNS = ((1, 2, 1), (3, 5, 0), (8, 3, 1), (11, 4, 0))
 LAST_RESET = 15
 SHORTEST = 100e-9  # a legitimate phase or enable lasts about 400 ns or more
 ENABLES = ("t1", "t1b", "t2", "t2b", "v1", "v1b", "v0", "v0b", "a1", "a1b", "a2", "a2b", "rs", "rsb")
-NAMES = ["time", "v(clk_in)", "v(phi1)", "v(phi2)", "v(bs)", "v(cal)", "v(rst_int)"] + [f"v(xafe.{e})" for e in ENABLES]
+NAMES = ["time", "v(clks)", "v(clk_in)", "v(phi1)", "v(phi2)", "v(bs)", "v(cal)", "v(rst_int)"] + [f"v(xafe.{e})" for e in ENABLES]
 
 
 def pulses(t, v, level):
@@ -69,26 +70,46 @@ def runts(t, v, vdd):
     return count
 
 
+def source_clock(t, clks, vdd):
+    """The source's period T and high time H (50 % crossings), from its rises and falls; a source
+    that is not one steady square wave is an error."""
+    rises, falls = lb.crossings(t, clks, vdd / 2), lb.crossings(t, clks, vdd / 2, rising=False)
+    if len(rises) < 3 or len(falls) < 3:
+        raise lb.BenchError(f"the source clock clks has {len(rises)} rises and {len(falls)} falls: no clock to read")
+    periods = np.diff(rises)
+    period = float(np.median(periods))
+    highs = np.array([f - r for r in rises for f in falls[falls > r][:1]])
+    high = float(np.median(highs))
+    if np.ptp(periods) > 1e-3 * period or np.ptp(highs) > 1e-3 * period or not 0 < high < period:
+        raise lb.BenchError(f"the source clock is not steady: periods {periods.min()*1e9:.2f} to {periods.max()*1e9:.2f} ns, "
+                            f"high {highs.min()*1e9:.2f} to {highs.max()*1e9:.2f} ns")
+    # cycle k rises at k T (+ tedge/2): the first rise is cycle 1's
+    if abs(rises[0] - period) > 0.2 * period:
+        raise lb.BenchError(f"the source clock's first rise is at {rises[0]*1e6:.3f} us, where cycle 1 rises one period ({period*1e6:.3f} us) in")
+    return period, high
+
+
 def measure(table, vdd):
     t = table["time"]
     half = vdd / 2
-    if t[-1] < (LAST_RESET + 0.3) * PERIOD:
+    period, high = source_clock(t, table["v(clks)"], vdd)
+    if t[-1] < (LAST_RESET + 0.3) * period:
         raise lb.BenchError(f"the transient ends at {t[-1]*1e6:.3f} us, before the reset of cycle {LAST_RESET} that closes the last run")
     sig = {e: table[f"v(xafe.{e})"] for e in ENABLES} | {"phi1": table["v(phi1)"], "phi2": table["v(phi2)"]}
     # The sources must follow RUNS: rst_int high at the rise of each run's first cycle, low elsewhere; cal as the run's.
     starts = {first for first, _, _ in RUNS} | {LAST_RESET}
     for k in range(1, LAST_RESET + 1):
-        rst = lb.at(t, table["v(rst_int)"], k * PERIOD) > half
+        rst = lb.at(t, table["v(rst_int)"], k * period) > half
         if rst != (k in starts):
             raise lb.BenchError(f"rst_int is {'high' if rst else 'low'} at the rise of cycle {k}: the deck's sources do not follow the runs {RUNS}")
     for first, length, cal in RUNS:
-        got = lb.at(t, table["v(cal)"], first * PERIOD) > half
+        got = lb.at(t, table["v(cal)"], first * period) > half
         if got != bool(cal):
             raise lb.BenchError(f"cal is {int(got)} at the rise of cycle {first}, where run {RUNS.index((first, length, cal)) + 1} has cal = {cal}")
 
     # Glitches are counted from the first CLK fall on: before it is the operating point's phase 1 (cycle 0),
     # where the latches released from their start values settle; that is the simulator's start, not a clock edge.
-    first_fall = np.searchsorted(t, PERIOD / 2)
+    first_fall = np.searchsorted(t, high)
     tg, sg = t[first_fall:], {name: v[first_fall:] for name, v in sig.items()}
     glitches = 0
     for name, v in sg.items():
@@ -103,8 +124,8 @@ def measure(table, vdd):
 
     p1, p2, rs = (pulses(t, sig[n], half) for n in ("phi1", "phi2", "rs"))
     def within(events, k, phase):
-        lo = k * PERIOD + (0 if phase == 1 else PERIOD / 2)
-        return [e for e in events if lo <= e[0] < lo + PERIOD / 2]
+        lo = k * period + (0 if phase == 1 else high)
+        return [e for e in events if lo <= e[0] < lo + (high if phase == 1 else period - high)]
 
     bad = 0
     for first, length, cal in RUNS:

@@ -59,6 +59,7 @@ def waveforms(t_stop=15.6e-6):
             out[f"v(xafe.{name}b)"] = np.where(on, 0.0, VDD)
     out["v(bs)"] = np.where(bit_k, VDD, 0.0)
     out["v(clk_in)"] = np.where(u < 500, VDD, 0.0)
+    out["v(clks)"] = out["v(clk_in)"]
     # the deck's sources: changed 5 ns after each fall's source crossing
     fk = np.floor((t - 505 * NS) / T).astype(int)  # the last fall before t
     out["v(rst_int)"] = np.where(np.isin(fk + 1, list(RESET_CYCLES)) | (fk < 1), VDD, 0.0)
