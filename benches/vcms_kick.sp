@@ -2,32 +2,33 @@
 * design review FC5)
 *
 * The front end as in use, but for the bit: lt_bias, lt_bjt, integ_core, lt_comp (inp =
-* vcm_s, inn = vint, clk = phi1) and lt_phases from the clock pin (1 MHz through 1 kOhm,
-* 20 ns edges), with cal and bs from sources held through the run, so that every phi1
+* vcm_s, inn = vint, clk = phi1) and lt_phases from the clock pin (benches/clock.py's source in
+* its deck form: freq, duty, tedge and rclk are .params, 1 MHz, 50 %, 20 ns through 1 kOhm unless
+* signoff's --at sets them), with cal and bs from sources held through the run, so that every phi1
 * brings the same kick: at t1's closing the top plates arrive from vg, the comparator
 * decides, and the bottom plates switch in the phase's window. Three kicks, one run each:
 *   conv_vbe   conversion, bs = 1: C_V's bottom plate VSS -> vbe1 (40 ns into phi1)
 *   conv_dvbe  conversion, bs = 0: C_A's bottom plate vbe2 -> vbe1 (3 ns after t1 closes)
 *   cal_vbe    calibration, bs = 0: C_V's bottom plate vbe1 -> VSS (40 ns into phi1)
 * Timeline (CLK starts high: the operating point is phi1 with C_I under reset): CLK rises
-* at 1, 2, 3 and 4 us; the phi1 that starts at 4 us is stretched to 8 us (the kicked
-* phase), then one phi2 (8 to 8.5 us). rst_int is high, so C_I is reset in every phi1 and
+* at 1, 2, 3 and 4 periods; the phi1 that starts at 4 periods is stretched by 4 us to tk (the
+* kicked phase), then one phi2 of the normal low time. rst_int is high, so C_I is reset in every phi1 and
 * every transfer starts from the same state (the top plates do not see the reset).
 * The buffer's error is e = vcm_s - vcm (a follower's output less its input): vcm, the
 * quiet node behind its 0.4 MOhm and 7.2 pF, drifts by some 10 uV over the stretched
 * phase (it sits off its dc value under the kicks of every phase, which reach it through
 * MI1), and that drift moves vint and vg as much as vcm_s (the OTA's + input is vcm), so
-* it moves no charge. e_final = e at 7.95 us, 3.9 us after the kick.
+* it moves no charge. e_final = e at tfin = tk - 50 ns, 3.9 us after the kick.
 * t_open: the instant t1 opens in a phase of normal length, t1's closing in the kicked
 * phase plus t1's on-time in cycle 3 (same clock, same delays).
 * Prints, each the worst of the three kicks (and per kick, _<kick>):
 *   residue_uv        |e(t_open) - e_final|: how far the buffer is from its final value when the
 *                     top plates open (the row's figure)
-*   abs_residue_uv    |vcm_s(t_open) - vcm_s(7.95 us)|, vcm_s alone, vcm's drift included
+*   abs_residue_uv    |vcm_s(t_open) - vcm_s(tfin)|, vcm_s alone, vcm's drift included
 *   settle_ns         from t1's closing until |e - e_final| stays within 10 uV
 *   t1_on_ns          t1's on-time in a normal phase: the time the buffer has
-*   peak_mv           the largest |vcm_s - vcm_s(7.95 us)| in the kicked phase
-*   vbe1_residue_uv   |vbe1(t_open) - vbe1(7.95 us)|, printed beside: lt_bjt's recovery, and a slow
+*   peak_mv           the largest |vcm_s - vcm_s(tfin)| in the kicked phase
+*   vbe1_residue_uv   |vbe1(t_open) - vbe1(tfin)|, printed beside: lt_bjt's recovery, and a slow
 *                     (about 1 us) offset of some 20 uV that vbe1 carries under the periodic
 *                     kicks and that the stretched phase lets relax
 *   transfer_err_uv   the phase's cost on the transfer: the step of x = vint - vcm in the phi2
@@ -41,13 +42,22 @@
 * ss_cold, conv_vbe, commit cef294b, reltol 1e-4 / 1e-5 / 1e-6 read the residue 4.25 /
 * 4.36 / 4.23 uV and the transfer error 10.6 / 9.9 / 11.3 uV (the run folder's deck, rerun).
 * Writes vcms_kick_<kick>.txt in the run folder (time, e and vbe1 against their values at
-* 7.95 us, t1), for the datasheet's plot (docs/vcms_plots.py).
+* tfin, t1), for the datasheet's plot (docs/vcms_plots.py).
 .include ../spice/integ_core.spice
 
 vdd vdd 0 {vdd}
-vclk clks 0 pwl(0 {vdd} 0.5u {vdd} 0.52u 0 1u 0 1.02u {vdd} 1.5u {vdd} 1.52u 0 2u 0 2.02u {vdd}
-+ 2.5u {vdd} 2.52u 0 3u 0 3.02u {vdd} 3.5u {vdd} 3.52u 0 4u 0 4.02u {vdd} 8u {vdd} 8.02u 0 8.5u 0 8.52u {vdd} 9u {vdd})
-rclk clks clk_in 1k
+.param rclk=1k tedge=20n duty=0.5 freq=1meg
+.param per={1/freq} hi={duty/freq} lo={(1-duty)/freq} tk={4/freq+4u}
+* for the .control section: cycles 3 and 4's rises, the kicked phase's end and its phi2's, e_final's
+* instant, the stop
+.csparam p3={3/freq} p4={4/freq} tend={4/freq+4u} tend2={4/freq+4u+(1-duty)/freq} tfin={4/freq+4u-50n}
+.csparam tstop={4/freq+4u+(1-duty)/freq+0.2u}
+vclk clks 0 pwl(0 {vdd} {hi} {vdd} {hi+tedge} 0 {per} 0 {per+tedge} {vdd}
++ {per+hi} {vdd} {per+hi+tedge} 0 {2*per} 0 {2*per+tedge} {vdd}
++ {2*per+hi} {vdd} {2*per+hi+tedge} 0 {3*per} 0 {3*per+tedge} {vdd}
++ {3*per+hi} {vdd} {3*per+hi+tedge} 0 {4*per} 0 {4*per+tedge} {vdd}
++ {tk} {vdd} {tk+tedge} 0 {tk+lo} 0 {tk+lo+tedge} {vdd} {tk+lo+0.5u} {vdd})
+rclk clks clk_in {rclk}
 vrst rst_int 0 {vdd}
 * cal and bs: 0/1 controls scaled to vdd
 vcalc calc 0 0
@@ -79,31 +89,32 @@ foreach kick conv_vbe conv_dvbe cal_vbe
   let bsk = floor(1/kn)
   alter vcalc dc = $&calk
   alter vbsc dc = $&bsk
-  tran 0.5n 8.7u 0 1n
+  tran 0.5n $&tstop 0 1n
   let half = v(vdd)[0]/2
   let e = v(vcm_s) - v(vcm)
   let x = v(vint) - v(vcm)
   let bad = 0
-  * t1 is high at t = 0 (phi1); its rises follow CLK's at 1, 2, 3, 4 us
+  * t1 is high at t = 0 (phi1); its rises follow CLK's at 1, 2, 3, 4 periods
   meas tran tc3 when v(t1)=half rise=3
   meas tran to3 when v(t1)=half fall=4
   meas tran tc4 when v(t1)=half rise=4
   meas tran to4 when v(t1)=half fall=5
   let t1on = to3 - tc3
   let topen = tc4 + t1on
-  if (tc3 < 2.9e-6) | (tc3 > 3.1e-6) | (tc4 < 3.9e-6) | (tc4 > 4.1e-6) | (to4 < 7.96e-6)
+  if (tc3 < p3 - 0.1e-6) | (tc3 > p3 + 0.1e-6) | (tc4 < p4 - 0.1e-6) | (tc4 > p4 + 0.1e-6) | (to4 < tfin + 10e-9)
     echo "ERROR: vcms_kick $kick: t1 closes at $&tc3 and $&tc4 s and opens at $&to4 s, not as the timeline makes"
     let bad = 1
   end
-  if (t1on < 400e-9) | (t1on > 500e-9)
+  * 45 % at 1.05 MHz leaves t1 about 420 ns, 55 % at 0.95 MHz about 510 ns
+  if (t1on < 350e-9) | (t1on > 600e-9)
     echo "ERROR: vcms_kick $kick: t1 is on for $&t1on s in a normal phase"
     let bad = 1
   end
   * a measure keeps about seven digits: each residue is read on a vector that is already
   * referred to (about) its final value, and then against that vector's own final value
-  meas tran e_fin0 find e at=7.95u
-  meas tran s_fin0 find v(vcm_s) at=7.95u
-  meas tran b_fin0 find v(vbe1) at=7.95u
+  meas tran e_fin0 find e at=$&tfin
+  meas tran s_fin0 find v(vcm_s) at=$&tfin
+  meas tran b_fin0 find v(vbe1) at=$&tfin
   let de = e - e_fin0
   let ds = v(vcm_s) - s_fin0
   let db1 = v(vbe1) - b_fin0
@@ -111,15 +122,15 @@ foreach kick conv_vbe conv_dvbe cal_vbe
   set wr_vecnames
   wrdata vcms_kick_{$kick}.txt de db1 v(t1)
   meas tran de_open find de at=$&topen
-  meas tran de_fin find de at=7.95u
+  meas tran de_fin find de at=$&tfin
   meas tran ds_open find ds at=$&topen
-  meas tran ds_fin find ds at=7.95u
+  meas tran ds_fin find ds at=$&tfin
   meas tran db_open find db1 at=$&topen
-  meas tran db_fin find db1 at=7.95u
+  meas tran db_fin find db1 at=$&tfin
   let res = abs(de_open - de_fin)*1e6
   let resabs = abs(ds_open - ds_fin)*1e6
   let resb = abs(db_open - db_fin)*1e6
-  let win = (time ge tc4) * (time le 7.95e-6)
+  let win = (time ge tc4) * (time le tfin)
   let outside = win * (abs(de - de_fin) gt 10e-6)
   let settle = (vecmax(outside*time) - tc4)*1e9
   let peak = vecmax(win * abs(ds - ds_fin))*1e3
@@ -128,7 +139,7 @@ foreach kick conv_vbe conv_dvbe cal_vbe
   * opens. A is cycle 3's phi2 (after a normal phi1), B the phi2 after the kicked phase.
   meas tran ta2f when v(t2)=half fall=4
   meas tran tb2f when v(t2)=half fall=5
-  if (ta2f < 3.9e-6) | (ta2f > 4.1e-6) | (tb2f < 8.4e-6) | (tb2f > 8.6e-6)
+  if (ta2f < p4 - 0.1e-6) | (ta2f > p4 + 0.1e-6) | (tb2f < tend2 - 0.1e-6) | (tb2f > tend2 + 0.1e-6)
     echo "ERROR: vcms_kick $kick: phi2 after cycle 3 ends at $&ta2f s and after the kicked phase at $&tb2f s, not as the timeline makes"
     let bad = 1
   end
