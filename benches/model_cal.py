@@ -18,7 +18,15 @@ against the offset-free count N VBE / VREF of the same part there (codes):
   code_err_codes      the worst whole CODE (TRIM 0) against N - N VBE / VREF (quantisation in)
 Every extracted parameter is printed first; the power-up offsets go to offsets.csv in the run's
 folder (docs/model_plots.py draws them).
+
+A stressed draw (design review of the built sensor, BR1): the bench parameter ota_add_mv (signoff's
+SIGNOFF_OTA_ADD_MV, set by a row's `at`) adds that much to the OTA's extracted input offset at
+every temperature and supply before the model runs, so that the calibration meets the tail of a
+production population (|k| up to 0.12 and past it) that 20 draws do not reach; the offset as
+extracted and the one the model took are both printed. Without the parameter nothing is added.
 """
+
+import os
 
 import sys
 
@@ -35,6 +43,31 @@ N = 1024
 CONVERSIONS = 3  # at each power-up temperature: D1 and two more
 SWEEP_CONVERSIONS = 2  # a step of the sweep
 STEP_C = 5
+OTA_ADD_MAX_MV = 20.0  # the largest added offset taken: +-20 mV on the OTA is |k| near 0.35
+
+
+def ota_added():
+    """The added OTA offset (V) of a stressed draw, from SIGNOFF_OTA_ADD_MV (mV); 0 V when unset.
+    A value that is not a number, or one past +-OTA_ADD_MAX_MV, is an error."""
+    text = os.environ.get("SIGNOFF_OTA_ADD_MV")
+    if text is None or not text.strip():
+        return 0.0
+    try:
+        value = float(text)
+    except ValueError:
+        raise lb.BenchError(f"SIGNOFF_OTA_ADD_MV = {text!r} is not a number of millivolts") from None
+    if not abs(value) <= OTA_ADD_MAX_MV:
+        raise lb.BenchError(f"SIGNOFF_OTA_ADD_MV = {text!r} lies outside +-{OTA_ADD_MAX_MV:g} mV")
+    return value * 1e-3
+
+
+def stress(params, added):
+    """The extraction with the OTA's input offset raised by added (V) at every temperature and
+    supply: the model's v_os, which sets both C_I's reset level and every transfer's offset."""
+    for key, sweep in params.items():
+        if isinstance(sweep, dict) and "v_os" in sweep:
+            sweep["v_os"] = np.asarray(sweep["v_os"], dtype=float) + added
+    return params
 
 
 def offsets(part, result, c16):
@@ -100,8 +133,12 @@ def main():
     try:
         env = lb.settings()
         supply = round(env["VDD"], 2)
+        added = ota_added()
         params = mx.extract(env, env["DIR"], (supply,))
         mx.print_parameters(params, supply)
+        lb.figure("ota_add_mv", added * 1e3)
+        stress(params, added)
+        lb.figure("ota_os_model_25c_mv", float(mx.part_at(params, supply, [25.0]).v_os[0]) * 1e3)
         rng = mx.noise_rng(1)
         each_cal, each_uncal, each_code = power_up_each(params, supply, rng, env["DIR"] / "offsets.csv")
         sweep_cal, sweep_uncal, recals, published = sweep_sequence(params, supply, rng)

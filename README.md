@@ -156,7 +156,8 @@ ngspice (45, with XSPICE d_cosim and `vlnggen`), xschem, Verilator, Icarus
 Verilog (`iverilog -g2012`, the reset test), Magic (the
 layout script, the flow's full DRC and, through signoff, DRC and extraction), netgen
 (LVS, through signoff), KLayout (the layout's PNG, the flow's DRC), Yosys with
-read_slang and OpenROAD-flow-scripts (`$FLOW_HOME`: the logic's flow on sky130hd), the sky130A kit under `$PDK_ROOT`, Python 3
+read_slang and OpenROAD-flow-scripts (`$FLOW_HOME`: the logic's flow on sky130hd), the sky130A kit under `$PDK_ROOT`
+(`xschem/xschemrc` reads `$PDK` and takes sky130A when it is unset), Python 3
 with numpy, scipy, matplotlib and pytest, GNU make, and `signoff`, the machine's
 sign-off command: it judges every row of the specification from
 `signoff/letherm.toml` (which includes the locked `signoff/letherm.limits.toml`)
