@@ -15,7 +15,8 @@ The calibrated offset of a published conversion is its count refined by the resi
 against the offset-free count N VBE / VREF of the same part there (codes):
   cal_offset_codes    the worst over both, every published conversion
   uncal_offset_codes  the worst refined count against N VBE / VREF with no correction
-  code_err_codes      the worst whole CODE (TRIM 0) against N - N VBE / VREF (quantisation in)
+  code_err_codes      the worst CODE (TRIM16 0, the count's own half step) against N - N VBE / VREF
+                      (quantisation in)
 Every extracted parameter is printed first; the power-up offsets go to offsets.csv in the run's
 folder (docs/model_plots.py draws them).
 
@@ -89,7 +90,7 @@ def power_up_each(params, supply, rng, table=None):
             result = mc.run(part, N, mc.CONVERSION, result.next_bit, rng)
         off_cal, off_uncal = offsets(part, result, c.c16)
         rows += [f"{t:g},{k + 1},{a:.4f},{b:.4f}" for t, a, b in zip(temps, off_cal, off_uncal)]
-        code = mc.codes(result.d, c.c16, 0, N)
+        code = mc.codes(result.d, result.next_bit, c.c16, 0, N)
         worst_cal = mx.worst(worst_cal, off_cal)
         worst_uncal = mx.worst(worst_uncal, off_uncal)
         worst_code = mx.worst(worst_code, code - (N - part.ideal_count(N)))
@@ -105,7 +106,7 @@ def sweep_sequence(params, supply, rng):
     part = parts[path[0]]
     c = mc.calibrate(part, N, rng)
     c16, last = c.c16, c.first.next_bit
-    code_ref, count, recals = int(mc.codes(c.d1, c16, 0, N)[0]), 1, 0
+    code_ref, count, recals = int(mc.codes(c.d1, c.first.next_bit, c16, 0, N)[0]), 1, 0
     worst_cal, worst_uncal = 0.0, 0.0
     published = [(part, c.first, c16)]
     for temp in path:
@@ -113,12 +114,12 @@ def sweep_sequence(params, supply, rng):
         for _ in range(SWEEP_CONVERSIONS):
             result = mc.run(part, N, mc.CONVERSION, last, rng)
             last, count = result.next_bit, count + 1
-            code = int(mc.codes(result.d, c16, 0, N)[0])
+            code = int(mc.codes(result.d, result.next_bit, c16, 0, N)[0])
             if cal.recalibrate(code, code_ref, count):
                 recals += 1
                 c = mc.calibrate(part, N, rng, first_bit=last)
                 c16, last, count = c.c16, c.first.next_bit, 1
-                code_ref = int(mc.codes(c.d1, c16, 0, N)[0])
+                code_ref = int(mc.codes(c.d1, c.first.next_bit, c16, 0, N)[0])
                 published.append((part, c.first, c16))
             else:
                 published.append((part, result, c16))

@@ -5,11 +5,14 @@ gives VBE and dVBE from -40 to 85 C by 5 C at 1.62, 1.80 and 1.98 V, and the int
 comparator's parameters; the model (model/converter.py) runs the full 1024-cycle runs through
 the logic's arithmetic (model/calibration.py) and the datasheet's transfer (model/transfer.py):
 
-  trim    a power-up calibration at 25 C and 1.80 V, then its first CODE (TRIM = 0); the
-          tester writes TRIM = code_at(25 C) - CODE (second review, case 1: the trim holds
-          this power-up's calibration residue);
+  trim    a power-up calibration at 25 C and 1.80 V, then its first conversion's corrected
+          count D_corr16 (sixteenths, the logic's test read-out dcorr: the count with its own
+          half step, less C16); the tester writes TRIM16 = round(16 (25 C - B) N / A) -
+          (16 N - D_corr16), in sixteenths of a code (model.calibration.trim16_for; second
+          review, case 1: the trim holds this power-up's calibration residue);
   read    at every 5 C from -40 to 85 C and at 1.62, 1.80 and 1.98 V (case 2): a new,
-          independent power-up calibration, then the first CODE with TRIM;
+          independent power-up calibration, then the first CODE with TRIM16 (the count's own
+          half step bs_N+1 in it, D_corr and TRIM16 rounded once to CODE);
   err_c   the worst |temperature(CODE) - T| over every reading.
 The error's terms are printed beside it (budget()): the same readings taken apart into an ideal
 converter (curvature, VBE and dVBE), the supply's move, the calibration residues and the
@@ -42,30 +45,35 @@ def power_up(params, supply, temps, rng):
     return part, mc.calibrate(part, N, rng)
 
 
-def codes_three_ways(part, c, trim_codes, trim_frac, trim_cal):
+def codes_three_ways(part, c, trim16, trim_frac, trim_cal):
     """The reading's code three ways, so that the budget's terms can be told apart:
     ideal: N - N VBE/VREF, no offset, no quantisation, with the ideal trim;
     calibrated: the residue-refined count less the exact C (the calibration residue in, the
     quantisation out), with its own fractional trim;
-    logic: the logic's CODE (whole counts, C16, one rounding, the whole TRIM)."""
+    logic: the logic's CODE (whole counts with their half step, C16, TRIM16, one rounding)."""
     ideal = N - part.ideal_count(N) + trim_frac
     fine = N - (mc.fine_count(part, c.first, N) - c.c16 / 16.0) + trim_cal
-    logic = mc.codes(c.d1, c.c16, trim_codes, N)
+    logic = mc.codes(c.d1, c.first.next_bit, c.c16, trim16, N)
     return ideal, fine, logic
 
 
 def trim(params, rng):
-    """The tester's one-point trim: one power-up and one CODE at 25 C and 1.80 V. Returns the
-    logic's whole TRIM, and for the budget the trims that the ideal and the calibrated codes
-    would take; a TRIM outside 12 bits is an error."""
+    """The tester's one-point trim: one power-up at 25 C and 1.80 V, its first conversion's
+    D_corr16 read out, and TRIM16 that puts that reading on the fractional code of 25 C
+    (model.calibration.trim16_for, which fails on a TRIM16 outside 16 bits). Returns TRIM16,
+    the untrimmed CODE, and for the budget the trims that the ideal and the calibrated codes
+    would take."""
     part, c = power_up(params, TRIM_SUPPLY, [TRIM_TEMP], rng)
     target = (TRIM_TEMP - transfer.B_C) * N / transfer.A_K
-    raw = int(mc.codes(c.d1, c.c16, 0, N)[0])
-    value = transfer.code_at(TRIM_TEMP) - raw
-    if not cal.TRIM_MIN <= value <= cal.TRIM_MAX:
-        raise lb.BenchError(f"the trim {value} (code {raw} at 25 C against {transfer.code_at(TRIM_TEMP)}) overflows the 12-bit TRIM")
+    hb = int(c.first.next_bit[0])
+    dcorr16 = cal.dcorr16(int(c.d1[0]), hb, int(c.c16[0]), N)
+    raw = int(mc.codes(c.d1, c.first.next_bit, c.c16, 0, N)[0])
+    try:
+        value = cal.trim16_for(target, dcorr16, N)
+    except ValueError as error:
+        raise lb.BenchError(f"the trim at 25 C (D_corr16 {dcorr16}, target code {target:.4f}): {error}") from None
     ideal, fine, _ = codes_three_ways(part, c, 0, 0.0, 0.0)
-    return dict(codes=value, raw=raw, frac=float(target - ideal[0]), cal=float(target - fine[0]))
+    return dict(codes=value, raw=raw, dcorr16=dcorr16, frac=float(target - ideal[0]), cal=float(target - fine[0]))
 
 
 def readings(params, trims, rng, table=None):
@@ -93,8 +101,8 @@ def budget(errors):
     supply        the ideal reading's move at 1.62 and 1.98 V against 1.80 V (VBE, dVBE)
     calibration   the calibrated reading against the ideal one: the residue of the trim's
                   power-up and of the reading's own (second review, case 1)
-    quantisation  the logic's reading against the calibrated one: whole counts, C16, the
-                  rounding and the whole TRIM"""
+    quantisation  the logic's reading against the calibrated one: whole counts with their
+                  half step, C16, TRIM16's sixteenths and CODE's one rounding"""
     ideal, fine, logic = errors["ideal"], errors["calibrated"], errors["logic"]
     return {
         "ideal_180": mx.worst(ideal[TRIM_SUPPLY]),
@@ -115,7 +123,8 @@ def main():
         terms = budget(errors)
     except (lb.BenchError, ValueError) as error:
         lb.fail("model_temp", str(error))
-    lb.figure("trim_codes", trims["codes"])
+    lb.figure("trim16", trims["codes"])
+    lb.figure("dcorr16_25c", trims["dcorr16"])
     lb.figure("code_25c_untrimmed", trims["raw"])
     for name, value in terms.items():
         lb.figure(f"budget_{name}_c", value)
