@@ -294,3 +294,21 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   - The project's rows are listed longest runs first.
 
   The next `.ci/run` (commit 26e18f6) took 3414 s: spec 2732 s, faults 614 s. The faults group is bound by vcms_weak_buffer, whose vcms_kick reruns go two corners at a time, with ff_hot's slowest under the weak buffer.
+
+## The reading's quantisation (stretch row temp_error_tight; design review BR5)
+
+- **1.56 C against the 1.5 C stretch bar.** The `.ci/run` at commit 26e18f6 read 1.56 C worst
+  (tt, 1 of 20 draws over 1.5 C; ss_cold and ff_hot 1.51 C). Cause: the count of a first-order
+  incremental conversion truncates (-0.55 to +0.45 count), CODE's rounding adds +-0.5, and the
+  trim's own reading adds both again: model_temp's quantisation term reached 1.19 C. The levers,
+  in the order the review sets, each a run of model_temp at tt over 20 draws (`signoff sim
+  signoff/letherm.toml model_temp --corner tt --samples 20`) on the arithmetic of the third pass,
+  with today's extraction (before the model's one-Q_inj change):
+  - Attempt 1, the half step bs_N+1 on every conversion, TRIM still a whole code from the whole
+    25 C CODE (build/scr_lever1_tt20): worst 1.53 C, 1 of 20 draws over 1.5 C. The count's error
+    halves, but the whole TRIM and the 25 C reading's rounding stay.
+  - Attempt 2, with D_corr's fraction bits kept to CODE's one rounding, TRIM16 in sixteenths and
+    computed from the 25 C reading's D_corr16 (the test read-out dcorr; build/scr_temp_tt20,
+    build/scr_temp_ss_cold20, build/scr_temp_ff_hot20): worst 1.29 C at tt, 1.15 C at ss_cold,
+    1.29 C at ff_hot, no draw over 1.5 C; quantisation term 0.36 to 0.70 C at tt. The stretch
+    bar is met; the third lever (the reading's residue) was not needed.
