@@ -189,7 +189,8 @@ class Calibration:
 def calibrate(part, n, rng, first_bit=None, noise=True):
     """The logic's power-up sequence: the calibration run (its bit 1 is the comparator's decision
     on C_I's reset level), the half step bs_N+1, the first conversion D1 (its bit 1 is bs_N+1),
-    and the correction C16 of model.calibration, lane by lane."""
+    and the correction C16 of model.calibration (three passes), lane by lane. D1's own half-step
+    bit, which its CODE takes, is first.next_bit."""
     shape = part.lanes
     if first_bit is None:
         x0 = np.broadcast_to(part.v_os, shape)
@@ -200,8 +201,11 @@ def calibrate(part, n, rng, first_bit=None, noise=True):
     return Calibration(d_c=c.d, hb=c.next_bit, d1=first.d, c16=c16, first=first)
 
 
-def codes(d, c16, trim, n):
-    """CODE lane by lane, by the logic's arithmetic (model.calibration.code)."""
-    return np.array([cal.code(int(a), int(b), int(t), n) for a, b, t in
-                     zip(np.atleast_1d(d), np.broadcast_to(c16, np.shape(np.atleast_1d(d))),
-                         np.broadcast_to(trim, np.shape(np.atleast_1d(d))))])
+def codes(d, hb, c16, trim16, n):
+    """CODE lane by lane, by the logic's arithmetic (model.calibration.code): d the counts, hb
+    each conversion's own bs_N+1 (RunResult.next_bit), c16 the calibration's correction, trim16
+    the trim in sixteenths of a code; hb, c16 and trim16 broadcast against d."""
+    d = np.atleast_1d(d)
+    return np.array([cal.code(int(a), int(h), int(c), int(t), n) for a, h, c, t in
+                     zip(d, np.broadcast_to(hb, d.shape), np.broadcast_to(c16, d.shape),
+                         np.broadcast_to(trim16, d.shape))])

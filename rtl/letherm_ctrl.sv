@@ -1,8 +1,8 @@
 // letherm_ctrl: the sequencer, counters and calibration arithmetic of the
 // Letherm temperature sensor: CODE[9:0] and VALID.
 //
-// Architecture ("Timing", "Calibration", "Blocks and ports") and design review
-// L1, O1, O2, O4. CLK high is phi1 (sample), CLK low is phi2 (transfer). The
+// Architecture ("Timing", "Calibration", "Blocks and ports"), design review
+// L1, O1, O2, O4 and, of the built sensor, BR1 and BR5. CLK high is phi1 (sample), CLK low is phi2 (transfer). The
 // comparator decides bs at CLK's rise and holds it in its SR latch until the
 // next rise; this block samples bs and changes cal and rst_int on CLK's fall,
 // and lt_phases latches cal and rst_int on the next rise, so a cycle's routing
@@ -13,18 +13,23 @@
 //   held in reset); one calibration run (cal = 1) of N cycles; conversions
 //   (cal = 0) of N cycles back to back. The first conversion after a
 //   calibration is D1: the correction C is formed from D_c, hb and D1 by
-//   letherm_cal (two serial shift-add passes, 2L + 5 cycles), and D1's CODE
-//   is published when it is done, 2L + 6 cycles into the next run (18 at
-//   N = 64, 26 at N = 1024); VALID rises with it. Each later conversion's CODE
-//   is published one cycle after its run ends, with d_valid.
+//   letherm_cal (three serial shift-add passes, 3L + 8 cycles from D1's last
+//   fall), and D1's CODE is published at the fall after it is done, 3L + 9
+//   falls after D1's last (cycle 27 of the next run at N = 64, 39 at
+//   N = 1024); VALID rises with it. Each later conversion's CODE is published
+//   one cycle after its run ends, with d_valid, when its own bs_N+1 is known.
 //   Recalibration (architecture, "Calibration"; second review, case 3): when a
-//   conversion ends with |CODE - CODE_ref| >= RECAL_DELTA, CODE_ref being D1's
-//   CODE, or when it is the RECAL_MAX-th conversion since the calibration (D1
-//   is the first), its CODE is not published, VALID falls at the fall after
-//   the run (cycle 1 of the next), and the next run is a calibration; its
-//   first conversion is the new D1. CODE holds its last value while VALID is
-//   low. A conversion that ends while C is still being computed (only for
-//   N <= 8, where the two passes outlast a run) is not published either.
+//   conversion ends with |CODE' - CODE_ref| >= RECAL_DELTA, CODE_ref being D1's
+//   published CODE, or when it is the RECAL_MAX-th conversion since the
+//   calibration (D1 is the first), its CODE is not published, VALID falls at
+//   the fall after the run (cycle 1 of the next), and the next run is a
+//   calibration; its first conversion is the new D1. CODE' is the CODE of the
+//   count with hb taken as 0: the rule is decided at the run's last fall,
+//   where the next run's routing is set, one fall before the run's own bs_N+1
+//   is known (CODE' is the published CODE or one above it). CODE holds its
+//   last value while VALID is low. A conversion that ends while C is still
+//   being computed (only for N <= 8, where the three passes outlast a run) is
+//   not published either.
 //   With test_conv high when reset is released the first run is a conversion
 //   (no wait, no calibration) and D_c, hb are taken from dc_load, hb_load:
 //   the benches' test mode. That conversion is D1; later recalibrations are
@@ -38,18 +43,25 @@
 // decision, bs_N+1, is both the old run's half-step bit and bit 1 of the new
 // run: each run is exactly N transfers, and all of them are counted.
 //
-// CODE (letherm_code; model/calibration.py holds the same arithmetic):
-//   CODE = clamp(N + TRIM - ((16 D - C16 + 8) >>> 4), 0, 1023),
-//   C16 = (K D1 (2^(L+1) - K)) >>> (2L - 2),  K = 4 D_c + 1 - 2 hb - 2N (O2),
-//   so C = k D1 (1 - k), k = (2 D_c' - N)/N, D_c' = D_c + 1/4 - hb/2 (O1, O4).
-//   TRIM is 12-bit two's complement; the sum is wide, so a trim at either end
-//   saturates CODE at 0 or 1023. The trim pins are read when a CODE is formed.
-//   The architecture's "Timing" names TRIM[9:0] and a VALID that pulses with
-//   each CODE; this block follows the later issue: a 12-bit TRIM, and VALID a
-//   level that is high while CODE holds a reading of the present calibration.
+// CODE (letherm_cal, letherm_code; model/calibration.py holds the same arithmetic):
+//   C16      = (K D1 (2^(2L+2) - 2^(L+1) K + K^2)) >>> (3L - 1),
+//              K = 4 D_c + 1 - 2 hb - 2N (O2), so C = k D1 (1 - k + k^2),
+//              k = (2 D_c' - N)/N, D_c' = D_c + 1/4 - hb/2 (O1, O4, BR1);
+//   D_corr16 = 16 D + 4 - 8 hb_D - C16, hb_D the conversion's own bs_N+1 (BR5);
+//   CODE     = clamp((16 N + TRIM16 - D_corr16 + 8) >>> 4, 0, 1023).
+//   TRIM16 is 16-bit two's complement in sixteenths of a code; the sum is
+//   wide, so a trim at either end saturates CODE at 0 or 1023. The trim pins
+//   are read when a CODE is formed. The architecture's "Timing" names
+//   TRIM[9:0] and a VALID that pulses with each CODE; this block follows the
+//   later issues: a 16-bit TRIM16 with four fraction bits, and VALID a level
+//   that is high while CODE holds a reading of the present calibration.
 //
 // Outputs:
 //   code, valid   the reading and its validity (above).
+//   dcorr         D_corr16 of the conversion whose CODE is on code, changed
+//                 with it (the tester's read-out at 25 C, from which it writes
+//                 TRIM16 = 16 CODE_25C - (16 N - D_corr16); model/calibration.py,
+//                 trim16_for). L + 8 bits two's complement.
 //   d, d_valid    count of bs = 0 over the last conversion.
 //   dc, hb,       count of bs = 0 over the calibration run, and the half-step
 //   dc_valid      bit hb = bs_N+1 (1: positive residue, D_c high; design
@@ -66,7 +78,7 @@
 // released through a two-stage synchroniser on the same edge, so the sequence
 // starts at the second fall after the release. While rst_n is low (or the
 // synchroniser has not released), gates after the flip-flops force rst_int
-// high and every other output low (CODE 0, VALID 0), from the first
+// high and every other output low (CODE 0, VALID 0, dcorr 0), from the first
 // evaluation, whatever the flip-flops' power-up state (d_cosim evaluates the
 // model only on an input change). A reset in mid-conversion (or in the middle
 // of the arithmetic) drops VALID at once; it rises again only with the CODE
@@ -82,13 +94,14 @@ module letherm_ctrl #(
     input  logic        rst_n,      // asynchronous, active low
     input  logic        bs,         // comparator bit, 1 when vint < vcm
     input  logic        test_conv,  // high at reset release: start in conversion (test mode)
-    input  logic [11:0] trim,       // TRIM, two's complement, written by the tester
+    input  logic [15:0] trim,       // TRIM16, two's complement, sixteenths of a code, written by the tester
     input  logic [10:0] dc_load,    // test mode: D_c for the first conversion
     input  logic        hb_load,    // test mode: hb for the first conversion
     output logic        cal,        // 1: calibration routing (lt_phases latches it on CLK's rise)
     output logic        rst_int,    // 1: short C_I in the next phi1 (latched on CLK's rise)
     output logic [9:0]  code,       // CODE, changed only when a reading is published
     output logic        valid,      // 1: code is a reading of the present calibration
+    output logic signed [$clog2(N)+7:0] dcorr,  // D_corr16 of the reading on code
     output logic [10:0] d,          // count of bs = 0 over the last conversion
     output logic [10:0] dc,         // count of bs = 0 over the calibration run
     output logic        d_valid,    // one-cycle pulse when d is updated
@@ -146,12 +159,14 @@ module letherm_ctrl #(
   logic            d1_due;     // the next conversion to end is D1
   logic            c_ok;       // C16 of the present calibration is known, D1's CODE published
   logic [10:0]     d1_hold;    // D1, for its CODE when letherm_cal is done
+  logic            d1_hb;      // D1's own bs_N+1, for its CODE
+  logic            d1_hb_due;  // D1 has just ended: its bs_N+1 comes at this fall
   logic [9:0]      code_q;     // CODE as published
+  logic signed [L+7:0] dcorr_q;  // D_corr16 as published
   logic            valid_q;
   logic [9:0]      code_ref;   // D1's CODE: the reference for RECAL_DELTA
   logic [RCW-1:0]  conv_count; // conversions since the calibration, D1 included
-  logic            pub;        // publish pub_code at the next fall (cycle 1 of the next run)
-  logic [9:0]      pub_code;
+  logic            pub;        // publish the CODE of count_hold and bs at the next fall (cycle 1)
   logic            drop;       // VALID falls at the next fall (recalibration)
 
   // Reset forces the outputs, from the first evaluation on.
@@ -159,6 +174,7 @@ module letherm_ctrl #(
   assign rst_int  = rst_int_q | ~run_ok;
   assign code     = code_q & {10{run_ok}};
   assign valid    = valid_q & run_ok;
+  assign dcorr    = dcorr_q & {(L + 8) {run_ok}};
   assign d        = d_q & {11{run_ok}};
   assign dc       = dc_q & {11{run_ok}};
   assign hb       = hb_q & run_ok;
@@ -188,18 +204,26 @@ module letherm_ctrl #(
       .c16  (c16)
   );
 
-  // CODE of the count at hand: D1 when its correction is done, else the
-  // conversion that ends at this fall.
-  logic [9:0] code_now;
+  // CODE and D_corr16 of the count at hand: D1 with its own bs_N+1 while its
+  // correction is under way (used when it is done); else at cycle 1 of a run
+  // the conversion that ended at the last fall, with this fall's bit, its
+  // bs_N+1 (published); else the conversion that ends at this fall, with hb
+  // taken as 0 (CODE', for the recalibration rule only).
+  logic [9:0]        code_now;
+  logic signed [L+7:0] dcorr_now;
+  wire               at_cycle1 = (state == S_RUN) && (cyc == CW'(1));
   letherm_code #(.N(N)) u_code (
-      .d   (c_ok ? 11'(zeros_now) : d1_hold),
-      .c16 (c16),
-      .trim(trim),
-      .code(code_now)
+      .d    (!c_ok ? d1_hold : at_cycle1 ? count_hold : 11'(zeros_now)),
+      .hb   (!c_ok ? d1_hb : at_cycle1 & bs),
+      .c16  (c16),
+      .trim (trim),
+      .dcorr(dcorr_now),
+      .code (code_now)
   );
 
   // The recalibration rule (model/calibration.py, recalibrate), for the
-  // conversion that ends at this fall, counted as conversion conv_count + 1.
+  // conversion that ends at this fall, counted as conversion conv_count + 1,
+  // on CODE' (hb taken as 0).
   wire signed [10:0] code_diff = signed'({1'b0, code_now}) - signed'({1'b0, code_ref});
   wire [10:0] code_move = code_diff[10] ? 11'(-code_diff) : code_diff;
   wire [RCW-1:0] count_next = conv_count + 1'b1;
@@ -224,12 +248,14 @@ module letherm_ctrl #(
       d1_due     <= 1'b0;
       c_ok       <= 1'b0;
       d1_hold    <= '0;
+      d1_hb      <= 1'b0;
+      d1_hb_due  <= 1'b0;
       code_q     <= '0;
+      dcorr_q    <= '0;
       valid_q    <= 1'b0;
       code_ref   <= '0;
       conv_count <= '0;
       pub        <= 1'b0;
-      pub_code   <= '0;
       drop       <= 1'b0;
     end else begin
       d_valid_q  <= 1'b0;
@@ -239,6 +265,7 @@ module letherm_ctrl #(
       // for the recalibration rule, and count D1 as conversion 1.
       if (cal_done) begin
         code_q     <= code_now;
+        dcorr_q    <= dcorr_now;
         valid_q    <= 1'b1;
         code_ref   <= code_now;
         conv_count <= RCW'(1);
@@ -294,9 +321,16 @@ module letherm_ctrl #(
               d_valid_q  <= 1'b1;
               after_conv <= 1'b0;
             end
-            // The last conversion's CODE, or VALID's fall before a recalibration.
+            // Bit 1 of this run is D1's bs_N+1, when D1 has just ended.
+            if (d1_hb_due) begin
+              d1_hb     <= bs;
+              d1_hb_due <= 1'b0;
+            end
+            // The last conversion's CODE and D_corr16, with this fall's bit as
+            // its bs_N+1, or VALID's fall before a recalibration.
             if (pub) begin
-              code_q  <= pub_code;
+              code_q  <= code_now;
+              dcorr_q <= dcorr_now;
               valid_q <= 1'b1;
               pub     <= 1'b0;
             end
@@ -321,8 +355,9 @@ module letherm_ctrl #(
               after_conv <= 1'b1;
               if (cal_start) begin
                 // D1 ends: letherm_cal starts at this fall.
-                d1_hold <= 11'(zeros_now);
-                d1_due  <= 1'b0;
+                d1_hold   <= 11'(zeros_now);
+                d1_hb_due <= 1'b1;
+                d1_due    <= 1'b0;
               end else if (c_ok) begin
                 if (recal_now) begin
                   // Not published: VALID falls, the next run is a calibration.
@@ -331,7 +366,6 @@ module letherm_ctrl #(
                   drop  <= 1'b1;
                 end else begin
                   pub        <= 1'b1;
-                  pub_code   <= code_now;
                   conv_count <= count_next;
                 end
               end

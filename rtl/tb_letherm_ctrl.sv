@@ -2,18 +2,21 @@
 // letherm_code (make logic_tb).
 //
 // 1. The arithmetic against the model, bit for bit (tb_vectors; design review
-//    O2, O4). make logic_tb writes build/logic_tb/cal_vectors.txt with
-//    model/cal_vectors.py from model/calibration.py: 10,800 seeded random
-//    (D_c, hb, D1, D, TRIM) vectors over N = 4 ... 1024 and 3,276 edges (D_c at
-//    0, N/2 +- 1 and N; D1, D at 0 and N; TRIM at -2048, 0, 2047; the trims
-//    that put the wide sum just inside and outside 0 ... 1023). One tb_vectors
-//    for each N starts letherm_cal with (D_c, hb, D1) and compares its C16
-//    with the model's and the time it takes (done 2L + 5 falls after start),
-//    then drives letherm_code with (D, the model's C16, TRIM) and compares
-//    CODE. The bench's own reference functions (package tb_ref, which the
-//    sequence checks below use) are compared with the same vectors. Every
-//    line of the file must be read and belong to an N that a tb_vectors
-//    takes, and at least 10,000 must be random.
+//    O2, O4, BR1, BR5). make logic_tb writes build/logic_tb/cal_vectors.txt
+//    with model/cal_vectors.py from model/calibration.py: 10,800 seeded random
+//    (D_c, hb_c, D1, D, hb, TRIM16) vectors over N = 4 ... 1024; a sweep of
+//    every D_c in 0 ... N with both hb_c at each N (every k that D_c can give,
+//    |k| up to 1 + 1/(2N)); and edges (D_c at 0, N/2 +- 1 and N; D1, D at 0
+//    and N; TRIM16 at -32768, 0, 32767; the trims at both ends of the sixteen
+//    that put the rounded sum at -1, 0, 1, 1022, 1023, 1024). One tb_vectors
+//    for each N starts letherm_cal with (D_c, hb_c, D1) and compares its C16
+//    with the model's and the time it takes (done 3L + 8 falls after start),
+//    then drives letherm_code with (D, hb, the model's C16, TRIM16) and
+//    compares D_corr16 and CODE. The bench's own reference functions (package
+//    tb_ref, which the sequence checks below use) are compared with the same
+//    vectors. Every line of the file must be read and belong to an N that a
+//    tb_vectors takes, at least 10,000 must be random and at least 8,000 of
+//    the sweep.
 //
 // 2. The sequence (tb_harness). Each harness drives one letherm_ctrl with a
 //    1 MHz clock (CLK high = phi1) and a behavioural first-order incremental
@@ -45,14 +48,15 @@
 //      the fall of a run's cycle N and falls at the fall of cycle 1 (L1);
 //    - d_valid and dc_valid are one-cycle pulses at the fall of cycle 1 of the
 //      run after the counted one (letherm_ctrl's header);
-//    - CODE and VALID at every fall, against the bench's own sequence of the
-//      logic's rules, with CODE from tb_ref and the run's own counts: D1's CODE
-//      (C from D_c, hb, D1) at the fall 2L + 6 after D1's run, with VALID
-//      rising; each later CODE at the fall after its run; the recalibration
-//      rule (|CODE - CODE_ref| >= RECAL_DELTA, or the RECAL_MAX-th conversion):
+//    - CODE, dcorr and VALID at every fall, against the bench's own sequence
+//      of the logic's rules, with CODE and D_corr16 from tb_ref, the run's own
+//      counts and its own bs_N+1: D1's CODE (C from D_c, hb, D1) at the fall
+//      3L + 9 after D1's run, with VALID rising; each later CODE at the fall
+//      after its run; the recalibration rule on CODE' (hb taken as 0:
+//      |CODE' - CODE_ref| >= RECAL_DELTA, or the RECAL_MAX-th conversion):
 //      that CODE not published, VALID falling at the fall after the run, the
-//      next run a calibration; no change of CODE or VALID at any other fall;
-//      in test mode dc and hb show dc_load and hb_load;
+//      next run a calibration; no change of CODE, dcorr or VALID at any other
+//      fall; in test mode dc and hb show dc_load and hb_load;
 //    - a reset in the middle of a conversion forces rst_int = 1, cal = 0,
 //      CODE = 0, VALID = 0 at once, and the sequence restarts with a
 //      calibration; VALID stays low until the first conversion after it.
@@ -61,8 +65,10 @@
 //    with WAIT = 1; a temperature ramp at N = 1024 (VBE down 4 mV a run, CODE
 //    up about 1.5 codes a run) that must recalibrate on CODE's move at least
 //    twice; the bound of 256 conversions at N = 64, and a bound of 4 at N = 16
-//    three times; TRIM at 2047 and -2048 (CODE saturates at 1023 and 0); a
-//    test load above N; N = 8 and N = 4, where the arithmetic outlasts a run.
+//    three times; TRIM16 at 32767 and -32768, the ends of its 16 bits (CODE
+//    saturates at 1023 and 0); a test load above N; a large offset at N = 1024
+//    (|k| near 0.12, where the third pass matters); N = 8 and N = 4, where the
+//    arithmetic outlasts a run.
 //
 // The C++ main (tb_letherm_ctrl.cpp) prints "failures = <n>" last and exits
 // non-zero when n > 0.
@@ -79,16 +85,21 @@ package tb_ref;
   endfunction
 
   function automatic longint c16(input int n, input int d_c, input int hb, input int d1);
-    longint k, p1, p2;
+    longint k, p1, p2, p3;
     int l = log2(n);
     k = longint'(4 * d_c + 1 - 2 * hb) - 2 * longint'(n);
     p1 = k * longint'(d1);                          // pass 1
     p2 = p1 * ((longint'(1) << (l + 1)) - k);       // pass 2
-    return p2 >>> (2 * l - 2);                      // floors, as Python's >>
+    p3 = p2 * k;                                    // pass 3 (|S| < 2^46 at N = 1024)
+    return ((p1 <<< (2 * l + 2)) - p3) >>> (3 * l - 1);  // floors, as Python's >>
   endfunction
 
-  function automatic int code(input int n, input int d, input longint c16v, input int trim);
-    longint wide = longint'(n) + longint'(trim) - ((16 * longint'(d) - c16v + 8) >>> 4);
+  function automatic longint dcorr(input int d, input int hb, input longint c16v);
+    return 16 * longint'(d) + 4 - 8 * longint'(hb) - c16v;
+  endfunction
+
+  function automatic int code(input int n, input int d, input int hb, input longint c16v, input int trim16);
+    longint wide = (16 * longint'(n) + longint'(trim16) - dcorr(d, hb, c16v) + 8) >>> 4;
     return (wide < 0) ? 0 : (wide > 1023) ? 1023 : int'(wide);
   endfunction
 endpackage
@@ -101,20 +112,22 @@ module tb_vectors #(
     output int taken,    // vectors of this N
     output int lines,    // vectors in the file (any N)
     output int randoms,  // random vectors the file declares
+    output int sweeps,   // sweep vectors the file declares
     output bit done
 );
   localparam int L = tb_ref::log2(N);
-  logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, hb = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, hb = 1'b0, hb_d = 1'b0;
   logic [10:0] dc = '0, d1 = '0, d = '0;
-  logic [11:0] trim = '0;
+  logic [15:0] trim = '0;
   logic signed [L+6:0] c16, c16_model = '0;
+  logic signed [L+7:0] dcorr;
   logic busy, cal_done;
   logic [9:0] code;
 
   letherm_cal #(.N(N)) u_cal (
       .clk(clk), .rst_n(rst_n), .start(start), .dc(dc), .hb(hb), .d1(d1),
       .busy(busy), .done(cal_done), .c16(c16));
-  letherm_code #(.N(N)) u_code (.d(d), .c16(c16_model), .trim(trim), .code(code));
+  letherm_code #(.N(N)) u_code (.d(d), .hb(hb_d), .c16(c16_model), .trim(trim), .dcorr(dcorr), .code(code));
 
   always #5 clk = ~clk;  // pure logic: a 100 MHz clock keeps the run short
 
@@ -126,12 +139,13 @@ module tb_vectors #(
   initial begin
     string path;
     int fd, r, edges, falls;
-    int vn, vdc, vhb, vd1, vd, vtrim, vcode;
-    longint vc16;
+    int vn, vdc, vhb, vd1, vd, vhbd, vtrim, vcode;
+    longint vc16, vdcorr;
     failures = 0;
     taken = 0;
     lines = 0;
     randoms = 0;
+    sweeps = 0;
     done = 0;
     if (!$value$plusargs("vectors=%s", path)) path = "build/logic_tb/cal_vectors.txt";
     fd = $fopen(path, "r");
@@ -139,26 +153,29 @@ module tb_vectors #(
       fail($sformatf("cannot open the vector file %s (make logic_tb writes it)", path));
       done = 1;
     end else begin
-      r = $fscanf(fd, "vectors %d %d\n", randoms, edges);
-      if (r != 2) begin
-        fail($sformatf("%s: the first line is not 'vectors R E'", path));
+      r = $fscanf(fd, "vectors %d %d %d\n", randoms, sweeps, edges);
+      if (r != 3) begin
+        fail($sformatf("%s: the first line is not 'vectors R S E'", path));
         randoms = 0;
+        sweeps = 0;
       end else begin
         #20 rst_n = 1'b1;
         while (!$feof(fd)) begin
-          r = $fscanf(fd, "%d %d %d %d %d %d %d %d\n", vn, vdc, vhb, vd1, vd, vtrim, vc16, vcode);
-          if (r != 8) begin
-            fail($sformatf("%s: vector line %0d is not eight numbers", path, lines + 1));
+          r = $fscanf(fd, "%d %d %d %d %d %d %d %d %d %d\n", vn, vdc, vhb, vd1, vd, vhbd, vtrim, vc16,
+                      vdcorr, vcode);
+          if (r != 10) begin
+            fail($sformatf("%s: vector line %0d is not ten numbers", path, lines + 1));
             break;
           end
           lines++;
           if (vn != N) continue;
           taken++;
           // The bench's reference against the model.
-          if (tb_ref::c16(N, vdc, vhb, vd1) != vc16 || tb_ref::code(N, vd, vc16, vtrim) != vcode)
-            fail($sformatf("tb_ref differs from the model at D_c %0d hb %0d D1 %0d D %0d TRIM %0d",
-                           vdc, vhb, vd1, vd, vtrim));
-          // letherm_cal: start on one fall, done 2L + 5 falls later.
+          if (tb_ref::c16(N, vdc, vhb, vd1) != vc16 || tb_ref::dcorr(vd, vhbd, vc16) != vdcorr
+              || tb_ref::code(N, vd, vhbd, vc16, vtrim) != vcode)
+            fail($sformatf("tb_ref differs from the model at D_c %0d hb_c %0d D1 %0d D %0d hb %0d TRIM16 %0d",
+                           vdc, vhb, vd1, vd, vhbd, vtrim));
+          // letherm_cal: start on one fall, done 3L + 8 falls later.
           @(posedge clk);
           dc = 11'(vdc);
           hb = 1'(vhb);
@@ -167,7 +184,7 @@ module tb_vectors #(
           @(negedge clk);
           #1 start = 1'b0;
           falls = 0;
-          while (!cal_done && falls < 4 * L + 20) begin
+          while (!cal_done && falls < 4 * L + 30) begin
             @(negedge clk);
             #1 falls++;
             if (!busy && !cal_done) break;
@@ -176,23 +193,28 @@ module tb_vectors #(
             fail($sformatf("letherm_cal gave no done for D_c %0d hb %0d D1 %0d (busy %0d after %0d falls)",
                            vdc, vhb, vd1, busy, falls));
           else begin
-            if (falls != 2 * L + 5)
-              fail($sformatf("letherm_cal took %0d falls where 2L + 5 = %0d", falls, 2 * L + 5));
+            if (falls != 3 * L + 8)
+              fail($sformatf("letherm_cal took %0d falls where 3L + 8 = %0d", falls, 3 * L + 8));
             if (longint'(c16) != vc16)
               fail($sformatf("C16 = %0d where the model has %0d (D_c %0d, hb %0d, D1 %0d)",
                              c16, vc16, vdc, vhb, vd1));
           end
           // letherm_code, with the model's C16.
           d = 11'(vd);
-          trim = 12'(vtrim);
+          hb_d = 1'(vhbd);
+          trim = 16'(vtrim);
           c16_model = (L + 7)'(vc16);
           #1;
+          if (longint'(dcorr) != vdcorr)
+            fail($sformatf("D_corr16 = %0d where the model has %0d (D %0d, hb %0d, C16 %0d)",
+                           dcorr, vdcorr, vd, vhbd, vc16));
           if (int'(code) != vcode)
-            fail($sformatf("CODE = %0d where the model has %0d (D %0d, C16 %0d, TRIM %0d)",
-                           code, vcode, vd, vc16, vtrim));
+            fail($sformatf("CODE = %0d where the model has %0d (D %0d, hb %0d, C16 %0d, TRIM16 %0d)",
+                           code, vcode, vd, vhbd, vc16, vtrim));
         end
-        if (lines != randoms + edges)
-          fail($sformatf("%s holds %0d vectors where its first line declares %0d", path, lines, randoms + edges));
+        if (lines != randoms + sweeps + edges)
+          fail($sformatf("%s holds %0d vectors where its first line declares %0d", path, lines,
+                         randoms + sweeps + edges));
       end
       $fclose(fd);
       $display("vectors N = %0d: %0d vectors, %0d failures", N, taken, failures);
@@ -213,7 +235,7 @@ module tb_harness #(
     parameter real   VBE_STEP = 0.0,    // V added to VBE at each later run (a temperature ramp)
     parameter real   DVBE = 0.0538,     // V, (kT/q) ln 8 at 25 C
     parameter real   VOS = 0.02,        // V, offset referred to C_V
-    parameter int    TRIM = 0,          // -2048 .. 2047
+    parameter int    TRIM = 0,          // TRIM16, sixteenths of a code: -32768 .. 32767
     parameter int    DC_LOAD = 0,       // test mode loads
     parameter int    HB_LOAD = 0,
     parameter int    RECAL_DELTA = 16,
@@ -230,12 +252,13 @@ module tb_harness #(
   localparam int  L = tb_ref::log2(N);
 
   logic clk = 1'b0, rst_n = 1'b0, bs = 1'b0, test_conv = TEST_CONV;
-  logic [11:0] trim = 12'(TRIM);
+  logic [15:0] trim = 16'(TRIM);
   logic [10:0] dc_load = 11'(DC_LOAD);
   logic hb_load = 1'(HB_LOAD);
   logic cal, rst_int, d_valid, dc_valid, hb, valid;
   logic [9:0] code;
   logic [10:0] d, dc;
+  logic signed [L+7:0] dcorr;
 
   letherm_ctrl #(.N(N), .WAIT(WAIT), .RECAL_DELTA(RECAL_DELTA), .RECAL_MAX(RECAL_MAX)) dut (.*);
 
@@ -264,6 +287,7 @@ module tb_harness #(
   longint exp_c16 = 0;
   int     code_ref = 0, conv_count = 0;
   int     pub_fall = -1, pub_code = 0, drop_fall = -1;
+  longint pub_dcorr = 0, last_dcorr = 0;
   bit     pub_is_d1 = 0, recal_due = 0;
   int     recals_delta = 0, recals_bound = 0, published = 0;
   int     last_code = 0;
@@ -274,17 +298,19 @@ module tb_harness #(
     if (failures <= 20) $display("FAIL %s at %0.3f us: %s", NAME, $realtime / 1000.0, what);
   endtask
 
-  // A conversion of count dd ends at this rise; its last fall is fall_no.
-  task automatic conversion_rules(input int dd);
+  // A conversion of count dd ends at this rise, whose decision hbd is its
+  // bs_N+1; its last fall is fall_no.
+  task automatic conversion_rules(input int dd, input int hbd);
     int code_now, cnt, move;
     if (d1_next) begin
       exp_c16 = tb_ref::c16(N, (exp_dc > N) ? N : exp_dc, exp_hb, dd);
-      pub_code = tb_ref::code(N, dd, exp_c16, TRIM);
-      pub_fall = fall_no + 2 * L + 6;
+      pub_code = tb_ref::code(N, dd, hbd, exp_c16, TRIM);
+      pub_dcorr = tb_ref::dcorr(dd, hbd, exp_c16);
+      pub_fall = fall_no + 3 * L + 9;
       pub_is_d1 = 1;
       d1_next = 0;
     end else if (c_ok && fall_no > ok_after) begin
-      code_now = tb_ref::code(N, dd, exp_c16, TRIM);
+      code_now = tb_ref::code(N, dd, 0, exp_c16, TRIM);  // CODE': hb taken as 0
       cnt = conv_count + 1;
       move = (code_now > code_ref) ? code_now - code_ref : code_ref - code_now;
       if (move >= RECAL_DELTA || cnt >= RECAL_MAX) begin
@@ -295,7 +321,8 @@ module tb_harness #(
         c_ok = 0;
       end else begin
         pub_fall = fall_no + 1;
-        pub_code = code_now;
+        pub_code = tb_ref::code(N, dd, hbd, exp_c16, TRIM);
+        pub_dcorr = tb_ref::dcorr(dd, hbd, exp_c16);
         pub_is_d1 = 0;
         conv_count = cnt;
       end
@@ -303,8 +330,9 @@ module tb_harness #(
     // Else C is still being computed (N <= 8): the conversion is not published.
   endtask
 
-  // End of a run, at the rise that starts the next one.
-  task automatic end_run();
+  // End of a run, at the rise that starts the next one, whose decision hbd
+  // is the run's bs_N+1.
+  task automatic end_run(input int hbd);
     real v_res, lhs, rhs, vref;
     vref = run_vbe + ALPHA * DVBE;
     if (run_transfers != N)
@@ -328,7 +356,7 @@ module tb_harness #(
       last_conv_count = run_zeros;
       expect_d = 1;
       runs_conv++;
-      conversion_rules(run_zeros);
+      conversion_rules(run_zeros, hbd);
     end
   endtask
 
@@ -339,7 +367,7 @@ module tb_harness #(
     rst_l = rst_int;
     if (!rst_n) in_run = 0;         // an interrupted run is not checked
     if (rst_l) begin
-      if (in_run && run_transfers > 1) end_run();
+      if (in_run && run_transfers > 1) end_run(int'(decision));
       else if (in_run && run_transfers == 1 && run_cal)
         fail("a calibration run of one transfer");
       vint = 0.0;                   // the reset of C_I, after the decision
@@ -459,6 +487,8 @@ module tb_harness #(
       if (fall_no == pub_fall) begin
         if (valid !== 1'b1) fail($sformatf("VALID is %b where CODE %0d is due", valid, pub_code));
         if (code !== 10'(pub_code)) fail($sformatf("CODE = %0d where the model's arithmetic gives %0d", code, pub_code));
+        if (longint'(dcorr) != pub_dcorr)
+          fail($sformatf("dcorr = %0d where the model's D_corr16 is %0d", dcorr, pub_dcorr));
         if (pub_is_d1) begin
           if (last_valid) fail("VALID was already high before D1's CODE");
           if (dc !== 11'(exp_dc) || hb !== 1'(exp_hb))
@@ -468,19 +498,22 @@ module tb_harness #(
           code_ref = pub_code;
           conv_count = 1;
         end
-        if (TRIM == 2047 && code !== 10'd1023) fail("TRIM = 2047 does not saturate CODE at 1023");
-        if (TRIM == -2048 && code !== 10'd0) fail("TRIM = -2048 does not saturate CODE at 0");
+        if (TRIM == 32767 && code !== 10'd1023) fail("TRIM16 = 32767 does not saturate CODE at 1023");
+        if (TRIM == -32768 && code !== 10'd0) fail("TRIM16 = -32768 does not saturate CODE at 0");
         published++;
         pub_fall = -1;
       end else if (fall_no == drop_fall) begin
         if (valid !== 1'b0) fail("VALID still high after a recalibration decision");
-        if (code !== 10'(last_code)) fail("CODE changed at a recalibration decision");
+        if (code !== 10'(last_code) || longint'(dcorr) != last_dcorr)
+          fail("CODE or dcorr changed at a recalibration decision");
         drop_fall = -1;
-      end else if (valid !== last_valid || code !== 10'(last_code)) begin
-        fail($sformatf("CODE %0d -> %0d, VALID %b -> %b at a fall with no publish", last_code, code, last_valid, valid));
+      end else if (valid !== last_valid || code !== 10'(last_code) || longint'(dcorr) != last_dcorr) begin
+        fail($sformatf("CODE %0d -> %0d, dcorr %0d -> %0d, VALID %b -> %b at a fall with no publish",
+                       last_code, code, last_dcorr, dcorr, last_valid, valid));
       end
       last_valid = valid;
       last_code = int'(code);
+      last_dcorr = longint'(dcorr);
     end
   end
 
@@ -500,6 +533,7 @@ module tb_harness #(
     drop_fall = -1;
     recal_due = 0;
     last_code = 0;
+    last_dcorr = 0;
     last_valid = 0;
   endtask
 
@@ -518,8 +552,8 @@ module tb_harness #(
       in_run = 0;
       falls_since_release = -1;
       #1;
-      if (rst_int !== 1'b1 || cal !== 1'b0 || code !== 10'd0 || valid !== 1'b0)
-        fail("reset does not force rst_int = 1, cal = 0, CODE = 0, VALID = 0");
+      if (rst_int !== 1'b1 || cal !== 1'b0 || code !== 10'd0 || valid !== 1'b0 || dcorr !== '0)
+        fail("reset does not force rst_int = 1, cal = 0, CODE = 0, VALID = 0, dcorr = 0");
       restart_rules();
       runs_cal = 0;
       runs_conv = 0;
@@ -532,8 +566,8 @@ module tb_harness #(
       wait (runs_conv >= 1);
       if (runs_cal != 1) fail("no calibration after the second reset");
     end
-    // D1's CODE may still be due (it comes 2L + 6 falls after D1's run).
-    repeat (2 * L + 8) @(negedge clk);
+    // D1's CODE may still be due (it comes 3L + 9 falls after D1's run).
+    repeat (3 * L + 11) @(negedge clk);
     #200;
     if (pub_fall >= 0 || drop_fall >= 0) fail("a CODE or a VALID fall still due at the end");
     if (published == 0) fail("no CODE was published");
@@ -549,48 +583,49 @@ endmodule
 
 module tb_letherm_ctrl;
   import "DPI-C" function void tb_report(input int failures);
-  localparam int NH = 15;  // harnesses
+  localparam int NH = 16;  // harnesses
   localparam int NV = 9;   // vector units
   localparam int VN[NV] = '{4, 8, 16, 32, 64, 128, 256, 512, 1024};
   int f[NH];
   bit dn[NH];
-  int vf[NV], vtaken[NV], vlines[NV], vrand[NV];
+  int vf[NV], vtaken[NV], vlines[NV], vrand[NV], vsweep[NV];
   bit vdn[NV];
 
   // The arithmetic against the model, one unit for each N.
   for (genvar i = 0; i < NV; i++) begin : g_vec
-    tb_vectors #(.N(VN[i])) v (vf[i], vtaken[i], vlines[i], vrand[i], vdn[i]);
+    tb_vectors #(.N(VN[i])) v (vf[i], vtaken[i], vlines[i], vrand[i], vsweep[i], vdn[i]);
   end
 
+  // TRIM is TRIM16, in sixteenths of a code (83 = 5 3/16 codes).
   // The full sequence at 25 C, -40 C and 85 C (VBE, dVBE of the pair), then
   // the benches' short one, in calibration and in test_conv.
-  tb_harness #(.NAME("full_25C"), .N(1024), .WAIT(64), .CONVERSIONS(2), .RERESET(1), .TRIM(5),
+  tb_harness #(.NAME("full_25C"), .N(1024), .WAIT(64), .CONVERSIONS(2), .RERESET(1), .TRIM(83),
                .VBE(0.650), .DVBE(0.0538), .VOS(0.025)) h0 (f[0], dn[0]);
-  tb_harness #(.NAME("full_m40C"), .N(1024), .WAIT(64), .CONVERSIONS(1), .TRIM(-300),
+  tb_harness #(.NAME("full_m40C"), .N(1024), .WAIT(64), .CONVERSIONS(1), .TRIM(-4807),
                .VBE(0.760), .DVBE(0.0421), .VOS(-0.030)) h1 (f[1], dn[1]);
   tb_harness #(.NAME("full_85C"), .N(1024), .WAIT(64), .CONVERSIONS(1), .TRIM(0),
                .VBE(0.530), .DVBE(0.0646), .VOS(0.001)) h2 (f[2], dn[2]);
-  tb_harness #(.NAME("short"), .N(64), .WAIT(4), .CONVERSIONS(4), .RERESET(1), .TRIM(5),
+  tb_harness #(.NAME("short"), .N(64), .WAIT(4), .CONVERSIONS(4), .RERESET(1), .TRIM(83),
                .VBE(0.650), .DVBE(0.0538), .VOS(0.010)) h3 (f[3], dn[3]);
   tb_harness #(.NAME("short_test_conv"), .N(64), .WAIT(4), .TEST_CONV(1), .CONVERSIONS(4),
-               .DC_LOAD(29), .HB_LOAD(1), .TRIM(5),
+               .DC_LOAD(29), .HB_LOAD(1), .TRIM(-9),
                .VBE(0.650), .DVBE(0.0538), .VOS(0.0)) h4 (f[4], dn[4]);
   tb_harness #(.NAME("short_wait1"), .N(64), .WAIT(1), .CONVERSIONS(2),
                .VBE(0.700), .DVBE(0.0480), .VOS(-0.005)) h5 (f[5], dn[5]);
   // Recalibration on CODE's move: VBE falls 4 mV a run (about 1.5 codes).
-  tb_harness #(.NAME("ramp_1024"), .N(1024), .WAIT(64), .CONVERSIONS(26), .TRIM(5),
+  tb_harness #(.NAME("ramp_1024"), .N(1024), .WAIT(64), .CONVERSIONS(26), .TRIM(88),
                .VBE(0.700), .VBE_STEP(-0.004), .DVBE(0.0538), .VOS(0.028),
                .MIN_DELTA_RECALS(2)) h6 (f[6], dn[6]);
   // Recalibration on the bound: 256 conversions at N = 64, and a bound of 4 at N = 16.
-  tb_harness #(.NAME("bound_64"), .N(64), .WAIT(4), .CONVERSIONS(262), .TRIM(5),
+  tb_harness #(.NAME("bound_64"), .N(64), .WAIT(4), .CONVERSIONS(262), .TRIM(80),
                .VBE(0.650), .DVBE(0.0538), .VOS(0.015), .MIN_BOUND_RECALS(1)) h7 (f[7], dn[7]);
   tb_harness #(.NAME("bound_16_of_4"), .N(16), .WAIT(4), .CONVERSIONS(14), .RECAL_MAX(4),
                .VBE(0.650), .DVBE(0.0538), .VOS(0.015), .MIN_BOUND_RECALS(3)) h8 (f[8], dn[8]);
-  // TRIM at its ends: CODE saturates.
+  // TRIM16 at the ends of its 16 bits: CODE saturates.
   tb_harness #(.NAME("trim_max"), .N(64), .WAIT(4), .TEST_CONV(1), .CONVERSIONS(3),
-               .DC_LOAD(40), .HB_LOAD(0), .TRIM(2047),
+               .DC_LOAD(40), .HB_LOAD(0), .TRIM(32767),
                .VBE(0.650), .DVBE(0.0538), .VOS(0.0)) h9 (f[9], dn[9]);
-  tb_harness #(.NAME("trim_min"), .N(64), .WAIT(4), .CONVERSIONS(3), .TRIM(-2048),
+  tb_harness #(.NAME("trim_min"), .N(64), .WAIT(4), .CONVERSIONS(3), .TRIM(-32768),
                .VBE(0.650), .DVBE(0.0538), .VOS(0.02)) h10 (f[10], dn[10]);
   // A test load above N (taken as N), and a large offset (D_c far from N/2).
   tb_harness #(.NAME("load_above_n"), .N(64), .WAIT(4), .TEST_CONV(1), .CONVERSIONS(2),
@@ -599,10 +634,14 @@ module tb_letherm_ctrl;
   tb_harness #(.NAME("large_offset"), .N(256), .WAIT(4), .CONVERSIONS(3), .TRIM(0),
                .VBE(0.600), .DVBE(0.0538), .VOS(0.080)) h12 (f[12], dn[12]);
   // Short runs: the arithmetic outlasts a run (conversions skipped until C is known).
-  tb_harness #(.NAME("n8"), .N(8), .WAIT(2), .CONVERSIONS(6), .TRIM(3),
+  tb_harness #(.NAME("n8"), .N(8), .WAIT(2), .CONVERSIONS(6), .TRIM(51),
                .VBE(0.650), .DVBE(0.0538), .VOS(0.01)) h13 (f[13], dn[13]);
-  tb_harness #(.NAME("n4"), .N(4), .WAIT(1), .CONVERSIONS(8), .TRIM(-2),
+  tb_harness #(.NAME("n4"), .N(4), .WAIT(1), .CONVERSIONS(8), .TRIM(-37),
                .VBE(0.650), .DVBE(0.0538), .VOS(0.01)) h14 (f[14], dn[14]);
+  // The product's length with the offset of BR1's tail: V_os = 78 mV on VBE = 0.65 V,
+  // k near -0.12 (D_c near 451), where the third pass carries a code.
+  tb_harness #(.NAME("large_offset_1024"), .N(1024), .WAIT(64), .CONVERSIONS(3), .TRIM(-21),
+               .VBE(0.650), .DVBE(0.0538), .VOS(0.078)) h15 (f[15], dn[15]);
 
   initial begin
     int total, taken, randoms;
@@ -615,6 +654,10 @@ module tb_letherm_ctrl;
       taken += vtaken[i];
     end
     randoms = vrand[0];
+    if (vsweep[0] < 8000) begin
+      $display("FAIL vectors: %0d sweep vectors, fewer than 8,000", vsweep[0]);
+      total++;
+    end
     // Every vector must have been checked, and the file must hold enough.
     if (taken != vlines[0]) begin
       $display("FAIL vectors: %0d checked of the %0d in the file (an N with no unit?)", taken, vlines[0]);
@@ -624,7 +667,7 @@ module tb_letherm_ctrl;
       $display("FAIL vectors: %0d random vectors, fewer than 10,000", randoms);
       total++;
     end
-    $display("vectors: %0d checked (%0d random), sequence cases: %0d", taken, randoms, NH);
+    $display("vectors: %0d checked (%0d random, %0d sweep), sequence cases: %0d", taken, randoms, vsweep[0], NH);
     tb_report(total);
     $finish;
   end

@@ -90,18 +90,113 @@ def test_bad_run_inputs_are_refused():
         cb.run(8, 0.6, 0.05, first_bit=2)
 
 
-def test_two_passes_stay_within_the_documented_bound_of_the_exact_correction():
-    # model.calibration: C = k D1 (1 - k) differs from the exact k D1 / (1 + k) by about k^3 D1,
-    # under 0.1 code for |k| up to 0.045; C16 adds at most 1/16 of truncation. Both signs of k,
-    # both half-step bits and a D1 near full scale.
+def test_three_passes_stay_within_the_documented_bound_of_the_exact_correction():
+    # model.calibration (BR1): C = k D1 (1 - k + k^2) differs from the exact k D1 / (1 + k) by
+    # k^4 D1 / (1 + k), and C16's rounding toward -inf takes off less than 1/16 more. Every D_c
+    # whose |k| is at most 0.12 at N = 1024, both half-step bits, D1 over its range.
     from model import calibration as cal
     n = 1024
-    for d_c in (490, 500, 512, 524, 534):  # k from -0.043 to +0.043
+    checked = 0
+    for d_c in range(0, n + 1):
         for hb in (0, 1):
             k = cal.scale(d_c, hb, n) / (2.0 * n)
-            assert abs(k) <= 0.045
-            for d1 in (300, 600, 1000):
+            if abs(k) > 0.12:
+                continue
+            for d1 in (0, 1, 380, 470, 560, 777, 1023, 1024):
                 err = cal.correction16(d_c, hb, d1, n) / 16.0 - cal.exact_correction(d_c, hb, d1, n)
-                assert abs(err) <= 0.1 + 1 / 16
-    # outside the bound, k = -0.09 (D_c = 466), the third-order term passes 0.1 code
-    assert abs(cal.correction16(466, 0, 1000, n) / 16.0 - cal.exact_correction(466, 0, 1000, n)) > 0.1
+                bound = k ** 4 * d1 / (1.0 + k)
+                assert bound - 1 / 16 - 1e-9 < err <= bound + 1e-9, (d_c, hb, d1, err, bound)
+                checked += 1
+    assert checked > 1900  # 123 D_c values a bit, eight D1
+    # The review's figures (BR1): at |k| = 0.12, D1 = 560, under 0.15 code now.
+    for d_c, hb in ((451, 1), (573, 0)):  # K = -245 and +245: k = -0.1196 and +0.1196
+        assert abs(cal.scale(d_c, hb, n) / (2.0 * n)) == pytest.approx(0.12, abs=0.001)
+        assert abs(cal.correction16(d_c, hb, 560, n) / 16.0 - cal.exact_correction(d_c, hb, 560, n)) < 0.15
+
+
+def test_three_passes_are_the_stated_formula_at_every_n():
+    # C16 = floor(K D1 (2^(2L+2) - 2^(L+1) K + K^2) / 2^(3L-1)), computed here in exact fractions.
+    from fractions import Fraction
+    import math
+    from model import calibration as cal
+    for n in (4, 8, 16, 64, 1024):
+        big = n.bit_length() - 1
+        for d_c in sorted({0, 1, n // 2 - 1, n // 2, n // 2 + 1, n - 1, n}):
+            for hb in (0, 1):
+                for d1 in (0, 1, n // 3, n):
+                    k = 4 * d_c + 1 - 2 * hb - 2 * n
+                    value = Fraction(k * d1 * (2 ** (2 * big + 2) - 2 ** (big + 1) * k + k * k), 2 ** (3 * big - 1))
+                    assert cal.correction16(d_c, hb, d1, n) == math.floor(value)
+                    assert abs(cal.correction16(d_c, hb, d1, n)) < 2 ** (big + 6)  # L + 7 bits signed
+
+
+def test_half_step_of_the_reading_and_one_rounding():
+    from model import calibration as cal
+    n = 1024
+    # D_corr16 = 16 D + 4 - 8 hb - C16
+    assert cal.dcorr16(600, 0, 0, n) == 9604
+    assert cal.dcorr16(600, 1, 0, n) == 9596
+    assert cal.dcorr16(600, 1, -37, n) == 9633
+    # CODE = floor((16 N + TRIM16 - D_corr16 + 8) / 16), one rounding half up
+    assert cal.code(600, 0, 0, 0, n) == 424  # 1024 - 600.25 = 423.75
+    assert cal.code(600, 1, 0, 0, n) == 424  # 1024 - 599.75 = 424.25
+    assert cal.code(600, 1, 0, -12, n) == 424  # 424.25 - 12/16 = 423.5 rounds half up
+    assert cal.code(600, 1, 0, -13, n) == 423  # 423.4375
+    # saturation at both ends of the 16-bit trim
+    assert cal.code(0, 0, 0, cal.TRIM16_MAX, n) == 1023
+    assert cal.code(n, 1, 0, cal.TRIM16_MIN, n) == 0
+    assert cal.code(n, 1, 0, cal.TRIM16_MAX, n) == 1023  # 2047.9 codes of trim
+    assert cal.code(0, 0, 0, cal.TRIM16_MIN, n) == 0
+
+
+def test_trim_from_a_reading_gives_the_target_back():
+    import random
+    from model import calibration as cal
+    rng = random.Random(7)
+    for n in (64, 1024):
+        for _ in range(2000):
+            d_c, hb_c, d1 = rng.randint(n // 2 - n // 8, n // 2 + n // 8), rng.randint(0, 1), rng.randint(0, n)
+            c16 = cal.correction16(d_c, hb_c, d1, n)
+            d, hb = rng.randint(0, n), rng.randint(0, 1)
+            target = rng.uniform(0.0, 1023.0)
+            corr = cal.dcorr16(d, hb, c16, n)
+            trim16 = cal.trim16_for(target, corr, n)
+            # the trim's own reading gives the target back, rounded to a sixteenth and then once
+            # to a whole code (within half a code and half a sixteenth of it)
+            got = cal.code(d, hb, c16, trim16, n)
+            assert got == (math.floor(16 * target + 0.5) + 8) >> 4
+            assert abs(got - target) <= 0.5 + 1 / 32
+            # and the fractional target to a sixteenth: N - D_corr + TRIM = round(16 target) / 16
+            assert (16 * n - corr + trim16) == math.floor(16 * target + 0.5)
+
+
+def test_calibration_inputs_and_overflows_are_refused():
+    from model import calibration as cal
+    n = 1024
+    with pytest.raises(ValueError, match="N = 1000"):
+        cal.correction16(512, 0, 500, 1000)
+    with pytest.raises(ValueError, match="D_c = 1025"):
+        cal.correction16(1025, 0, 500, n)
+    with pytest.raises(ValueError, match="hb = 2"):
+        cal.dcorr16(500, 2, 0, n)
+    with pytest.raises(ValueError, match="D = -1"):
+        cal.code(-1, 0, 0, 0, n)
+    with pytest.raises(ValueError, match="C16 = 65536 is outside its 17-bit range"):
+        cal.dcorr16(500, 0, 65536, n)
+    with pytest.raises(ValueError, match="C16 = 1.5 is not a whole number"):
+        cal.dcorr16(500, 0, 1.5, n)
+    with pytest.raises(ValueError, match="TRIM16 = 32768 is outside its 16-bit range"):
+        cal.code(500, 0, 0, 32768, n)
+    with pytest.raises(ValueError, match="TRIM16 = -32769 is outside"):
+        cal.code(500, 0, 0, -32769, n)
+    # a trim that the 16 bits cannot hold: a target code far from the reading
+    with pytest.raises(ValueError, match=r"TRIM16 = 32768 \(target CODE 2048.0"):
+        cal.trim16_for(2048.0, 16 * n, n)
+    with pytest.raises(ValueError, match=r"TRIM16 = -32769 \(target CODE -2048.0625"):
+        cal.trim16_for(-2048.0625, 16 * n, n)
+    assert cal.trim16_for(2047.9375, 16 * n, n) == 32767
+    assert cal.trim16_for(-2048.0, 16 * n, n) == -32768
+    with pytest.raises(ValueError, match="target CODE = nan"):
+        cal.trim16_for(float("nan"), 0, n)
+    with pytest.raises(ValueError, match="D_corr16 = 262144 is outside its 18-bit range"):
+        cal.trim16_for(500.0, 1 << 18, n)
