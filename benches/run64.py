@@ -34,8 +34,8 @@ the logic's count equals the bits it sampled; a mismatch is an error, not a
 figure.
 
 CODE (conv64): the logic starts in test mode with D_c = DC_LOAD, hb = HB_LOAD
-and TRIM on its pins, so the conversion is D1; its CODE comes with VALID
-2L + 5 = 17 cycles after its count (letherm_ctrl's header), and the transient
+and TRIM on its pins (as TRIM16 = 16 TRIM), so the conversion is D1; its CODE comes with
+VALID 3L + 8 = 26 cycles after its count (letherm_ctrl's header), and the transient
 runs on to read it. The bench fails if the logic's CODE differs from
 model.calibration's CODE of the logic's own count (a logic error, not a
 figure), and prints code, model_code (the same arithmetic on the model's
@@ -72,7 +72,7 @@ K_INJ = 4  # held transfers averaged for Q_inj
 DC_LOAD, HB_LOAD, TRIM = 29, 1, 5
 COUNT_BITS = 7  # the cosim wrapper carries 7-bit counts (rtl/letherm_cosim.sv)
 CODE_BITS = 10
-CODE_LATENCY = 2 * (N.bit_length() - 1) + 5  # cycles from D1's d_valid to its CODE: 2L + 5, N = 2^L
+CODE_LATENCY = 3 * (N.bit_length() - 1) + 8  # cycles from D1's d_valid to its CODE: 3L + 8 (three passes), N = 2^L
 # The op and the ac run at reltol 1e-5: the offsets they read go into the prediction whole. The
 # injection run and the 64-cycle run keep signoff's reltol ([spice] options, 1e-4), for CI's time:
 # at tt (nominal) the held transfers read Q_inj/C_V -15.7 to +12.0 uV each at 1e-4 (mean -2.0,
@@ -322,7 +322,7 @@ def main():
             t_inj=f"{t_inj:g}", inj_table=folder / f"{bench}_inj.txt",
             holds=lb.ic_holds(Path(env["SIGNOFF_NETLIST"]).read_text(), afe, "xafe", "hold_on"),
             tmax=TMAX, extract_reltol=EXTRACT_RELTOL, run_reltol=header_reltol(env["SIGNOFF_HEADER"]),
-            trim_pins=pins(TRIM, 12), dc_load_pins=pins(DC_LOAD, 11), hb_load_pin=pins(HB_LOAD, 1)))
+            trim_pins=pins(16 * TRIM, 16), dc_load_pins=pins(DC_LOAD, 7), hb_load_pin=pins(HB_LOAD, 1)))
         lb.ngspice(deck, folder / f"{bench}.log")
         session = read_session(folder, bench, vdd, mode)
     except lb.BenchError as error:
@@ -351,10 +351,10 @@ def main():
     lb.figure("model_vres_mv", model.v_res * 1e3)
     if mode == "conv":
         # CODE: the logic's against the model's arithmetic on the logic's own count (D1 = d_tr).
-        code_logic = cal.code(d_tr, cal.correction16(DC_LOAD, HB_LOAD, d_tr, N), TRIM, N)
+        code_logic = cal.code(d_tr, got["next_bit"], cal.correction16(DC_LOAD, HB_LOAD, d_tr, N), 16 * TRIM, N)
         if got["code"] != code_logic:
             lb.fail(bench, f"the logic's CODE is {got['code']} where model.calibration gives {code_logic} for its count {d_tr}")
-        model_code = cal.code(model.d, cal.correction16(DC_LOAD, HB_LOAD, model.d, N), TRIM, N)
+        model_code = cal.code(model.d, model.next_bit, cal.correction16(DC_LOAD, HB_LOAD, model.d, N), 16 * TRIM, N)
         est_tr = cb.estimate(d_tr, N, v_res_tr, vbe, dvbe, C_V, C_A, C_I)
         est_m = cb.estimate(model.d, N, model.v_res, vbe, dvbe, C_V, C_A, C_I)
         lb.figure("count_err", abs(d_tr - model.d))

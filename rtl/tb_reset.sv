@@ -16,7 +16,7 @@
 //   4. a reset pulse of 100 ns inside phi2, then a release in test mode
 //      (test_conv high): VALID rises after the first conversion, with no
 //      calibration run.
-// Every output (cal, rst_int, code, valid, d, dc, d_valid, dc_valid, hb) is
+// Every output (cal, rst_int, code, valid, dcorr, d, dc, d_valid, dc_valid, hb) is
 // sampled every 50 ns from 1 ns after time 0 to the end; each sample with an
 // x or z bit counts one unknown output. The bench prints
 // "unknown_outputs = <n>" last; any other failed check is printed as FAIL and
@@ -39,16 +39,17 @@ module tb_reset_case #(
   localparam int  L = $clog2(N);
 
   logic clk = 1'b1, rst_n, bs = 1'b0, test_conv = 1'b0, hb_load = 1'b1;
-  logic [11:0] trim = 12'd5;
+  logic [15:0] trim = 16'd83;  // TRIM16: 5 3/16 codes
   logic [10:0] dc_load = 11'(N / 2 - 3);
   logic cal, rst_int, valid, d_valid, dc_valid, hb;
   logic [9:0] code;
   logic [10:0] d, dc;
+  logic signed [L+7:0] dcorr;
 
   letherm_ctrl #(.N(N), .WAIT(WAIT)) dut (
       .clk(clk), .rst_n(rst_n), .bs(bs), .test_conv(test_conv), .trim(trim),
       .dc_load(dc_load), .hb_load(hb_load), .cal(cal), .rst_int(rst_int),
-      .code(code), .valid(valid), .d(d), .dc(dc), .d_valid(d_valid),
+      .code(code), .valid(valid), .dcorr(dcorr), .d(d), .dc(dc), .d_valid(d_valid),
       .dc_valid(dc_valid), .hb(hb));
 
   always #(PERIOD / 2) clk = ~clk;  // falls at 0.5 us, 1.5 us, ...
@@ -70,7 +71,7 @@ module tb_reset_case #(
   end
 
   // Every output, every 50 ns.
-  wire [38:0] outs = {cal, rst_int, code, valid, d, dc, d_valid, dc_valid, hb};
+  wire [38+L+8:0] outs = {cal, rst_int, code, valid, dcorr, d, dc, d_valid, dc_valid, hb};
   initial begin
     unknown = 0;
     #1;
@@ -78,8 +79,8 @@ module tb_reset_case #(
       if ((^outs) === 1'bx) begin
         unknown++;
         if (unknown <= 10)
-          $display("UNKNOWN %s at %0.3f us: cal %b rst_int %b code %b valid %b d %b dc %b d_valid %b dc_valid %b hb %b",
-                   NAME, $realtime / 1000.0, cal, rst_int, code, valid, d, dc, d_valid, dc_valid, hb);
+          $display("UNKNOWN %s at %0.3f us: cal %b rst_int %b code %b valid %b dcorr %b d %b dc %b d_valid %b dc_valid %b hb %b",
+                   NAME, $realtime / 1000.0, cal, rst_int, code, valid, dcorr, d, dc, d_valid, dc_valid, hb);
       end
       #50;
     end
@@ -94,7 +95,7 @@ module tb_reset_case #(
   task automatic assert_reset();
     rst_n = 1'b0;
     #1;
-    if (rst_int !== 1'b1 || cal !== 1'b0 || code !== 10'd0 || valid !== 1'b0 || d_valid !== 1'b0
+    if (rst_int !== 1'b1 || cal !== 1'b0 || code !== 10'd0 || valid !== 1'b0 || dcorr !== '0 || d_valid !== 1'b0
         || dc_valid !== 1'b0 || d !== 11'd0 || dc !== 11'd0 || hb !== 1'b0)
       fail("reset does not force rst_int = 1 and every other output to 0 at once");
   endtask
@@ -120,6 +121,7 @@ module tb_reset_case #(
       if (test_mode && saw_cal) fail("test mode ran a calibration");
       if (conv_ends < 1) fail("VALID rose before a conversion had ended");
       if (code > 10'd1023 || (^code) === 1'bx) fail("CODE not defined with VALID");
+      if ((^dcorr) === 1'bx) fail("dcorr not defined with VALID");
     end
   endtask
 

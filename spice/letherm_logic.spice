@@ -15,19 +15,22 @@
 *                      through a two-stage synchroniser)
 *           bs         comparator bit (lt_comp q), 1 when vint < vcm
 *           test_conv  high at reset release: start in conversion (test mode)
-*           trim0..trim11          TRIM, two's complement, LSB first
-*           dc_load0..dc_load10    test mode: D_c for the first conversion, LSB first
+*           trim0..trim15          TRIM16, two's complement in sixteenths of a code, LSB first
+*           dc_load0..dc_load6     test mode: D_c for the first conversion, LSB first
+*                                  (7 bits, as the counts: N <= 64; the upper four are 0)
 *           hb_load                test mode: hb for the first conversion
 *   outputs cal rst_int              to lt_phases (changed on CLK's fall)
 *           d_valid dc_valid hb      one-cycle pulses; half-step bit
 *           d0..d6 dc0..dc6          D and D_c, LSB first (7 bits: N <= 64, see the
 *                                    wrapper's header)
 *           code0..code9 valid       CODE, LSB first, and VALID (letherm_ctrl's header)
+* letherm_ctrl's dcorr (D_corr16, the tester's read-out) is not carried: the
+* output vector is full at 30 bits (the wrapper's header).
 * A deck ties the inputs it does not use to 0 (ground) or to a node at vdd.
 *
 * Bit order of the wrapper rtl/letherm_cosim.sv (tests/test_cosim_bits.py):
 * d_cosim maps the first node of each list to the vector's MSB, so
-*   din[27:0]  = {hb_load, dc_load[10:0], trim[11:0], test_conv, bs, rst_n, clk}
+*   din[27:0]  = {hb_load, dc_load[6:0], trim[15:0], test_conv, bs, rst_n, clk}
 *   dout[29:0] = {valid, code[9:0], cal, rst_int, d_valid, dc_valid, hb, d[6:0], dc[6:0]}
 * and the node lists below run from the MSB down.
 *
@@ -45,23 +48,23 @@
 .include ../build/cosim/letherm_cosim_model.spice
 
 .subckt letherm_logic clk rst_n bs test_conv
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11
-+ dc_load0 dc_load1 dc_load2 dc_load3 dc_load4 dc_load5 dc_load6 dc_load7 dc_load8 dc_load9 dc_load10
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
++ dc_load0 dc_load1 dc_load2 dc_load3 dc_load4 dc_load5 dc_load6
 + hb_load cal rst_int d_valid dc_valid hb
 + d0 d1 d2 d3 d4 d5 d6 dc0 dc1 dc2 dc3 dc4 dc5 dc6
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid
 ain [hb_load
-+  dc_load10 dc_load9 dc_load8 dc_load7 dc_load6 dc_load5 dc_load4 dc_load3 dc_load2 dc_load1 dc_load0
-+  trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
++  dc_load6 dc_load5 dc_load4 dc_load3 dc_load2 dc_load1 dc_load0
++  trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 +  test_conv bs rst_n clk]
 + [dhbl
-+  ddcl10 ddcl9 ddcl8 ddcl7 ddcl6 ddcl5 ddcl4 ddcl3 ddcl2 ddcl1 ddcl0
-+  dtr11 dtr10 dtr9 dtr8 dtr7 dtr6 dtr5 dtr4 dtr3 dtr2 dtr1 dtr0
++  ddcl6 ddcl5 ddcl4 ddcl3 ddcl2 ddcl1 ddcl0
++  dtr15 dtr14 dtr13 dtr12 dtr11 dtr10 dtr9 dtr8 dtr7 dtr6 dtr5 dtr4 dtr3 dtr2 dtr1 dtr0
 +  dtc dbs drst dclk] letherm_logic_in
 .model letherm_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-11 fall_delay=1e-11
 alog [dhbl
-+  ddcl10 ddcl9 ddcl8 ddcl7 ddcl6 ddcl5 ddcl4 ddcl3 ddcl2 ddcl1 ddcl0
-+  dtr11 dtr10 dtr9 dtr8 dtr7 dtr6 dtr5 dtr4 dtr3 dtr2 dtr1 dtr0
++  ddcl6 ddcl5 ddcl4 ddcl3 ddcl2 ddcl1 ddcl0
++  dtr15 dtr14 dtr13 dtr12 dtr11 dtr10 dtr9 dtr8 dtr7 dtr6 dtr5 dtr4 dtr3 dtr2 dtr1 dtr0
 +  dtc dbs drst dclk]
 + [dvalid dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0
 +  dcal drst_int ddv ddcv dhb

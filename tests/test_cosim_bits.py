@@ -11,9 +11,10 @@ moves in any of them:
     of the sequence says, for bit patterns whose counts have distinct bits:
     one run from a calibration (D, D_c, hb, then CODE and VALID with a trim
     that puts CODE at 0b1011001110), one in test mode (dc and hb show
-    dc_load = 0b0110101 and hb_load = 1; a negative trim), each CODE against
-    model.calibration's arithmetic. The wrapper carries 7-bit counts (its
-    header says why).
+    dc_load = 0b0110101 and hb_load = 1; a negative trim with fraction bits),
+    each CODE against model.calibration's arithmetic with the conversion's
+    own bs_N+1. The wrapper carries 7-bit counts and dc_load, and a 16-bit
+    TRIM16 (its header says why).
 """
 
 import re
@@ -34,7 +35,7 @@ LIBRARY = ROOT / "build" / "cosim" / "letherm_cosim.so"
 MODEL = ROOT / "build" / "cosim" / "letherm_cosim_model.spice"
 
 # MSB first, as the d_cosim node lists run.
-WIDTH = {"trim": 12, "dc_load": 11, "d": 7, "dc": 7, "code": 10}  # the wrapper carries 7-bit counts
+WIDTH = {"trim": 16, "dc_load": 7, "d": 7, "dc": 7, "code": 10}  # the wrapper carries 7-bit counts
 
 
 def _bits(name):
@@ -45,8 +46,8 @@ def _bits(name):
 DIN = ["hb_load"] + _bits("dc_load") + _bits("trim") + ["test_conv", "bs", "rst_n", "clk"]
 DOUT = (["valid"] + _bits("code") + ["cal", "rst_int", "d_valid", "dc_valid", "hb"]
         + _bits("d") + _bits("dc"))
-PORTS = (["clk", "rst_n", "bs", "test_conv"] + [f"trim{i}" for i in range(12)]
-         + [f"dc_load{i}" for i in range(11)] + ["hb_load", "cal", "rst_int", "d_valid", "dc_valid", "hb"]
+PORTS = (["clk", "rst_n", "bs", "test_conv"] + [f"trim{i}" for i in range(16)]
+         + [f"dc_load{i}" for i in range(7)] + ["hb_load", "cal", "rst_int", "d_valid", "dc_valid", "hb"]
          + [f"d{i}" for i in range(7)] + [f"dc{i}" for i in range(7)]
          + [f"code{i}" for i in range(10)] + ["valid"])
 INPUTS = 28  # PORTS[:INPUTS] are the logic's inputs
@@ -73,7 +74,7 @@ def test_wrapper_source_order():
     assert int(widths[1]) + 1 == len(DIN), f"din is {int(widths[1]) + 1} bits, not {len(DIN)}"
     assert int(widths[2]) + 1 == len(DOUT), f"dout is {int(widths[2]) + 1} bits, not {len(DOUT)}"
     found = {}
-    for name, hi, lo in re.findall(r"\.(\w+)\s*\(\s*din\[(\d+)(?::(\d+))?\]\s*\)", text):
+    for name, hi, lo in re.findall(r"\.(\w+)\s*\(\s*(?:\{4'b0000,\s*)?din\[(\d+)(?::(\d+))?\]\s*\}?\s*\)", text):
         hi, lo = int(hi), int(lo) if lo else int(hi)
         bits = _bits(name) if lo != hi else [name]
         assert len(bits) == hi - lo + 1, f".{name}(din[{hi}:{lo}]) is {hi - lo + 1} bits, not {len(bits)}"
@@ -86,7 +87,9 @@ def test_wrapper_source_order():
     order = [bit for part in concat[1].replace(" ", "").split(",") for bit in _part_bits(part)]
     assert order == DOUT, f"dout order {order} is not {DOUT}"
     # The comment at the top states the same order.
-    assert "din[27:0]  = {hb_load, dc_load[10:0], trim[11:0], test_conv, bs, rst_n, clk}" in text
+    assert "din[27:0]  = {hb_load, dc_load[6:0], trim[15:0], test_conv, bs, rst_n, clk}" in text
+    # dc_load's four upper bits are tied to 0 (7-bit counts)
+    assert ".dc_load  ({4'b0000, din[26:20]})" in text
     assert "dout[29:0] = {valid, code[9:0], cal, rst_int, d_valid, dc_valid, hb, d[6:0], dc[6:0]}" in text
 
 
@@ -137,9 +140,9 @@ def _pwl(edges, bits, vdd, period):
 def _run(tmp_path, name, test_conv, trim, dc_load, hb_load, bs_pwl, t_stop, vdd, period, t0, release):
     """One ngspice run of letherm_logic; the outputs' table as {name: column}."""
     outputs = PORTS[INPUTS:]
-    # TRIM in two's complement (Python's >> keeps the sign), dc_load unsigned, LSB first.
-    ties = ([f"vtrim{i} trim{i} 0 {vdd * ((trim >> i) & 1):g}" for i in range(12)]
-            + [f"vdcl{i} dc_load{i} 0 {vdd * ((dc_load >> i) & 1):g}" for i in range(11)])
+    # TRIM16 in two's complement (Python's >> keeps the sign), dc_load unsigned, LSB first.
+    ties = ([f"vtrim{i} trim{i} 0 {vdd * ((trim >> i) & 1):g}" for i in range(16)]
+            + [f"vdcl{i} dc_load{i} 0 {vdd * ((dc_load >> i) & 1):g}" for i in range(7)])
     deck = tmp_path / f"{name}.sp"
     table = tmp_path / f"{name}.txt"
     deck.write_text("\n".join([
@@ -179,13 +182,13 @@ def _run(tmp_path, name, test_conv, trim, dc_load, hb_load, bs_pwl, t_stop, vdd,
     return level, word_at
 
 
-def _code(d, d_c, hb, trim):
-    """CODE of D1 = d after a calibration (D_c, hb), by the model's arithmetic (letherm_cal takes
-    a D_c above N as N)."""
-    return cal.code(d, cal.correction16(min(d_c, N), hb, d, N), trim, N)
+def _code(d, hb_d, d_c, hb, trim16):
+    """CODE of D1 = d with its own bs_N+1 hb_d after a calibration (D_c, hb), by the model's
+    arithmetic (letherm_cal takes a D_c above N as N)."""
+    return cal.code(d, hb_d, cal.correction16(min(d_c, N), hb, d, N), trim16, N)
 
 
-LATENCY = 2 * 6 + 6  # D1's CODE: 2L + 6 falls after D1's last fall, L = 6 at N = 64
+LATENCY = 3 * 6 + 9  # D1's CODE: 3L + 9 falls after D1's last fall, L = 6 at N = 64
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
@@ -202,15 +205,20 @@ def test_cosim_run_bits(tmp_path):
     cal_fall = [first_fall + (WAIT + 2 + k) * period for k in range(N)]
     conv_fall = [cal_fall[-1] + (1 + k) * period for k in range(N)]
     # bits: calibration zeros on 37 cycles (0b0100101), first conversion bit 1
-    # (hb = 1) and 22 zeros after it (0b0010110).
+    # (hb = 1) and 22 zeros after it (0b0010110); bit 1 of the run after it, D1's
+    # own bs_N+1, is 0 (the bs PWL holds its last bit).
     bits_cal = [0] * 37 + [1] * (N - 37)
     bits_conv = [1] + [0] * 22 + [1] * (N - 23)
     d_exp, dc_exp, hb_exp = _expected(bits_cal, bits_conv)
     assert (d_exp, dc_exp, hb_exp) == (22, 37, 1)
-    # The trim that puts D1's CODE at 0b1011001110 (its bits reversed read otherwise).
+    hb_d1 = 0
+    # The trim that puts D1's CODE at 0b1011001110 (its bits reversed read otherwise): whole
+    # codes of TRIM16 move CODE code for code inside 0 ... 1023, and 7/16 more puts the sum
+    # where D1's own half step decides the rounding (hb = 1 would give one code more).
     code_exp = 0b1011001110
-    trim = code_exp - _code(d_exp, dc_exp, hb_exp, 0)
-    assert _code(d_exp, dc_exp, hb_exp, trim) == code_exp
+    trim = 16 * (code_exp - _code(d_exp, hb_d1, dc_exp, hb_exp, 0)) + 7
+    assert _code(d_exp, hb_d1, dc_exp, hb_exp, trim) == code_exp
+    assert _code(d_exp, 1 - hb_d1, dc_exp, hb_exp, trim) == code_exp + 1
     t_last = conv_fall[-1] + 0.4e-6           # after the fall of the conversion's cycle N
     t_valid = conv_fall[-1] + 1.4e-6          # inside d_valid's pulse (next run's cycle 1)
     t_dcv = conv_fall[0] + 0.4e-6             # inside dc_valid's pulse
@@ -218,7 +226,8 @@ def test_cosim_run_bits(tmp_path):
     t_code = conv_fall[-1] + LATENCY * period + 0.4e-6   # after D1's CODE is published
     t_before = t_code - period                # the fall before it
     level, word = _run(tmp_path, "cal", False, trim, 0, 0,
-                       _pwl(cal_fall + conv_fall, bits_cal + bits_conv, vdd, period),
+                       _pwl(cal_fall + conv_fall + [conv_fall[-1] + period], bits_cal + bits_conv + [hb_d1],
+                            vdd, period),
                        t_code + 0.1e-6, vdd, period, t0, release)
 
     # In the calibration run: cal high, rst_int low, no pulses, VALID low.
@@ -235,7 +244,7 @@ def test_cosim_run_bits(tmp_path):
     assert word("dc", t_valid) == dc_exp
     assert (level("cal", t_valid), level("rst_int", t_valid), level("hb", t_valid)) == (0, 0, 1)
     assert (level("valid", t_before), word("code", t_before, 10)) == (0, 0)
-    # D1's CODE with VALID, 2L + 6 falls after D1's run.
+    # D1's CODE with VALID, 3L + 9 falls after D1's run.
     assert (level("valid", t_code), word("code", t_code, 10)) == (1, code_exp)
 
 
@@ -249,10 +258,10 @@ def test_cosim_run_test_mode_bits(tmp_path):
     release = t0 + 0.7e-6
     first_fall = t0 + 1.5e-6
     conv_fall = [first_fall + (3 + k) * period for k in range(N)]
-    bits_conv = [1] + [0] * 22 + [1] * (N - 23)
-    dc_load, hb_load, trim = 0b0110101, 1, -20   # 53: dc shows it (7 bits); a negative trim
-    code_exp = _code(22, dc_load, hb_load, trim)
-    assert 0 < code_exp < 1023
+    bits_conv = [1] + [0] * 22 + [1] * (N - 23)   # D1's own bs_N+1: the last bit, held (1)
+    dc_load, hb_load, trim = 0b0110101, 1, -325   # 53: dc shows it (7 bits); -20.3125 codes
+    code_exp = _code(22, 1, dc_load, hb_load, trim)
+    assert 0 < code_exp < 1023 and _code(22, 0, dc_load, hb_load, trim) == code_exp - 1  # D1's hb counts
     t_load = conv_fall[5]                     # dc, hb show the loads from the start
     t_code = conv_fall[-1] + LATENCY * period + 0.4e-6
     level, word = _run(tmp_path, "test", True, trim, dc_load, hb_load, _pwl(conv_fall, bits_conv, vdd, period),
