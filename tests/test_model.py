@@ -1,6 +1,7 @@
 """The first-cut model against hand-worked cases of the architecture's equations."""
 
 import math
+import re
 
 import pytest
 
@@ -200,3 +201,43 @@ def test_calibration_inputs_and_overflows_are_refused():
         cal.trim16_for(float("nan"), 0, n)
     with pytest.raises(ValueError, match="D_corr16 = 262144 is outside its 18-bit range"):
         cal.trim16_for(500.0, 1 << 18, n)
+
+
+ROOT = __import__("pathlib").Path(__file__).resolve().parent.parent
+LOGIC_FAULTS = ("one_pass_dropped", "half_step_sign", "uncounted_reset_cycle", "third_pass_dropped")
+
+
+def _patched_copy(tmp_path, name):
+    """A copy of the files that a planted fault touches, with its patch applied (git apply)."""
+    import shutil
+    import subprocess
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
+    text = patch.read_text()
+    assert text.startswith("Deliberate test bug"), f"{patch}: its first line must say it is a deliberate test bug"
+    for rel in sorted(set(re.findall(r"^\+\+\+ b/(\S+)", text, flags=re.M))):
+        (tmp_path / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / rel, tmp_path / rel)
+    run = subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, f"{patch} does not apply to a copy: {run.stderr}"
+    return tmp_path
+
+
+@pytest.mark.parametrize("name", LOGIC_FAULTS)
+def test_logic_fault_patches_apply_to_a_copy(tmp_path, name):
+    _patched_copy(tmp_path, name)
+
+
+def test_third_pass_dropped_misses_by_more_than_half_a_code(tmp_path):
+    # The planted fault (BR1): with the third pass dropped in a copy, correction16 at |k| = 0.12,
+    # D1 = 560, N = 1024 misses k D1 / (1 + k) by more than 0.5 code; the three passes by 0.1.
+    import importlib.util
+    from model import calibration as cal
+    copy = _patched_copy(tmp_path, "third_pass_dropped")
+    spec = importlib.util.spec_from_file_location("calibration_fault", copy / "model" / "calibration.py")
+    bad = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bad)
+    n, d1 = 1024, 560
+    for d_c, hb in ((451, 1), (573, 0)):  # k = -0.1196, +0.1196
+        exact = cal.exact_correction(d_c, hb, d1, n)
+        assert abs(bad.correction16(d_c, hb, d1, n) / 16.0 - exact) > 0.5
+        assert abs(cal.correction16(d_c, hb, d1, n) / 16.0 - exact) < 0.15
