@@ -80,7 +80,7 @@ def test_the_correction_matches_the_logic_arithmetic():
     part = ideal_part(v_os=2e-3)
     c = mc.calibrate(part, N, np.random.default_rng(1), noise=False)
     assert c.c16[0] == cal.correction16(int(c.d_c[0]), int(c.hb[0]), int(c.d1[0]), N)
-    assert mc.codes(c.d1, c.c16, 5, N)[0] == cal.code(int(c.d1[0]), int(c.c16[0]), 5, N)
+    assert mc.codes(c.d1, c.first.next_bit, c.c16, 85, N)[0] == cal.code(int(c.d1[0]), int(c.first.next_bit[0]), int(c.c16[0]), 85, N)
 
 
 # ---- settling, slewing and noise ----
