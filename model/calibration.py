@@ -147,8 +147,8 @@ def recalibrate(code_now, code_ref, conversions, delta=RECAL_DELTA, most=RECAL_M
 
     The decision falls at the conversion's last fall, where the next run's routing is set, one
     fall before the conversion's own bs_N+1 is known. So code_now is the CODE of the count with
-    hb taken as 0: code(d, 0, c16, trim16, n), at most one code above the CODE that is then
-    published. code_ref is D1's published CODE (with D1's own hb), D1 being the first conversion
+    hb taken as 0: code(d, 0, c16, trim16, n), the CODE that is then published or one code
+    below it. code_ref is D1's published CODE (with D1's own hb), D1 being the first conversion
     after the last calibration; conversions counts the conversions since that calibration, this
     one included. A conversion that starts a calibration is not published: VALID drops until
     D1 of the new calibration."""

@@ -2,11 +2,12 @@
 // Letherm temperature sensor: CODE[9:0] and VALID.
 //
 // Architecture ("Timing", "Calibration", "Blocks and ports"), design review
-// L1, O1, O2, O4 and, of the built sensor, BR1 and BR5. CLK high is phi1 (sample), CLK low is phi2 (transfer). The
-// comparator decides bs at CLK's rise and holds it in its SR latch until the
-// next rise; this block samples bs and changes cal and rst_int on CLK's fall,
-// and lt_phases latches cal and rst_int on the next rise, so a cycle's routing
-// is fixed before its phi1 whatever the delay of this logic.
+// L1, O1, O2, O4 and, of the built sensor, BR1 and BR5. CLK high is phi1
+// (sample), CLK low is phi2 (transfer). The comparator decides bs at CLK's
+// rise and holds it in its SR latch until the next rise; this block samples
+// bs and changes cal and rst_int on CLK's fall, and lt_phases latches cal and
+// rst_int on the next rise, so a cycle's routing is fixed before its phi1
+// whatever the delay of this logic.
 //
 // Sequence after reset:
 //   rst_int high while reset; WAIT cycles (the bias and vcm settle, C_I is
@@ -26,7 +27,7 @@
 //   calibration; its first conversion is the new D1. CODE' is the CODE of the
 //   count with hb taken as 0: the rule is decided at the run's last fall,
 //   where the next run's routing is set, one fall before the run's own bs_N+1
-//   is known (CODE' is the published CODE or one above it). CODE holds its
+//   is known (CODE' is the published CODE or one below it). CODE holds its
 //   last value while VALID is low. A conversion that ends while C is still
 //   being computed (only for N <= 8, where the three passes outlast a run) is
 //   not published either.
@@ -60,7 +61,7 @@
 //   code, valid   the reading and its validity (above).
 //   dcorr         D_corr16 of the conversion whose CODE is on code, changed
 //                 with it (the tester's read-out at 25 C, from which it writes
-//                 TRIM16 = 16 CODE_25C - (16 N - D_corr16); model/calibration.py,
+//                 TRIM16 = round(16 CODE_25C) - (16 N - D_corr16); model/calibration.py,
 //                 trim16_for). L + 8 bits two's complement.
 //   d, d_valid    count of bs = 0 over the last conversion.
 //   dc, hb,       count of bs = 0 over the calibration run, and the half-step
