@@ -4,34 +4,42 @@ the logic in Verilator through d_cosim (N = 64, WAIT = 4), against the model.
   python3 benches/run64.py conv    conv64: count_err, estimate_err_mv
   python3 benches/run64.py cal     cal64: offset_err_mv
 
-One ngspice session holds, on one netlist and so one mismatch draw (kit notes,
-ngspice), the short extractions (op and ac at reltol 1e-5, the injection run at
-signoff's; see EXTRACT_RELTOL) and then the 64-cycle transient (at signoff's reltol). Every
-operating point of the session goes straight to gmin stepping (noopiter): Newton from ngspice's
-start fails on this deck after signoff's itl1 = 5000 iterations anyway, and the cells' states are
-held through it (lt_bench.ic_holds in the op and ac, .ic in the transients). The op and ac took
-45 s of CPU before, 1.7 s after, with the same values (build/optest, conv64 at tt):
-  op     VBE and dVBE at the ports; the OTA's offset (vg - vcm with C_I under
-         reset, the clock starting high) and the vcm_s buffer's (vcm_s - vcm),
-         with the cells' .ic states held by switches (lt_bench.ic_holds);
-  ac     the OTA's dc gain A0 in its configuration at that operating point:
-         v(vint)/(v(vcm) - v(vg)) at 10 Hz, driven by an ac probe current into
-         vcm that is 0 A at dc and so idle in the transient;
-  tran   the top-plate switches' net injection Q_inj: a short conversion in
-         which two switches (open in the 64-cycle run: 1e12 Ohm, under 1 pA)
-         hold vbe1 and vbe2 on ground, so that no bottom plate moves and each
-         transfer with C_I held changes x only by the offsets and Q_inj; the
-         transfer equation solved for Q_inj (model.charge_balance,
-         Integrator.injection) over K held transfers gives its mean, which
-         carries the switches' channel charge, their clock feedthrough and the
-         top node's parasitics as the transfers see them.
-Nothing is taken from the measured run itself (design review of the first cut,
-FC2; design review O5). The model then runs the same 64 cycles from the same
-first bit and state (vint after the reset) with those terms, and its count and
-residue are the prediction. Each extracted term is printed. The bench checks
-that the transfers counted (phi2 pulses between two resets) equal N and that
-the logic's count equals the bits it sampled; a mismatch is an error, not a
-figure.
+The model is model.converter.run, the one that model_temp and model_cal judge the temperature
+rows with (design review of the built sensor, BR2), with noise off and every term from this
+session's own extraction. One ngspice session holds, on one netlist and so one mismatch draw
+(kit notes, ngspice), the short extractions and then the 64-cycle transient (at signoff's
+reltol). Every operating point of the session goes straight to gmin stepping (noopiter): Newton
+from ngspice's start fails on this deck after signoff's itl1 = 5000 iterations anyway, and the
+cells' states are held through it (lt_bench.ic_holds in the op and ac, .ic in the transients).
+The op and ac took 45 s of CPU before, 1.7 s after, with the same values (build/optest, conv64
+at tt). The extractions:
+  op     (reltol 1e-5) VBE and dVBE at the ports; the OTA's offset (vg - vcm with C_I under
+         reset, the clock starting high) and the vcm_s buffer's (vcm_s - vcm), with the cells'
+         .ic states held by switches (lt_bench.ic_holds);
+  ac     (reltol 1e-5) the OTA's gain in its configuration at that operating point,
+         v(vint)/(v(vcm) - v(vg)), driven by an ac probe current into vcm that is 0 A at dc
+         and so idle in the transients: A0 at 10 Hz and GBW where it falls through 1
+         (afe_terms.gbw);
+  slew   a 0.3 V step up and down on vcm, forced through a switch (open, 1e12 Ohm, but in this
+         run) in the first phi1, the OTA a follower under reset; SR the slower direction;
+  comparator  afe_terms' bisection on a second lt_comp (inp = vcm_s), to 19.5 uV;
+  tran   the top-plate switches' net injection Q_inj (afe_terms): a short conversion with
+         lt_phases clocked from the pin and the comparator deciding, in which two switches
+         (open in the 64-cycle run: 1e12 Ohm, under 1 pA) hold vbe1 and vbe2 on ground, so
+         that no bottom plate moves and each transfer with C_I held changes x only by the
+         offsets and Q_inj; afe_terms.injection solves the transfer equation
+         (model.charge_balance.conserve) for Q_inj over K held transfers, with this part's
+         extracted ratios, C_p, A0 and offsets;
+  caps   C_V, C_A, C_I and C_p of the extracted integ_core at the corner's capacitor corner
+         (afe_terms.capacitors, layout/parasitics.py's reading).
+Nothing is taken from the measured run itself (design review of the first cut, FC2; design
+review O5) but bit 1, the decision before the run's reset that no model of a single run can
+know: the model then runs the same 64 cycles from that bit, starting at x0 = the OTA's offset as
+model.converter.run does, and its count and residue are the prediction. Each extracted term is
+printed. The bench checks that the transfers counted (phi2 pulses between two resets) equal N
+and that the logic's count equals the bits it sampled; a mismatch is an error, not a figure.
+conv64's estimate from count and residue and cal64's offset from calibration use the same
+extracted ratios for the transistors' figures and the model's.
 
 CODE (conv64): the logic starts in test mode with D_c = DC_LOAD, hb = HB_LOAD
 and TRIM on its pins, so the conversion is D1; its CODE comes with VALID
@@ -44,27 +52,29 @@ count) and code_err = |code - model_code|.
 Sample instants (architecture, "Timing"): vint after the reset is read at the
 rise of cycle 1's phi2; vint after the N-th transfer at the rise of the next
 phi1 (before its delayed reset); bit k in the middle of phi2 of cycle k, when
-the comparator's latch holds it. The measurement (measure, injection_steps)
+the comparator's latch holds it. The measurement (measure, afe_terms.injection_steps)
 is tested against synthetic waveforms in tests/test_run64_measure.py.
 """
 
+import dataclasses
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+import afe_terms as at
 import lt_bench as lb
 
 sys.path.insert(0, str(lb.ROOT))
 from model import calibration as cal  # noqa: E402
 from model import charge_balance as cb  # noqa: E402
+from model import converter as mc  # noqa: E402
 
 N = 64
 WAIT = 4
 CELLS = ("integ_core", "lt_bias", "lt_bjt", "lt_comp", "lt_phases")
 PERIOD = 1e-6
-C_V, C_A, C_I = 2.0, 22.0, 16.0  # unit counts of lt_caps: the first cut takes the drawn ratio
 K_INJ = 4  # held transfers averaged for Q_inj
 # The logic's test-mode loads and trim (conv64 and cal64 alike; only conv64 reads CODE): a
 # calibration count 3 below mid-scale with a positive residue, as an offset of some 20 to 30 mV
@@ -110,13 +120,14 @@ xlog clks rst_n bs test_conv
 + d0 d1 d2 d3 d4 d5 d6 dc0 dc1 dc2 dc3 dc4 dc5 dc6
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid letherm_logic
 * Extraction hooks, idle in the 64-cycle run: an ac probe current into vcm (0 A at dc) for
-* the OTA's dc gain, and two switches that hold vbe1 and vbe2 on ground for the injection run
-* (open: 1e12 Ohm, under 1 pA against Q1's 1 uA).
+* the OTA's gain; two switches that hold vbe1 and vbe2 on ground for the injection run
+* (open: 1e12 Ohm, under 1 pA against Q1's 1 uA); a switch that forces vcm to the slew step
+* (open but in the slew run); the comparator probe (afe_terms, its supply off but in its search).
 iprb 0 vcm dc 0 ac 1
-vxon xon 0 dc 0
-sx1 vbe1 0 xon 0 lt_xsw
-sx2 vbe2 0 xon 0 lt_xsw
-.model lt_xsw sw vt=0.5 vh=0.1 ron=1 roff=1e12
+{hold_bottom}vsr vsr 0 dc 0 pulse(0 0 0 1n 1n 1 2)
+vsron sron 0 dc 0
+ssr vcm vsr sron 0 lt_xsw
+{comparator_probe}.save v(cq)
 * The cells' .ic states (lt_phases' flip-flops, lt_comp's latch) held through the op and the ac,
 * which keep .nodeset hints only until gmin stepping drops them; open (1e12 Ohm) in the
 * transients, whose operating points hold the same nodes by .ic.
@@ -137,13 +148,18 @@ echo vcm_value: $&v(vcm)
 echo vcms_value: $&v(vcm_s)
 echo vint_value: $&v(vint)
 echo vg_value: $&v(xafe.xcore.vg)
-ac lin 1 10 10
-let a0 = mag(v(vint)/(v(vcm) - v(xafe.xcore.vg)))
-echo a0_value: $&a0
+set vcm0 = "$&v(vcm)"
+ac dec 10 10 1e9
+let again = mag(v(vint)/(v(vcm) - v(xafe.xcore.vg)))
+wrdata {ac_table} again
 alter vhold_on dc=0
 alter vxon dc=1
 alter vtc dc={vdd}
 option reltol={run_reltol}
+alter vsron dc=1
+{slew}
+alter vsron dc=0
+{search}
 tran 2n {t_inj} 0 {tmax}
 wrdata {inj_table} v(vint) v(vcm) v(phi2) v(xafe.rs) v(vbe1) v(vbe2)
 alter vxon dc=0
@@ -158,34 +174,9 @@ wrdata {table} v(vint) v(vcm) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid)
 """
 
 
-def integrator(op, a0=float("inf"), q_inj=0.0):
-    """The model's integrator with the session's extracted terms: the OTA's offset (vg - vcm
-    with C_I under reset) and the vcm_s buffer's (vcm_s - vcm), which the top plates see every
-    cycle; the comparator's reference is vcm_s; the OTA's dc gain and the top-plate switches'
-    net injection per transfer."""
-    return cb.Integrator(c_v=C_V, c_a=C_A, c_i=C_I, a0=a0, v_os=op["vg"] - op["vcm"], q_inj=q_inj,
-                         vcm_s_err=op["vcms"] - op["vcm"], v_cmp=op["vcms"] - op["vcm"])
-
-
 def injection_steps(table, vdd, k=K_INJ):
-    """The x = vint - vcm pairs around each of k transfers with C_I held, from the injection run:
-    the last reset's run, skipping its first transfer (the OTA is still settling the reset
-    switch's own injection when that transfer starts). Bottom plates must be on ground."""
-    t = table["time"]
-    half = vdd / 2
-    for name in ("v(vbe1)", "v(vbe2)"):
-        worst = float(np.max(np.abs(table[name][t > 0.5e-6])))
-        if worst > 2e-3:
-            raise lb.BenchError(f"injection run: {name} reached {worst*1e3:.2f} mV where the switch holds it on ground")
-    resets = lb.crossings(t, table["v(xafe.rs)"], half)
-    if not len(resets):
-        raise lb.BenchError("injection run: no reset of C_I in the transient")
-    rises = lb.crossings(t, table["v(phi2)"], half)
-    rises = rises[rises > resets[-1]]
-    if len(rises) < k + 2:
-        raise lb.BenchError(f"injection run: {len(rises)} phi2 pulses after the last reset at {resets[-1]*1e6:.3f} us, where {k + 2} are needed")
-    x = lb.at(t, table["v(vint)"] - table["v(vcm)"], rises[:k + 2] - 1e-9)
-    return list(zip(x[1:-1], x[2:]))
+    """The held transfers of the injection run (afe_terms.injection_steps on this deck's nodes)."""
+    return at.injection_steps(table, vdd, k, ref="v(vcm)", rs="v(xafe.rs)")
 
 
 def header_reltol(header):
@@ -195,7 +186,7 @@ def header_reltol(header):
     return float(found[-1]) if found else 1e-3
 
 
-OP_VALUES = ["vbe", "vbe2", "vcm", "vcms", "vint", "vg", "a0"]
+OP_VALUES = ["vbe", "vbe2", "vcm", "vcms", "vint", "vg", "sr_up_run", "sr_down_run", "cmp_os_run"]
 
 
 def word(table, prefix, when, vdd, bits=COUNT_BITS):
@@ -278,24 +269,58 @@ TABLE_NAMES = (["time", "v(vint)", "v(vcm)", "v(phi1)", "v(phi2)", "v(bs)", "v(c
 INJ_NAMES = ["time", "v(vint)", "v(vcm)", "v(phi2)", "v(xafe.rs)", "v(vbe1)", "v(vbe2)"]
 
 
+def header_temp(header):
+    """The temperature (C) of signoff's header (its .temp line)."""
+    found = re.findall(r"(?im)^\s*\.temp\s+([-+0-9.eE]+)", Path(header).read_text())
+    if not found:
+        raise lb.BenchError(f"{header}: no .temp line in signoff's header")
+    return float(found[-1])
+
+
+def deck_includes(deck):
+    """signoff's header and netlist, as the deck's first two .include lines name them."""
+    found = re.findall(r"(?im)^\.include\s+(\S+)", Path(deck).read_text())
+    if len(found) < 2:
+        raise lb.BenchError(f"{deck}: the header's and the netlist's .include lines are missing")
+    return found[0], found[1]
+
+
 def read_session(folder, bench, vdd, mode):
     """What one finished session left in folder: the operating point's values, the measured run
-    (measure), the injection run's held transfers, and the model's integrator with every
-    extracted term. Also used by docs/plots.py on a finished run's folder."""
+    (measure), the injection run's held transfers, and the model's Part with every extracted
+    term (model.converter.Part, one lane). Also used by docs/plots.py on a finished run's folder."""
     folder = Path(folder)
-    op = lb.read_values((folder / f"{bench}.log").read_text(errors="replace"), OP_VALUES)
+    log = (folder / f"{bench}.log").read_text(errors="replace")
+    op = lb.read_values(log, OP_VALUES)
     # The operating point is phi1 with C_I under reset: the OTA follows vcm, so vint = vg.
     if abs(op["vint"] - op["vg"]) > 1e-3:
         raise lb.BenchError(f"at the operating point vint = {op['vint']:.4f} V and vg = {op['vg']:.4f} V differ: "
                             "C_I is not under reset there, so the offsets cannot be read")
+    header, netlist = deck_includes(folder / f"{bench}.sp")
+    caps = at.capacitors(netlist, at.cap_corner(header))
+    ac = lb.read_table(folder / f"{bench}_ac.txt", ["frequency", "again"])
+    a0, f_u = at.gbw(ac["frequency"], ac["again"])
+    cmp_os = op["cmp_os_run"]
+    if abs(cmp_os) > at.CMP_SPAN - at.cmp_resolution():
+        raise lb.BenchError(f"the comparator's offset search ended at its limit ({cmp_os*1e3:.3f} mV)")
+    bare = mc.Part(vbe=op["vbe"], dvbe=op["vbe2"] - op["vbe"], v_os=op["vg"] - op["vcm"], vcms=op["vcms"] - op["vcm"],
+                   cmp_os=cmp_os, a0=a0, gbw=f_u, sr=min(op["sr_up_run"], op["sr_down_run"]), q_inj=0.0,
+                   temp_c=header_temp(header), **at.in_units(caps))
+    steps = injection_steps(lb.read_table(folder / f"{bench}_inj.txt", INJ_NAMES), vdd)
+    q_each = at.injection(bare, steps)
+    part = dataclasses.replace(bare, q_inj=float(np.mean(q_each)))
     table = lb.read_table(folder / f"{bench}.txt", TABLE_NAMES)
     got = measure(table, vdd, mode)
     if mode == "conv":
         got["code"] = read_code(table, vdd, got["start"])
-    steps = injection_steps(lb.read_table(folder / f"{bench}_inj.txt", INJ_NAMES), vdd)
-    bare = integrator(op, a0=op["a0"])
-    q_each = [bare.injection(x, x_next) for x, x_next in steps]
-    return dict(op=op, got=got, q_each=q_each, integ=integrator(op, a0=op["a0"], q_inj=float(np.mean(q_each))))
+    return dict(op=op, got=got, q_each=q_each, part=part, caps=caps)
+
+
+def predict(session, mode):
+    """The model's run (model.converter.run, noise off, with the x trace) from the measured run's
+    bit 1: one lane."""
+    return mc.run(session["part"], N, mc.CONVERSION if mode == "conv" else mc.CALIBRATION,
+                  session["got"]["bits"][0], None, noise=False, trace=True)
 
 
 def main():
@@ -320,6 +345,9 @@ def main():
             vdd=vdd, t_fall=f"{t_clk - 0.5e-6:g}", t_rst=f"{t_clk + 0.7e-6:g}", t_rst2=f"{t_clk + 0.72e-6:g}",
             test_conv=vdd if mode == "conv" else 0, t_stop=f"{t_stop:g}", table=folder / f"{bench}.txt",
             t_inj=f"{t_inj:g}", inj_table=folder / f"{bench}_inj.txt",
+            hold_bottom=at.HOLD_BOTTOM, comparator_probe=at.COMPARATOR_PROBE.format(vdd=vdd),
+            ac_table=folder / f"{bench}_ac.txt", slew=at.slew_lines("run", "vsr", "$vcm0"),
+            search=at.comparator_search(vdd, "run"),
             holds=lb.ic_holds(Path(env["SIGNOFF_NETLIST"]).read_text(), afe, "xafe", "hold_on"),
             tmax=TMAX, extract_reltol=EXTRACT_RELTOL, run_reltol=header_reltol(env["SIGNOFF_HEADER"]),
             trim_pins=pins(TRIM, 12), dc_load_pins=pins(DC_LOAD, 11), hb_load_pin=pins(HB_LOAD, 1)))
@@ -328,44 +356,55 @@ def main():
     except lb.BenchError as error:
         lb.fail(bench, str(error))
 
-    got, op, integ, q_each = session["got"], session["op"], session["integ"], session["q_each"]
+    got, op, part, q_each = session["got"], session["op"], session["part"], session["q_each"]
     bits = got["bits"]
     d_tr = bits.count(0)
     if got["logic_count"] != d_tr:
         lb.fail(bench, f"the logic counted {got['logic_count']} where the sampled bits hold {d_tr} zeros")
     v_res_tr = got["x_reset"] - got["x_end"]
     vbe, dvbe = op["vbe"], op["vbe2"] - op["vbe"]
-    model = cb.run(N, vbe, dvbe, integ, mode=cb.CONVERSION if mode == "conv" else cb.CALIBRATION,
-                   x0=got["x_reset"], first_bit=bits[0])
+    run = predict(session, mode)
+    model_d, model_v_res = int(run.d[0]), float(run.v_res[0])
+    c_v, c_a, c_i = part.c_v, part.c_a, part.c_i  # extracted, in unit capacitors
 
-    lb.figure("ota_os_mv", integ.v_os * 1e3)
-    lb.figure("vcm_s_os_mv", integ.vcm_s_err * 1e3)
-    lb.figure("a0_db", 20 * np.log10(integ.a0))
-    lb.figure("q_inj_cv_mv", integ.q_inj / C_V * 1e3)  # Q_inj / C_V, the architecture's term
-    lb.figure("q_inj_spread_cv_mv", float(np.std(q_each)) / C_V * 1e3)  # over the K transfers
+    lb.figure("ota_os_mv", float(part.v_os) * 1e3)
+    lb.figure("vcm_s_os_mv", float(part.vcms) * 1e3)
+    lb.figure("a0_db", 20 * np.log10(float(part.a0)))
+    lb.figure("gbw_mhz", float(part.gbw) / 1e6)
+    lb.figure("sr_v_per_us", float(part.sr) / 1e6)
+    lb.figure("cmp_os_mv", float(part.cmp_os) * 1e3)
+    lb.figure("cmp_os_res_mv", at.cmp_resolution() * 1e3)
+    lb.figure("q_inj_cv_mv", float(part.q_inj) / c_v * 1e3)  # Q_inj / C_V, the architecture's term
+    lb.figure("q_inj_spread_cv_mv", float(np.std(q_each)) / c_v * 1e3)  # over the K transfers
+    lb.figure("c_a_over_c_v", c_a / c_v)
+    lb.figure("c_i_over_c_v", c_i / c_v)
+    lb.figure("c_p_ff", part.c_p * part.cu * 1e15)
+    lb.figure("tau_ns", float(part.tau) * 1e9)
     lb.figure("vbe_mv", vbe * 1e3)
     lb.figure("dvbe_mv", dvbe * 1e3)
+    lb.figure("x_reset_mv", got["x_reset"] * 1e3)
+    lb.figure("model_x0_mv", float(run.x[0][0]) * 1e3)
     lb.figure("count", d_tr)
-    lb.figure("model_count", model.d)
+    lb.figure("model_count", model_d)
     lb.figure("vres_mv", v_res_tr * 1e3)
-    lb.figure("model_vres_mv", model.v_res * 1e3)
+    lb.figure("model_vres_mv", model_v_res * 1e3)
     if mode == "conv":
         # CODE: the logic's against the model's arithmetic on the logic's own count (D1 = d_tr).
         code_logic = cal.code(d_tr, cal.correction16(DC_LOAD, HB_LOAD, d_tr, N), TRIM, N)
         if got["code"] != code_logic:
             lb.fail(bench, f"the logic's CODE is {got['code']} where model.calibration gives {code_logic} for its count {d_tr}")
-        model_code = cal.code(model.d, cal.correction16(DC_LOAD, HB_LOAD, model.d, N), TRIM, N)
-        est_tr = cb.estimate(d_tr, N, v_res_tr, vbe, dvbe, C_V, C_A, C_I)
-        est_m = cb.estimate(model.d, N, model.v_res, vbe, dvbe, C_V, C_A, C_I)
-        lb.figure("count_err", abs(d_tr - model.d))
+        model_code = cal.code(model_d, cal.correction16(DC_LOAD, HB_LOAD, model_d, N), TRIM, N)
+        est_tr = cb.estimate(d_tr, N, v_res_tr, vbe, dvbe, c_v, c_a, c_i)
+        est_m = cb.estimate(model_d, N, model_v_res, vbe, dvbe, c_v, c_a, c_i)
+        lb.figure("count_err", abs(d_tr - model_d))
         lb.figure("estimate_mv", est_tr * 1e3)
         lb.figure("estimate_err_mv", abs(est_tr - est_m) * 1e3)
         lb.figure("code", got["code"])
         lb.figure("model_code", model_code)
         lb.figure("code_err", abs(got["code"] - model_code))
     else:
-        os_tr = cb.offset_from_calibration(d_tr, N, v_res_tr, vbe, C_V, C_I)
-        os_m = cb.offset_from_calibration(model.d, N, model.v_res, vbe, C_V, C_I)
+        os_tr = cb.offset_from_calibration(d_tr, N, v_res_tr, vbe, c_v, c_i)
+        os_m = cb.offset_from_calibration(model_d, N, model_v_res, vbe, c_v, c_i)
         lb.figure("offset_mv", os_tr * 1e3)
         lb.figure("model_offset_mv", os_m * 1e3)
         lb.figure("offset_err_mv", abs(os_tr - os_m) * 1e3)

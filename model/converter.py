@@ -40,11 +40,11 @@ class Part:
     dvbe: object  # V, v(vbe2) - v(vbe1)
     v_os: object  # V, the OTA's offset (vg - vcm with C_I under reset)
     vcms: object  # V, vcm_s - vcm
-    cmp_os: float  # V, the comparator's offset (inn - inp at which its bit flips)
+    cmp_os: object  # V, the comparator's offset (inn - inp at which its bit flips)
     a0: object  # V/V, the OTA's dc gain
     gbw: object  # Hz, the OTA's unity-gain frequency
-    sr: float  # V/s, the OTA's slew rate (the slower direction)
-    q_inj: float  # Cu V, the top plates' net injection into vg per transfer
+    sr: object  # V/s, the OTA's slew rate (the slower direction)
+    q_inj: object  # Cu V, the top plates' net injection into vg per transfer
     c_v: float = 2.0  # Cu
     c_a: float = 22.0
     c_i: float = 16.0
@@ -54,20 +54,18 @@ class Part:
 
     def __post_init__(self):
         where = "Part"
-        for name in ("vbe", "dvbe", "v_os", "vcms", "a0", "gbw", "temp_c"):
+        for name in ("vbe", "dvbe", "v_os", "vcms", "cmp_os", "a0", "gbw", "sr", "q_inj", "temp_c"):
             value = np.asarray(getattr(self, name), dtype=float)
             if not np.all(np.isfinite(value)):
                 raise ValueError(f"{where}: {name} holds a value that is not a finite number")
             setattr(self, name, value)
         checks = {"vbe": (0.2, 1.2), "dvbe": (-0.2, 0.2), "v_os": (-0.1, 0.1), "vcms": (-0.1, 0.1),
-                  "a0": (10.0, 1e9), "gbw": (1e5, 1e10), "temp_c": (-60.0, 150.0)}
+                  "cmp_os": (-0.1, 0.1), "a0": (10.0, 1e9), "gbw": (1e5, 1e10), "sr": (1e5, 1e10),
+                  "q_inj": (-1.0, 1.0), "temp_c": (-60.0, 150.0)}
         for name, (low, high) in checks.items():
             value = getattr(self, name)
             if np.any(value < low) or np.any(value > high):
                 raise ValueError(f"{where}: {name} = {value} is out of range [{low}, {high}]")
-        _check("cmp_os", self.cmp_os, -0.1, 0.1, where)
-        _check("sr", self.sr, 1e5, 1e10, where)
-        _check("q_inj", self.q_inj, -1.0, 1.0, where)
         for name in ("c_v", "c_a", "c_i"):
             _check(name, getattr(self, name), 0.1, 1000.0, where)
         _check("c_p", self.c_p, 0.0, 1000.0, where)
@@ -93,7 +91,8 @@ class Part:
     @property
     def lanes(self):
         """The lanes' shape: one lane a temperature (or supply) where the parameters are arrays."""
-        return np.broadcast(self.vbe, self.v_os, self.a0).shape or (1,)
+        return np.broadcast(self.vbe, self.dvbe, self.v_os, self.vcms, self.cmp_os, self.a0, self.gbw, self.sr,
+                            self.q_inj, self.temp_c).shape or (1,)
 
     def ideal_count(self, n):
         """N VBE / VREF: the count of an offset-free converter with this part's VBE, dVBE and alpha."""
@@ -139,26 +138,34 @@ def decide(part, x):
 
 @dataclass
 class RunResult:
-    """Per lane: the count of bs = 0, the residue V_res = x_0 - x_N, and bs_N+1."""
+    """Per lane: the count of bs = 0, the residue V_res = x_0 - x_N, and bs_N+1; with trace, x
+    after the reset and after each transfer (shape (n + 1,) + lanes)."""
 
     d: np.ndarray
     v_res: np.ndarray
     next_bit: np.ndarray
     x_end: np.ndarray
+    x: np.ndarray = None
 
 
-def run(part, n, mode, first_bit, rng, noise=True, lanes=None):
+def run(part, n, mode, first_bit, rng, noise=True, lanes=None, trace=False):
     """One incremental run of n cycles on every lane: C_I reset in cycle 1's phi1, after the
     decision that is bit 1 (design review L1). Under reset rs joins vint to vg, so x starts at
-    the OTA's offset as extracted (vg - vcm in that state, its finite gain included)."""
+    the OTA's offset as extracted (vg - vcm in that state, its finite gain included). With noise
+    off, rng is not used (None will do)."""
     _check("n", n, 1, 1 << 20, "run")
+    if int(n) != n:
+        raise ValueError(f"run: n = {n!r} is not a whole number of cycles")
     lanes = lanes if lanes is not None else part.lanes
     x0 = np.broadcast_to(part.v_os, lanes).astype(float)
     x = x0.copy()
     bs = np.broadcast_to(np.asarray(first_bit, dtype=np.int64), lanes).copy()
+    if np.any((bs != 0) & (bs != 1)):
+        raise ValueError(f"run: first_bit = {first_bit!r} is not 0 or 1")
     d = np.zeros(lanes, dtype=np.int64)
     sigma = ktc_sigma(part) if noise else 0.0
     tau = part.tau
+    path = [x0.copy()] if trace else None
     for k in range(int(n)):
         if k:
             bs = decide(part, x)
@@ -166,7 +173,10 @@ def run(part, n, mode, first_bit, rng, noise=True, lanes=None):
         x = settle(x, transfer_target(part, x, bs, mode), tau, part.sr)
         if noise:
             x = x + rng.normal(0.0, 1.0, lanes) * sigma
-    return RunResult(d=d, v_res=x0 - x, next_bit=decide(part, x), x_end=x)
+        if trace:
+            path.append(x.copy())
+    return RunResult(d=d, v_res=x0 - x, next_bit=decide(part, x), x_end=x,
+                     x=np.array(path) if trace else None)
 
 
 def fine_count(part, result, n):

@@ -5,7 +5,9 @@ Each known answer is tight enough that a factor of 2 or a swapped sign fails it;
 is picked, unequal values are given in both orders; a missing or garbled input must fail.
 """
 
+import dataclasses
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 import lt_bench as lb  # noqa: E402
 import model_cal  # noqa: E402
+import afe_terms as at  # noqa: E402
 import model_extract as mx  # noqa: E402
 from model import calibration as cal  # noqa: E402
 from model import converter as mc  # noqa: E402
@@ -133,23 +136,100 @@ def test_gbw_of_a_single_pole():
         mx.gbw(freq, np.full_like(freq, 10.0))
 
 
+def held_run(x_levels, vdd=1.8, reset_end=0.49e-6, ref="v(vp)", rs="v(rs)", grounded=True):
+    """An injection run on the clock pin's 1 us cycle: C_I's reset ends at reset_end, then x steps
+    to x_levels[k] 100 ns after the k-th phi2 rise (phi2 high from k + 0.51 to k + 0.99 us), and
+    one more phi2 pulse at whose rise the last level is read."""
+    t = np.arange(0.0, 0.5e-6 + (len(x_levels) + 1) * 1e-6 + 0.1e-6, 1e-9)
+    phi2 = np.zeros_like(t)
+    x = np.full_like(t, 0.003)
+    for k in range(len(x_levels) + 1):
+        start = 0.51e-6 + k * 1e-6
+        phi2[(t > start) & (t < start + 0.48e-6)] = vdd
+        if k < len(x_levels):
+            x[t > start + 0.1e-6] = x_levels[k]
+    rs_wave = np.where(t < reset_end, vdd, 0.0)
+    vbe = np.zeros_like(t) if grounded else np.full_like(t, 0.7)
+    return {"time": t, "v(vint)": 0.6 + x, ref: np.full_like(t, 0.6), "v(phi2)": phi2, rs: rs_wave,
+            "v(vbe1)": vbe, "v(vbe2)": vbe}
+
+
 def test_injection_from_held_transfers():
-    # x moves by -Q/(C_I) per held transfer with ideal offsets: Q = 0.01 Cu V on C_I = 16 Cu.
-    integ = mx.cb.Integrator(a0=1e12)
-    ns = mx.PERIOD * 1e9
-    t = np.linspace(0, 3 * mx.PERIOD + mx.T2_ON * 1e-9, 3001)
-    t2 = np.zeros_like(t)
-    x = np.zeros_like(t)
-    for k in range(3):
-        on = (t > (k * ns + mx.T2_ON) * 1e-9) & (t < (k * ns + mx.T2_OFF) * 1e-9)
-        t2[on] = 1.8
-        x[t > (k * ns + mx.T2_ON + 5) * 1e-9] -= 0.01 / 16
-    table = {"time": t, "v(vint)": 0.6 + x, "v(vp)": np.full_like(t, 0.6), "v(t2)": t2}
-    q = mx.injection(table, integ, 1.8)
-    assert q == pytest.approx([0.01, 0.01], rel=1e-6)
-    table["v(t2)"] = np.where(t < 1.5 * mx.PERIOD, t2, 0.0)
-    with pytest.raises(lb.BenchError, match="t2 pulses"):
-        mx.injection(table, integ, 1.8)
+    # Forward with known Q_inj through the transfer equation, with the offsets, C_p and a finite
+    # gain, then solved back: each held transfer's Q comes back, the first transfer is left out.
+    p = ideal_part(a0=10 ** (70 / 20), v_os=0.4e-3, vcms=-0.1e-3, c_v=2.1, c_a=23.1, c_i=16.9, c_p=1.3)
+    qs = [0.02, -7.5e-4, 1.5e-3]
+
+    def after(x, q):
+        return at.cb.conserve(x, 0.0, p.c_v, p.c_a, p.c_i, p.c_p, float(p.a0), float(p.vcms), float(p.v_os), q)
+
+    levels = [0.003 + 0.002]  # the first transfer (still settling the reset's charge): anything
+    for q in qs:
+        levels.append(after(levels[-1], q))
+    steps = at.injection_steps(held_run(levels), 1.8, k=3, ref="v(vp)", rs="v(rs)")
+    assert len(steps) == 3
+    assert at.injection(p, steps) == pytest.approx(qs, rel=1e-9)
+    # a sign error or a missing C_p term is seen
+    assert at.injection(dataclasses.replace(p, c_p=0.0), steps) != pytest.approx(qs, rel=1e-6)
+
+
+def test_injection_run_errors():
+    levels = [0.005, 0.004, 0.003, 0.002]
+    # five phi2 falls after the reset's end, the last read 0.4 us after it: four held transfers
+    assert len(at.injection_steps(held_run(levels), 1.8, k=4, ref="v(vp)", rs="v(rs)")) == 4
+    with pytest.raises(lb.BenchError, match="readings after the last reset"):
+        at.injection_steps(held_run(levels), 1.8, k=5, ref="v(vp)", rs="v(rs)")
+    cut = {name: v[held_run(levels)["time"] < 5.3e-6] for name, v in held_run(levels).items()}  # before the last reading
+    with pytest.raises(lb.BenchError, match="readings after the last reset"):
+        at.injection_steps(cut, 1.8, k=4, ref="v(vp)", rs="v(rs)")
+    with pytest.raises(lb.BenchError, match="reset never ends"):
+        at.injection_steps(held_run(levels, reset_end=1.0), 1.8, k=2, ref="v(vp)", rs="v(rs)")
+    with pytest.raises(lb.BenchError, match="v\\(vbe1\\) reached"):
+        at.injection_steps(held_run(levels, grounded=False), 1.8, k=2, ref="v(vp)", rs="v(rs)")
+    with pytest.raises(lb.BenchError, match="one temperature"):
+        at.injection(ideal_part(a0=np.array([1e4, 2e4])), [(0.0, 0.001)])
+
+
+def test_comparator_search_windows_halve_and_read_back():
+    # The successive approximation's windows: after decision k the middle moves by span / 2^(k+1),
+    # each window's area (C dV) is that step; every window lies while vck is high, after its rise.
+    assert at.cmp_resolution() == pytest.approx(19.53125e-6)
+    text = at.comparator_probe(1.8)
+    pwl = lambda name: np.array(re.search(rf"^{name} \S+ 0 pwl\(([^)]*)\)", text, re.M)[1].split(), float).reshape(-1, 2)
+    w, ck = pwl("vwacc"), pwl("vck")
+    areas = [np.trapezoid(w[i:i + 4, 1], w[i:i + 4, 0]) / at.CMP_C for i in range(1, len(w), 4)]
+    assert areas == pytest.approx([at.CMP_SPAN / 2 ** (k + 1) for k in range(at.CMP_STEPS)], rel=1e-4)
+    # the largest step total plus the last interval's half is the span: no middle beyond it
+    assert sum(areas) + at.cmp_resolution() / 2 == pytest.approx(at.CMP_SPAN, rel=1e-4)
+    for i in range(1, len(w), 4):
+        t_mid = 0.5 * (w[i, 0] + w[i + 3, 0])
+        assert np.interp(w[i, 0], ck[:, 0], ck[:, 1]) == pytest.approx(1.8)
+        assert np.interp(w[i + 3, 0], ck[:, 0], ck[:, 1]) == pytest.approx(1.8)
+        assert t_mid < at.cmp_end()
+    assert "i = (v(cq) > 0.9 ? 1 : -1) * v(wacc)" in text  # a high bit moves the middle up
+    assert at.read_comparator("cmp_os_25_value: 3.1e-4\n", "25") == pytest.approx(3.1e-4)
+    with pytest.raises(lb.BenchError, match="at its limit"):
+        at.read_comparator("cmp_os_25_value: 0.019990234\n", "25")
+    with pytest.raises(lb.BenchError, match="cmp_os_m40"):
+        at.read_comparator("cmp_os_25_value: 3.1e-4\n", "m40")
+
+
+def slew_table(up, down, t_end=0.3e-6):
+    """vint following a 0.3 V step at SLEW_UP and back at SLEW_DOWN at the given slopes (V/s)."""
+    t = np.sort(np.concatenate([np.arange(0, t_end, 0.5e-9), [at.SLEW_UP, at.SLEW_DOWN]]))
+    v = 0.6 + np.clip((t - at.SLEW_UP) * up, 0, 0.3) - np.clip((t - at.SLEW_DOWN) * down, 0, 0.3)
+    return {"time": t, "v(vint)": v}
+
+
+def test_slew_rate_is_the_slower_direction():
+    assert at.slew_rate(slew_table(28e6, 80e6), "here") == pytest.approx(28e6, rel=1e-6)
+    assert at.slew_rate(slew_table(80e6, 28e6), "here") == pytest.approx(28e6, rel=1e-6)
+    # a later edge elsewhere in the run (a transfer) is not read as slewing
+    table = slew_table(28e6, 80e6)
+    table["v(vint)"] = table["v(vint)"] + np.where(table["time"] > 0.2e-6, 0.5 * np.clip((table["time"] - 0.2e-6) / 1e-9, 0, 1), 0)
+    assert at.slew_rate(table, "here") == pytest.approx(28e6, rel=1e-6)
+    with pytest.raises(lb.BenchError, match="moved"):
+        at.slew_rate({"time": np.arange(0, 0.3e-6, 1e-9), "v(vint)": np.full(300, 0.6)}, "here")
 
 
 NETLIST = """* cells
@@ -170,7 +250,7 @@ C6 top vg 6f
 def test_capacitors_of_the_extracted_core(tmp_path, monkeypatch):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
-    monkeypatch.setattr(mx.parasitics, "kit_cu", lambda corner: {"nom": 50e-15, "high": 55e-15}[corner])
+    monkeypatch.setattr(at.parasitics, "kit_cu", lambda corner: {"nom": 50e-15, "high": 55e-15}[corner])
     caps = mx.capacitors(path, "nom")
     assert caps["c_v"] == pytest.approx(2 * 50e-15 + 1e-15)
     assert caps["c_a"] == pytest.approx(22 * 50e-15 + 2e-15)
@@ -209,13 +289,21 @@ def test_part_at_interpolates_the_sweep_and_refuses_outside_it():
     sweep = dict(vbe=0.7 - 2e-3 * (temps - 25), dvbe=0.0538 * (temps + 273.15) / 298.15,
                  v_os=np.full_like(temps, 1e-3), vcms=np.zeros_like(temps))
     params = {"temps": temps, 1.8: sweep, "a0": np.array([5000.0, 6000.0, 7000.0]), "gbw": np.array([5e7, 5e7, 5e7]),
-              "sr": 3e7, "cmp_os": 0.0, "q_inj": 0.0,
+              "sr": np.array([2e7, 3e7, 4e7]), "cmp_os": np.array([0.4e-3, -0.2e-3, 0.1e-3]),
+              "q_inj": np.array([0.002, 0.0, -0.004]),
               "caps": dict(cu=50e-15, c_v=100e-15, c_a=1100e-15, c_i=800e-15, c_p=0.0)}
-    part = mx.part_at(params, 1.8, [27.5, -40.0])
+    part = mx.part_at(params, 1.8, [27.5, -40.0, 85.0])
     assert part.vbe[0] == pytest.approx(0.7 - 2e-3 * 2.5)
     assert part.a0[1] == pytest.approx(5000.0)
     assert part.a0[0] == pytest.approx(6000.0 * (7000.0 / 6000.0) ** (2.5 / 60.0), rel=1e-6)
     assert part.c_a == pytest.approx(22.0)
+    # the terms read at -40, 25 and 85 C: at the ends as read, between them linear (Q_inj and the
+    # comparator's offset, either sign) or linear in the logarithm (the slew rate)
+    assert part.q_inj == pytest.approx([-0.004 * 2.5 / 60, 0.002, -0.004])
+    assert part.cmp_os == pytest.approx([-0.2e-3 + 0.3e-3 * 2.5 / 60, 0.4e-3, 0.1e-3])
+    assert part.sr == pytest.approx([3e7 * (4.0 / 3.0) ** (2.5 / 60), 2e7, 4e7])
+    mid = mx.part_at(params, 1.8, [-7.5])  # half way from -40 to 25 C
+    assert mid.q_inj[0] == pytest.approx(0.001) and mid.cmp_os[0] == pytest.approx(0.1e-3)
     with pytest.raises(lb.BenchError, match="outside the sweep"):
         mx.part_at(params, 1.8, [90.0])
     with pytest.raises(lb.BenchError, match="no temperature sweep"):

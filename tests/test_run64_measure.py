@@ -186,7 +186,7 @@ def test_injection_steps_skip_the_first_transfer_after_reset():
 def test_injection_needs_grounded_bottom_plates_and_enough_transfers():
     with pytest.raises(lb.BenchError, match="v\\(vbe1\\) reached"):
         run64.injection_steps(injection_table([60e-6] * 9, grounded=False), VDD, k=7)
-    with pytest.raises(lb.BenchError, match="phi2 pulses after the last reset"):
+    with pytest.raises(lb.BenchError, match="readings after the last reset"):
         run64.injection_steps(injection_table([60e-6] * 4), VDD, k=7)
 
 
