@@ -16,8 +16,20 @@ VCM + RESET_OFFSET in the first phi1 of each run; inp is an ideal VCM (the front
 end of start-up is 0.578 / 0.606 / 0.561 V at tt / ss_cold / ff_hot: datasheet, start-up table).
 
 The logic is built for this bench at N = 4 and WAIT = 1 (make cosim with BUILD=build/cosim_bits,
-under a lock, so that runs in parallel build it once), so that a run of CYCLES cycles holds the
-reset's wait, a calibration run and conversions, each counted by the logic.
+under a lock, so that runs in parallel build it once). Its reset is released in the start's phi1, so
+that CYCLES = 11 cycles hold the wait's two resets, a calibration run (cycles 3 to 6) and a conversion
+(cycles 7 to 10), each counted by the logic and published at the next run's first fall.
+The comparator starts from a held state (.ic on its StrongARM's outputs, as the overdrive at the
+start sets it): from the balanced point that the operating point leaves, the first time steps
+resolved it either way, and the two runs once started from opposite bits.
+
+Cost (ff_hot, 1 MHz, 3.3 kOhm, 100 ns edges, build/clkbits_pwl2n_ff_a): about 55 s of CPU for the
+chosen settings' run and 115 s for the reference's.
+
+With the settings before BR7 (clock.TODAY: the clock as a pulse, a 20 ns largest step) this bench
+at ff_hot, 1 MHz, 50 %, 3.3 kOhm gave 3 latch flips with 100 ns edges and 1 with 80 ns edges, each a
+swap of the StrongARM's outputs some 10 ns before phi1 fell, and a calibration count that the logic
+got wrong (build/clkbits_today_ff_b): BR7's failure, which the chosen settings hold.
 
 Figures:
   bits_differ      cycles whose bit (bs in the middle of the source clock's low phase) differs between
@@ -50,7 +62,12 @@ import lt_bench as lb  # noqa: E402
 
 N = 4  # the logic's run length for this bench
 WAIT = 1
-CYCLES = 16  # cycles simulated after the start's phi1: the wait, one calibration run and conversions
+# The logic's reset is released in the start's phi1 (T_RELEASE into it); its two-stage synchroniser
+# starts the sequence at the second fall, WAIT = 1 cycle follows, and the calibration run is cycles
+# 3 to 6, the conversion cycles 7 to 10; the conversion's count is published at the fall of cycle 11.
+T_RELEASE = 0.2  # periods
+CYCLES = 11  # cycles simulated after the start's phi1; the run stops STOP_AFTER past cycle 11's fall
+STOP_AFTER = 0.15  # periods
 VCM = 0.58  # the comparator's reference (V)
 RESET_OFFSET = 7e-3  # the reset level above VCM, as an OTA's offset puts it (V)
 C_NODE = 1e-12  # the loop's node (F)
@@ -81,8 +98,13 @@ bint 0 inn i = v(t2)/{vdd} * (v(bs)/{vdd} * {i_up} - (1 - v(bs)/{vdd}) * {i_down
 srs inn rlev rs 0 lt_rs
 .model lt_rs sw vt={half} vh=0.1 ron=10k roff=1e12
 .ic v(inn)={reset_level}
-* the logic: reset released in phi2 of cycle 1, then WAIT, a calibration run and conversions
+* the logic: reset released in the start's phi1, then WAIT, a calibration run and a conversion
 vrst rst_n 0 pwl(0 0 {t_rst} 0 {t_rst2} {vdd})
+* the comparator's start: the operating point (phi1, the latch evaluating) leaves the StrongARM at
+* its balanced point, which the first time steps then resolve either way whatever the 7 mV of
+* overdrive (the two runs once started with opposite bits); held here in the state that the
+* overdrive gives (inn above inp: oa high, ob low, the SR latch's lq low as its own .ic, bs low)
+.ic v(xcmp.oa)={vdd} v(xcmp.ob)=0
 xlog clk_in rst_n bs 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0
@@ -127,7 +149,7 @@ def logic_library(root=lb.ROOT):
 
 def deck_text(run, solver, clk, env, logic, t_stop, table):
     vdd = env["VDD"]
-    t_rst = clk.rise(1) + 0.7 * clk.period
+    t_rst = T_RELEASE * clk.period
     return DECK.format(
         run=run, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], logic=logic, vdd=vdd,
         clock=solver.source(clk, vdd, t_stop),
@@ -219,7 +241,7 @@ def main():
         env = lb.settings()
         vdd, folder = env["VDD"], env["DIR"]
         clk = clock.from_env()
-        t_stop = (CYCLES + 0.5) * clk.period
+        t_stop = clk.fall(CYCLES) + STOP_AFTER * clk.period
         logic = logic_library()
         got = {}
         for run, solver in RUNS:

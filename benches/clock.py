@@ -176,5 +176,8 @@ class Solver:
 TODAY = Solver(tmax=20e-9)
 # The reference of bench clk_bits: a 1 ns largest step and reltol 1e-5 (design review BR7).
 REFERENCE = Solver(tmax=1e-9, reltol=1e-5)
-# The settings of the 64-cycle runs and of clk_bits' first run (chosen below, design review BR7).
-CHOSEN = TODAY
+# The settings of the 64-cycle runs and of clk_bits' first run (design review BR7): the clock as a
+# PWL with a breakpoint every 2 ns across each edge, so that no step while the pin moves through the
+# Schmitt input's thresholds exceeds about 1 ns (the reference's largest step), and a 20 ns largest
+# step elsewhere; reltol and chgtol stay signoff's.
+CHOSEN = Solver(tmax=20e-9, edge_step=2e-9)

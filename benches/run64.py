@@ -131,7 +131,7 @@ iprb 0 vcm dc 0 ac 1
 {hold_bottom}vsr vsr 0 dc 0 pulse(0 0 0 1n 1n 1 2)
 vsron sron 0 dc 0
 ssr vcm vsr sron 0 lt_xsw
-{comparator_probe}.save v(cq)
+{comparator_probe}.save v(cq) v(acc)
 * The cells' .ic states (lt_phases' flip-flops, lt_comp's latch) held through the op and the ac,
 * which keep .nodeset hints only until gmin stepping drops them; open (1e12 Ohm) in the
 * transients, whose operating points hold the same nodes by .ic.
@@ -160,10 +160,7 @@ alter vhold_on dc=0
 alter vxon dc=1
 alter vtc dc={vdd}
 option reltol={run_reltol}
-alter vsron dc=1
-{slew}
-alter vsron dc=0
-{search}
+{slew_search}
 {solver_options}
 tran 2n {t_inj} 0 {tmax}
 wrdata {inj_table} v(vint) v(vcm) v(phi2) v(xafe.rs) v(vbe1) v(vbe2)
@@ -191,7 +188,21 @@ def header_reltol(header):
     return float(found[-1]) if found else 1e-3
 
 
-OP_VALUES = ["vbe", "vbe2", "vcm", "vcms", "vint", "vg", "sr_up_run", "sr_down_run", "cmp_os_run"]
+OP_VALUES = ["vbe", "vbe2", "vcm", "vcms", "vint", "vg"]
+# The slew step and the comparator's search (afe_terms) in one short transient before the injection
+# run, as model_extract holds them in its own: the step on vcm through the switch ssr in the first
+# phi1 (the OTA a follower under reset), the probe comparator on its supply vddc; its end past the
+# search's last window.
+SLEW_SEARCH_STOP = at.cmp_end() + 10e-9
+SLEW_NAMES = ["time", "v(vint)"]
+
+
+def slew_search_lines(vdd, table):
+    """ngspice control lines of the slew and search transient, its vint written to table and the
+    search's result echoed as cmp_os_run_value."""
+    return "\n".join(["alter vsron dc=1", at.slew_lines("vsr", "$vcm0"), f"alter vddc dc={vdd}",
+                      f"tran 2n {SLEW_SEARCH_STOP:g} 0 20n", f"wrdata {table} v(vint)", at.comparator_result("run"),
+                      "alter vddc dc=0", "alter vsron dc=0"])
 
 
 def word(table, prefix, when, vdd, bits=COUNT_BITS):
@@ -305,11 +316,10 @@ def read_session(folder, bench, vdd, mode):
     caps = at.capacitors(netlist, at.cap_corner(header))
     ac = lb.read_table(folder / f"{bench}_ac.txt", ["frequency", "again"])
     a0, f_u = at.gbw(ac["frequency"], ac["again"])
-    cmp_os = op["cmp_os_run"]
-    if abs(cmp_os) > at.CMP_SPAN - at.cmp_resolution():
-        raise lb.BenchError(f"the comparator's offset search ended at its limit ({cmp_os*1e3:.3f} mV)")
+    cmp_os = at.read_comparator(log, "run")
+    slew = at.slew_rate(lb.read_table(folder / f"{bench}_slew.txt", SLEW_NAMES), "the slew and search transient")
     bare = mc.Part(vbe=op["vbe"], dvbe=op["vbe2"] - op["vbe"], v_os=op["vg"] - op["vcm"], vcms=op["vcms"] - op["vcm"],
-                   cmp_os=cmp_os, a0=a0, gbw=f_u, sr=min(op["sr_up_run"], op["sr_down_run"]), q_inj=0.0,
+                   cmp_os=cmp_os, a0=a0, gbw=f_u, sr=slew, q_inj=0.0,
                    temp_c=header_temp(header), **at.in_units(caps))
     steps = injection_steps(lb.read_table(folder / f"{bench}_inj.txt", INJ_NAMES), vdd)
     q_each = at.injection(bare, steps)
@@ -353,9 +363,8 @@ def main():
             clock_about=f"{clk.freq / 1e6:g} MHz, {clk.duty * 100:g} % duty, {clk.tedge * 1e9:g} ns edges through {clk.rclk:g} Ohm",
             test_conv=vdd if mode == "conv" else 0, t_stop=f"{t_stop:g}", table=folder / f"{bench}.txt",
             t_inj=f"{t_inj:g}", inj_table=folder / f"{bench}_inj.txt",
-            hold_bottom=at.HOLD_BOTTOM, comparator_probe=at.COMPARATOR_PROBE.format(vdd=vdd),
-            ac_table=folder / f"{bench}_ac.txt", slew=at.slew_lines("run", "vsr", "$vcm0"),
-            search=at.comparator_search(vdd, "run"),
+            hold_bottom=at.HOLD_BOTTOM, comparator_probe=at.comparator_probe(vdd),
+            ac_table=folder / f"{bench}_ac.txt", slew_search=slew_search_lines(vdd, folder / f"{bench}_slew.txt"),
             holds=lb.ic_holds(Path(env["SIGNOFF_NETLIST"]).read_text(), afe, "xafe", "hold_on"),
             tmax=TMAX, extract_reltol=EXTRACT_RELTOL, run_reltol=header_reltol(env["SIGNOFF_HEADER"]),
             trim_pins=pins(16 * TRIM, 16), dc_load_pins=pins(DC_LOAD, 7), hb_load_pin=pins(HB_LOAD, 1)))

@@ -87,3 +87,96 @@ def test_run64_takes_its_clock_from_clock_py():
     assert "{clock}" in run64.DECK and "vclk" not in run64.DECK
     assert re.search(r"(?m)^xlog clk_in ", run64.DECK), "the logic must be clocked from the pin clk_in"
     assert run64.SOLVER is clock.CHOSEN
+
+
+# ---- clk_bits' reading of its tables (design review BR7) ----
+
+import lt_bench as lb  # noqa: E402
+import clk_bits  # noqa: E402
+
+VDD = 1.8
+
+
+def synth_clk_bits(clk, bits, swap_in=None, late_in=None, logic_off=0):
+    """A table as clk_bits' deck writes it: cycle 0 is the start's phi1, cycles 1 and 2 the wait's
+    resets, the calibration run cycles 3..6, the conversion 7..10, the reset of cycle 11 ends it;
+    bit k (bits[k - 1]) is decided 20 ns after phi1's rise of cycle k and held until the next decision.
+    swap_in: a cycle whose StrongARM swaps its outputs 200 ns into phi1; late_in: a cycle whose bs
+    moves 300 ns into phi1 and back 50 ns later; logic_off: added to the logic's conversion count."""
+    n = len(bits) + 1
+    t = np.arange(0.0, clk.fall(n) + 0.3 * clk.period, 1e-9)
+    high = lambda a, b: VDD * ((t >= a) & (t < b))
+    table = {"time": t, "v(clks)": np.zeros_like(t), "v(clk_in)": np.zeros_like(t)}
+    table["v(phi1)"] = high(0, clk.fall(0)) + sum(high(clk.rise(k) + 5e-9, clk.fall(k)) for k in range(1, n + 1))
+    table["v(phi2)"] = sum(high(clk.fall(k) + 5e-9, clk.rise(k + 1) - 5e-9) for k in range(0, n + 1))
+    bs, oa, ob = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    for k, bit in enumerate(bits, start=1):
+        bs += bit * high(clk.rise(k) + 20e-9, clk.rise(k + 1) + 20e-9 if k < len(bits) else np.inf)
+        lo, hi = clk.rise(k) + 10e-9, clk.fall(k)
+        oa += (1 - bit) * high(lo, hi)
+        ob += bit * high(lo, hi)
+    if swap_in is not None:
+        mid = clk.rise(swap_in) + 200e-9
+        cut = (t >= mid) & (t < clk.fall(swap_in))
+        oa[cut], ob[cut] = ob[cut].copy(), oa[cut].copy()
+    if late_in is not None:
+        a = clk.rise(late_in) + 300e-9
+        cut = (t >= a) & (t < a + 50e-9)
+        bs[cut] = VDD - bs[cut]
+    table["v(bs)"], table["v(xcmp.oa)"], table["v(xcmp.ob)"] = bs, oa, ob
+    table["v(inn)"] = np.full_like(t, 0.58)
+    table["v(rs)"] = sum(high(clk.rise(k) + 40e-9, clk.fall(k)) for k in (1, 2, 3, 7, 11))
+    table["v(cal)"] = high(clk.fall(2) + 5e-9, clk.fall(6) + 5e-9)
+    table["v(rst_int)"] = np.zeros_like(t)
+    zeros_cal = sum(1 - b for b in bits[2:6])
+    zeros_conv = sum(1 - b for b in bits[6:10]) + logic_off
+    table["v(dc_valid)"] = high(clk.fall(7) + 5e-9, clk.fall(8) + 5e-9)
+    table["v(d_valid)"] = high(clk.fall(11) + 5e-9, np.inf)
+    for i in range(clk_bits.COUNT_BITS):
+        table[f"v(dc{i})"] = VDD * ((zeros_cal >> i) & 1) * (t >= clk.fall(7) + 5e-9)
+        table[f"v(d{i})"] = VDD * ((zeros_conv >> i) & 1) * (t >= clk.fall(11) + 5e-9)
+    return table
+
+
+BITS = [1, 0, 1, 1, 0, 0, 1, 0, 0, 0]  # cycles 1..10: the wait 1 0, calibration 1 1 0 0 (2 zeros), conversion 1 0 0 0 (3)
+
+
+def test_clk_bits_reads_a_clean_run():
+    clk = clock.Clock(freq=1.05e6, duty=0.45, tedge=100e-9)
+    table = synth_clk_bits(clk, BITS)
+    assert clk_bits.cycle_bits(table, VDD, clk, cycles=len(BITS) + 1) == BITS
+    assert clk_bits.latch_flips(table, VDD) == []
+    assert clk_bits.run_counts(table, VDD) == [(True, 2, 2), (False, 3, 3)]
+
+
+def test_clk_bits_finds_a_swap_a_late_move_and_a_miscount():
+    clk = clock.Clock(freq=0.95e6, duty=0.55, tedge=10e-9)
+    flips = clk_bits.latch_flips(synth_clk_bits(clk, BITS, swap_in=4, late_in=8), VDD)
+    assert [(round((rise - clk.rise(k)) * 1e9), swaps, len(late)) for (rise, swaps, late), k in zip(flips, (4, 8))] == [(5, 1, 0), (5, 0, 2)]
+    assert clk_bits.run_counts(synth_clk_bits(clk, BITS, logic_off=1), VDD) == [(True, 2, 2), (False, 4, 3)]
+
+
+def test_clk_bits_refuses_a_garbled_or_short_table(tmp_path):
+    clk = clock.Clock()
+    table = synth_clk_bits(clk, BITS)
+    path = tmp_path / "clk_bits_chosen.txt"
+    names = clk_bits.NAMES
+    rows = np.column_stack([table[n] for n in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9g}" for v in row) for row in rows[:50]) + "\n"
+    path.write_text(text.replace("\n", "\n0.1 garbled\n", 20)[: len(text) // 2])
+    with pytest.raises(lb.BenchError):
+        lb.read_table(path, names)
+    path.write_text(" ".join(names[:-1]) + "\n" + "\n".join(" ".join(f"{v:.9g}" for v in row[:-1]) for row in rows[:50]))
+    with pytest.raises(lb.BenchError, match=re.escape(names[-1])):
+        lb.read_table(path, names)
+    short = {name: values[: len(values) // 2] for name, values in table.items()}
+    with pytest.raises(lb.BenchError, match="before cycle"):
+        clk_bits.cycle_bits(short, VDD, clk, cycles=len(BITS) + 1)
+    with pytest.raises(lb.BenchError, match="phi1 rises"):
+        clk_bits.latch_flips({**table, "v(phi1)": np.zeros_like(table["time"])}, VDD)
+    three = dict(table)
+    three["v(phi2)"] = table["v(phi2)"] * ~((table["time"] > clk.fall(8)) & (table["time"] < clk.rise(9)))
+    with pytest.raises(lb.BenchError, match="phi2 pulses"):
+        clk_bits.run_counts(three, VDD)
+    with pytest.raises(lb.BenchError, match="rusage"):
+        clk_bits.cpu_seconds("No. of Data Rows : 12\n")
