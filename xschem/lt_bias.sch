@@ -527,7 +527,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1900 600 0 0 {name=MT
 W=2
 L=2
 nf=1
-mult=24
+mult=60
 ad=0.58 pd=4.58
 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145
@@ -538,15 +538,15 @@ C {devices/lab_pin.sym} 1920 630 0 1 {name=l143 lab=tail}
 C {devices/lab_pin.sym} 1880 600 0 0 {name=l144 lab=vbp}
 C {devices/lab_pin.sym} 1920 570 0 1 {name=l145 lab=VDD}
 C {devices/lab_pin.sym} 1920 600 0 1 {name=l146 lab=VDD}
-T {tail: 24 unit copies (mult=24), 31 uA at tt. The follower's output resistance 1/Gm sits in series with vbe1's ~22 kOhm under the top plates, so it sets how far vcm_s still is from its final value when t1 opens (vcms_kick, ss_cold, extracted core): 8 units, W=32: 18.5 kOhm, 57 uV; 16 units, W=128: 7.7 kOhm, 9.3 uV; 24 units, W=128: 5.7 kOhm, 4.4 uV (row 10 uV)} 1970 580 0 0 0.2 0.2 {}
+T {tail: 60 unit copies (mult=60), 78 uA at tt. The follower's output resistance 1/Gm sits in series with vbe1's ~22 kOhm under the top plates, so it sets how far vcm_s still is from its final value when t1 opens (vcms_kick, ss_cold, extracted core): 8 units, W=32: 18.5 kOhm, 57 uV; 16 units, W=128: 7.7 kOhm, 9.3 uV; 24 units, W=128: 5.7 kOhm, 4.4 uV at 50 % duty, 20.3 uV with t1 on for 418 ns (45 % at 1.05 MHz, design review BR4); 60 units, W=320, loads and tail cap scaled with it: see the datasheet's vcm_s table (row 10 uV at the duty's ends)} 1970 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 750 0 0 {name=MI1
-W=128
+W=320
 L=4
-nf=4
+nf=10
 mult=1
-ad=18.56 pd=129.16
-as=27.84 ps=193.74
-nrd=0.002266 nrs=0.002266
+ad=46.4 pd=322.9
+as=55.68 ps=387.48
+nrd=0.000906 nrs=0.000906
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -554,15 +554,15 @@ C {devices/lab_pin.sym} 1920 780 0 1 {name=l147 lab=da}
 C {devices/lab_pin.sym} 1880 750 0 0 {name=l148 lab=vcm}
 C {devices/lab_pin.sym} 1920 720 0 1 {name=l149 lab=tail}
 C {devices/lab_pin.sym} 1920 750 0 1 {name=l150 lab=VDD}
-T {lvt pair: headroom at 1.62 V; W=128 (4 fingers of 32) L=4: W/L 32 keeps it nearer weak inversion than W=32 did (Gm 1.2x at the same current); 512 um2: buffer offset sigma 0.75 mV over 20 seeds at tt (1.4 mV at W=32); bulk at VDD} 1970 730 0 0 0.2 0.2 {}
+T {lvt pair: headroom at 1.62 V; W=320 (10 fingers of 32) L=4: W/L 80 at 30 I_u a side, the density of W=128 at 12 I_u (near weak inversion, Gm 1.2x that of W/L 8 at the same current); 1280 um2 (512 um2 at W=128 gave a buffer offset sigma of 0.75 mV over 20 seeds at tt); bulk at VDD} 1970 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 750 0 0 {name=MI2
-W=128
+W=320
 L=4
-nf=4
+nf=10
 mult=1
-ad=18.56 pd=129.16
-as=27.84 ps=193.74
-nrd=0.002266 nrs=0.002266
+ad=46.4 pd=322.9
+as=55.68 ps=387.48
+nrd=0.000906 nrs=0.000906
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -572,13 +572,13 @@ C {devices/lab_pin.sym} 2520 720 0 1 {name=l153 lab=tail}
 C {devices/lab_pin.sym} 2520 750 0 1 {name=l154 lab=VDD}
 T {feedback side: gate tied to the output (unity gain)} 2570 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 900 0 0 {name=ML1A
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -586,15 +586,15 @@ C {devices/lab_pin.sym} 1920 870 0 1 {name=l155 lab=da}
 C {devices/lab_pin.sym} 1880 900 0 0 {name=l156 lab=da}
 C {devices/lab_pin.sym} 1920 930 0 1 {name=l157 lab=sa}
 C {devices/lab_pin.sym} 1920 900 0 1 {name=l158 lab=VSS}
-T {12 x replica of MR per side at 12 I_u (one I_u each, MR's density): da = vcm by construction (matched VDS)} 1970 880 0 0 0.2 0.2 {}
+T {12 per side, each W=25 at 2.5 I_u (30 I_u a side): MR's current density, so da = vcm by construction (matched VDS)} 1970 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 900 0 0 {name=ML2A
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -603,13 +603,13 @@ C {devices/lab_pin.sym} 2480 900 0 0 {name=l160 lab=da}
 C {devices/lab_pin.sym} 2520 930 0 1 {name=l161 lab=sb}
 C {devices/lab_pin.sym} 2520 900 0 1 {name=l162 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 1050 0 0 {name=ML1B
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -618,13 +618,13 @@ C {devices/lab_pin.sym} 1880 1050 0 0 {name=l164 lab=da}
 C {devices/lab_pin.sym} 1920 1080 0 1 {name=l165 lab=sa}
 C {devices/lab_pin.sym} 1920 1050 0 1 {name=l166 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1050 0 0 {name=ML2B
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -633,13 +633,13 @@ C {devices/lab_pin.sym} 2480 1050 0 0 {name=l168 lab=da}
 C {devices/lab_pin.sym} 2520 1080 0 1 {name=l169 lab=sb}
 C {devices/lab_pin.sym} 2520 1050 0 1 {name=l170 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 1200 0 0 {name=ML1C
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -648,13 +648,13 @@ C {devices/lab_pin.sym} 1880 1200 0 0 {name=l172 lab=da}
 C {devices/lab_pin.sym} 1920 1230 0 1 {name=l173 lab=sa}
 C {devices/lab_pin.sym} 1920 1200 0 1 {name=l174 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1200 0 0 {name=ML2C
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -663,13 +663,13 @@ C {devices/lab_pin.sym} 2480 1200 0 0 {name=l176 lab=da}
 C {devices/lab_pin.sym} 2520 1230 0 1 {name=l177 lab=sb}
 C {devices/lab_pin.sym} 2520 1200 0 1 {name=l178 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 1350 0 0 {name=ML1D
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -678,13 +678,13 @@ C {devices/lab_pin.sym} 1880 1350 0 0 {name=l180 lab=da}
 C {devices/lab_pin.sym} 1920 1380 0 1 {name=l181 lab=sa}
 C {devices/lab_pin.sym} 1920 1350 0 1 {name=l182 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1350 0 0 {name=ML2D
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -701,7 +701,7 @@ mult=1}
 C {devices/lab_pin.sym} 3000 870 0 1 {name=l187 lab=sa}
 C {devices/lab_pin.sym} 3000 930 0 1 {name=l188 lab=VSS}
 C {devices/lab_pin.sym} 2980 900 0 0 {name=l189 lab=VSS}
-T {degeneration: 0.5 segment per side (two in parallel): 12 I_u x 0.5 R = I_u x 6 R, the replica's drop} 3040 880 0 0 0.2 0.2 {}
+T {degeneration: 0.2 segment per side (five in parallel, RA1-5, RB1-5): 30 I_u x 0.2 R = I_u x 6 R, the replica's drop} 3040 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 1050 0 0 {name=RA2
 W=0.69
 L=28
@@ -733,10 +733,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 750 0 0 {name=CS model=cap_mim_m3_1 W=16 
 C {devices/lab_pin.sym} 3500 720 0 1 {name=l205 lab=vcm_s}
 C {devices/lab_pin.sym} 3500 780 0 1 {name=l206 lab=VSS}
 T {0.5 pF local MIM: keeps the buffer stable with the top plates open} 3540 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 1050 0 0 {name=CT model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 1050 0 0 {name=CT model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 1020 0 1 {name=l207 lab=tail}
 C {devices/lab_pin.sym} 3500 1080 0 1 {name=l208 lab=VSS}
-T {1 pF on the tail: holds it still under a kick, so MI1 does not carry the kick into vcm} 3540 1030 0 0 0.2 0.2 {}
+T {2.5 pF on the tail (1 pF per 24 units, scaled with the pair): holds it still under a kick, so MI1 does not carry the kick into vcm} 3540 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 -500 0 0 {name=MC1
 W=10
 L=2
@@ -771,13 +771,13 @@ C {devices/lab_pin.sym} 3820 -300 0 1 {name=lMC2b lab=VSS}
 T {cascode of MN2 (8 x MC1, VGS lower by n(kT/q)ln 8 = I_u R): nd2 - ns = nd1, so MN2 and MN1 see equal VDS;} 3870 -320 0 0 0.2 0.2 {}
 T {MC2 shields MN2 from vbp, which follows VDD (weak-inversion DIBL: 6 % of current over 1.62-1.98 V at L=1); I_u moves 0.4 % over that range (second review, case 2)} 3870 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 1500 0 0 {name=ML1E
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -786,13 +786,13 @@ C {devices/lab_pin.sym} 1880 1500 0 0 {name=lML1Eg lab=da}
 C {devices/lab_pin.sym} 1920 1530 0 1 {name=lML1Es lab=sa}
 C {devices/lab_pin.sym} 1920 1500 0 1 {name=lML1Eb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1500 0 0 {name=ML2E
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -801,13 +801,13 @@ C {devices/lab_pin.sym} 2480 1500 0 0 {name=lML2Eg lab=da}
 C {devices/lab_pin.sym} 2520 1530 0 1 {name=lML2Es lab=sb}
 C {devices/lab_pin.sym} 2520 1500 0 1 {name=lML2Eb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 1650 0 0 {name=ML1F
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -816,13 +816,13 @@ C {devices/lab_pin.sym} 1880 1650 0 0 {name=lML1Fg lab=da}
 C {devices/lab_pin.sym} 1920 1680 0 1 {name=lML1Fs lab=sa}
 C {devices/lab_pin.sym} 1920 1650 0 1 {name=lML1Fb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1650 0 0 {name=ML2F
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -831,13 +831,13 @@ C {devices/lab_pin.sym} 2480 1650 0 0 {name=lML2Fg lab=da}
 C {devices/lab_pin.sym} 2520 1680 0 1 {name=lML2Fs lab=sb}
 C {devices/lab_pin.sym} 2520 1650 0 1 {name=lML2Fb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 1800 0 0 {name=ML1G
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -846,13 +846,13 @@ C {devices/lab_pin.sym} 1880 1800 0 0 {name=lML1Gg lab=da}
 C {devices/lab_pin.sym} 1920 1830 0 1 {name=lML1Gs lab=sa}
 C {devices/lab_pin.sym} 1920 1800 0 1 {name=lML1Gb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1800 0 0 {name=ML2G
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -861,13 +861,13 @@ C {devices/lab_pin.sym} 2480 1800 0 0 {name=lML2Gg lab=da}
 C {devices/lab_pin.sym} 2520 1830 0 1 {name=lML2Gs lab=sb}
 C {devices/lab_pin.sym} 2520 1800 0 1 {name=lML2Gb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 1950 0 0 {name=ML1H
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -876,13 +876,13 @@ C {devices/lab_pin.sym} 1880 1950 0 0 {name=lML1Hg lab=da}
 C {devices/lab_pin.sym} 1920 1980 0 1 {name=lML1Hs lab=sa}
 C {devices/lab_pin.sym} 1920 1950 0 1 {name=lML1Hb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1950 0 0 {name=ML2H
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -891,13 +891,13 @@ C {devices/lab_pin.sym} 2480 1950 0 0 {name=lML2Hg lab=da}
 C {devices/lab_pin.sym} 2520 1980 0 1 {name=lML2Hs lab=sb}
 C {devices/lab_pin.sym} 2520 1950 0 1 {name=lML2Hb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 2100 0 0 {name=ML1I
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -906,13 +906,13 @@ C {devices/lab_pin.sym} 1880 2100 0 0 {name=lML1Ig lab=da}
 C {devices/lab_pin.sym} 1920 2130 0 1 {name=lML1Is lab=sa}
 C {devices/lab_pin.sym} 1920 2100 0 1 {name=lML1Ib lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 2100 0 0 {name=ML2I
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -921,13 +921,13 @@ C {devices/lab_pin.sym} 2480 2100 0 0 {name=lML2Ig lab=da}
 C {devices/lab_pin.sym} 2520 2130 0 1 {name=lML2Is lab=sb}
 C {devices/lab_pin.sym} 2520 2100 0 1 {name=lML2Ib lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 2250 0 0 {name=ML1J
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -936,13 +936,13 @@ C {devices/lab_pin.sym} 1880 2250 0 0 {name=lML1Jg lab=da}
 C {devices/lab_pin.sym} 1920 2280 0 1 {name=lML1Js lab=sa}
 C {devices/lab_pin.sym} 1920 2250 0 1 {name=lML1Jb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 2250 0 0 {name=ML2J
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -951,13 +951,13 @@ C {devices/lab_pin.sym} 2480 2250 0 0 {name=lML2Jg lab=da}
 C {devices/lab_pin.sym} 2520 2280 0 1 {name=lML2Js lab=sb}
 C {devices/lab_pin.sym} 2520 2250 0 1 {name=lML2Jb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 2400 0 0 {name=ML1K
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -966,13 +966,13 @@ C {devices/lab_pin.sym} 1880 2400 0 0 {name=lML1Kg lab=da}
 C {devices/lab_pin.sym} 1920 2430 0 1 {name=lML1Ks lab=sa}
 C {devices/lab_pin.sym} 1920 2400 0 1 {name=lML1Kb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 2400 0 0 {name=ML2K
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -981,13 +981,13 @@ C {devices/lab_pin.sym} 2480 2400 0 0 {name=lML2Kg lab=da}
 C {devices/lab_pin.sym} 2520 2430 0 1 {name=lML2Ks lab=sb}
 C {devices/lab_pin.sym} 2520 2400 0 1 {name=lML2Kb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 2550 0 0 {name=ML1L
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -996,13 +996,13 @@ C {devices/lab_pin.sym} 1880 2550 0 0 {name=lML1Lg lab=da}
 C {devices/lab_pin.sym} 1920 2580 0 1 {name=lML1Ls lab=sa}
 C {devices/lab_pin.sym} 1920 2550 0 1 {name=lML1Lb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 2550 0 0 {name=ML2L
-W=10
+W=25
 L=2
 nf=1
 mult=1
-ad=2.9 pd=20.58
-as=2.9 ps=20.58
-nrd=0.029 nrs=0.029
+ad=7.25 pd=50.58
+as=7.25 ps=50.58
+nrd=0.0116 nrs=0.0116
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -1010,3 +1010,57 @@ C {devices/lab_pin.sym} 2520 2520 0 1 {name=lML2Ld lab=vcm_s}
 C {devices/lab_pin.sym} 2480 2550 0 0 {name=lML2Lg lab=da}
 C {devices/lab_pin.sym} 2520 2580 0 1 {name=lML2Ls lab=sb}
 C {devices/lab_pin.sym} 2520 2550 0 1 {name=lML2Lb lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3000 1500 0 0 {name=RA3
+W=0.69
+L=28
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3000 1470 0 1 {name=l901 lab=sa}
+C {devices/lab_pin.sym} 3000 1530 0 1 {name=l902 lab=VSS}
+C {devices/lab_pin.sym} 2980 1500 0 0 {name=l903 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3000 1650 0 0 {name=RA4
+W=0.69
+L=28
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3000 1620 0 1 {name=l904 lab=sa}
+C {devices/lab_pin.sym} 3000 1680 0 1 {name=l905 lab=VSS}
+C {devices/lab_pin.sym} 2980 1650 0 0 {name=l906 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3000 1800 0 0 {name=RA5
+W=0.69
+L=28
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3000 1770 0 1 {name=l907 lab=sa}
+C {devices/lab_pin.sym} 3000 1830 0 1 {name=l908 lab=VSS}
+C {devices/lab_pin.sym} 2980 1800 0 0 {name=l909 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3000 1950 0 0 {name=RB3
+W=0.69
+L=28
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3000 1920 0 1 {name=l910 lab=sb}
+C {devices/lab_pin.sym} 3000 1980 0 1 {name=l911 lab=VSS}
+C {devices/lab_pin.sym} 2980 1950 0 0 {name=l912 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3000 2100 0 0 {name=RB4
+W=0.69
+L=28
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3000 2070 0 1 {name=l913 lab=sb}
+C {devices/lab_pin.sym} 3000 2130 0 1 {name=l914 lab=VSS}
+C {devices/lab_pin.sym} 2980 2100 0 0 {name=l915 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3000 2250 0 0 {name=RB5
+W=0.69
+L=28
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3000 2220 0 1 {name=l916 lab=sb}
+C {devices/lab_pin.sym} 3000 2280 0 1 {name=l917 lab=VSS}
+C {devices/lab_pin.sym} 2980 2250 0 0 {name=l918 lab=VSS}
