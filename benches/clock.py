@@ -31,7 +31,10 @@ import os
 import re
 from dataclasses import dataclass
 
-# The datasheet's clock range (the duty cycle and the frequency tolerance of design review BR4).
+# The datasheet's clock range (the duty cycle and the frequency tolerance of design review BR4). The
+# rows that the duty and the frequency bite take them at 1.05 MHz, where the phases are shortest (45 %:
+# 429 ns of CLK high, t1 on for 418 ns): clk_sweep (runs, glitches, shortest phase) and clk_bits at
+# 45 % and 55 %, vcms_kick (the vcm_s buffer's residue) at 45 %.
 RCLK_RANGE = (500.0, 5e3)
 TEDGE_RANGE = (10e-9, 100e-9)
 DUTY_RANGE = (0.45, 0.55)

@@ -180,3 +180,27 @@ def test_clk_bits_refuses_a_garbled_or_short_table(tmp_path):
         clk_bits.run_counts(three, VDD)
     with pytest.raises(lb.BenchError, match="rusage"):
         clk_bits.cpu_seconds("No. of Data Rows : 12\n")
+
+
+def is_end(value, ends):
+    return any(value == pytest.approx(end, rel=1e-9) for end in ends)
+
+
+def test_rows_take_the_clock_ranges_ends():
+    """The rows at the duty's ends (design review BR4) and clk_bits' rows (BR7) sit at the ends of
+    benches/clock.py's ranges, so that the datasheet's range and the rows agree."""
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff" / "letherm.toml").read_text())["spec"]
+    dutied = [row for row in rows if "duty" in row.get("at", {})]
+    assert {row["name"] for row in dutied} >= {"clk_bits_differ", "clk_bits_differ_fast", "clk_runs_duty", "clk_phase_duty", "vcms_residue_duty"}
+    for row in dutied:
+        at = row["at"]
+        assert all(is_end(float(d), clock.DUTY_RANGE) for d in at["duty"]), row["name"]
+        assert [clock.spice_number(f) for f in at["freq"]] == pytest.approx([clock.FREQ_RANGE[1]]), row["name"]
+        for key, ends in (("rclk", clock.RCLK_RANGE), ("tedge", clock.TEDGE_RANGE)):
+            assert all(is_end(clock.spice_number(v), ends) for v in at.get(key, [])), row["name"]
+    bits = [row for row in rows if row["figure"].startswith("clk_bits.")]
+    for key, ends in (("rclk", clock.RCLK_RANGE), ("tedge", clock.TEDGE_RANGE)):
+        got = sorted({round(clock.spice_number(row["at"][key][0]) / ends[1], 9) for row in bits})
+        assert got == pytest.approx([ends[0] / ends[1], 1.0]), key
+    assert not any(row["name"] == "vcms_residue" and "at" in row for row in rows), "the weak-buffer fault's row keeps one point"

@@ -312,3 +312,43 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
     build/scr_temp_ss_cold20, build/scr_temp_ff_hot20): worst 1.29 C at tt, 1.15 C at ss_cold,
     1.29 C at ff_hot, no draw over 1.5 C; quantisation term 0.36 to 0.70 C at tt. The stretch
     bar is met; the third lever (the reading's residue) was not needed.
+
+## The 64-cycle runs' solver settings over the clock range (design review BR7)
+
+- **A regenerated StrongARM swapped its outputs inside one time step.** conv64 at ff_hot with the
+  clock through 3.3 kΩ with 80 ns edges at 50 % and 1 MHz (`signoff sim signoff/letherm.toml conv64
+  --corner ff_hot --at rclk=3.3k --at tedge=80n`, run64 as at commit d3a4e19 with the settings
+  before BR7: the clock as a pulse, reltol 1e-4, a 20 ns largest step; build/br7_conv64_today_ff)
+  stopped with "the logic counted 29 where the sampled bits hold 25 zeros": bs moved 10 to 12 ns
+  before phi1 fell in 4 of the 64 cycles. The 64-cycle transient of that deck alone, with
+  lt_comp's outputs saved (build/br7_settings/today.sp, 795 s): 7 cycles in which oa and ob swap
+  their regenerated levels within phi1, each followed by the late move of bs, and the logic's
+  count 28 against 29 zeros. Cause: the pulse source has breakpoints at an edge's two ends only,
+  so inside an 80 ns edge ngspice took steps of up to 10 ns (7.8 ns while clk_in passed 0.3 to
+  0.7 V, where the Schmitt input switches and phi1's fall starts); the latch's nodes hold a few fC,
+  under the charge tolerance (chgtol 1e-14 C), so the truncation-error control does not see them,
+  and Newton, started far from the new solution by the Schmitt's switching, converged in the
+  latch's other basin and the step was accepted (the same mechanism as FC4's flip-flops, kit notes
+  "Bistable circuits in long transients").
+  Runs of the same 64-cycle transient (build/br7_settings, one thread each):
+
+  | Settings | Late bs moves / swaps | Logic count / zeros | Residue | CPU |
+  |---|---|---|---|---|
+  | before: pulse, 20 ns largest step | 7 / 7 | 28 / 29 | −8.712 mV | 795 s |
+  | reference: 1 ns largest step, reltol 1e-5 | 0 / 0 | 29 / 29 | 30.346 mV | 1765 s |
+  | chgtol 1e-16 (pulse, 20 ns) | 0 / 0 | 29 / 29 | 30.338 mV | 1991 s |
+  | chosen: PWL, a breakpoint every 2 ns across each edge, 20 ns largest step | 0 / 0 | 29 / 29 | 30.419 mV | 858 s |
+
+  The last three give the same 64 bits. Fix: benches/clock.py's CHOSEN, the clock as a PWL with a
+  breakpoint every 2 ns across each edge (no step over 1.06 ns while the pin moves, the reference's
+  largest step) and a 20 ns largest step elsewhere, for 8 % more CPU at 80 ns edges; run64 (conv64,
+  cal64) takes it. The short bench clk_bits (lt_phases, lt_comp and the logic from the pin, each
+  point against the reference) shows the failure with the old settings at ff_hot, 1 MHz, 50 %,
+  3.3 kΩ: 3 latch flips with 100 ns edges and 1 with 80 ns edges, and a miscounted calibration
+  run (build/clkbits_today_ff_b); with the chosen settings 0 at both (build/clkbits_pwl2n_ff_a).
+- **clk_bits' two runs started from opposite bits.** Its first cut (16 cycles) read 6 bits that
+  differ at every point and no flip. The operating point (phi1, the StrongARM evaluating) leaves
+  the latch at its balanced point, which the first time steps resolved either way against 7 mV of
+  overdrive, and the bench's loop carries the first bit into every later one. Fix: an .ic on the
+  StrongARM's outputs as the overdrive sets them; the logic's reset released in the first phi1 and
+  11 cycles (a calibration run and a conversion) in place of 16, about 170 s of CPU a point.
