@@ -50,6 +50,11 @@ vrst rst_int 0 pwl(0 {vdd} {1*per+fo} {vdd} {1*per+fo+1n} 0
 vcal cal 0 pwl(0 {vdd} {2*per+fo} {vdd} {2*per+fo+1n} 0
 + {7*per+fo} 0 {7*per+fo+1n} {vdd} {10*per+fo} {vdd} {10*per+fo+1n} 0)
 xafe vdd 0 clk_in cal rst_int bs phi1 phi2 vint vcm vcm_s vbe1 vbe2 vbp letherm_afe
+* lt_comp's start: the operating point (phi1, the StrongARM evaluating, no decision taken) leaves its
+* outputs at their balanced point, and its first reset, at the first CLK fall, then set its SR latch
+* either way: at tt with 5 kOhm and 100 ns edges bs rose at that fall and gave v1 a 16 ns pulse over
+* v0 (design failures, BR4). Held as the SR latch's own .ic has it (lq low, bs low): ob low, so oa high.
+.ic v(xafe.xcmp.ob)=0
 
 .control
 * noopiter: the transient's operating point goes straight to gmin stepping. From ngspice's start,

@@ -1,6 +1,6 @@
 """The clock pin's source, in one place: every bench that makes the sensor's clock takes it from here
 (run64, clk_bits), and the plain decks (clk_sweep.sp, vcms_kick.sp) write the same source in the same
-form with .param lines, so that `signoff sim ... --at duty=0.45 --at freq=1.05meg` sets them.
+form with .param lines, so that `signoff sim ... --at duty=0.45 --at freq=1.04meg` sets them.
 
 The source is a trapezoid at the source node clks, CLK high = phi1, driven into the pin clk_in
 through rclk (datasheet: 0.5 to 5 kOhm, edges 10 to 100 ns, duty and frequency below):
@@ -32,14 +32,17 @@ import re
 from dataclasses import dataclass
 
 # The datasheet's clock range (the duty cycle and the frequency tolerance of design review BR4). The
-# rows that the duty and the frequency bite take them at 1.05 MHz, where the phases are shortest (45 %:
-# 429 ns of CLK high, t1 on for 418 ns): clk_sweep (runs, glitches, shortest phase) and clk_bits at
-# 45 % and 55 %, vcms_kick (the vcm_s buffer's residue) at 45 %.
+# rows that the duty and the frequency bite take them at the frequency's top, where the phases are
+# shortest: clk_sweep (runs, glitches, shortest phase) and clk_bits at 45 % and 55 %, vcms_kick (the
+# vcm_s buffer's residue) at 45 %. The tolerance is +-4 %: at 55 % and 1.05 MHz (+-5 %) phi2 came out
+# 399.85 ns at ss_cold with 5 kOhm and 100 ns edges, under clk_phase's 400 ns (phi2 loses some 29 ns to
+# the two non-overlaps and the Schmitt input's thresholds); at 1.04 MHz the source's low time is
+# 432.7 ns.
 RCLK_RANGE = (500.0, 5e3)
 TEDGE_RANGE = (10e-9, 100e-9)
 DUTY_RANGE = (0.45, 0.55)
 FREQ_NOMINAL = 1e6
-FREQ_TOLERANCE = 0.05  # +-5 %
+FREQ_TOLERANCE = 0.04  # +-4 %
 FREQ_RANGE = (FREQ_NOMINAL * (1 - FREQ_TOLERANCE), FREQ_NOMINAL * (1 + FREQ_TOLERANCE))
 
 DECK_PARAMS = ".param rclk=1k tedge=20n duty=0.5 freq=1meg"

@@ -105,7 +105,7 @@ foreach kick conv_vbe conv_dvbe cal_vbe
     echo "ERROR: vcms_kick $kick: t1 closes at $&tc3 and $&tc4 s and opens at $&to4 s, not as the timeline makes"
     let bad = 1
   end
-  * 45 % at 1.05 MHz leaves t1 about 420 ns, 55 % at 0.95 MHz about 510 ns
+  * 45 % at 1.04 MHz leaves t1 about 420 ns, 55 % at 0.96 MHz about 560 ns
   if (t1on < 350e-9) | (t1on > 600e-9)
     echo "ERROR: vcms_kick $kick: t1 is on for $&t1on s in a normal phase"
     let bad = 1

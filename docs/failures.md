@@ -352,3 +352,29 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   overdrive, and the bench's loop carries the first bit into every later one. Fix: an .ic on the
   StrongARM's outputs as the overdrive sets them; the logic's reset released in the first phi1 and
   11 cycles (a calibration run and a conversion) in place of 16, about 170 s of CPU a point.
+
+## The clock's duty cycle and the vcm_s buffer (design review BR4)
+
+- **45 % duty at 1.05 MHz left the buffer unsettled.** vcms_kick at ss_cold with the duty and the
+  frequency at the ends that shorten phi1 (`signoff sim signoff/letherm.toml vcms_kick --corner
+  ss_cold --at duty=0.45 --at freq=1.05meg`, commit d3a4e19's tree, build/kick_ss_d45_f105):
+  residue 20.3 uV (row 10 uV), t1 on for 417.9 ns where the buffer needs 451.4 ns to come within
+  10 uV; the transfer error that the phase leaves (vcms_kick's transfer_err_uv, referred to C_V)
+  155 uV, against 24.3 uV at 50 % and 1 MHz (build/kick_ss_d50). That error follows the bit, so
+  the calibration does not remove it. Cause: the top plates carry vbe1's recovery from C_V's kick
+  through the follower's output resistance (5.7 kOhm at ss_cold), and the kick comes 40 ns into
+  phi1, whose length is the clock's high time. Fix (the circuit, not the datasheet's range): the
+  buffer scaled 2.5 times at the same current densities, so that its Gm is 2.5 times larger and its
+  loop's poles move together: tail 24 to 60 units, pair W = 128 to 320 (10 fingers of 32), load
+  replicas W = 10 to 25 (2.5 I_u each, MR's density, so da = vcm still), degeneration 2 to 5 segments
+  in parallel a side (30 I_u x R/5 = 6 R I_u, the replica's drop), tail capacitor 1 to 2.5 pF
+  (commit a986c3d). After: residue 4.90 uV at ss_cold, 45 %, 1.05 MHz (build/kick_ss_d45_f105_buf),
+  0.93 uV at 50 % (build/kick_ss_d50_buf), 0.54 uV at 55 %, 1.05 MHz (build/kick_ss_d55_f105_buf);
+  settling within 10 uV 385 ns; transfer error 81.6 uV at 45 %, 17.0 uV at 50 %; vcms_pm at ff_hot
+  60.3 deg (60.5 before; build/loop_ff_buf), closed-loop output resistance 1.91 kOhm there; idd at
+  tt 167.2 uA (120.8 before, row 220 uA; build/idd_tt_buf). What the buffer cannot shorten is
+  lt_bjt's own recovery under the kick: vbe1 is still 38 uV from its final value when t1 opens at
+  45 % and 1.05 MHz (20 uV at 50 %), and it is most of the 81.6 uV transfer error (0.07 code at
+  N = 1024; the plan gives bit-dependent injection and the vcm_s residue 0.2 code together). No row
+  judges it; the datasheet states it with the duty range. The planted fault vcms_weak_buffer now
+  cuts the tail from 60 units to 8.
