@@ -11,14 +11,15 @@ whatever VDD: I_u moves 0.5-1 % over 1.62-1.98 V. I_u = 1.30 / 1.15 / 1.52 uA at
 vbp = gate of the unit pfet_01v8 W=2 L=2 (MP1, source and bulk at VDD).
 vbn = gate of the unit nfet_01v8 W=2 L=2 (MN3, source and bulk at VSS) carrying I_u.
 vcm = VGS(lvt replica MR) + I_u*6 segments: ~0.57 V, tracks the buffer's own load (no systematic offset);
-R_f ~0.4 MOhm and 7.2 pF MIM decoupling (can sit over the resistors). vcm_s = unity-gain buffer of vcm (lvt PMOS pair W=128 L=4,
-degenerated lvt NMOS mirror of 12 MR replicas a side), tail 24 units (1 pF tail cap), 0.5 pF local MIM. Sized for the top plates' kicks
-(design review FC5): the follower's output resistance 1/Gm (5.3 / 5.7 / 4.8 kOhm at tt / ss_cold / ff_hot) sits in series with vbe1's
-~22 kOhm under the top plates, so it sets how far vcm_s still is from its final value when t1 opens (vcms_kick: 4.4 uV at ss_cold, row
-10 uV; with 8 units and W=32, 18.5 kOhm and 57 uV). Loop phase margin 60.5-66.3 deg with the top plates open, 70.7-79.4 deg in phi1
-(vcms_loop); closed-loop tau 12-16 ns into its phi1 load.
+R_f ~0.4 MOhm and 7.2 pF MIM decoupling (can sit over the resistors). vcm_s = unity-gain buffer of vcm (lvt PMOS pair W=320 L=4,
+degenerated lvt NMOS mirror of 12 loads a side at MR's density), tail 60 units (2.5 pF tail cap), 0.5 pF local MIM. Sized for the top
+plates' kicks (design review FC5) within the shortest phi1 of the clock range (BR4: 45 % duty at 1.04 MHz, t1 on for 422 ns): the
+follower's output resistance (2.10 / 2.27 / 1.91 kOhm at tt / ss_cold / ff_hot) sits in series with vbe1's ~22 kOhm under the top
+plates, so it sets how far vcm_s still is from its final value when t1 opens (vcms_kick at ss_cold: 0.93 uV at 50 %, 4.38 uV at 45 %
+and 1.04 MHz, row 10 uV; with 24 units, W=128: 5.7 kOhm, 4.5 uV at 50 % and 20.3 uV at 45 % and 1.05 MHz). Loop phase margin 60.3-66.3 deg with the top plates
+open, 66.1-74.0 deg in phi1 (vcms_loop); closed-loop tau 8.6-10.9 ns into its phi1 load.
 Start-up: MK1-3 (gate at vcm) pull x up while vcm = 0; MS1 then pulls vbp low; once vbn is up MS2 holds x
-at a few mV and MS1 carries a few pA at most; MK1-3 keep 2-80 nA over corners. 28 units in all: 36.2 uA at tt, 25 C (dvbe bench, ibias_ua).} 0 -1000 0 0 0.3 0.3 {}
+at a few mV and MS1 carries a few pA at most; MK1-3 keep 2-80 nA over corners. 64 units in all (with the 24-unit tail, 28 units drew 36.2 uA at tt, 25 C: dvbe bench, ibias_ua; the 60-unit tail raised idd from 120.8 to 167.2 uA at tt).} 0 -1000 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -700 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} 0 -680 0 0 {name=p1 lab=VSS}
 C {devices/opin.sym} 0 -660 0 0 {name=p2 lab=vbp}

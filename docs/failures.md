@@ -378,3 +378,30 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   N = 1024; the plan gives bit-dependent injection and the vcm_s residue 0.2 code together). No row
   judges it; the datasheet states it with the duty range. The planted fault vcms_weak_buffer now
   cuts the tail from 60 units to 8.
+- **55 % at 1.05 MHz left phi2 under 400 ns.** clk_sweep at the duty's ends, 1.05 MHz, 5 kOhm and
+  100 ns edges (`signoff sim signoff/letherm.toml clk_sweep --at rclk=5k --at tedge=100n --at
+  duty=0.45,0.55 --at freq=1.05meg`, commit a986c3d, build/sweep_duty_rows): the shortest phase
+  399.85 ns at ss_cold with 55 % (405.4 ns at tt, 408.8 ns at ff_hot), under clk_phase's 400 ns,
+  which integ_settle's 250 ns row assumes. phi1 is about the source's high time (429.4 ns at
+  45 %), while phi2 loses some 29 ns of the low time to the two non-overlaps (9.6 ns each at
+  ss_cold) and the Schmitt input's thresholds on a slow edge. Fix: the frequency tolerance is
+  +-4 % (0.96 to 1.04 MHz), not +-5 %: the low time at 55 % and 1.04 MHz is 432.7 ns. The duty
+  range stays 45 to 55 %. (Gaining the phase in lt_phases would mean shorter non-overlaps, whose
+  row needs 5 ns and which read 8.7 ns at ff_hot.)
+- **A start-up flip of the comparator counted as glitches at tt.** The same runs gave 3 glitches at
+  tt at 45 % and 55 %, and so did the locked grid's point 5 kOhm, 100 ns at 50 % and 1 MHz
+  (build/sweep_tt_d50_buf): v1 on for 16 ns, over v0, at the first CLK fall. The operating point
+  (phi1, the StrongARM evaluating, no decision taken) leaves lt_comp's outputs at their balanced
+  point; its first reset, at that fall, then set the SR latch (bs 0 to 1) while phase 2's window
+  opened. A latch never changes at phi1's fall in use; this is the simulator's start, which the
+  new buffer's operating point tipped the other way at tt (kit notes: give latches a start).
+  Fix: clk_sweep.sp holds ob low in the operating point (.ic), as the SR latch's own .ic holds
+  lq: 0 glitches there and every other figure the same to 0.1 ps (build/sweep_tt_d50_ic).
+- **The duty rows at +-4 %** (commit 2f99949, `signoff sim` of clk_sweep, clk_bits and vcms_kick at
+  their rows' points, every corner): clk_sweep at 45 and 55 %, 1.04 MHz, 5 kOhm, 100 ns: no bad
+  run, no glitch, shortest phase 431.2 / 404.0 / 428.9 ns at 45 % and 409.5 / 404.0 / 412.9 ns at
+  55 % (tt / ss_cold / ff_hot; ss_cold's 404.0 ns is phi2 at 55 %) (build/rows_sweep_duty);
+  vcms_kick at 45 %, 1.04 MHz: residue 0.12 / 4.38 / 0.10 uV, t1 on for 422 ns, transfer error
+  18.6 / 72.2 / 18.2 uV (build/rows_kick_duty); clk_bits: 0 at every point (build/rows_clk_bits).
+  The weak-buffer fault in a copy (tail 8 units) reads 61.2 uV at ss_cold, 50 % (vcms_residue
+  fails, as it must).
