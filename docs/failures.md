@@ -399,8 +399,8 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   lq: 0 glitches there and every other figure the same to 0.1 ps (build/sweep_tt_d50_ic).
 - **The duty rows at +-4 %** (commit 2f99949, `signoff sim` of clk_sweep, clk_bits and vcms_kick at
   their rows' points, every corner): clk_sweep at 45 and 55 %, 1.04 MHz, 5 kOhm, 100 ns: no bad
-  run, no glitch, shortest phase 431.2 / 404.0 / 428.9 ns at 45 % and 409.5 / 404.0 / 412.9 ns at
-  55 % (tt / ss_cold / ff_hot; ss_cold's 404.0 ns is phi2 at 55 %) (build/rows_sweep_duty);
+  run, no glitch, shortest phase 431.2 / 433.5 / 428.9 ns at 45 % and 409.5 / 404.0 / 412.9 ns at
+  55 % (tt / ss_cold / ff_hot; at 55 % it is phi2) (build/rows_sweep_duty);
   vcms_kick at 45 %, 1.04 MHz: residue 0.12 / 4.38 / 0.10 uV, t1 on for 422 ns, transfer error
   18.6 / 72.2 / 18.2 uV (build/rows_kick_duty); clk_bits: 0 at every point (build/rows_clk_bits).
   The weak-buffer fault in a copy (tail 8 units) reads 61.2 uV at ss_cold, 50 % (vcms_residue
