@@ -204,3 +204,24 @@ def test_rows_take_the_clock_ranges_ends():
         got = sorted({round(clock.spice_number(row["at"][key][0]) / ends[1], 9) for row in bits})
         assert got == pytest.approx([ends[0] / ends[1], 1.0]), key
     assert not any(row["name"] == "vcms_residue" and "at" in row for row in rows), "the weak-buffer fault's row keeps one point"
+
+
+def test_clk_bits_fails_on_a_garbled_table_and_prints_no_figure(tmp_path, monkeypatch, capsys):
+    """The whole bench on a run that wrote a garbled table: an error and exit 2, never a figure."""
+    env = {"VDD": VDD, "DIR": tmp_path, "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    monkeypatch.setattr(clk_bits.lb, "settings", lambda: env)
+    monkeypatch.setattr(clk_bits, "logic_library", lambda: "* logic")
+    monkeypatch.delenv("SIGNOFF_DUTY", raising=False)
+
+    def fake_ngspice(deck, log):
+        table = Path(deck).with_suffix(".txt")
+        table.write_text(" ".join(clk_bits.NAMES) + "\n0 " + "1.8 " * (len(clk_bits.NAMES) - 2) + "\n1e-9 nan garbled\n")
+        Path(log).write_text("Total analysis time (seconds) = 1.0\n")
+        return Path(log).read_text()
+
+    monkeypatch.setattr(clk_bits.lb, "ngspice", fake_ngspice)
+    with pytest.raises(SystemExit) as stop:
+        clk_bits.main()
+    assert stop.value.code == 2
+    out = capsys.readouterr()
+    assert "clk_bits: error:" in out.err and " = " not in out.out

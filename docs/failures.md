@@ -346,6 +346,13 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   point against the reference) shows the failure with the old settings at ff_hot, 1 MHz, 50 %,
   3.3 kΩ: 3 latch flips with 100 ns edges and 1 with 80 ns edges, and a miscounted calibration
   run (build/clkbits_today_ff_b); with the chosen settings 0 at both (build/clkbits_pwl2n_ff_a).
+  With them, BR7's case through signoff (`signoff sim signoff/letherm.toml conv64 --corner ff_hot
+  --at rclk=3.3k --at tedge=80n`, commit a986c3d, build/br7_conv64_chosen_ff): count 29 = the
+  model's 29, count_err 0, estimate error 0.035 mV, CODE 37 = the model's. Cost at the nominal
+  clock (tt, 1 kOhm, 20 ns, the whole session): 846 s with the chosen settings
+  (build/cost_conv64_tt_chosen) against 864 s with the old ones (its deck with the pulse source,
+  build/cost_conv64_tt_today), 4 % more time points; the 2 ns breakpoints cost something only on
+  slow edges (8 % at 80 ns).
 - **clk_bits' two runs started from opposite bits.** Its first cut (16 cycles) read 6 bits that
   differ at every point and no flip. The operating point (phi1, the StrongARM evaluating) leaves
   the latch at its balanced point, which the first time steps resolved either way against 7 mV of
