@@ -23,8 +23,8 @@ The comparator starts from a held state (.ic on its StrongARM's outputs, as the 
 start sets it): from the balanced point that the operating point leaves, the first time steps
 resolved it either way, and the two runs once started from opposite bits.
 
-Cost (ff_hot, 1 MHz, 3.3 kOhm, 100 ns edges, build/clkbits_pwl2n_ff_a): about 55 s of CPU for the
-chosen settings' run and 115 s for the reference's.
+Cost at the rows' points (build/rows_clk_bits, commit 2f99949): 50 to 64 s of CPU for the chosen
+settings' run and 119 to 124 s for the reference's, about 3 minutes a point.
 
 With the settings before BR7 (clock.TODAY: the clock as a pulse, a 20 ns largest step) this bench
 at ff_hot, 1 MHz, 50 %, 3.3 kOhm gave 3 latch flips with 100 ns edges and 1 with 80 ns edges, each a

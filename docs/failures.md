@@ -412,3 +412,5 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   18.6 / 72.2 / 18.2 uV (build/rows_kick_duty); clk_bits: 0 at every point (build/rows_clk_bits).
   The weak-buffer fault in a copy (tail 8 units) reads 61.2 uV at ss_cold, 50 % (vcms_residue
   fails, as it must).
+  The bigger tail loads vbp: the bias's start-up (startup, ss_cold, build/startup_ss_buf) reads
+  t90 = 15.47 us against 14.20 us before (row 20 us).
