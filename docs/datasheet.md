@@ -47,23 +47,32 @@ RECAL_MAX = 256. Every flip-flop runs on CLK's fall.
 | clk | in | CLK, high = phi1 |
 | rst_n | in | reset, active low, asynchronous; released through two CLK falls. Hold it low for at least two CLK cycles after VDD is in range (the bias and vcm then settle in the 64-cycle wait) |
 | bs | in | the comparator's bit |
-| trim[11:0] | in | TRIM, two's complement (-2048 to 2047), written by the tester; read each time a CODE is formed |
+| trim[15:0] | in | TRIM16, two's complement in sixteenths of a code (-2048 to +2047.94 codes), written by the tester; read each time a CODE is formed |
 | test_conv, dc_load[10:0], hb_load | in | test mode (benches, production test): with test_conv high at the release the first run is a conversion, with D_c and hb from dc_load (taken as N above N) and hb_load; tie low in use |
 | cal, rst_int | out | to the front end (lt_phases) |
-| code[9:0] | out | CODE = N − D_corr + TRIM, saturated to 0 … 1023; changes only when a reading is published |
+| code[9:0] | out | CODE = (16 N + TRIM16 − D_corr16 + 8) >> 4, saturated to 0 … 1023: one rounding; changes only when a reading is published |
 | valid | out | high while CODE is a reading of the present calibration |
-| d, dc, hb, d_valid, dc_valid | out | debug: the last conversion's and calibration's counts, the half-step bit, one-cycle pulses |
+| dcorr[L+7:0] | out | D_corr16 of the reading on code (two's complement, sixteenths of a count; 18 bits at N = 1024), changed with code: the tester's read-out for the trim |
+| d, dc, hb, d_valid, dc_valid | out | debug: the last conversion's and calibration's counts, the calibration's half-step bit, one-cycle pulses |
 
 Sequence: reset → 64-cycle wait → calibration (1024 cycles) → conversions of
 1024 cycles back to back. The first conversion after a calibration, D1, sets the
-correction C = k·D1·(1 − k), k = (2D_c′ − N)/N, D_c′ = D_c + ¼ − ½·hb, in two
-serial shift-add passes (2L + 5 = 25 cycles at N = 1024); D1's CODE comes 26
-cycles after D1 ends, and VALID rises with it. Each later CODE comes one cycle
-after its conversion ends: D_corr = D − C with four fraction bits, rounded once.
-A conversion whose CODE has moved 16 codes or more from D1's, or the 256th since
-the calibration, is not published: VALID falls one cycle after it, the next run is
-a calibration, and VALID rises again with the next D1's CODE (about 2.1 ms at
-1 MHz). While rst_n is low CODE and VALID are 0.
+correction C = k·D1·(1 − k + k²), k = (2D_c′ − N)/N, D_c′ = D_c + ¼ − ½·hb, in three
+serial shift-add passes (3L + 8 = 38 cycles at N = 1024; design review of the built
+sensor, BR1); D1's CODE comes 39 cycles after D1 ends, and VALID rises with it. Each
+later CODE comes one cycle after its conversion ends, when that conversion's own
+half-step bit bs_N+1 (hb_D) is known:
+
+    D_corr16 = 16·D + 4 − 8·hb_D − C16          (sixteenths of a count; BR5)
+    CODE     = clamp((16·N + TRIM16 − D_corr16 + 8) >> 4, 0, 1023)
+
+so the count, the half step, the correction's fraction bits and the trim's meet in one
+rounding. A conversion whose CODE has moved 16 codes or more from D1's, or the 256th
+since the calibration, is not published: VALID falls one cycle after it, the next run
+is a calibration, and VALID rises again with the next D1's CODE (about 2.1 ms at 1 MHz).
+The rule is decided at the conversion's last fall, before its own bs_N+1 is known, on
+the CODE with hb_D taken as 0 (the published CODE or one below it). While rst_n is low
+CODE, VALID and dcorr are 0.
 
 ### Timing in cycles of CLK (1 MHz: one cycle is 1 us)
 
@@ -73,9 +82,9 @@ a calibration, and VALID rises again with the next D1's CODE (about 2.1 ms at
 | wait (the bias and vcm settle, C_I held in reset) | 64 | 66 |
 | calibration run (cal high) | 1024 | 1090 |
 | first conversion D1 | 1024 | 2114 |
-| D1's CODE published, VALID rises (two shift-add passes, 2L + 5 = 25 cycles, and one) | 26 | 2140 (2.14 ms) |
+| D1's CODE published, VALID rises (three shift-add passes, 3L + 8 = 38 cycles, and one) | 39 | 2153 (2.15 ms) |
 | each later CODE, one cycle after its conversion ends | 1024 | every 1.024 ms |
-| a recalibration: the CODE that started it is not published, VALID falls one cycle after that conversion; calibration, D1, passes | 1024 + 1024 + 26 | VALID low for 2074 cycles |
+| a recalibration: the CODE that started it is not published, VALID falls one cycle after that conversion; calibration, D1, passes | 1024 + 1024 + 39 | VALID low for 2087 cycles |
 
 ### Reset requirement
 
@@ -98,9 +107,16 @@ offset-free code N − N·VBE/VREF at 25 C, with tt devices at 1.80 V, whose slo
 the curvature's error equally above and below it, 0.175 C at worst from -40 to 85 C
 (`python3 -m model.transfer` on `signoff sim signoff/letherm.toml model_temp --corner tt
 --samples 0`, run folder build/model_nominal). The one-point trim makes each part read
-25 C there: the tester powers the part up at 25 C and 1.80 V, reads its first CODE and
-writes TRIM = 470 − CODE (code_at(25 C) = 470). CODE runs from about 371 at -40 C to
-562 at 85 C, so TRIM has room for any part (the model's trims were -3 to 4 codes).
+25 C there, to a sixteenth of a code: the tester powers the part up at 25 C and 1.80 V,
+waits for VALID, reads one reading's dcorr (D_corr16, which carries the count, that
+conversion's half step and the correction's fraction bits), and writes
+
+    TRIM16 = round(16 · 469.996) − (16·1024 − D_corr16) = 7520 − 16384 + D_corr16
+
+(code_at(25 C) = (25 − B)·1024/A = 469.996; model/calibration.py, trim16_for). That
+reading's own CODE is then 470 exactly, and every later CODE is rounded once from the
+count, the correction and the trim together. CODE runs from about 371 at -40 C to 562
+at 85 C, so TRIM16 (±2048 codes) has room for any part.
 
 ## Temperature error (model_temp)
 
