@@ -179,24 +179,30 @@ reason, in `signoff/pending`, which CI prints.
   the drawn block's schematic), `letherm_afe.spice` (all analog blocks),
   `letherm_logic.spice` (the logic through d_cosim, for benches).
 - `rtl/` the sequencer `letherm_ctrl.sv`, its calibration arithmetic
-  `letherm_cal.sv` (C in two serial shift-add passes) and `letherm_code.sv`
-  (CODE with trim and saturation), the d_cosim wrapper `letherm_cosim.sv`, the
+  `letherm_cal.sv` (C in three serial shift-add passes) and `letherm_code.sv`
+  (D_corr16 with each conversion's half step, CODE with TRIM16 in one rounding and
+  saturation), the d_cosim wrapper `letherm_cosim.sv`, the
   Verilator logic bench `tb_letherm_ctrl.sv` (with its vectors from
   `model/cal_vectors.py`) and the Icarus reset test `tb_reset.sv`.
 - `tests/faults/` deliberate test bugs that `signoff run` plants in a copy of
   the project (R_c cut, design review B1; the reset cycle's bit uncounted, L1;
-  the half step's sign flipped, O2; one shift-add pass dropped, O4; Q2 drawn with m = 8, the model's circuit fault; the vcm_s buffer's weak tail, FC5): each must
-  fail its row.
+  the half step's sign flipped, O2; two of the three shift-add passes dropped, O4; the
+  third pass dropped, BR1; Q2 drawn with m = 8, the model's circuit fault; the vcm_s
+  buffer's weak tail, FC5): each must fail its row.
 - `benches/` ngspice decks and command benches, `model/` the Python model,
   `tests/` pytest, `signoff/` the sign-off configuration and the pending list,
   `docs/` the review table, design failures and datasheet with its plots and their
   generators (`plots.py`, `model_plots.py`, `noise_plots.py`, `vcms_plots.py`).
-- `model/` the Python model: `charge_balance.py` (the transfer equation, run64's
-  64-cycle model), `converter.py` (the 1024-cycle converter with settling, slewing,
-  kT/C noise and the comparator), `calibration.py` (the logic's arithmetic, bit for
+- `model/` the Python model: `charge_balance.py` (the transfer equation, in one
+  place, and the readings of count and residue), `converter.py` (the converter cycle
+  by cycle with settling, slewing, kT/C noise and the comparator: the one model that
+  the temperature rows and the 64-cycle transistor runs both judge), `calibration.py` (the logic's arithmetic, bit for
   bit, and the recalibration rule), `transfer.py` (CODE to temperature, and the fit of
   its constants), `cal_vectors.py` (the logic bench's vectors).
 - `benches/model_extract.py` the model's parameters in one ngspice session a run;
+  `afe_terms.py` the readings that it and run64 share (Q_inj over held transfers with
+  lt_phases from the clock pin, the comparator's offset, the slew rate, the extracted
+  capacitors);
   `model_cal.py`, `model_temp.py` the model benches; `noise.py` the noise estimate;
   `logic_flow.py` the flow's figures.
 - `flow/` the ORFS configuration of letherm_ctrl (config, SDC, corners, report and
