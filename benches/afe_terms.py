@@ -1,24 +1,30 @@
 """The front end's terms that the model takes, read one way for every bench that extracts them:
-run64 (conv64, cal64) and model_extract (model_cal, model_temp). Each bench puts these pieces in
-its own deck, so that they run in its own ngspice session on its own mismatch draw (kit notes,
-ngspice), and reads them back with the functions below.
+run64 (conv64, cal64) and model_extract (model_cal, model_temp). Each bench puts the pieces below
+in its own decks and reads them back with the functions below.
 
-  Q_inj       the top plates' net injection per transfer. lt_phases clocked from the clock pin
-              (CLOCK_PERIOD, 1 us), lt_comp powered and deciding on vint, C_I reset once, and
-              vbe1 and vbe2 held on ground by two switches (HOLD_BOTTOM) so that no bottom plate
-              moves whatever the bits: each transfer with C_I held then changes x = vint - vcm
-              only by the offsets and Q_inj. injection_steps() picks x before and after each
-              held transfer (the first transfer after the reset left out: the OTA is still
-              settling the reset switch's own charge as it starts), injection() solves the
-              transfer equation (model.charge_balance.conserve, the model's one equation) for
-              Q_inj with the part's extracted ratios, C_p, A0 and offsets.
-  comparator  its offset by bisection (COMPARATOR_PROBE, comparator_search): a second lt_comp
-              whose inp is vcm_s and whose inn is vcm_s + vcin, on its own supply (off until the
-              search, so that it costs the operating points nothing), clocked once per decision;
-              CMP_STEPS decisions halve a +-CMP_SPAN window to its resolution (cmp_resolution).
-              Under mismatch this instance draws its own offset, not that of the instance in the
-              loop; the offset only moves where the residue lies, not the estimate from count and
-              residue (architecture, letherm_afe's notes).
+  Q_inj       the top plates' net injection per cycle. lt_phases clocked from the clock pin
+              (CLOCK_PERIOD, 1 us), lt_comp powered and deciding on vint, C_I reset in the first
+              phi1, and vbe1 and vbe2 held on ground by two switches (HOLD_BOTTOM) so that no
+              bottom plate moves whatever the bits: each cycle then changes x = vint - vcm only by
+              the offsets and Q_inj. x is read in phi2, READ_AFTER after each phi2 rise, where the
+              model's state is (x after the transfer): the first reading in the phi2 that ends the
+              reset (rs opens as it starts, so the reset switch's own charge is in that reading,
+              not in a held cycle), each held cycle from one reading to the next (a phi2 -> phi1
+              edge and a phi1 -> phi2 edge). injection_steps() picks the readings and checks the
+              run (phases, settling), injection() solves the transfer equation
+              (model.charge_balance.conserve, the model's one equation) for Q_inj with the part's
+              extracted ratios, C_p, A0 and offsets, and refuses a value past Q_CV_MAX. The
+              transient that holds the held cycles runs at INJ_RELTOL (see there).
+  comparator  its offset by a successive approximation of CMP_STEPS decisions (to cmp_resolution()),
+              on lt_comp alone in a deck of its own (comparator_deck): inp on a source at vcm_s's
+              level in the bench's own operating point, inn = inp + v(acc). It is a second
+              instance, as it always was (the loop's comparator cannot be probed without opening
+              the loop), so under mismatch it draws its own offset; the offset only moves where
+              the residue lies, not the estimate from count and residue (architecture,
+              letherm_afe's notes). In a deck of its own it costs some 0.3 s a temperature where,
+              in the front end's deck, each decision cost the whole front end's 100 time points.
+  slew        the OTA's slew rate from a 0.3 V step on its + input in phi1 under reset (the OTA a
+              follower): slew_lines(), slew_rate().
   capacitors  C_V, C_A, C_I and C_p of the extracted integ_core at the corner's capacitor corner
               (layout/parasitics.py's reading).
   gbw         A0 and the unity-gain frequency from an ac table of the OTA's gain.
@@ -38,7 +44,22 @@ from model import charge_balance as cb  # noqa: E402
 import parasitics  # noqa: E402
 
 CLOCK_PERIOD = 1e-6  # s, the clock pin's period in every run that reads Q_inj (converter.T_PHASE's clock)
-K_INJ = 2  # held transfers averaged for Q_inj in each run (sigma of one at reltol 1e-4: 9 uV on C_V)
+
+# The transient that holds the held cycles runs at reltol 2e-5. One held cycle's Q_inj/C_V, at
+# tt on two stressed draws (build/mcal_stress_tt at 540ab77, samples 1 and 5) at -40, 25 and 85 C,
+# against the same transient at reltol 1e-6 and a 1 ns largest step (which reltol 1e-7 and a 0.2 ns
+# step confirm within 1.4 uV at -40 C), in build/dbg/exp:
+#   reltol 1e-4 (signoff's)     -53 to +216 uV    some 240 time points a clock edge
+#   1e-4, chgtol 3e-15 / 5e-15  -11 to +250 uV
+#   1e-5, trtol 20              -22 to +20 uV      some 450
+#   2e-5                        -10 to +10 uV      some 500
+#   1e-5                        -9 to +8 uV        some 640
+# At 1e-4, x jumps by 10 to 30 uV at each phi2 -> phi1 edge, where vg is left floating as t2 opens
+# while the loop's comparator kicks vint (moving the ground node to vcm's level did not help).
+# At 1e-4 with a 20 ns largest step a flip-flop of lt_phases (cal_d) also flipped at a slow
+# internal edge in two draws at -40 C, so that C_A's bottom plate floated for half a phase
+# (design failures, "Q_inj at -40 C"); injection_steps checks every phase of the held cycles.
+INJ_RELTOL = 2e-5
 
 # Two switches that hold vbe1 and vbe2 on ground while the node xon is high (1 Ohm against Q1's
 # 1 uA: 1 uV), open otherwise (1e12 Ohm, under 1 pA against Q1's 1 uA).
@@ -48,12 +69,14 @@ sx2 vbe2 0 xon 0 lt_xsw
 .model lt_xsw sw vt=0.5 vh=0.1 ron=1 roff=1e12
 """
 
-# The comparator's offset: inn - inp at which its bit flips, by a successive approximation of
-# CMP_STEPS decisions within +-CMP_SPAN, in one transient: 40 mV / 2^11 = 19.5 uV, the flip within
-# +-9.8 uV of the printed middle. Decision k at the rise of vck at CMP_T0 + k CMP_PERIOD; while vck
-# is still high and the latch holds the bit, a window of CMP_WINDOW moves acc (inn - inp) by
-# +-CMP_SPAN / 2^(k+1), up for a high bit, as the bisection moves its middle; after the last window
-# acc holds the middle of the last interval. vck is low (the latch reset) for half of each period.
+# ---- the comparator's offset ----
+
+# inn - inp at which the bit flips, by a successive approximation of CMP_STEPS decisions within
+# +-CMP_SPAN, in one transient: 40 mV / 2^11 = 19.5 uV, the flip within +-9.8 uV of the printed
+# middle. Decision k at the rise of vck at CMP_T0 + k CMP_PERIOD; while vck is still high and the
+# latch holds the bit, a window of CMP_WINDOW moves acc (inn - inp) by +-CMP_SPAN / 2^(k+1), up for
+# a high bit, as the bisection moves its middle; after the last window acc holds the middle of the
+# last interval. vck is low (the latch reset) for half of each period.
 CMP_SPAN = 0.02  # V
 CMP_STEPS = 11
 CMP_T0 = 5e-9  # s, the first rise of vck
@@ -61,6 +84,9 @@ CMP_PERIOD = 40e-9  # s: 20 ns high, where the latch regenerates within a few ns
 CMP_WINDOW = (8e-9, 18e-9)  # s after each rise: acc moves here
 CMP_C = 1e-9  # F, acc's capacitor (the B source's current is C dV / dt)
 EDGE = 0.1e-9  # s, the window's edges
+# The search's own deck holds lt_comp alone: reltol 1e-5 costs nothing there, and the last
+# decisions are taken at 10 to 20 uV of overdrive.
+CMP_RELTOL = 1e-5
 
 
 def cmp_end():
@@ -75,8 +101,7 @@ def cmp_resolution():
 
 
 def comparator_probe(vdd):
-    """The deck's lines for the comparator's offset: a second lt_comp, inp = vcm_s and inn = vcm_s
-    + v(acc), on its own supply vddc (0 V but in the transient that holds the search), clocked by
+    """The search's lines: inn = inp + v(acc) for an lt_comp whose inp is node inp, clocked by
     vck; acc is charged by a B source through the windows (see CMP_STEPS)."""
     ck, w = [(0.0, 0.0)], [(0.0, 0.0)]
     for k in range(CMP_STEPS):
@@ -90,23 +115,47 @@ def comparator_probe(vdd):
         return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
     return "\n".join([
-        "* the comparator's offset (afe_terms): a second lt_comp, inp = vcm_s, inn = vcm_s + v(acc), on vddc,",
-        "* a successive approximation in one transient: acc moves after each decision by +-span/2^(k+1)",
-        "ecin cin vcm_s acc 0 1",
+        "ecin cin inp acc 0 1",
         f"cacc acc 0 {CMP_C:g}",
         "racc acc 0 1e12",
         f"bacc 0 acc i = (v(cq) > {vdd / 2:g} ? 1 : -1) * v(wacc)",
         f"vwacc wacc 0 pwl({pwl(w)})",
         f"vck ck 0 pwl({pwl(ck)})",
-        "vddc vddc 0 dc 0",
-        "xcq vddc 0 vcm_s cin ck cq lt_comp",
     ]) + "\n"
 
 
-def comparator_result(tag):
-    """ngspice control lines after the transient that held the search: acc at its end, echoed as
-    'cmp_os_{tag}_value: V'."""
-    return "\n".join(["let cmp_os = v(acc)[length(v(acc)) - 1]", f"echo cmp_os_{tag}_value: $&cmp_os"])
+COMPARATOR_DECK = """* Letherm: the comparator's offset (afe_terms), lt_comp alone: inp on a source at vcm_s's level
+* in the bench's own operating point, inn = inp + v(acc), a successive approximation in one transient
+* (acc moves after each decision by +-span/2^(k+1))
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+vinp inp 0 dc {first}
+{probe}xcq vdd 0 inp cin ck cq lt_comp
+.control
+set num_threads=1
+option reltol={reltol}
+{runs}
+.endc
+.end
+"""
+
+
+def comparator_deck(header, netlist, vdd, runs):
+    """The search's deck: runs is a list of (tag, temperature in C, inp's level in V), one
+    transient each, whose result is echoed as 'cmp_os_TAG_value: V'. netlist must hold lt_comp."""
+    if not runs:
+        raise lb.BenchError("comparator_deck: no search asked for")
+    if not re.search(r"^\.subckt\s+lt_comp\b", Path(netlist).read_text(), re.M | re.I):
+        raise lb.BenchError(f"{netlist}: no .subckt lt_comp for the comparator's offset")
+    lines = []
+    for tag, temp, level in runs:
+        if not (np.isfinite(level) and 0.0 < level < vdd):
+            raise lb.BenchError(f"comparator_deck: inp's level {level!r} V at {tag} lies outside 0 .. {vdd} V")
+        lines += [f"option temp={temp:g}", f"alter vinp dc={level:.9g}", f"tran 0.5n {cmp_end() + 5e-9:g} 0 5n",
+                  "let cmp_os = v(acc)[length(v(acc)) - 1]", f"echo cmp_os_{tag}_value: $&cmp_os"]
+    return COMPARATOR_DECK.format(header=header, netlist=netlist, vdd=vdd, first=f"{runs[0][2]:.9g}",
+                                  probe=comparator_probe(vdd), reltol=f"{CMP_RELTOL:g}", runs="\n".join(lines))
 
 
 def read_comparator(log, tag):
@@ -119,38 +168,109 @@ def read_comparator(log, tag):
     return value
 
 
-# x is read in phi1, READ_AFTER after each phi2 fall: past the settling of t2's opening (the loop's
-# tau is some 8 ns) and 100 ns before the next clock fall. 1 ns before phi2's rise, where these runs
-# read it first, x is already moving by 1 to 20 mV as t1 opens and t2 closes (build/m_dev, tt at
-# -40, 25 and 85 C), so a reading there depended on where the time steps fell.
+def comparator_offsets(env, folder, runs, name="cmp"):
+    """Run the search's deck (comparator_deck) in folder as NAME.sp and return {tag: offset}."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(comparator_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["VDD"], runs))
+    log = lb.ngspice(deck, Path(folder) / f"{name}.log")
+    return {tag: read_comparator(log, tag) for tag, _, _ in runs}
+
+
+# ---- Q_inj ----
+
+# x is read in phi2, READ_AFTER after each phi2 rise: past the transfer's settling (the loop's tau
+# is some 8 ns, its slewing some 30 ns) and some 80 ns before the clock's next rise. x still moves
+# there by 1.3 to 1.8 uV in 100 ns (vcm settling with the noise gain of phi2, build/dbg/exp), the
+# same in each phi2, so that it leaves the difference of two readings.
 READ_AFTER = 0.4e-6
+SETTLED = 20e-6  # V: x may move by at most this in the 100 ns before a reading
+Q_CV_MAX = 5e-3  # V: |Q_inj/C_V| past this is no reading (over mismatch and corners it lies within 1 mV)
+# The enables whose states injection_steps checks in every phase that a held cycle spans: in each,
+# one switch of each pair on (t1/t2, v1/v0, a1/a2), rs off, and none changing.
+PHASE_PAIRS = (("t1", "t2"), ("v1", "v0"), ("a1", "a2"))
+PHASE_MARGIN = (100e-9, 5e-9)  # s: a phase's states are checked from this after its rise to this before its fall
 
 
-def injection_steps(table, vdd, k=K_INJ, ref="v(vcm)", rs="v(xafe.rs)"):
-    """The (x, x_next) pairs of k held transfers, x = vint - ref, from an injection run: after
-    the end of the last reset of C_I (rs falling), x READ_AFTER after each phi2 fall, one cycle
-    apart, so that each pair spans one whole cycle (t1 opening, t2 closing, the transfer, t2
-    opening, t1 closing); the first transfer after the reset is left out (the OTA is still settling
-    the reset switch's own charge as it starts). The bottom plates must be on ground (v(vbe1),
-    v(vbe2) under 2 mV after 0.5 us), and the run must reach the last reading; either failing is an
-    error."""
+def injection_names(prefix=""):
+    """The vectors that injection_steps reads, the enables under prefix (xafe. in run64)."""
+    enables = [f"v({prefix}{name})" for pair in PHASE_PAIRS for name in pair]
+    return ["v(phi1)", "v(phi2)", f"v({prefix}rs)", "v(vbe1)", "v(vbe2)"] + enables
+
+
+def check_phases(table, vdd, start, stop, prefix=""):
+    """Every phase of the clock between start and stop: within it (PHASE_MARGIN from its edges)
+    each pair of PHASE_PAIRS has exactly one switch on, rs is off, and no enable changes. A flip-flop
+    of lt_phases that changes state between the clock's edges (design failures, "Q_inj at -40 C")
+    breaks one of these; that is an error."""
+    t = table["time"]
+    half = vdd / 2
+    phases = []
+    for name in ("v(phi1)", "v(phi2)"):
+        rises = lb.crossings(t, table[name], half)
+        falls = lb.crossings(t, table[name], half, rising=False)
+        for r in rises:
+            later = falls[falls > r]
+            end = later[0] if len(later) else t[-1]
+            a, b = max(r, start) + PHASE_MARGIN[0], min(end, stop) - PHASE_MARGIN[1]
+            if b > a:
+                phases.append((name, a, b))
+    if not phases:
+        raise lb.BenchError(f"injection run: no phase of phi1 or phi2 between {start*1e6:.3f} and {stop*1e6:.3f} us")
+    for name, a, b in phases:
+        inside = (t >= a) & (t <= b)
+        if not np.any(inside):
+            continue
+        on = {}
+        for pair in PHASE_PAIRS:
+            for enable in pair:
+                v = table[f"v({prefix}{enable})"][inside]
+                high, low = v > half, v <= half
+                if not (np.all(high) or np.all(low)):
+                    raise lb.BenchError(f"injection run: {prefix}{enable} changes within {name}'s phase "
+                                        f"{a*1e6:.3f} .. {b*1e6:.3f} us: lt_phases' state is not held")
+                on[enable] = bool(high[0])
+            if on[pair[0]] == on[pair[1]]:
+                state = "both on" if on[pair[0]] else "both off"
+                raise lb.BenchError(f"injection run: {prefix}{pair[0]} and {prefix}{pair[1]} are {state} in {name}'s phase "
+                                    f"{a*1e6:.3f} .. {b*1e6:.3f} us")
+        if np.any(table[f"v({prefix}rs)"][inside] > half):
+            raise lb.BenchError(f"injection run: {prefix}rs is on in {name}'s phase {a*1e6:.3f} .. {b*1e6:.3f} us, after the reset's end")
+
+
+def injection_steps(table, vdd, k, ref="v(vcm)", prefix=""):
+    """The (x, x_next) pairs of k held cycles, x = vint - ref, from an injection run: READ_AFTER
+    after each phi2 rise that follows the last end of C_I's reset (rs, under prefix, falling),
+    while phi2 is still high, one cycle apart. Checked, each an error: the bottom plates on ground
+    (v(vbe1), v(vbe2) under 2 mV after 0.5 us), k + 1 readings within the run, x settled at each
+    (SETTLED), and lt_phases' states in every phase that the held cycles span (check_phases)."""
     t = table["time"]
     half = vdd / 2
     for name in ("v(vbe1)", "v(vbe2)"):
         worst = float(np.max(np.abs(table[name][t > 0.5e-6])))
         if worst > 2e-3:
             raise lb.BenchError(f"injection run: {name} reached {worst*1e3:.2f} mV where the switch holds it on ground")
-    ends = lb.crossings(t, table[rs], half, rising=False)
+    ends = lb.crossings(t, table[f"v({prefix}rs)"], half, rising=False)
     if not len(ends):
         raise lb.BenchError("injection run: C_I's reset never ends (no fall of rs) in the transient")
-    falls = lb.crossings(t, table["v(phi2)"], half, rising=False)
-    falls = falls[falls > ends[-1]]
-    reads = falls + READ_AFTER
+    rises = lb.crossings(t, table["v(phi2)"], half)
+    rises = rises[rises > ends[-1]]
+    reads = rises + READ_AFTER
     reads = reads[reads <= t[-1]]
     if len(reads) < k + 1:
         raise lb.BenchError(f"injection run: {len(reads)} readings after the last reset's end at {ends[-1]*1e6:.3f} us "
-                            f"(phi2 falls + {READ_AFTER*1e9:g} ns within the run), where {k + 1} are needed")
-    x = lb.at(t, table["v(vint)"] - table[ref], reads[:k + 1])
+                            f"(phi2 rises + {READ_AFTER*1e9:g} ns within the run), where {k + 1} are needed")
+    reads = reads[:k + 1]
+    if np.any(lb.at(t, table["v(phi2)"], reads) < half):
+        raise lb.BenchError(f"injection run: phi2 has fallen by a reading {READ_AFTER*1e9:g} ns after its rise "
+                            f"(phase shorter than the reading's delay)")
+    x_of = table["v(vint)"] - table[ref]
+    x = lb.at(t, x_of, reads)
+    moved = np.abs(x - lb.at(t, x_of, reads - 100e-9))
+    if np.any(moved > SETTLED):
+        i = int(np.argmax(moved))
+        raise lb.BenchError(f"injection run: x moved {moved[i]*1e6:.1f} uV in the 100 ns before its reading at "
+                            f"{reads[i]*1e6:.3f} us (at most {SETTLED*1e6:g} uV): the transfer has not settled")
+    check_phases(table, vdd, reads[0], reads[-1], prefix)
     return list(zip(x[:-1], x[1:]))
 
 
@@ -163,10 +283,11 @@ def scalar(value, name):
 
 
 def injection(part, steps):
-    """Q_inj (unit capacitors times V) of each held transfer: the transfer equation
+    """Q_inj (unit capacitors times V) of each held cycle: the transfer equation
     (model.charge_balance.conserve) with no bottom plate moving is linear in Q_inj,
     x_next = x_next(Q = 0) - Q / D, so Q = (x_next(0) - x_next) / (x_next(0) - x_next(1)).
-    part: a one-lane model.converter.Part (ratios, C_p, A0, the OTA's and vcm_s's offsets)."""
+    part: a one-lane model.converter.Part (ratios, C_p, A0, the OTA's and vcm_s's offsets).
+    A value past Q_CV_MAX (on C_V) is an error: no such injection is a reading."""
     a0, vcms, v_os = (scalar(getattr(part, name), name) for name in ("a0", "vcms", "v_os"))
 
     def after(x, q):
@@ -175,9 +296,26 @@ def injection(part, steps):
     out = []
     for x, x_next in steps:
         free = after(x, 0.0)
-        out.append((free - x_next) / (free - after(x, 1.0)))
+        q = (free - x_next) / (free - after(x, 1.0))
+        if not abs(q / part.c_v) <= Q_CV_MAX:
+            raise lb.BenchError(f"injection: a held cycle from x = {x*1e3:.4f} mV to {x_next*1e3:.4f} mV gives "
+                                f"Q_inj/C_V = {q / part.c_v * 1e3:.3f} mV, past +-{Q_CV_MAX*1e3:g} mV: no reading")
+        out.append(q)
     return out
 
+
+def agree(values, c_v, spread, where):
+    """The mean of several held cycles' Q_inj; cycles whose Q_inj/C_V spread (max - min) past spread
+    (V) disagree, which is an error."""
+    values = np.asarray(values, dtype=float)
+    width = float(np.ptp(values)) / c_v
+    if width > spread:
+        raise lb.BenchError(f"{where}: the held cycles' Q_inj/C_V disagree by {width*1e3:.3f} mV "
+                            f"(at most {spread*1e3:g} mV): {', '.join(f'{v / c_v * 1e3:.4f}' for v in values)} mV")
+    return float(np.mean(values))
+
+
+# ---- the extracted core ----
 
 def cap_corner(header):
     """The capacitor corner (nom, high, low) of signoff's header: its parameters_cap_* include."""
@@ -224,8 +362,11 @@ def gbw(freq, gain):
     return float(gain[0]), float(np.exp(f0 + (0 - g0) * (f1 - f0) / (g1 - g0)))
 
 
+# ---- the slew rate ----
+
 SLEW_STEP = 0.3  # V, on the follower's input: some 11 ns of slewing at 28 V/us
 SLEW_UP, SLEW_DOWN = 20e-9, 61e-9  # s, the step's rise and fall (1 ns edges)
+SLEW_END = SLEW_DOWN + 60e-9  # s: the step is over and vint back within a few mV by here
 
 
 def slew_pulse(low):

@@ -1,33 +1,34 @@
 """The model's parameters, extracted in one ngspice session (one corner, one mismatch draw) from
-the front end's blocks: lt_bias, lt_bjt, the extracted integ_core, lt_comp and lt_phases. model_cal
-and model_temp each run this extraction themselves (benches share no results and write no cache).
+the front end's blocks: lt_bias, lt_bjt, the extracted integ_core, lt_comp and lt_phases; and the
+comparator's offset in a short deck of its own (afe_terms.comparator_deck). model_cal and model_temp
+each run this extraction themselves (benches share no results and write no cache).
 
 The deck joins the blocks as letherm_afe does. The core's switch enables come through selector
-switches either from ideal static sources (the operating points, ac and slew: phi1 with C_I under
-reset, the OTA a follower) or from lt_phases (the injection runs), which with the loop's
-comparator xcmp sits on its own supply vddx, off but in the injection runs, so that the 78
-operating points do not carry its flip-flops. Hooks, idle at dc: a series source vstep between
-lt_bias's vcm and the OTA's + input vp (0 V; it carries the ac probe and the slew step), the two
-switches that hold vbe1 and vbe2 on ground (afe_terms.HOLD_BOTTOM), and a second comparator
-instance xcq for the offset search (afe_terms.COMPARATOR_PROBE). Analyses, in order:
+switches either from ideal static sources (the operating points and ac: phi1 with C_I under reset,
+the OTA a follower) or from lt_phases (the transients), which with the loop's comparator xcmp sits
+on its own supply vddx, off but in the transients, so that the operating points do not carry its
+flip-flops. Hooks, idle at dc: a series source vstep between lt_bias's vcm and the OTA's + input vp
+(0 V; it carries the ac probe and the slew step), and the two switches that hold vbe1 and vbe2 on
+ground (afe_terms.HOLD_BOTTOM). Analyses, in order:
 
-  op at each temperature, -40..85 C by 5, at the supplies that the bench asks for (model_temp:
-      1.80, 1.62, 1.98 V), C_I under reset: VBE = v(vbe1), dVBE = v(vbe2) - v(vbe1); the OTA's
-      offset vg - vp; vcm_s - vp.
+  op at each of OP_TEMPS (-40 to 85 C, seven points), at the supplies that the bench asks for
+      (model_temp: 1.80, 1.62, 1.98 V), C_I under reset: VBE = v(vbe1), dVBE = v(vbe2) - v(vbe1);
+      the OTA's offset vg - vp; vcm_s - vp; vcm_s itself (the comparator's common mode).
   ac at -40, 25 and 85 C (the corner's supply), same state: the OTA's gain
       A(f) = v(vint)/(v(vp) - v(vg)), A0 at 10 Hz and GBW, the frequency where |A| = 1.
-  tran, slew, at -40, 25 and 85 C: a 0.3 V step up, then down, on the follower's input;
-      SR = the fastest slope of vint, the slower direction.
-  tran, injection, at -40, 25 and 85 C, as run64 reads it (afe_terms): lt_phases driven from the
-      clock pin at 1 us through 1 kOhm with 20 ns edges, the comparator powered, vbe1 and vbe2 on
-      ground, C_I reset in the operating point's phi1 (rst_int falling 15 ns after the first
-      clock fall, as letherm_ctrl times it), then K_INJ held transfers after the first;
+  tran at -40, 25 and 85 C, one each, at afe_terms.INJ_RELTOL, as run64 reads Q_inj (afe_terms):
+      lt_phases driven from the clock pin at 1 us through 1 kOhm with 20 ns edges, the comparator
+      powered, vbe1 and vbe2 on ground, C_I reset in the operating point's phi1 (rst_int falling
+      15 ns after the first clock fall, as letherm_ctrl times it). In that first phi1 (the OTA a
+      follower under reset) a 0.3 V step up, then down, on vp: SR = the fastest slope of vint,
+      the slower direction. Then the reset's phi2 and K_INJ held cycles, x read in each phi2:
       Q_inj from the transfer equation with this part's extracted terms at that temperature.
-  tran, comparator, at -40, 25 and 85 C: a bisection of afe_terms.CMP_STEPS decisions for the
-      inn - inp that flips xcq's bit (resolution afe_terms.cmp_resolution()).
+Then, in the comparator's own deck, at -40, 25 and 85 C with inp at vcm_s's level of the sweep:
+  the offset by afe_terms' successive approximation (resolution afe_terms.cmp_resolution()).
 The capacitor ratios and the wiring on vg and top come from the extracted netlist (layout/
 parasitics.py's reading), at the corner's capacitor corner (read from signoff's header).
-part_at() interpolates every term over -40 .. 85 C.
+part_at() gives every term at any temperature from -40 to 85 C: VBE, dVBE and the offsets on a
+cubic spline through OP_TEMPS, the others between -40, 25 and 85 C.
 """
 
 import os
@@ -36,6 +37,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 import lt_bench as lb
 import afe_terms as at
@@ -45,16 +47,22 @@ sys.path.insert(0, str(lb.ROOT))
 from model import converter  # noqa: E402
 from model.converter import Part  # noqa: E402
 
-TEMPS = list(range(-40, 90, 5))  # -40 .. 85 C by 5
+TEMPS = list(range(-40, 90, 5))  # -40 .. 85 C by 5: the model's temperatures
+# The operating points' temperatures. VBE, dVBE and the two offsets are smooth in temperature: a
+# cubic spline through these seven points gave every value of the 5 C sweep within 0.9 uV (VBE;
+# dVBE 0.1 uV, the offsets 0.04 uV) over eleven sweeps (tt nominal at three supplies and ten
+# stressed draws, build/before_model_temp_tt and build/mcal_stress_tt at 540ab77), where the ops'
+# own scatter at reltol 1e-5 is about 1 uV. 0.9 uV of VBE is 0.0005 C.
+OP_TEMPS = (-40, -20, 0, 25, 45, 65, 85)
 SUPPLIES = (1.80, 1.62, 1.98)
 AC_TEMPS = (-40, 25, 85)  # A0, GBW, SR, Q_inj and the comparator's offset are read at these
-# One held transfer a temperature: the injection run is 2.6 us of the front end at each of the three
-# temperatures, the bench's largest cost; one transfer's reading at reltol 1e-4 scatters by some 9 uV
-# on C_V (run64's copies, build/injtol), and that is the sigma of this mean.
+# One held cycle a temperature: its transient (the reset's phi1 and phi2, then one cycle) costs some
+# 1700 time points of the front end at afe_terms.INJ_RELTOL, the bench's largest cost. run64 averages four.
 K_INJ = 1
-# the reset's phi1, the first transfer, K more, and the reading READ_AFTER the last phi2 fall (the
-# clock rising at (K + 1) us, phi2 falling some 15 ns later), 30 ns on
-INJ_STOP = (K_INJ + 1) * at.CLOCK_PERIOD + 15e-9 + at.READ_AFTER + 30e-9
+# The clock falls at 0.5 us (the reset's phi1 ends), and every 1 us after; the last reading lies
+# READ_AFTER after phi2's rise, some 35 to 60 ns after the clock's K_INJ-th fall after the first.
+# The run stops 20 ns before the clock's next rise, so it holds no edge after the last reading.
+INJ_STOP = (K_INJ + 1) * at.CLOCK_PERIOD - 20e-9
 ENABLES = ("t1", "t2", "v1", "v0", "a1", "a2", "rs")
 PHASE_PINS = " ".join(f"p_{name} p_{name}b" for name in ENABLES)
 
@@ -67,9 +75,10 @@ xbjt vdd 0 vbp vbe1 vbe2 lt_bjt
 * vstep: 0 V at dc, the ac probe and the slew step on the OTA's + input
 vstep vp vcm dc 0 ac 1 pulse(0 0 0 1n 1n 1 2)
 xcore vdd 0 vbp vp vcm_s vbe1 vbe2 vint t1 t1b t2 t2b v1 v1b v0 v0b a1 a1b a2 a2b rs rsb integ_core
-* the phases and the loop's comparator as letherm_afe joins them, on vddx (0 V but in the injection
-* runs); the clock pin at 1 MHz through 1 kOhm with 20 ns edges, high first (phi1, C_I under reset);
-* rst_int as letherm_ctrl drives it: high through the first phi1, low from 5 ns after the first fall
+* the phases and the loop's comparator as letherm_afe joins them, on vddx (0 V but in the
+* transients); the clock pin at 1 MHz through 1 kOhm with 20 ns edges, high first (phi1, C_I under
+* reset); rst_int as letherm_ctrl drives it: high through the first phi1, low from 15 ns after the
+* first fall
 vddx vddx 0 dc 0
 vclk clks 0 pulse({vdd} 0 0.5u 20n 20n 480n 1u)
 rclk clks clk_in 1k
@@ -78,7 +87,7 @@ vcal cal 0 dc 0
 xcmp vddx 0 vcm_s vint phi1 bs lt_comp
 xph vddx 0 clk_in cal rst_int bs phi1 phi2 {phase_pins} lt_phases
 {hold_bottom}
-{comparator_probe}{enables}
+{enables}
 .control
 set num_threads=1
 set wr_singlescale
@@ -92,16 +101,14 @@ set wr_vecnames
 option reltol=1e-5 itl1=100 itl2=50 noopiter
 {dc_sweeps}
 {ac_runs}
-* the transients at reltol 1e-4 (signoff's): the offsets come from the op and the sweeps above.
-* One transient at each temperature holds the slew step (in the first phi1, the OTA a follower
-* under reset), the comparator's search (xcq, its own clock, within the first 0.43 us) and the
-* injection run: the enables from lt_phases, its supply and the comparators' on, vbe1 and vbe2 on
-* ground. (Unpowered, lt_phases made each transient some 7 times slower, build/m_prof.)
-option reltol=1e-4
+* One transient at each temperature at afe_terms.INJ_RELTOL: the slew step in the first phi1 (the
+* OTA a follower under reset), then the reset's phi2 and the held cycles, the enables from
+* lt_phases, its supply and the comparator's on, vbe1 and vbe2 on ground. (Unpowered, lt_phases
+* made each transient some 7 times slower, build/m_prof.)
+option reltol={inj_reltol}
 alter vselb dc=0
 alter vselp dc=1
 alter vddx dc={vdd}
-alter vddc dc={vdd}
 alter vxon dc=1
 {slew}
 {inj_runs}
@@ -128,12 +135,12 @@ def enable_sources():
     return "\n".join(lines)
 
 
-SWEEP_NAMES = ("vbe", "dvbe", "v_os", "vcms")
+SWEEP_NAMES = ("vbe", "dvbe", "v_os", "vcms", "vcm_s")
 
 
 def dc_sweeps(vdd, supplies):
-    """An operating point at each temperature and supply (option temp, then op), echoed as
-    'sweep_value: supply temp VBE dVBE v_os vcms', the differences formed in ngspice at full
+    """An operating point at each of OP_TEMPS and each supply (option temp, then op), echoed as
+    'sweep_value: supply temp VBE dVBE v_os vcms vcm_s', the differences formed in ngspice at full
     precision; then the corner's supply again. Not 'dc temp': its sweeps gave dVBE that jumps
     between neighbouring temperatures and, from a second sweep on, dVBE at 25 C's value at -40 C
     (build/mx3, ss_cold sample 2), where an op at each temperature agrees with a deck at that
@@ -141,18 +148,18 @@ def dc_sweeps(vdd, supplies):
     lines = []
     for supply in supplies:
         lines.append(f"alter vdd dc={supply:g}")
-        for temp in TEMPS:
+        for temp in OP_TEMPS:
             lines += [f"option temp={temp}", "op",
                       "let sw1 = v(vbe1)", "let sw2 = v(vbe2) - v(vbe1)", "let sw3 = v(xcore.vg) - v(vp)",
-                      "let sw4 = v(vcm_s) - v(vp)",
-                      f"echo sweep_value: {supply:.2f} {temp} $&sw1 $&sw2 $&sw3 $&sw4"]
+                      "let sw4 = v(vcm_s) - v(vp)", "let sw5 = v(vcm_s)",
+                      f"echo sweep_value: {supply:.2f} {temp} $&sw1 $&sw2 $&sw3 $&sw4 $&sw5"]
     lines.append(f"alter vdd dc={vdd:g}")
     return "\n".join(lines)
 
 
 def read_sweeps(log, supplies):
-    """{supply: {name: array over TEMPS}} from the 'sweep_value:' lines; a point missing, twice or
-    unreadable is an error."""
+    """{supply: {name: array over OP_TEMPS}} from the 'sweep_value:' lines; a point missing, twice
+    or unreadable is an error."""
     found = {}
     for line in log.splitlines():
         if line.startswith("sweep_value:"):
@@ -170,7 +177,7 @@ def read_sweeps(log, supplies):
     out = {}
     for supply in supplies:
         rows = []
-        for temp in TEMPS:
+        for temp in OP_TEMPS:
             if (round(supply, 2), temp) not in found:
                 raise lb.BenchError(f"the log lacks the operating point at {supply:.2f} V and {temp} C")
             rows.append(found[(round(supply, 2), temp)])
@@ -188,25 +195,22 @@ def ac_runs(folder):
     return "\n".join(lines)
 
 
+INJ_NAMES = ["time", "v(vint)", "v(vp)"] + at.injection_names()
+
+
 def inj_runs(folder):
-    """The transient at each of AC_TEMPS (slew, comparator, injection), each written to inj_TAG.txt,
-    and the comparator's result echoed under the temperature's tag."""
+    """The transient at each of AC_TEMPS (slew, then the injection), each written to inj_TAG.txt."""
     lines = []
     for temp in AC_TEMPS:
-        tag = temp_tag(temp)
         lines += [f"option temp={temp}", f"tran 2n {INJ_STOP:g} 0 20n",
-                  f"wrdata {folder / f'inj_{tag}.txt'} v(vint) v(vp) v(phi2) v(rs) v(vbe1) v(vbe2)",
-                  at.comparator_result(tag)]
+                  f"wrdata {folder / f'inj_{temp_tag(temp)}.txt'} {' '.join(INJ_NAMES[1:])}"]
     return "\n".join(lines)
 
 
-INJ_NAMES = ["time", "v(vint)", "v(vp)", "v(phi2)", "v(rs)", "v(vbe1)", "v(vbe2)"]
-
-
 def bare_part(out, supply, temp):
-    """A one-lane Part at temp (one of AC_TEMPS) and supply with what the injection's solve
-    takes (ratios, C_p, A0, the OTA's and vcm_s's offsets) and no injection yet."""
-    i = TEMPS.index(temp)
+    """A one-lane Part at temp (one of AC_TEMPS, which OP_TEMPS hold) and supply with what the
+    injection's solve takes (ratios, C_p, A0, the OTA's and vcm_s's offsets) and no injection yet."""
+    i = OP_TEMPS.index(temp)
     j = AC_TEMPS.index(temp)
     sweep = out[supply]
     return Part(vbe=sweep["vbe"][i:i + 1], dvbe=sweep["dvbe"][i:i + 1], v_os=sweep["v_os"][i:i + 1],
@@ -215,8 +219,9 @@ def bare_part(out, supply, temp):
 
 
 def extract(env, folder, supplies):
-    """Run the session and return every parameter; each is printed by the bench that asked.
-    supplies: the supplies of the temperature sweeps; the corner's own must be one of them."""
+    """Run the session and the comparator's deck and return every parameter; each is printed by
+    the bench that asked. supplies: the supplies of the temperature sweeps; the corner's own must
+    be one of them."""
     folder = Path(folder)
     vdd = env["VDD"]
     if not any(abs(s - vdd) < 1e-6 for s in supplies):
@@ -228,11 +233,11 @@ def extract(env, folder, supplies):
     deck = folder / "model_params.sp"
     deck.write_text(DECK.format(
         header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd, phase_pins=PHASE_PINS,
-        hold_bottom=at.HOLD_BOTTOM, comparator_probe=at.comparator_probe(vdd), enables=enable_sources(),
-        dc_sweeps=dc_sweeps(vdd, supplies), ac_runs=ac_runs(folder), slew=at.slew_lines("vstep", 0),
+        hold_bottom=at.HOLD_BOTTOM, enables=enable_sources(), dc_sweeps=dc_sweeps(vdd, supplies),
+        ac_runs=ac_runs(folder), inj_reltol=f"{at.INJ_RELTOL:g}", slew=at.slew_lines("vstep", 0),
         inj_runs=inj_runs(folder)))
     log = lb.ngspice(deck, folder / "model_params.log")
-    out = {"temps": np.array(TEMPS, float)}
+    out = {"temps": np.array(OP_TEMPS, float)}
     out.update(read_sweeps(log, supplies))
     a0, f_u = [], []
     for t_ac in AC_TEMPS:
@@ -243,19 +248,24 @@ def extract(env, folder, supplies):
     out["a0"], out["gbw"] = np.array(a0), np.array(f_u)
     tables = {temp: lb.read_table(folder / f"inj_{temp_tag(temp)}.txt", INJ_NAMES) for temp in AC_TEMPS}
     out["sr"] = np.array([at.slew_rate(tables[t], f"the transient at {t} C") for t in AC_TEMPS])
-    out["cmp_os"] = np.array([at.read_comparator(log, temp_tag(t)) for t in AC_TEMPS])
-    out["cmp_os_res"] = at.cmp_resolution()
     out["caps"] = capacitors(env["SIGNOFF_NETLIST"], cap_corner(env["SIGNOFF_HEADER"]))
     # Q_inj at each of AC_TEMPS at the corner's supply, in unit capacitors times V: the offsets of
     # that state come from that supply's sweep at that temperature.
     supply = min(supplies, key=lambda s: abs(s - vdd))
-    q_inj, spread = [], []
+    q_inj = []
     for temp in AC_TEMPS:
-        table = tables[temp]
-        q = at.injection(bare_part(out, supply, temp), at.injection_steps(table, vdd, K_INJ, ref="v(vp)", rs="v(rs)"))
-        q_inj.append(float(np.mean(q)))
-        spread.append(float(np.std(q)))
-    out["q_inj"], out["q_inj_spread"] = np.array(q_inj), np.array(spread)
+        try:
+            steps = at.injection_steps(tables[temp], vdd, K_INJ, ref="v(vp)")
+            q_inj.append(float(np.mean(at.injection(bare_part(out, supply, temp), steps))))
+        except lb.BenchError as error:
+            raise lb.BenchError(f"Q_inj at {temp} C ({folder / f'inj_{temp_tag(temp)}.txt'}): {error}") from None
+    out["q_inj"] = np.array(q_inj)
+    # The comparator's offset at each of AC_TEMPS, its inp at that temperature's vcm_s.
+    sweep = out[supply]
+    runs = [(temp_tag(t), t, float(sweep["vcm_s"][OP_TEMPS.index(t)])) for t in AC_TEMPS]
+    offsets = at.comparator_offsets(env, folder, runs, "model_cmp")
+    out["cmp_os"] = np.array([offsets[temp_tag(t)] for t in AC_TEMPS])
+    out["cmp_os_res"] = at.cmp_resolution()
     return out
 
 
@@ -289,11 +299,17 @@ def between(temps_known, values, temps):
     return np.exp(np.interp(temps, temps_known, np.log(values)))
 
 
+def along(known, values, temps):
+    """A swept value (VBE, dVBE, an offset) at temps: the cubic spline through the sweep's points
+    (OP_TEMPS; see there for its error)."""
+    return CubicSpline(known, values)(temps)
+
+
 def part_at(params, supply, temps):
     """The model's Part at the given temperatures (one lane each) and supply, from one extraction:
-    VBE, dVBE and the offsets interpolated on the 5 C sweep; A0, GBW and the slew rate between
-    -40, 25 and 85 C (between()); Q_inj and the comparator's offset, which may take either sign,
-    linear between -40, 25 and 85 C."""
+    VBE, dVBE and the offsets on the spline through the sweep (along()); A0, GBW and the slew
+    rate between -40, 25 and 85 C (between()); Q_inj and the comparator's offset, which may take
+    either sign, linear between -40, 25 and 85 C."""
     if supply not in params:
         raise lb.BenchError(f"no temperature sweep at {supply} V in this extraction")
     temps = np.atleast_1d(np.asarray(temps, dtype=float))
@@ -301,8 +317,8 @@ def part_at(params, supply, temps):
     if temps.min() < known[0] or temps.max() > known[-1]:
         raise lb.BenchError(f"temperatures {temps.min()} to {temps.max()} C lie outside the sweep's {known[0]} to {known[-1]} C")
     sweep = params[supply]
-    return Part(vbe=np.interp(temps, known, sweep["vbe"]), dvbe=np.interp(temps, known, sweep["dvbe"]),
-                v_os=np.interp(temps, known, sweep["v_os"]), vcms=np.interp(temps, known, sweep["vcms"]),
+    return Part(vbe=along(known, sweep["vbe"], temps), dvbe=along(known, sweep["dvbe"], temps),
+                v_os=along(known, sweep["v_os"], temps), vcms=along(known, sweep["vcms"], temps),
                 cmp_os=np.interp(temps, AC_TEMPS, params["cmp_os"]), a0=between(AC_TEMPS, params["a0"], temps),
                 gbw=between(AC_TEMPS, params["gbw"], temps), sr=between(AC_TEMPS, params["sr"], temps),
                 q_inj=np.interp(temps, AC_TEMPS, params["q_inj"]), temp_c=temps, **at.in_units(params["caps"]))
@@ -328,7 +344,6 @@ def print_parameters(params, supply):
         lb.figure(f"sr_{tag}c_v_per_us", params["sr"][j] / 1e6)
         lb.figure(f"cmp_os_{tag}c_mv", params["cmp_os"][j] * 1e3)
         lb.figure(f"q_inj_cv_{tag}c_mv", params["q_inj"][j] / c_v * 1e3)  # Q_inj / C_V, the architecture's term
-        lb.figure(f"q_inj_spread_cv_{tag}c_mv", params["q_inj_spread"][j] / c_v * 1e3)  # over the K held transfers
     lb.figure("cmp_os_res_mv", params["cmp_os_res"] * 1e3)
     lb.figure("c_a_over_c_v", caps["c_a"] / caps["c_v"])
     lb.figure("c_i_over_c_v", caps["c_i"] / caps["c_v"])

@@ -21,15 +21,17 @@ at tt). The extractions:
          and so idle in the transients: A0 at 10 Hz and GBW where it falls through 1
          (afe_terms.gbw);
   slew   a 0.3 V step up and down on vcm, forced through a switch (open, 1e12 Ohm, but in this
-         run) in the first phi1, the OTA a follower under reset; SR the slower direction;
-  comparator  afe_terms' bisection on a second lt_comp (inp = vcm_s), to 19.5 uV;
+         run) in the first phi1, the OTA a follower under reset, in a transient of its own;
+         SR the slower direction;
   tran   the top-plate switches' net injection Q_inj (afe_terms): a short conversion with
          lt_phases clocked from the pin and the comparator deciding, in which two switches
          (open in the 64-cycle run: 1e12 Ohm, under 1 pA) hold vbe1 and vbe2 on ground, so
-         that no bottom plate moves and each transfer with C_I held changes x only by the
-         offsets and Q_inj; afe_terms.injection solves the transfer equation
-         (model.charge_balance.conserve) for Q_inj over K held transfers, with this part's
-         extracted ratios, C_p, A0 and offsets;
+         that no bottom plate moves and each held cycle changes x only by the offsets and
+         Q_inj, at afe_terms.INJ_RELTOL; afe_terms.injection solves the transfer equation
+         (model.charge_balance.conserve) for Q_inj over K held cycles, with this part's
+         extracted ratios, C_p, A0 and offsets, and the cycles must agree (INJ_SPREAD);
+  comparator  afe_terms' successive approximation on lt_comp alone in a deck of its own
+         (afe_terms.comparator_deck), inp at this session's vcm_s, to 19.5 uV;
   caps   C_V, C_A, C_I and C_p of the extracted integ_core at the corner's capacitor corner
          (afe_terms.capacitors, layout/parasitics.py's reading).
 Nothing is taken from the measured run itself (design review of the first cut, FC2; design
@@ -75,7 +77,10 @@ N = 64
 WAIT = 4
 CELLS = ("integ_core", "lt_bias", "lt_bjt", "lt_comp", "lt_phases")
 PERIOD = 1e-6
-K_INJ = 4  # held transfers averaged for Q_inj
+K_INJ = 4  # held cycles averaged for Q_inj
+# A held cycle at afe_terms.INJ_RELTOL reads Q_inj/C_V within 10 uV of a reltol 1e-6 reference
+# (afe_terms); four that spread past this disagree, which is an error.
+INJ_SPREAD = 0.1e-3  # V
 # The logic's test-mode loads and trim (conv64 and cal64 alike; only conv64 reads CODE): a
 # calibration count 3 below mid-scale with a positive residue, as an offset of some 20 to 30 mV
 # gives at N = 64, and a small trim, so that CODE sits well inside 0 ... 1023.
@@ -84,13 +89,9 @@ COUNT_BITS = 7  # the cosim wrapper carries 7-bit counts (rtl/letherm_cosim.sv)
 CODE_BITS = 10
 CODE_LATENCY = 3 * (N.bit_length() - 1) + 8  # cycles from D1's d_valid to its CODE: 3L + 8 (three passes), N = 2^L
 # The op and the ac run at reltol 1e-5: the offsets they read go into the prediction whole. The
-# injection run and the 64-cycle run keep signoff's reltol ([spice] options, 1e-4), for CI's time:
-# at tt (nominal) the held transfers read Q_inj/C_V -15.7 to +12.0 uV each at 1e-4 (mean -2.0,
-# sigma 9.0 uV) and -7.6 to -2.2 uV at 1e-5 (mean -5.2, sigma 2.2 uV) in copies of this deck
-# (build/injtol), and the 1e-5 run took 259 s of CPU against 140 s. Four transfers put the mean's
-# sigma near 4.5 uV, under 1 % of cal_offset's 0.5 mV (seven, until the model benches came into CI,
-# cost 3 us more of the whole front end in each of the 19 runs); over mismatch the term itself is 0.1 to
-# 0.5 mV. Earlier runs (build/fc2) had 10.2 to 12.1 uV each at 1e-5 and 10.8 to 11.1 uV at 1e-6.
+# injection run runs at afe_terms.INJ_RELTOL (2e-5: at signoff's 1e-4 its held cycles read Q_inj/C_V
+# up to 0.2 mV off, afe_terms), the slew's transient and the 64-cycle run at signoff's reltol
+# ([spice] options, 1e-4).
 EXTRACT_RELTOL = 1e-5
 # Largest time step: 20 ns. Between the clock's edges the front end settles within some 200 ns
 # and then holds; 5 ns there cost about one point in eight of a run (the flat tenths of each
@@ -122,17 +123,17 @@ xlog clks rst_n bs test_conv
 * Extraction hooks, idle in the 64-cycle run: an ac probe current into vcm (0 A at dc) for
 * the OTA's gain; two switches that hold vbe1 and vbe2 on ground for the injection run
 * (open: 1e12 Ohm, under 1 pA against Q1's 1 uA); a switch that forces vcm to the slew step
-* (open but in the slew run); the comparator probe (afe_terms, its supply off but in its search).
+* (open but in the slew run).
 iprb 0 vcm dc 0 ac 1
 {hold_bottom}vsr vsr 0 dc 0 pulse(0 0 0 1n 1n 1 2)
 vsron sron 0 dc 0
 ssr vcm vsr sron 0 lt_xsw
-{comparator_probe}.save v(cq)
 * The cells' .ic states (lt_phases' flip-flops, lt_comp's latch) held through the op and the ac,
 * which keep .nodeset hints only until gmin stepping drops them; open (1e12 Ohm) in the
 * transients, whose operating points hold the same nodes by .ic.
 vhold_on hold_on 0 dc 1
 {holds}.save v(vint) v(vcm) v(vcm_s) v(xafe.xcore.vg) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid) v(dc_valid) v(hb) v(vbe1) v(vbe2)
++ v(xafe.t1) v(xafe.t2) v(xafe.v1) v(xafe.v0) v(xafe.a1) v(xafe.a2)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 + v(dc0) v(dc1) v(dc2) v(dc3) v(dc4) v(dc5) v(dc6)
 + v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
@@ -158,10 +159,13 @@ alter vtc dc={vdd}
 option reltol={run_reltol}
 alter vsron dc=1
 {slew}
+tran 2n {t_slew} 0 {tmax}
+wrdata {slew_table} v(vint)
 alter vsron dc=0
-{search}
+option reltol={inj_reltol}
 tran 2n {t_inj} 0 {tmax}
-wrdata {inj_table} v(vint) v(vcm) v(phi2) v(xafe.rs) v(vbe1) v(vbe2)
+wrdata {inj_table} {inj_names}
+option reltol={run_reltol}
 alter vxon dc=0
 alter vtc dc={test_conv}
 tran 2n {t_stop} 0 {tmax}
@@ -175,8 +179,8 @@ wrdata {table} v(vint) v(vcm) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid)
 
 
 def injection_steps(table, vdd, k=K_INJ):
-    """The held transfers of the injection run (afe_terms.injection_steps on this deck's nodes)."""
-    return at.injection_steps(table, vdd, k, ref="v(vcm)", rs="v(xafe.rs)")
+    """The held cycles of the injection run (afe_terms.injection_steps on this deck's nodes)."""
+    return at.injection_steps(table, vdd, k, ref="v(vcm)", prefix="xafe.")
 
 
 def header_reltol(header):
@@ -186,7 +190,7 @@ def header_reltol(header):
     return float(found[-1]) if found else 1e-3
 
 
-OP_VALUES = ["vbe", "vbe2", "vcm", "vcms", "vint", "vg", "sr_up_run", "sr_down_run", "cmp_os_run"]
+OP_VALUES = ["vbe", "vbe2", "vcm", "vcms", "vint", "vg"]
 
 
 def word(table, prefix, when, vdd, bits=COUNT_BITS):
@@ -266,7 +270,8 @@ def measure(table, vdd, mode, n=N):
 TABLE_NAMES = (["time", "v(vint)", "v(vcm)", "v(phi1)", "v(phi2)", "v(bs)", "v(cal)", "v(xafe.rs)", "v(d_valid)", "v(dc_valid)"]
                + [f"v(d{i})" for i in range(COUNT_BITS)] + [f"v(dc{i})" for i in range(COUNT_BITS)]
                + ["v(valid)"] + [f"v(code{i})" for i in range(CODE_BITS)])
-INJ_NAMES = ["time", "v(vint)", "v(vcm)", "v(phi2)", "v(xafe.rs)", "v(vbe1)", "v(vbe2)"]
+INJ_NAMES = ["time", "v(vint)", "v(vcm)"] + at.injection_names("xafe.")
+SLEW_NAMES = ["time", "v(vint)"]
 
 
 def header_temp(header):
@@ -300,15 +305,17 @@ def read_session(folder, bench, vdd, mode):
     caps = at.capacitors(netlist, at.cap_corner(header))
     ac = lb.read_table(folder / f"{bench}_ac.txt", ["frequency", "again"])
     a0, f_u = at.gbw(ac["frequency"], ac["again"])
-    cmp_os = op["cmp_os_run"]
-    if abs(cmp_os) > at.CMP_SPAN - at.cmp_resolution():
-        raise lb.BenchError(f"the comparator's offset search ended at its limit ({cmp_os*1e3:.3f} mV)")
+    cmp_os = at.read_comparator((folder / f"{bench}_cmp.log").read_text(errors="replace"), "run")
+    slew = at.slew_rate(lb.read_table(folder / f"{bench}_slew.txt", SLEW_NAMES), "the slew's transient")
     bare = mc.Part(vbe=op["vbe"], dvbe=op["vbe2"] - op["vbe"], v_os=op["vg"] - op["vcm"], vcms=op["vcms"] - op["vcm"],
-                   cmp_os=cmp_os, a0=a0, gbw=f_u, sr=min(op["sr_up_run"], op["sr_down_run"]), q_inj=0.0,
-                   temp_c=header_temp(header), **at.in_units(caps))
-    steps = injection_steps(lb.read_table(folder / f"{bench}_inj.txt", INJ_NAMES), vdd)
-    q_each = at.injection(bare, steps)
-    part = dataclasses.replace(bare, q_inj=float(np.mean(q_each)))
+                   cmp_os=cmp_os, a0=a0, gbw=f_u, sr=slew, q_inj=0.0, temp_c=header_temp(header), **at.in_units(caps))
+    try:
+        steps = injection_steps(lb.read_table(folder / f"{bench}_inj.txt", INJ_NAMES), vdd)
+        q_each = at.injection(bare, steps)
+        q_inj = at.agree(q_each, bare.c_v, INJ_SPREAD, "the injection run")
+    except lb.BenchError as error:
+        raise lb.BenchError(f"Q_inj ({folder / f'{bench}_inj.txt'}): {error}") from None
+    part = dataclasses.replace(bare, q_inj=q_inj)
     table = lb.read_table(folder / f"{bench}.txt", TABLE_NAMES)
     got = measure(table, vdd, mode)
     if mode == "conv":
@@ -336,7 +343,9 @@ def main():
         # cal64 at tt, sample 1: dc_valid at 72.52 us, the calibration's wait being longer), and in
         # conv64 0.38 us after VALID, CODE_LATENCY cycles after d_valid
         t_stop = t_clk + (N + 4 + (CODE_LATENCY if mode == "conv" else WAIT - 1)) * PERIOD + 0.9e-6
-        t_inj = t_clk + (WAIT + K_INJ + 2) * PERIOD  # the wait's resets, the run's reset, K + 2 phi2 pulses
+        # the wait's resets, the run's reset (its phi2 read), K more phi2 pulses, each read READ_AFTER
+        # after its rise; the run stops before the clock's next rise
+        t_inj = t_clk + (WAIT + K_INJ + 2) * PERIOD - 20e-9
         deck = folder / f"{bench}.sp"
         afe = lb.level_text("spice/letherm_afe.spice")
         deck.write_text(DECK.format(
@@ -345,13 +354,16 @@ def main():
             vdd=vdd, t_fall=f"{t_clk - 0.5e-6:g}", t_rst=f"{t_clk + 0.7e-6:g}", t_rst2=f"{t_clk + 0.72e-6:g}",
             test_conv=vdd if mode == "conv" else 0, t_stop=f"{t_stop:g}", table=folder / f"{bench}.txt",
             t_inj=f"{t_inj:g}", inj_table=folder / f"{bench}_inj.txt",
-            hold_bottom=at.HOLD_BOTTOM, comparator_probe=at.COMPARATOR_PROBE.format(vdd=vdd),
-            ac_table=folder / f"{bench}_ac.txt", slew=at.slew_lines("run", "vsr", "$vcm0"),
-            search=at.comparator_search(vdd, "run"),
+            hold_bottom=at.HOLD_BOTTOM, ac_table=folder / f"{bench}_ac.txt", slew=at.slew_lines("vsr", "$vcm0"),
+            t_slew=f"{at.SLEW_END:g}", slew_table=folder / f"{bench}_slew.txt", inj_reltol=f"{at.INJ_RELTOL:g}",
+            inj_names=" ".join(INJ_NAMES[1:]),
             holds=lb.ic_holds(Path(env["SIGNOFF_NETLIST"]).read_text(), afe, "xafe", "hold_on"),
             tmax=TMAX, extract_reltol=EXTRACT_RELTOL, run_reltol=header_reltol(env["SIGNOFF_HEADER"]),
             trim_pins=pins(16 * TRIM, 16), dc_load_pins=pins(DC_LOAD, 7), hb_load_pin=pins(HB_LOAD, 1)))
-        lb.ngspice(deck, folder / f"{bench}.log")
+        log = lb.ngspice(deck, folder / f"{bench}.log")
+        # the comparator's offset in its own deck, inp at this session's vcm_s
+        vcms = lb.read_values(log, ["vcms"])["vcms"]
+        at.comparator_offsets(env, folder, [("run", header_temp(env["SIGNOFF_HEADER"]), vcms)], f"{bench}_cmp")
         session = read_session(folder, bench, vdd, mode)
     except lb.BenchError as error:
         lb.fail(bench, str(error))
@@ -375,7 +387,7 @@ def main():
     lb.figure("cmp_os_mv", float(part.cmp_os) * 1e3)
     lb.figure("cmp_os_res_mv", at.cmp_resolution() * 1e3)
     lb.figure("q_inj_cv_mv", float(part.q_inj) / c_v * 1e3)  # Q_inj / C_V, the architecture's term
-    lb.figure("q_inj_spread_cv_mv", float(np.std(q_each)) / c_v * 1e3)  # over the K transfers
+    lb.figure("q_inj_spread_cv_mv", float(np.ptp(q_each)) / c_v * 1e3)  # max - min over the K held cycles
     lb.figure("c_a_over_c_v", c_a / c_v)
     lb.figure("c_i_over_c_v", c_i / c_v)
     lb.figure("c_p_ff", part.c_p * part.cu * 1e15)

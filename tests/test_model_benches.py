@@ -136,61 +136,129 @@ def test_gbw_of_a_single_pole():
         mx.gbw(freq, np.full_like(freq, 10.0))
 
 
-def held_run(x_levels, vdd=1.8, reset_end=0.49e-6, ref="v(vp)", rs="v(rs)", grounded=True):
-    """An injection run on the clock pin's 1 us cycle: C_I's reset ends at reset_end, then x steps
-    to x_levels[k] 100 ns after the k-th phi2 rise (phi2 high from k + 0.51 to k + 0.99 us), and
-    one more phi2 pulse at whose rise the last level is read."""
-    t = np.arange(0.0, 0.5e-6 + (len(x_levels) + 1) * 1e-6 + 0.1e-6, 1e-9)
-    phi2 = np.zeros_like(t)
+PAIRS_ON = {"t1": (1, 0), "t2": (0, 1), "v1": (1, 0), "v0": (0, 1), "a1": (1, 1), "a2": (0, 0)}  # (phi1, phi2)
+
+
+def held_run(x_levels, vdd=1.8, reset_end=0.52e-6, ref="v(vp)", prefix="", grounded=True):
+    """An injection run on the clock pin's 1 us cycle as lt_phases makes it: phi1 high to 0.5 us
+    (C_I's reset, ending at reset_end), then phi2 from k + 0.53 to k + 0.99 us and phi1 from
+    k + 1.03 to k + 1.49 us; x steps to x_levels[k] 100 ns after the k-th phi2 rise, and holds.
+    The enables follow PAIRS_ON (one switch of each pair on in every phase). The run stops 20 ns
+    before the clock's rise that follows the last level's phi2."""
+    n = len(x_levels)
+    t = np.arange(0.0, n * 1e-6 + 0.98e-6, 1e-9)
+    phi1, phi2 = np.zeros_like(t), np.zeros_like(t)
+    phi1[t < 0.5e-6] = vdd
     x = np.full_like(t, 0.003)
-    for k in range(len(x_levels) + 1):
-        start = 0.51e-6 + k * 1e-6
-        phi2[(t > start) & (t < start + 0.48e-6)] = vdd
-        if k < len(x_levels):
-            x[t > start + 0.1e-6] = x_levels[k]
-    rs_wave = np.where(t < reset_end, vdd, 0.0)
+    for k in range(n):
+        start = 0.53e-6 + k * 1e-6
+        phi2[(t > start) & (t < start + 0.46e-6)] = vdd
+        phi1[(t > start + 0.5e-6) & (t < start + 0.96e-6)] = vdd
+        x[t > start + 0.1e-6] = x_levels[k]
+    table = {"time": t, "v(vint)": 0.6 + x, ref: np.full_like(t, 0.6), "v(phi1)": phi1, "v(phi2)": phi2,
+             f"v({prefix}rs)": np.where(t < reset_end, vdd, 0.0)}
+    in_phi2 = phi2 > vdd / 2
+    for name, (on1, on2) in PAIRS_ON.items():
+        table[f"v({prefix}{name})"] = vdd * np.where(in_phi2, on2, on1).astype(float)
     vbe = np.zeros_like(t) if grounded else np.full_like(t, 0.7)
-    return {"time": t, "v(vint)": 0.6 + x, ref: np.full_like(t, 0.6), "v(phi2)": phi2, rs: rs_wave,
-            "v(vbe1)": vbe, "v(vbe2)": vbe}
+    table["v(vbe1)"] = table["v(vbe2)"] = vbe
+    return table
 
 
-def test_injection_from_held_transfers():
+def test_injection_from_held_cycles():
     # Forward with known Q_inj through the transfer equation, with the offsets, C_p and a finite
-    # gain, then solved back: each held transfer's Q comes back, the first transfer is left out.
+    # gain, then solved back: each held cycle's Q comes back, read from the reset's phi2 on.
     p = ideal_part(a0=10 ** (70 / 20), v_os=0.4e-3, vcms=-0.1e-3, c_v=2.1, c_a=23.1, c_i=16.9, c_p=1.3)
-    qs = [0.02, -7.5e-4, 1.5e-3]
+    qs = [0.002, -7.5e-4, 1.5e-3]
 
     def after(x, q):
         return at.cb.conserve(x, 0.0, p.c_v, p.c_a, p.c_i, p.c_p, float(p.a0), float(p.vcms), float(p.v_os), q)
 
-    levels = [0.003 + 0.002]  # the first transfer (still settling the reset's charge): anything
+    levels = [0.003 + 0.002]  # the reset's phi2: the reset switch's own charge is in it
     for q in qs:
         levels.append(after(levels[-1], q))
-    steps = at.injection_steps(held_run(levels), 1.8, k=3, ref="v(vp)", rs="v(rs)")
+    steps = at.injection_steps(held_run(levels), 1.8, k=3, ref="v(vp)")
     assert len(steps) == 3
+    assert steps[0][0] == pytest.approx(levels[0], abs=1e-15)  # read in the reset's phi2
     assert at.injection(p, steps) == pytest.approx(qs, rel=1e-9)
     # a sign error or a missing C_p term is seen
     assert at.injection(dataclasses.replace(p, c_p=0.0), steps) != pytest.approx(qs, rel=1e-6)
+    # the same under run64's prefix
+    assert at.injection_steps(held_run(levels, prefix="xafe."), 1.8, k=3, ref="v(vp)", prefix="xafe.") == steps
 
 
 def test_injection_run_errors():
     levels = [0.005, 0.004, 0.003, 0.002]
-    # five phi2 falls after the reset's end, the last read 0.4 us after it: four held transfers
-    assert len(at.injection_steps(held_run(levels), 1.8, k=4, ref="v(vp)", rs="v(rs)")) == 4
+    # four phi2 pulses after the reset's end, each read 0.4 us after its rise: three held cycles
+    assert len(at.injection_steps(held_run(levels), 1.8, k=3, ref="v(vp)")) == 3
     with pytest.raises(lb.BenchError, match="readings after the last reset"):
-        at.injection_steps(held_run(levels), 1.8, k=5, ref="v(vp)", rs="v(rs)")
-    cut = {name: v[held_run(levels)["time"] < 5.3e-6] for name, v in held_run(levels).items()}  # before the last reading
+        at.injection_steps(held_run(levels), 1.8, k=4, ref="v(vp)")
+    cut = {name: v[held_run(levels)["time"] < 3.9e-6] for name, v in held_run(levels).items()}  # before the last reading
     with pytest.raises(lb.BenchError, match="readings after the last reset"):
-        at.injection_steps(cut, 1.8, k=4, ref="v(vp)", rs="v(rs)")
+        at.injection_steps(cut, 1.8, k=3, ref="v(vp)")
     with pytest.raises(lb.BenchError, match="reset never ends"):
-        at.injection_steps(held_run(levels, reset_end=1.0), 1.8, k=2, ref="v(vp)", rs="v(rs)")
+        at.injection_steps(held_run(levels, reset_end=10.0), 1.8, k=2, ref="v(vp)")
     with pytest.raises(lb.BenchError, match="v\\(vbe1\\) reached"):
-        at.injection_steps(held_run(levels, grounded=False), 1.8, k=2, ref="v(vp)", rs="v(rs)")
+        at.injection_steps(held_run(levels, grounded=False), 1.8, k=2, ref="v(vp)")
     with pytest.raises(lb.BenchError, match="one temperature"):
         at.injection(ideal_part(a0=np.array([1e4, 2e4])), [(0.0, 0.001)])
 
 
-def test_comparator_search_windows_halve_and_read_back():
+def test_a_flip_flop_that_flips_between_edges_is_an_error():
+    # lt_phases' cal_d flipping 60 ns into a phi2 (as at -40 C, reltol 1e-4, design failures):
+    # a1 falls while a2 stays off, C_A's bottom plate floats; each such break is an error
+    levels = [0.005, 0.004, 0.003]
+    table = held_run(levels)
+    t = table["time"]
+    table["v(a1)"] = np.where((t > 1.59e-6) & (t < 1.99e-6), 0.0, table["v(a1)"])
+    with pytest.raises(lb.BenchError, match="a1 and a2 are both off in v\\(phi2\\)'s phase"):
+        at.injection_steps(table, 1.8, k=2, ref="v(vp)")
+    table = held_run(levels)
+    table["v(a1)"] = np.where((t > 1.2e-6) & (t < 1.5e-6), 0.0, table["v(a1)"])  # later in phi1
+    with pytest.raises(lb.BenchError, match="a1 changes within v\\(phi1\\)'s phase"):
+        at.injection_steps(table, 1.8, k=2, ref="v(vp)")
+    table = held_run(levels)
+    table["v(a2)"] = table["v(a1)"].copy()  # both on through every phase
+    with pytest.raises(lb.BenchError, match="a1 and a2 are both on"):
+        at.injection_steps(table, 1.8, k=2, ref="v(vp)")
+    table = held_run(levels)
+    table["v(t2)"] = np.zeros_like(t)  # t2 never closes: t1 and t2 both off in phi2
+    with pytest.raises(lb.BenchError, match="t1 and t2 are both off"):
+        at.injection_steps(table, 1.8, k=2, ref="v(vp)")
+    table = held_run(levels)
+    table["v(rs)"] = np.where(t > 1.1e-6, 1.8, table["v(rs)"])  # rs on again from phi1 on
+    with pytest.raises(lb.BenchError, match="rs is on"):
+        at.injection_steps(table, 1.8, k=2, ref="v(vp)")
+    table = held_run(levels)
+    table["v(rs)"] = np.where((t > 1.1e-6) & (t < 1.4e-6), 1.8, table["v(rs)"])  # a reset between the readings
+    with pytest.raises(lb.BenchError, match="readings after the last reset"):
+        at.injection_steps(table, 1.8, k=2, ref="v(vp)")
+    # the same table unbroken reads
+    assert len(at.injection_steps(held_run(levels), 1.8, k=2, ref="v(vp)")) == 2
+
+
+def test_an_unsettled_reading_and_an_injection_out_of_range_are_errors():
+    levels = [0.005, 0.004, 0.003]
+    table = held_run(levels)
+    t = table["time"]
+    # x still moving 50 uV in the 100 ns before the second reading (1.93 us)
+    table["v(vint)"] = table["v(vint)"] + np.where((t > 1.85e-6) & (t < 1.95e-6), 5e-4 * (t - 1.85e-6) / 1e-7, 0.0)
+    with pytest.raises(lb.BenchError, match="has not settled"):
+        at.injection_steps(table, 1.8, k=2, ref="v(vp)")
+    # a held cycle that moves x by 200 mV is no injection (a flip as in build/mcal_stress_tt, -223 mV)
+    p = ideal_part()
+    with pytest.raises(lb.BenchError, match="past"):
+        at.injection(p, [(0.003, 0.203)])
+    assert abs(at.injection(p, [(0.003, 0.003 - 1e-4)])[0] / p.c_v) < at.Q_CV_MAX
+
+
+def test_held_cycles_that_disagree_are_an_error():
+    assert at.agree([2e-4, 2.1e-4, 1.9e-4], 2.0, 1e-4, "here") == pytest.approx(2e-4)
+    with pytest.raises(lb.BenchError, match="disagree by 0.150 mV"):
+        at.agree([2e-4, 5e-4], 2.0, 1e-4, "here")
+
+
+def test_comparator_search_windows_halve_and_read_back(tmp_path):
     # The successive approximation's windows: after decision k the middle moves by span / 2^(k+1),
     # each window's area (C dV) is that step; every window lies while vck is high, after its rise.
     assert at.cmp_resolution() == pytest.approx(19.53125e-6)
@@ -207,11 +275,25 @@ def test_comparator_search_windows_halve_and_read_back():
         assert np.interp(w[i + 3, 0], ck[:, 0], ck[:, 1]) == pytest.approx(1.8)
         assert t_mid < at.cmp_end()
     assert "i = (v(cq) > 0.9 ? 1 : -1) * v(wacc)" in text  # a high bit moves the middle up
+    assert "ecin cin inp acc 0 1" in text  # inn = inp + v(acc)
     assert at.read_comparator("cmp_os_25_value: 3.1e-4\n", "25") == pytest.approx(3.1e-4)
     with pytest.raises(lb.BenchError, match="at its limit"):
         at.read_comparator("cmp_os_25_value: 0.019990234\n", "25")
     with pytest.raises(lb.BenchError, match="cmp_os_m40"):
         at.read_comparator("cmp_os_25_value: 3.1e-4\n", "m40")
+    with pytest.raises(lb.BenchError, match="cmp_os_25"):
+        at.read_comparator("cmp_os_25_value: 3.1e-4x\n", "25")  # a garbled value is no reading
+    # the search's deck: one transient a temperature, inp at each level, lt_comp required
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lt_comp VDD VSS inp inn clk q\n.ends lt_comp\n")
+    deck = at.comparator_deck("h.spice", netlist, 1.8, [("m40", -40, 0.61), ("25", 25, 0.6)])
+    assert deck.count("\ntran ") == 2 and "option temp=-40\nalter vinp dc=0.61\n" in deck
+    assert "echo cmp_os_m40_value: $&cmp_os" in deck and "xcq vdd 0 inp cin ck cq lt_comp" in deck
+    with pytest.raises(lb.BenchError, match="outside"):
+        at.comparator_deck("h.spice", netlist, 1.8, [("25", 25, 2.5)])
+    netlist.write_text(".subckt lt_bias VDD VSS\n.ends\n")
+    with pytest.raises(lb.BenchError, match="no .subckt lt_comp"):
+        at.comparator_deck("h.spice", netlist, 1.8, [("25", 25, 0.6)])
 
 
 def slew_table(up, down, t_end=0.3e-6):
@@ -285,7 +367,7 @@ def test_worst_in_both_orders_and_refuses_nothing():
 
 
 def test_part_at_interpolates_the_sweep_and_refuses_outside_it():
-    temps = np.array(mx.TEMPS, dtype=float)
+    temps = np.array(mx.OP_TEMPS, dtype=float)
     sweep = dict(vbe=0.7 - 2e-3 * (temps - 25), dvbe=0.0538 * (temps + 273.15) / 298.15,
                  v_os=np.full_like(temps, 1e-3), vcms=np.zeros_like(temps))
     params = {"temps": temps, 1.8: sweep, "a0": np.array([5000.0, 6000.0, 7000.0]), "gbw": np.array([5e7, 5e7, 5e7]),
@@ -306,6 +388,13 @@ def test_part_at_interpolates_the_sweep_and_refuses_outside_it():
     assert mid.q_inj[0] == pytest.approx(0.001) and mid.cmp_os[0] == pytest.approx(0.1e-3)
     with pytest.raises(lb.BenchError, match="outside the sweep"):
         mx.part_at(params, 1.8, [90.0])
+    # the swept values between the ops' seven temperatures: the spline through them, which a
+    # parabola (VBE's curvature) passes exactly and which meets each point
+    sweep["vbe"] = 0.7 - 2e-3 * (temps - 25) + 1e-6 * (temps - 25) ** 2
+    fine = np.array(mx.TEMPS, dtype=float)
+    got = mx.part_at(params, 1.8, fine).vbe
+    assert got == pytest.approx(0.7 - 2e-3 * (fine - 25) + 1e-6 * (fine - 25) ** 2, abs=1e-12)
+    assert mx.part_at(params, 1.8, temps).vbe == pytest.approx(sweep["vbe"], abs=1e-15)
     with pytest.raises(lb.BenchError, match="no temperature sweep"):
         mx.part_at(params, 1.62, [25.0])
 
@@ -331,13 +420,15 @@ def test_transfer_fit_on_a_straight_line():
     assert np.allclose(b + a * code / N, temps, atol=0.01)
 
 
-def sweep_log(supplies=(1.80,), temps=None, drop=None, twice=None, garble=None):
+def sweep_log(supplies=(1.80,), temps=None, drop=None, twice=None, garble=None, short=None):
     lines = []
     for supply in supplies:
-        for temp in (temps or mx.TEMPS):
+        for temp in (temps or mx.OP_TEMPS):
             if (supply, temp) == drop:
                 continue
-            line = f"sweep_value: {supply:.2f} {temp} {0.7 - 2e-3 * temp} {0.05 + 2e-4 * temp} 1e-3 -2e-4"
+            line = f"sweep_value: {supply:.2f} {temp} {0.7 - 2e-3 * temp} {0.05 + 2e-4 * temp} 1e-3 -2e-4 0.6012"
+            if (supply, temp) == short:
+                line = line.rsplit(" ", 1)[0]
             if (supply, temp) == garble:
                 line = line.replace("1e-3", "1e-3x")
             lines.append(line)
@@ -351,6 +442,9 @@ def test_read_sweeps_known_points_and_bad_logs():
     assert got[1.62]["vbe"][0] == pytest.approx(0.78)
     assert got[1.80]["dvbe"][-1] == pytest.approx(0.05 + 2e-4 * 85)
     assert got[1.80]["v_os"][3] == pytest.approx(1e-3) and got[1.80]["vcms"][3] == pytest.approx(-2e-4)
+    assert got[1.80]["vcm_s"][3] == pytest.approx(0.6012) and len(got[1.80]["vbe"]) == len(mx.OP_TEMPS)
+    with pytest.raises(lb.BenchError, match="without its 5 values"):
+        mx.read_sweeps(sweep_log(short=(1.80, 25)), (1.80,))
     with pytest.raises(lb.BenchError, match="lacks the operating point at 1.80 V and 25 C"):
         mx.read_sweeps(sweep_log(drop=(1.80, 25)), (1.80,))
     with pytest.raises(lb.BenchError, match="twice"):

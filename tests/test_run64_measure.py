@@ -160,9 +160,11 @@ def test_transient_cut_short_is_an_error():
 
 
 def injection_table(steps, grounded=True, extra_pulses=0):
-    """An injection run: three resets, then held transfers, x moving by steps[k] in transfer k."""
+    """An injection run: three resets (rs in phi1), then held cycles, x moving by steps[k] in the
+    phi2 of cycle 2 + k; the enables of lt_phases (one switch of each pair on in every phase)."""
     n_cycles = 3 + len(steps) + 1 + extra_pulses
     t = np.arange(0.0, n_cycles * P, 1e-9)
+    phi1 = sum(pulse(t, c * P + 5e-9, c * P + 495e-9) for c in range(n_cycles))
     phi2 = sum(pulse(t, c * P + 505e-9, c * P + 990e-9) for c in range(n_cycles))
     rs = sum(pulse(t, c * P + 45e-9, c * P + 490e-9) for c in range(3))
     x = np.full_like(t, 0.002)
@@ -172,14 +174,18 @@ def injection_table(steps, grounded=True, extra_pulses=0):
         level += step
         x[t >= c * P + 610e-9] = level
     vbe = np.zeros_like(t) if grounded else np.full_like(t, 0.7)
-    return {"time": t, "v(vint)": 0.55 + x, "v(vcm)": np.full_like(t, 0.55), "v(phi2)": phi2, "v(xafe.rs)": rs,
-            "v(vbe1)": vbe, "v(vbe2)": vbe}
+    return {"time": t, "v(vint)": 0.55 + x, "v(vcm)": np.full_like(t, 0.55), "v(phi1)": phi1, "v(phi2)": phi2,
+            "v(xafe.rs)": rs, "v(vbe1)": vbe, "v(vbe2)": vbe, "v(xafe.t1)": phi1, "v(xafe.t2)": phi2,
+            "v(xafe.v1)": phi1, "v(xafe.v0)": phi2, "v(xafe.a1)": np.full_like(t, VDD), "v(xafe.a2)": np.zeros_like(t)}
 
 
-def test_injection_steps_skip_the_first_transfer_after_reset():
-    steps = [50e-6] + [66e-6 + 1e-6 * k for k in range(8)]  # the first one still settling the reset
+def test_injection_steps_read_from_the_resets_phi2():
+    # the reset's phi2 (cycle 2) holds the reset switch's own charge in its reading; the held
+    # cycles read from there, one phi2 to the next
+    steps = [50e-6] + [66e-6 + 1e-6 * k for k in range(8)]
     pairs = run64.injection_steps(injection_table(steps), VDD, k=7)
     assert len(pairs) == 7
+    assert pairs[0][0] == pytest.approx(0.002 + 50e-6, abs=1e-12)
     assert [b - a for a, b in pairs] == pytest.approx(steps[1:8], abs=1e-12)
 
 
@@ -188,6 +194,10 @@ def test_injection_needs_grounded_bottom_plates_and_enough_transfers():
         run64.injection_steps(injection_table([60e-6] * 9, grounded=False), VDD, k=7)
     with pytest.raises(lb.BenchError, match="readings after the last reset"):
         run64.injection_steps(injection_table([60e-6] * 4), VDD, k=7)
+    table = injection_table([60e-6] * 9)
+    table["v(xafe.a2)"] = table["v(xafe.a1)"]  # both of C_A's switches on
+    with pytest.raises(lb.BenchError, match="xafe.a1 and xafe.a2 are both on"):
+        run64.injection_steps(table, VDD, k=7)
 
 
 # ---- the files the measurement reads: a missing or garbled vector fails
