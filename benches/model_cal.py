@@ -1,7 +1,8 @@
 """model_cal: the model's calibrated offset over -40 to 85 C, with the logic's sequence.
 
-One extraction (benches/model_extract.py: one ngspice session, this corner and mismatch draw,
-at the corner's supply) gives every parameter of the model (model/converter.py); the model
+One extraction (benches/model_extract.py: one ngspice session of the front end at this corner and
+mismatch draw, at the corner's supply, and the comparator's offset on lt_comp alone in a short deck
+of its own) gives every parameter of the model (model/converter.py); the model
 then runs N = 1024 cycles a run through the logic's arithmetic (model/calibration.py):
 
   power-up at each temperature, -40 to 85 C by 5: the calibration run, its half step, the

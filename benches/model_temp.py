@@ -1,7 +1,8 @@
 """model_temp: the temperature error of the trimmed sensor, -40 to 85 C, on the model.
 
-One extraction (benches/model_extract.py: one ngspice session, this corner and mismatch draw)
-gives VBE and dVBE from -40 to 85 C by 5 C at 1.62, 1.80 and 1.98 V, and the integrator's and
+One extraction (benches/model_extract.py: one ngspice session of the front end at this corner and
+mismatch draw, and the comparator's offset on lt_comp alone in a short deck of its own) gives VBE
+and dVBE from -40 to 85 C (seven operating points and a spline) at 1.62, 1.80 and 1.98 V, and the integrator's and
 comparator's parameters; the model (model/converter.py) runs the full 1024-cycle runs through
 the logic's arithmetic (model/calibration.py) and the datasheet's transfer (model/transfer.py):
 

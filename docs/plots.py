@@ -27,16 +27,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import lt_bench as lb  # noqa: E402
 import run64  # noqa: E402
-from model import charge_balance as cb  # noqa: E402
 
 
 def conv64_plot(run, out):
     folder = run / "spec" / "conv64" / "tt"
     table = lb.read_table(folder / "conv64.txt", ["time", "v(vint)", "v(vcm)", "v(phi1)"])
     vdd = float(re.search(r"^vdd vdd 0 (\S+)", (folder / "conv64.sp").read_text(), re.M)[1])
-    session = run64.read_session(folder, "conv64", vdd, "conv")  # the bench's own reading: op, A0, Q_inj, the run
+    session = run64.read_session(folder, "conv64", vdd, "conv")  # the bench's own reading: op, the terms, the run
     op, got = session["op"], session["got"]
-    model = cb.run(run64.N, op["vbe"], op["vbe2"] - op["vbe"], session["integ"], x0=got["x_reset"], first_bit=got["bits"][0])
+    model = run64.predict(session, "conv")  # model.converter.run from bit 1, as the bench predicts
     t = table["time"]
     x = table["v(vint)"] - table["v(vcm)"]
     # the transistors' x after each transfer: at each phi1 rise after the run's reset, before its decision
@@ -46,10 +45,10 @@ def conv64_plot(run, out):
     cycles = np.arange(run64.N + 1)
     fig, ax = plt.subplots(figsize=(7, 3.2), dpi=100)
     ax.plot(cycles, x_tr * 1e3, "o", ms=3, label="transistors: vint - vcm after each transfer")
-    ax.plot(cycles, np.array(model.x) * 1e3, "x", ms=4, color="C3", label="model, same first bit and state")
+    ax.plot(cycles, np.asarray(model.x).reshape(-1) * 1e3, "x", ms=4, color="C3", label="model (converter.run), same first bit")
     ax.set_xlabel("cycle")
     ax.set_ylabel("x (mV)")
-    ax.set_title(f"conv64 at tt: D = {got['bits'].count(0)} (model {model.d}), VBE = {op['vbe']*1e3:.1f} mV", fontsize=9)
+    ax.set_title(f"conv64 at tt: D = {got['bits'].count(0)} (model {int(model.d[0])}), VBE = {op['vbe']*1e3:.1f} mV", fontsize=9)
     ax.legend(fontsize=7, loc="upper right")
     ax.grid(alpha=0.3)
     fig.tight_layout()
