@@ -179,11 +179,15 @@ def comparator_offsets(env, folder, runs, name="cmp"):
 # ---- Q_inj ----
 
 # x is read in phi2, READ_AFTER after each phi2 rise: past the transfer's settling (the loop's tau
-# is some 8 ns, its slewing some 30 ns) and some 80 ns before the clock's next rise. x still moves
-# there by 1.3 to 1.8 uV in 100 ns (vcm settling with the noise gain of phi2, build/dbg/exp), the
-# same in each phi2, so that it leaves the difference of two readings.
+# is some 8 ns, its slewing some 30 ns) and some 80 ns before the clock's next rise. In phi2 x
+# follows any motion of vcm 1.5 times (the top plates on vg), so vcm must be at rest.
 READ_AFTER = 0.4e-6
-SETTLED = 20e-6  # V: x may move by at most this in the 100 ns before a reading
+# x may move by at most this in the 100 ns before a reading (a gross check: 3 uV in 100 ns kept up
+# through a held cycle is some 0.2 mV of Q_inj/C_V). Nominal runs move it by 0.02 to 0.57 uV
+# (model_cal at tt and ff_hot, run64 at tt: 0.25 uV). With the slew step in the same transient,
+# vcm recovering behind its 2.9 us filter moved it by 1.0 to 1.7 uV and put Q_inj/C_V 55 uV off
+# at tt: the slew step has a transient of its own.
+SETTLED = 3e-6  # V
 Q_CV_MAX = 5e-3  # V: |Q_inj/C_V| past this is no reading (over mismatch and corners it lies within 1 mV)
 # The enables whose states injection_steps checks in every phase that a held cycle spans: in each,
 # one switch of each pair on (t1/t2, v1/v0, a1/a2), rs off, and none changing.

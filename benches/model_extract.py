@@ -16,13 +16,16 @@ ground (afe_terms.HOLD_BOTTOM). Analyses, in order:
       the OTA's offset vg - vp; vcm_s - vp; vcm_s itself (the comparator's common mode).
   ac at -40, 25 and 85 C (the corner's supply), same state: the OTA's gain
       A(f) = v(vint)/(v(vp) - v(vg)), A0 at 10 Hz and GBW, the frequency where |A| = 1.
-  tran at -40, 25 and 85 C, one each, at afe_terms.INJ_RELTOL, as run64 reads Q_inj (afe_terms):
+  tran, slew, at -40, 25 and 85 C (signoff's reltol), in the first phi1 (the OTA a follower under
+      reset): a 0.3 V step up, then down, on vp; SR = the fastest slope of vint, the slower
+      direction. A transient of its own: in the injection run the step left vcm (behind its
+      2.9 us filter) recovering through the held cycle, 7 uV of x, 55 uV of Q_inj/C_V at tt.
+  tran, injection, at -40, 25 and 85 C at afe_terms.INJ_RELTOL, as run64 reads Q_inj (afe_terms):
       lt_phases driven from the clock pin at 1 us through 1 kOhm with 20 ns edges, the comparator
       powered, vbe1 and vbe2 on ground, C_I reset in the operating point's phi1 (rst_int falling
-      15 ns after the first clock fall, as letherm_ctrl times it). In that first phi1 (the OTA a
-      follower under reset) a 0.3 V step up, then down, on vp: SR = the fastest slope of vint,
-      the slower direction. Then the reset's phi2 and K_INJ held cycles, x read in each phi2:
-      Q_inj from the transfer equation with this part's extracted terms at that temperature.
+      15 ns after the first clock fall, as letherm_ctrl times it); the reset's phi2 and K_INJ held
+      cycles, x read in each phi2: Q_inj from the transfer equation with this part's extracted
+      terms at that temperature.
 Then, in the comparator's own deck, at -40, 25 and 85 C with inp at vcm_s's level of the sweep:
   the offset by afe_terms' successive approximation (resolution afe_terms.cmp_resolution()).
 The capacitor ratios and the wiring on vg and top come from the extracted netlist (layout/
@@ -101,16 +104,14 @@ set wr_vecnames
 option reltol=1e-5 itl1=100 itl2=50 noopiter
 {dc_sweeps}
 {ac_runs}
-* One transient at each temperature at afe_terms.INJ_RELTOL: the slew step in the first phi1 (the
-* OTA a follower under reset), then the reset's phi2 and the held cycles, the enables from
-* lt_phases, its supply and the comparator's on, vbe1 and vbe2 on ground. (Unpowered, lt_phases
-* made each transient some 7 times slower, build/m_prof.)
-option reltol={inj_reltol}
+* Two transients at each temperature, the enables from lt_phases, its supply and the comparator's
+* on, vbe1 and vbe2 on ground: the slew step in the first phi1 (the OTA a follower under reset), at
+* signoff's reltol; then the reset's phi2 and the held cycles at afe_terms.INJ_RELTOL. (Unpowered,
+* lt_phases made each transient some 7 times slower, build/m_prof.)
 alter vselb dc=0
 alter vselp dc=1
 alter vddx dc={vdd}
 alter vxon dc=1
-{slew}
 {inj_runs}
 .endc
 .end
@@ -196,14 +197,19 @@ def ac_runs(folder):
 
 
 INJ_NAMES = ["time", "v(vint)", "v(vp)"] + at.injection_names()
+SLEW_RELTOL = 1e-4  # signoff's, as run64's slew run takes it
+FLAT = "[ 0 0 0 1n 1n 1 2 ]"  # vstep's pulse with no step
 
 
 def inj_runs(folder):
-    """The transient at each of AC_TEMPS (slew, then the injection), each written to inj_TAG.txt."""
+    """At each of AC_TEMPS the slew's transient (slew_TAG.txt) and the injection's (inj_TAG.txt)."""
     lines = []
     for temp in AC_TEMPS:
-        lines += [f"option temp={temp}", f"tran 2n {INJ_STOP:g} 0 20n",
-                  f"wrdata {folder / f'inj_{temp_tag(temp)}.txt'} {' '.join(INJ_NAMES[1:])}"]
+        tag = temp_tag(temp)
+        lines += [f"option temp={temp}", f"option reltol={SLEW_RELTOL:g}", at.slew_lines("vstep", 0),
+                  f"tran 1n {at.SLEW_END:g} 0 20n", f"wrdata {folder / f'slew_{tag}.txt'} v(vint)",
+                  f"alter @vstep[pulse] = {FLAT}", f"option reltol={at.INJ_RELTOL:g}",
+                  f"tran 2n {INJ_STOP:g} 0 20n", f"wrdata {folder / f'inj_{tag}.txt'} {' '.join(INJ_NAMES[1:])}"]
     return "\n".join(lines)
 
 
@@ -234,8 +240,7 @@ def extract(env, folder, supplies):
     deck.write_text(DECK.format(
         header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd, phase_pins=PHASE_PINS,
         hold_bottom=at.HOLD_BOTTOM, enables=enable_sources(), dc_sweeps=dc_sweeps(vdd, supplies),
-        ac_runs=ac_runs(folder), inj_reltol=f"{at.INJ_RELTOL:g}", slew=at.slew_lines("vstep", 0),
-        inj_runs=inj_runs(folder)))
+        ac_runs=ac_runs(folder), inj_runs=inj_runs(folder)))
     log = lb.ngspice(deck, folder / "model_params.log")
     out = {"temps": np.array(OP_TEMPS, float)}
     out.update(read_sweeps(log, supplies))
@@ -247,7 +252,8 @@ def extract(env, folder, supplies):
         f_u.append(f)
     out["a0"], out["gbw"] = np.array(a0), np.array(f_u)
     tables = {temp: lb.read_table(folder / f"inj_{temp_tag(temp)}.txt", INJ_NAMES) for temp in AC_TEMPS}
-    out["sr"] = np.array([at.slew_rate(tables[t], f"the transient at {t} C") for t in AC_TEMPS])
+    out["sr"] = np.array([at.slew_rate(lb.read_table(folder / f"slew_{temp_tag(t)}.txt", ["time", "v(vint)"]),
+                                       f"the slew's transient at {t} C") for t in AC_TEMPS])
     out["caps"] = capacitors(env["SIGNOFF_NETLIST"], cap_corner(env["SIGNOFF_HEADER"]))
     # Q_inj at each of AC_TEMPS at the corner's supply, in unit capacitors times V: the offsets of
     # that state come from that supply's sweep at that temperature.
@@ -331,7 +337,7 @@ def print_parameters(params, supply):
     caps = params["caps"]
     c_v = caps["c_v"] / caps["cu"]
     for temp in AC_TEMPS:
-        i = int(np.argmin(np.abs(params["temps"] - temp)))
+        i = OP_TEMPS.index(temp)
         tag = temp_tag(temp)
         lb.figure(f"vbe_{tag}c_mv", sweep["vbe"][i] * 1e3)
         lb.figure(f"dvbe_{tag}c_mv", sweep["dvbe"][i] * 1e3)

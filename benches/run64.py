@@ -305,7 +305,10 @@ def read_session(folder, bench, vdd, mode):
     caps = at.capacitors(netlist, at.cap_corner(header))
     ac = lb.read_table(folder / f"{bench}_ac.txt", ["frequency", "again"])
     a0, f_u = at.gbw(ac["frequency"], ac["again"])
-    cmp_os = at.read_comparator((folder / f"{bench}_cmp.log").read_text(errors="replace"), "run")
+    cmp_log = folder / f"{bench}_cmp.log"
+    if not cmp_log.is_file():
+        raise lb.BenchError(f"{cmp_log} was not written: the comparator's search did not run")
+    cmp_os = at.read_comparator(cmp_log.read_text(errors="replace"), "run")
     slew = at.slew_rate(lb.read_table(folder / f"{bench}_slew.txt", SLEW_NAMES), "the slew's transient")
     bare = mc.Part(vbe=op["vbe"], dvbe=op["vbe2"] - op["vbe"], v_os=op["vg"] - op["vcm"], vcms=op["vcms"] - op["vcm"],
                    cmp_os=cmp_os, a0=a0, gbw=f_u, sr=slew, q_inj=0.0, temp_c=header_temp(header), **at.in_units(caps))
@@ -343,9 +346,10 @@ def main():
         # cal64 at tt, sample 1: dc_valid at 72.52 us, the calibration's wait being longer), and in
         # conv64 0.38 us after VALID, CODE_LATENCY cycles after d_valid
         t_stop = t_clk + (N + 4 + (CODE_LATENCY if mode == "conv" else WAIT - 1)) * PERIOD + 0.9e-6
-        # the wait's resets, the run's reset (its phi2 read), K more phi2 pulses, each read READ_AFTER
-        # after its rise; the run stops before the clock's next rise
-        t_inj = t_clk + (WAIT + K_INJ + 2) * PERIOD - 20e-9
+        # C_I is reset in the start's phi1 alone (the logic is held in reset to t_rst and then asks
+        # for none in this run: one fall of rs, at 0.52 us, conv64 at tt): the reset's phi2 and K
+        # more, each read READ_AFTER after its rise; the run stops before the clock's next rise
+        t_inj = t_clk - 0.5e-6 + K_INJ * PERIOD + 0.48e-6
         deck = folder / f"{bench}.sp"
         afe = lb.level_text("spice/letherm_afe.spice")
         deck.write_text(DECK.format(
