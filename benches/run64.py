@@ -346,10 +346,13 @@ def main():
         # cal64 at tt, sample 1: dc_valid at 72.52 us, the calibration's wait being longer), and in
         # conv64 0.38 us after VALID, CODE_LATENCY cycles after d_valid
         t_stop = t_clk + (N + 4 + (CODE_LATENCY if mode == "conv" else WAIT - 1)) * PERIOD + 0.9e-6
-        # C_I is reset in the start's phi1 alone (the logic is held in reset to t_rst and then asks
-        # for none in this run: one fall of rs, at 0.52 us, conv64 at tt): the reset's phi2 and K
-        # more, each read READ_AFTER after its rise; the run stops before the clock's next rise
-        t_inj = t_clk - 0.5e-6 + K_INJ * PERIOD + 0.48e-6
+        # The injection run's length as before: its held cycles are read from the reset's phi2 at
+        # 0.53 us (C_I is reset once in it, in the start's phi1), but the logic (d_cosim) keeps its
+        # state into the 64-cycle transient, whose sequence then depends on where this run stops:
+        # stopped after the four held cycles (4.98 us), the 64-cycle run of conv64 and cal64 at tt
+        # began without its wait's resets and found no run between two resets (build/final_tt at
+        # 7e22726).
+        t_inj = t_clk + (WAIT + K_INJ + 2) * PERIOD
         deck = folder / f"{bench}.sp"
         afe = lb.level_text("spice/letherm_afe.spice")
         deck.write_text(DECK.format(

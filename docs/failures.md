@@ -258,16 +258,31 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
 
   Fix: `itl1=100 noopiter`, which gives the same values; the comparator powered only for its search, deciding 20 ns into each transient; and the injection run on three half-length cycles. model_temp now takes 19 s of CPU at ss_cold (build/model_t1, three supplies).
 
-- **Q_inj at -40 C (the terms over temperature, BR3, first cut).** On two of ten stressed draws at tt (build/mcal_stress_tt at 540ab77, samples 1 and 5) model_cal read Q_inj/C_V = -223.4 and -225.1 mV at -40 C, where the others read -0.26 to +0.41 mV; uncal_offset went to 230 and 247 codes, cal_offset to 9.9 and 13.7 codes. Cause: in the injection run (reltol 1e-4, 20 ns largest step) the flip-flop cal_d of lt_phases changed state at the falling edge of the delayed phi1 (p1dl), where it holds its input, 55 ns into the second held phi2. ncal fell, a1 opened while a2 stayed open, and C_A's bottom plate floated for the rest of that phase, so a1's channel charge went onto vg: x rose by 23 mV. The same deck with a 1 ns largest step, reltol 1e-5 or gear showed no flip (build/dbg/s1). Nothing checked the phases, so the reading went into the model. Fix: every phase that a held cycle spans is checked (one switch of each pair t1/t2, v1/v0, a1/a2 on, rs off, no enable changing), and |Q_inj/C_V| over 5 mV is an error. The injection transient now runs at reltol 2e-5 (next item). The same ten draws then read Q_inj/C_V at -40 C within a normal spread (build/mcal_stress_tt on this branch).
-- **Q_inj's numerical error at reltol 1e-4.** With no flip, one held cycle at reltol 1e-4 still read Q_inj/C_V between 53 uV low and 216 uV high. That was measured against the same transient at reltol 1e-6 with a 1 ns largest step, on two draws at -40, 25 and 85 C (build/dbg/exp). Reltol 1e-7 and a 0.2 ns step confirm the reference within 1.4 uV. x jumps by 10 to 30 uV at each phi2 -> phi1 edge, where vg floats as t2 opens while the loop's comparator kicks vint. These did not help: chgtol 3e-15 or 5e-15 (errors up to 250 uV), moving the ground node to vcm's level, gear. Reltol 2e-5 reads within 10 uV at some 500 time points a clock edge (1e-4: 240; 1e-5: 640, within 9 uV). Fix: the injection transient at reltol 2e-5 (afe_terms.INJ_RELTOL) in both model_extract and run64. The 64-cycle runs themselves stay at signoff's 1e-4, and may carry the same jump at every edge (reported to the clock's settings, design review BR7).
-- **The slew step under the comparator's search.** In the first cut the slew step (20 to 61 ns) overlapped the search's first decisions in one transient. The search read 1.064 mV there and 0.927 mV alone (build/dbg/s1, -40 C). Fix: the search now runs on lt_comp alone in its own deck (next item).
-- **Extraction time with the terms over temperature.** The first cut's three transients of the whole front end each held the slew step, the comparator's eleven decisions (some 110 time points each, 8 s a temperature) and two held transfers (four clock edges). model_cal took 72.7 s of CPU and model_temp 82.0 s at tt nominal (build/before_model_cal_tt, build/before_model_temp_tt, 540ab77), 2.5 to 3 minutes in CI. Fix:
-  - x read in phi2, so one held cycle needs three clock edges, not four;
-  - the comparator's search on lt_comp alone in a deck of its own, with inp at the sweep's vcm_s: 1.8 s for three temperatures;
-  - the operating points at seven temperatures on a cubic spline, where 26 were taken (0.9 uV worst on VBE over eleven sweeps);
-  - the injection at reltol 2e-5 (the previous item), not 1e-5.
+- **Q_inj at -40 C (the terms over temperature, BR3, first cut).** A model_cal run on main at 540ab77 (build/mcal_stress_tt, tt, ota_add_mv=7.3, 20 draws) read Q_inj/C_V = -223.4 and -225.1 mV at -40 C on samples 1 and 5. The other draws read -0.26 to +0.41 mV. Those two draws gave uncal_offset 230 and 247 codes and cal_offset 9.9 and 13.7 codes.
+  - Cause: the injection run used reltol 1e-4 and a 20 ns largest step. There, lt_phases' flip-flop cal_d changed state at the falling edge of the delayed phi1 (p1dl), where it should hold, 55 ns into the second held phi2. a1 then opened with a2 still open, so C_A's bottom plate floated for the rest of the phase, and a1's channel charge lifted x by 23 mV.
+  - With a 1 ns step, with reltol 1e-5 or with gear, there was no flip (build/dbg/s1).
+  - Nothing checked the phases, so the reading went into the model.
+  - Fix: injection_steps now checks every phase that a held cycle spans. In each, one switch of each pair (t1/t2, v1/v0, a1/a2) is on, rs is off, and no enable changes. A value of |Q_inj/C_V| over 5 mV is an error. The injection transient now runs at reltol 2e-5 (next item).
+  - The same 20 draws on this branch read -1.35 to +1.45 mV at -40 C, with no error (build/mcal_stress_tt).
+- **Q_inj's numerical error at reltol 1e-4.** Without a flip, one held cycle at reltol 1e-4 still read Q_inj/C_V 53 uV low to 216 uV high. The reference was the same transient at reltol 1e-6 with a 1 ns largest step, on two draws at -40, 25 and 85 C (build/dbg/exp). Reltol 1e-7 and a 0.2 ns step confirm that reference within 1.4 uV.
+  - Cause: x jumps by 10 to 30 uV at each phi2 -> phi1 edge, where vg floats as t2 opens while the loop's comparator kicks vint.
+  - These did not help: chgtol 3e-15 or 5e-15 (errors up to 250 uV), the ground node moved to vcm's level, gear.
+  - Reltol 2e-5 reads within 10 uV, at some 500 time points a clock edge (1e-4 takes 240; 1e-5 takes 640 and reads within 9 uV).
+  - Fix: the injection transient at reltol 2e-5 (afe_terms.INJ_RELTOL), in model_extract and run64 alike.
+  - The 64-cycle runs stay at signoff's 1e-4, so they may carry the same jump at every edge. That belongs to the 64-cycle settings (design review BR7). conv64 and cal64 at tt still agree with the model within 0.08 and 0.07 mV.
+- **The slew step in the injection run.** The first cut put the slew step (20 to 61 ns) in the same transient as the comparator's search and the held cycles.
+  - The search read 1.064 mV with the step and 0.927 mV alone (build/dbg/s1, -40 C).
+  - The step also left vcm recovering behind its 2.9 us filter: +56 uV at 0.5 us, and x drifting by 1.7 uV in 100 ns in phi2, where x follows vcm 1.5 times. Q_inj/C_V at tt nominal read 0.049 mV, where run64's injection run (no step) read -0.002 mV (build/new2_model_cal_tt, build/cal64_tt).
+  - Fix: the search on lt_comp alone in a deck of its own, and the slew step in a transient of its own. model_cal at tt then reads -0.011 mV (build/new3_model_cal_tt), and injection_steps refuses an x that moves more than 3 uV in the 100 ns before a reading.
+- **Extraction time with the terms over temperature.** At tt nominal the first cut took 72.7 s of CPU for model_cal and 82.0 s for model_temp (build/before_model_cal_tt, build/before_model_temp_tt, 540ab77); CI runs took 2.5 to 3 minutes.
+  - Cause: three transients of the whole front end, each holding the comparator's eleven decisions (some 110 time points each, 8 s a temperature) and two held transfers read in phi1 (four clock edges).
+  - Fix:
+    - x read in phi2, so a held cycle needs three edges, not four;
+    - the search on lt_comp alone (1.8 s for three temperatures);
+    - the operating points at seven temperatures on a cubic spline, not 26 (0.9 uV worst on VBE over eleven sweeps);
+    - reltol 2e-5, not 1e-5.
 
-  model_cal now takes 49.7 s and model_temp 47.5 s at tt nominal (build/new2_model_cal_tt, build/new2_model_temp_tt). Of that, some 40 s are the three injection transients (about 1700 time points each), and 6 s are model_cal's own Python sweep.
+    model_cal now takes 51.4 s at tt (build/new3_model_cal_tt). About 40 s of that is the three injection transients (some 1650 time points each), 6 s is its Python sweep, and the rest is the seven operating points, the ac and the slew transients.
 
 ## Calibration arithmetic, CODE and VALID (letherm_ctrl, letherm_cal, letherm_code)
 
