@@ -273,7 +273,7 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
 - **The slew step in the injection run.** The first cut put the slew step (20 to 61 ns) in the same transient as the comparator's search and the held cycles.
   - The search read 1.064 mV with the step and 0.927 mV alone (build/dbg/s1, -40 C).
   - The step also left vcm recovering behind its 2.9 us filter: +56 uV at 0.5 us, and x drifting by 1.7 uV in 100 ns in phi2, where x follows vcm 1.5 times. Q_inj/C_V at tt nominal read 0.049 mV, where run64's injection run (no step) read -0.002 mV (build/new2_model_cal_tt, build/cal64_tt).
-  - Fix: the search on lt_comp alone in a deck of its own, and the slew step in a transient of its own. model_cal at tt then reads -0.011 mV (build/new3_model_cal_tt), and injection_steps refuses an x that moves more than 3 uV in the 100 ns before a reading.
+  - Fix: the search on lt_comp alone in a deck of its own, and the slew step in a transient of its own. model_cal at tt then reads -0.011 mV, against -0.002 mV from conv64's and cal64's injection run in the same run (build/final_tt2 at 600b707). injection_steps also refuses an x that moves more than 3 uV in the 100 ns before a reading.
 - **Extraction time with the terms over temperature.** At tt nominal the first cut took 72.7 s of CPU for model_cal and 82.0 s for model_temp (build/before_model_cal_tt, build/before_model_temp_tt, 540ab77); CI runs took 2.5 to 3 minutes.
   - Cause: three transients of the whole front end, each holding the comparator's eleven decisions (some 110 time points each, 8 s a temperature) and two held transfers read in phi1 (four clock edges).
   - Fix:
@@ -282,7 +282,9 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
     - the operating points at seven temperatures on a cubic spline, not 26 (0.9 uV worst on VBE over eleven sweeps);
     - reltol 2e-5, not 1e-5.
 
-    model_cal now takes 51.4 s at tt (build/new3_model_cal_tt). About 40 s of that is the three injection transients (some 1650 time points each), 6 s is its Python sweep, and the rest is the seven operating points, the ac and the slew transients.
+    model_cal now takes 51.4 s of CPU at tt and model_temp 46.9 s (build/new3_model_cal_tt at 7e22726, build/final_model_temp_tt at 600b707), and 48 to 50 s at ss_cold and ff_hot. About 40 s of that is the three injection transients (some 1650 time points each), 6 s is model_cal's Python sweep, and the rest is the operating points, the ac and the slew transients.
+
+- **run64's injection run cut to its held cycles.** Stopping the injection run after its four held cycles (4.98 us, not 11 us) made conv64 and cal64 at tt fail: "no complete conv run between two resets" (build/final_tt at 7e22726). Cause: the logic's d_cosim keeps its state from one transient to the next. The 64-cycle run's sequence therefore depends on where the injection run stops, and it began without its wait's resets. Fix: the injection run keeps its old length; conv64 and cal64 meet again (build/final_tt2 at 600b707).
 
 ## Calibration arithmetic, CODE and VALID (letherm_ctrl, letherm_cal, letherm_code)
 
