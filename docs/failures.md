@@ -263,7 +263,7 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   - With a 1 ns step, with reltol 1e-5 or with gear, there was no flip (build/dbg/s1).
   - Nothing checked the phases, so the reading went into the model.
   - Fix: injection_steps now checks every phase that a held cycle spans. In each, one switch of each pair (t1/t2, v1/v0, a1/a2) is on, rs is off, and no enable changes. A value of |Q_inj/C_V| over 5 mV is an error. The injection transient now runs at reltol 2e-5 (next item).
-  - The same 20 draws on this branch read -1.35 to +1.45 mV at -40 C, with no error (build/mcal_stress_tt).
+  - The same 20 draws now read -1.42 to +1.37 mV at -40 C, with every phase legal (build/final_mcal_stress_tt at 03a66f5). cal_offset lies within 0.27 to 0.99 codes on 19 draws. Sample 16 reads 1.47 codes: its own OTA offset of +3.0 mV plus the added 7.3 mV gives 110 codes uncalibrated, past the range of the three passes. Over these draws Q_inj/C_V follows -0.34 v_os + 0.39 (vcm_s - vcm), with 0.125 mV rms left: the top node's own parasitic capacitance samples vcm_s with the top plates, and the transfer equation puts all of C_p on vg, so the solved Q_inj carries that term.
 - **Q_inj's numerical error at reltol 1e-4.** Without a flip, one held cycle at reltol 1e-4 still read Q_inj/C_V 53 uV low to 216 uV high. The reference was the same transient at reltol 1e-6 with a 1 ns largest step, on two draws at -40, 25 and 85 C (build/dbg/exp). Reltol 1e-7 and a 0.2 ns step confirm that reference within 1.4 uV.
   - Cause: x jumps by 10 to 30 uV at each phi2 -> phi1 edge, where vg floats as t2 opens while the loop's comparator kicks vint.
   - These did not help: chgtol 3e-15 or 5e-15 (errors up to 250 uV), the ground node moved to vcm's level, gear.
