@@ -241,7 +241,7 @@ def check_phases(table, vdd, start, stop, prefix=""):
             raise lb.BenchError(f"injection run: {prefix}rs is on in {name}'s phase {a*1e6:.3f} .. {b*1e6:.3f} us, after the reset's end")
 
 
-def injection_steps(table, vdd, k, ref="v(vcm)", prefix=""):
+def injection_steps(table, vdd, k, ref="v(vcm)", prefix="", with_patterns=False):
     """The (x, x_next) pairs of k held cycles, x = vint - ref, from an injection run: READ_AFTER
     after each phi2 rise that follows the last end of C_I's reset (rs, under prefix, falling),
     while phi2 is still high, one cycle apart. Checked, each an error: the bottom plates on ground
@@ -275,7 +275,23 @@ def injection_steps(table, vdd, k, ref="v(vcm)", prefix=""):
         raise lb.BenchError(f"injection run: x moved {moved[i]*1e6:.1f} uV in the 100 ns before its reading at "
                             f"{reads[i]*1e6:.3f} us (at most {SETTLED*1e6:g} uV): the transfer has not settled")
     check_phases(table, vdd, reads[0], reads[-1], prefix)
-    return list(zip(x[:-1], x[1:]))
+    steps = list(zip(x[:-1], x[1:]))
+    if not with_patterns:
+        return steps
+    return steps, [bottom_pattern(table, vdd, a, b, prefix) for a, b in zip(reads[:-1], reads[1:])]
+
+
+def bottom_pattern(table, vdd, start, stop, prefix=""):
+    """The bottom plates' enables that fall between two readings: which switches a held cycle's
+    transfer moved. It follows the cycle's bit (bs = 0 moves the a pair in a conversion, bs = 1 the
+    v pair), and the switches' charge and the comparator's kick follow it too."""
+    t = table["time"]
+    fell = []
+    for name in ("v1", "v0", "a1", "a2"):
+        falls = lb.crossings(t, table[f"v({prefix}{name})"], vdd / 2, rising=False)
+        if np.any((falls > start) & (falls <= stop)):
+            fell.append(name)
+    return tuple(fell)
 
 
 def scalar(value, name):
@@ -308,15 +324,28 @@ def injection(part, steps):
     return out
 
 
-def agree(values, c_v, spread, where):
-    """The mean of several held cycles' Q_inj; cycles whose Q_inj/C_V spread (max - min) past spread
-    (V) disagree, which is an error."""
+def agree(values, c_v, spread, where, patterns=None):
+    """Q_inj from several held cycles. Cycles whose transfers moved the same bottom-plate switches
+    (patterns, from injection_steps(moved=True); one group if None) must agree: a group whose
+    Q_inj/C_V spreads (max - min) past spread (V) is an error. The result is the mean of the groups'
+    means, each switch pattern weighed alike, as a conversion near mid-scale and the calibration
+    (D_c near N/2) weigh the two bits. Where the held cycles cross a change of the bit, the groups
+    differ: by 0.12 mV of Q_inj/C_V in cal64 at tt, sample 2 (build/merge_run64_tt in a check run),
+    where the three cycles before the bit's change agreed within 2.4 uV."""
     values = np.asarray(values, dtype=float)
-    width = float(np.ptp(values)) / c_v
-    if width > spread:
-        raise lb.BenchError(f"{where}: the held cycles' Q_inj/C_V disagree by {width*1e3:.3f} mV "
-                            f"(at most {spread*1e3:g} mV): {', '.join(f'{v / c_v * 1e3:.4f}' for v in values)} mV")
-    return float(np.mean(values))
+    patterns = [()] * len(values) if patterns is None else list(patterns)
+    if len(patterns) != len(values):
+        raise lb.BenchError(f"{where}: {len(values)} held cycles but {len(patterns)} switch patterns")
+    means = []
+    for pattern in sorted(set(patterns)):
+        group = values[[p == pattern for p in patterns]]
+        width = float(np.ptp(group)) / c_v
+        if width > spread:
+            raise lb.BenchError(f"{where}: the held cycles' Q_inj/C_V disagree by {width*1e3:.3f} mV "
+                                f"(at most {spread*1e3:g} mV) with the same switches moved ({', '.join(pattern) or 'none'}): "
+                                f"{', '.join(f'{v / c_v * 1e3:.4f}' for v in group)} mV")
+        means.append(float(np.mean(group)))
+    return float(np.mean(means))
 
 
 # ---- the extracted core ----

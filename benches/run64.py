@@ -79,7 +79,8 @@ CELLS = ("integ_core", "lt_bias", "lt_bjt", "lt_comp", "lt_phases")
 PERIOD = 1e-6
 K_INJ = 4  # held cycles averaged for Q_inj
 # A held cycle at afe_terms.INJ_RELTOL reads Q_inj/C_V within 10 uV of a reltol 1e-6 reference
-# (afe_terms); four that spread past this disagree, which is an error.
+# (afe_terms); cycles that moved the same bottom-plate switches and spread past this disagree, which
+# is an error (afe_terms.agree).
 INJ_SPREAD = 0.1e-3  # V
 # The logic's test-mode loads and trim (conv64 and cal64 alike; only conv64 reads CODE): a
 # calibration count 3 below mid-scale with a positive residue, as an offset of some 20 to 30 mV
@@ -180,7 +181,7 @@ wrdata {table} v(vint) v(vcm) v(phi1) v(phi2) v(bs) v(cal) v(xafe.rs) v(d_valid)
 
 def injection_steps(table, vdd, k=K_INJ):
     """The held cycles of the injection run (afe_terms.injection_steps on this deck's nodes)."""
-    return at.injection_steps(table, vdd, k, ref="v(vcm)", prefix="xafe.")
+    return at.injection_steps(table, vdd, k, ref="v(vcm)", prefix="xafe.", with_patterns=True)
 
 
 def header_reltol(header):
@@ -313,9 +314,9 @@ def read_session(folder, bench, vdd, mode):
     bare = mc.Part(vbe=op["vbe"], dvbe=op["vbe2"] - op["vbe"], v_os=op["vg"] - op["vcm"], vcms=op["vcms"] - op["vcm"],
                    cmp_os=cmp_os, a0=a0, gbw=f_u, sr=slew, q_inj=0.0, temp_c=header_temp(header), **at.in_units(caps))
     try:
-        steps = injection_steps(lb.read_table(folder / f"{bench}_inj.txt", INJ_NAMES), vdd)
+        steps, patterns = injection_steps(lb.read_table(folder / f"{bench}_inj.txt", INJ_NAMES), vdd)
         q_each = at.injection(bare, steps)
-        q_inj = at.agree(q_each, bare.c_v, INJ_SPREAD, "the injection run")
+        q_inj = at.agree(q_each, bare.c_v, INJ_SPREAD, "the injection run", patterns)
     except lb.BenchError as error:
         raise lb.BenchError(f"Q_inj ({folder / f'{bench}_inj.txt'}): {error}") from None
     part = dataclasses.replace(bare, q_inj=q_inj)

@@ -258,6 +258,35 @@ def test_held_cycles_that_disagree_are_an_error():
         at.agree([2e-4, 5e-4], 2.0, 1e-4, "here")
 
 
+def test_held_cycles_agree_within_their_switch_pattern():
+    # Cycles that moved other switches (the bit changed) form their own group; each group must agree
+    # within itself, and the groups' means are weighed alike (three cycles of one bit, one of the other).
+    q = at.agree([2e-4, 2.02e-4, 1.98e-4, 4.4e-4], 2.0, 1e-4, "here", [("a1",)] * 3 + [("v1",)])
+    assert q == pytest.approx((2e-4 + 4.4e-4) / 2)
+    with pytest.raises(lb.BenchError, match=r"disagree by 0.150 mV .*same switches moved \(v1\)"):
+        at.agree([2e-4, 2e-4, 5e-4], 2.0, 1e-4, "here", [("a1",), ("v1",), ("v1",)])
+    with pytest.raises(lb.BenchError, match="3 held cycles but 2 switch patterns"):
+        at.agree([2e-4, 2e-4, 5e-4], 2.0, 1e-4, "here", [("a1",), ("v1",)])
+
+
+def test_bottom_pattern_names_the_switches_that_a_transfer_moved():
+    levels = [0.005, 0.004, 0.003, 0.002, 0.001]
+    table = held_run(levels)
+    t = table["time"]
+    # held_run moves the v pair (v1 off in phi2) in every cycle; from 3.5 us the a pair moves instead
+    last = t > 3.5e-6
+    steps, patterns = at.injection_steps(table, 1.8, k=3, ref="v(vp)", with_patterns=True)
+    assert len(steps) == 3 and len(patterns) == 3
+    assert set(patterns) == {("v1", "v0")}  # held_run moves the same switches every cycle
+    swapped = dict(table)
+    swapped["v(a1)"] = np.where(last, table["v(v1)"], table["v(a1)"])
+    swapped["v(a2)"] = np.where(last, table["v(v0)"], table["v(a2)"])
+    swapped["v(v1)"] = np.where(last, 1.8, table["v(v1)"])
+    swapped["v(v0)"] = np.where(last, 0.0, table["v(v0)"])
+    got = [at.bottom_pattern(swapped, 1.8, a, b) for a, b in ((0.93e-6, 1.93e-6), (3.93e-6, 4.93e-6))]
+    assert got == [("v1", "v0"), ("a1", "a2")]
+
+
 def test_comparator_search_windows_halve_and_read_back(tmp_path):
     # The successive approximation's windows: after decision k the middle moves by span / 2^(k+1),
     # each window's area (C dV) is that step; every window lies while vck is high, after its rise.

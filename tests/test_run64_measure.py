@@ -183,8 +183,8 @@ def test_injection_steps_read_from_the_resets_phi2():
     # the reset's phi2 (cycle 2) holds the reset switch's own charge in its reading; the held
     # cycles read from there, one phi2 to the next
     steps = [50e-6] + [66e-6 + 1e-6 * k for k in range(8)]
-    pairs = run64.injection_steps(injection_table(steps), VDD, k=7)
-    assert len(pairs) == 7
+    pairs, patterns = run64.injection_steps(injection_table(steps), VDD, k=7)
+    assert len(pairs) == 7 and set(patterns) == {("v1", "v0")}
     assert pairs[0][0] == pytest.approx(0.002 + 50e-6, abs=1e-12)
     assert [b - a for a, b in pairs] == pytest.approx(steps[1:8], abs=1e-12)
 

@@ -199,7 +199,7 @@ reason, in `signoff/pending`, which CI prints.
   the temperature rows and the 64-cycle transistor runs both judge), `calibration.py` (the logic's arithmetic, bit for
   bit, and the recalibration rule), `transfer.py` (CODE to temperature, and the fit of
   its constants), `cal_vectors.py` (the logic bench's vectors).
-- `benches/model_extract.py` the model's parameters in one ngspice session a run;
+- `benches/model_extract.py` the model's parameters in one ngspice session of the front end a run (and the comparator's offset in a short deck of its own);
   `afe_terms.py` the readings that it and run64 share (Q_inj over held transfers with
   lt_phases from the clock pin, the comparator's offset, the slew rate, the extracted
   capacitors);
