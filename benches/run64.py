@@ -66,6 +66,7 @@ from pathlib import Path
 import numpy as np
 
 import afe_terms as at
+import clock
 import lt_bench as lb
 
 sys.path.insert(0, str(lb.ROOT))
@@ -76,7 +77,6 @@ from model import converter as mc  # noqa: E402
 N = 64
 WAIT = 4
 CELLS = ("integ_core", "lt_bias", "lt_bjt", "lt_comp", "lt_phases")
-PERIOD = 1e-6
 K_INJ = 4  # held cycles averaged for Q_inj
 # A held cycle at afe_terms.INJ_RELTOL reads Q_inj/C_V within 10 uV of a reltol 1e-6 reference
 # (afe_terms); cycles that moved the same bottom-plate switches and spread past this disagree, which
@@ -94,10 +94,13 @@ CODE_LATENCY = 3 * (N.bit_length() - 1) + 8  # cycles from D1's d_valid to its C
 # up to 0.2 mV off, afe_terms), the slew's transient and the 64-cycle run at signoff's reltol
 # ([spice] options, 1e-4).
 EXTRACT_RELTOL = 1e-5
-# Largest time step: 20 ns. Between the clock's edges the front end settles within some 200 ns
-# and then holds; 5 ns there cost about one point in eight of a run (the flat tenths of each
-# phase in cal64 at tt, sample 1), and the edges' own steps are set by the tolerances.
-TMAX = "20n"
+# The transients' solver settings and the clock's source (benches/clock.py, design review BR7):
+# clock.CHOSEN holds the largest step, the clock's breakpoints and the tolerances that bench clk_bits
+# checks over the datasheet's clock range against a 1 ns, reltol 1e-5 run. The clock itself is the
+# nominal one (1 MHz, 50 %, 20 ns edges through 1 kOhm) unless signoff's --at sets rclk, tedge, duty
+# or freq (clock.from_env).
+SOLVER = clock.CHOSEN
+TMAX = f"{SOLVER.tmax:g}"
 
 DECK = """* Letherm {mode}64: whole front end on transistors, logic by d_cosim
 .include {header}
@@ -105,17 +108,17 @@ DECK = """* Letherm {mode}64: whole front end on transistors, logic by d_cosim
 {afe}
 .include {logic}
 vdd vdd 0 {vdd}
-* the clock pin: 1 MHz through 1 kOhm, 20 ns edges, CLK high = phi1; it starts high, so the
+* the clock pin (benches/clock.py: {clock_about}), CLK high = phi1; it starts high, so the
 * operating point is phi1 with C_I under reset (started low, the OTA rails there and the
 * first reset throws vcm, whose slow recovery then shifts every transfer)
-vclk clks 0 pulse({vdd} 0 {t_fall} 20n 20n 480n 1u)
-rclk clks clk_in 1k
+{clock}
 vrst rst_n 0 pwl(0 0 {t_rst} 0 {t_rst2} {vdd})
 vtc test_conv 0 {test_conv}
 * the logic's pins for TRIM, D_c and hb in test mode, tied to 0 or to hi (vdd)
 vhi hi 0 {vdd}
 xafe vdd 0 clk_in cal rst_int bs phi1 phi2 vint vcm vcm_s vbe1 vbe2 vbp letherm_afe
-xlog clks rst_n bs test_conv
+* the logic is clocked from the pin, as lt_phases is (in a chip both hang on clk_in)
+xlog clk_in rst_n bs test_conv
 + {trim_pins}
 + {dc_load_pins}
 + {hb_load_pin} cal rst_int d_valid dc_valid hb
@@ -164,9 +167,11 @@ tran 2n {t_slew} 0 {tmax}
 wrdata {slew_table} v(vint)
 alter vsron dc=0
 option reltol={inj_reltol}
+{solver_options}
 tran 2n {t_inj} 0 {tmax}
 wrdata {inj_table} {inj_names}
 option reltol={run_reltol}
+{solver_options}
 alter vxon dc=0
 alter vtc dc={test_conv}
 tran 2n {t_stop} 0 {tmax}
@@ -342,24 +347,27 @@ def main():
     try:
         env = lb.settings()
         vdd, folder = env["VDD"], env["DIR"]
-        t_clk = 1e-6
+        clk = clock.from_env()
+        t_clk = clk.period  # cycle 1 rises one period in (benches/clock.py)
         # The stop comes 0.38 us after the run's valid pulse (conv64 at tt: d_valid at 69.52 us;
         # cal64 at tt, sample 1: dc_valid at 72.52 us, the calibration's wait being longer), and in
         # conv64 0.38 us after VALID, CODE_LATENCY cycles after d_valid
-        t_stop = t_clk + (N + 4 + (CODE_LATENCY if mode == "conv" else WAIT - 1)) * PERIOD + 0.9e-6
+        t_stop = t_clk + (N + 4 + (CODE_LATENCY if mode == "conv" else WAIT - 1)) * clk.period + 0.9e-6
         # The injection run's length as before: its held cycles are read from the reset's phi2 at
         # 0.53 us (C_I is reset once in it, in the start's phi1), but the logic (d_cosim) keeps its
         # state into the 64-cycle transient, whose sequence then depends on where this run stops:
         # stopped after the four held cycles (4.98 us), the 64-cycle run of conv64 and cal64 at tt
         # began without its wait's resets and found no run between two resets (build/final_tt at
         # 7e22726).
-        t_inj = t_clk + (WAIT + K_INJ + 2) * PERIOD
+        t_inj = t_clk + (WAIT + K_INJ + 2) * clk.period
         deck = folder / f"{bench}.sp"
         afe = lb.level_text("spice/letherm_afe.spice")
         deck.write_text(DECK.format(
             mode=mode, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
             afe=afe, logic=lb.project_file("spice/letherm_logic.spice"),
-            vdd=vdd, t_fall=f"{t_clk - 0.5e-6:g}", t_rst=f"{t_clk + 0.7e-6:g}", t_rst2=f"{t_clk + 0.72e-6:g}",
+            vdd=vdd, t_rst=f"{t_clk + 0.7 * clk.period:g}", t_rst2=f"{t_clk + 0.7 * clk.period + 20e-9:g}",
+            clock=SOLVER.source(clk, vdd, max(t_stop, t_inj)), solver_options=SOLVER.options(),
+            clock_about=f"{clk.freq / 1e6:g} MHz, {clk.duty * 100:g} % duty, {clk.tedge * 1e9:g} ns edges through {clk.rclk:g} Ohm",
             test_conv=vdd if mode == "conv" else 0, t_stop=f"{t_stop:g}", table=folder / f"{bench}.txt",
             t_inj=f"{t_inj:g}", inj_table=folder / f"{bench}_inj.txt",
             hold_bottom=at.HOLD_BOTTOM, ac_table=folder / f"{bench}_ac.txt", slew=at.slew_lines("vsr", "$vcm0"),
