@@ -258,6 +258,34 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
 
   Fix: `itl1=100 noopiter`, which gives the same values; the comparator powered only for its search, deciding 20 ns into each transient; and the injection run on three half-length cycles. model_temp now takes 19 s of CPU at ss_cold (build/model_t1, three supplies).
 
+- **Q_inj at -40 C (the terms over temperature, BR3, first cut).** A model_cal run on main at 540ab77 (build/mcal_stress_tt, tt, ota_add_mv=7.3, 20 draws) read Q_inj/C_V = -223.4 and -225.1 mV at -40 C on samples 1 and 5. The other draws read -0.26 to +0.41 mV. Those two draws gave uncal_offset 230 and 247 codes and cal_offset 9.9 and 13.7 codes.
+  - Cause: the injection run used reltol 1e-4 and a 20 ns largest step. There, lt_phases' flip-flop cal_d changed state at the falling edge of the delayed phi1 (p1dl), where it should hold, 55 ns into the second held phi2. a1 then opened with a2 still open, so C_A's bottom plate floated for the rest of the phase, and a1's channel charge lifted x by 23 mV.
+  - With a 1 ns step, with reltol 1e-5 or with gear, there was no flip (build/dbg/s1).
+  - Nothing checked the phases, so the reading went into the model.
+  - Fix: injection_steps now checks every phase that a held cycle spans. In each, one switch of each pair (t1/t2, v1/v0, a1/a2) is on, rs is off, and no enable changes. A value of |Q_inj/C_V| over 5 mV is an error. The injection transient now runs at reltol 2e-5 (next item).
+  - The same 20 draws now read -1.42 to +1.37 mV at -40 C, with every phase legal (build/final_mcal_stress_tt at 03a66f5). cal_offset lies within 0.27 to 0.99 codes on 19 draws. Sample 16 reads 1.47 codes: its own OTA offset of +3.0 mV plus the added 7.3 mV gives 110 codes uncalibrated, past the range of the three passes. Over these draws Q_inj/C_V follows -0.34 v_os + 0.39 (vcm_s - vcm), with 0.125 mV rms left: the top node's own parasitic capacitance samples vcm_s with the top plates, and the transfer equation puts all of C_p on vg, so the solved Q_inj carries that term.
+- **Q_inj's numerical error at reltol 1e-4.** Without a flip, one held cycle at reltol 1e-4 still read Q_inj/C_V 53 uV low to 216 uV high. The reference was the same transient at reltol 1e-6 with a 1 ns largest step, on two draws at -40, 25 and 85 C (build/dbg/exp). Reltol 1e-7 and a 0.2 ns step confirm that reference within 1.4 uV.
+  - Cause: x jumps by 10 to 30 uV at each phi2 -> phi1 edge, where vg floats as t2 opens while the loop's comparator kicks vint.
+  - These did not help: chgtol 3e-15 or 5e-15 (errors up to 250 uV), the ground node moved to vcm's level, gear.
+  - Reltol 2e-5 reads within 10 uV, at some 500 time points a clock edge (1e-4 takes 240; 1e-5 takes 640 and reads within 9 uV).
+  - Fix: the injection transient at reltol 2e-5 (afe_terms.INJ_RELTOL), in model_extract and run64 alike.
+  - The 64-cycle runs stay at signoff's 1e-4, so they may carry the same jump at every edge. That belongs to the 64-cycle settings (design review BR7). conv64 and cal64 at tt still agree with the model within 0.08 and 0.07 mV.
+- **The slew step in the injection run.** The first cut put the slew step (20 to 61 ns) in the same transient as the comparator's search and the held cycles.
+  - The search read 1.064 mV with the step and 0.927 mV alone (build/dbg/s1, -40 C).
+  - The step also left vcm recovering behind its 2.9 us filter: +56 uV at 0.5 us, and x drifting by 1.7 uV in 100 ns in phi2, where x follows vcm 1.5 times. Q_inj/C_V at tt nominal read 0.049 mV, where run64's injection run (no step) read -0.002 mV (build/new2_model_cal_tt, build/cal64_tt).
+  - Fix: the search on lt_comp alone in a deck of its own, and the slew step in a transient of its own. model_cal at tt then reads -0.011 mV, against -0.002 mV from conv64's and cal64's injection run in the same run (build/final_tt2 at 600b707). injection_steps also refuses an x that moves more than 3 uV in the 100 ns before a reading.
+- **Extraction time with the terms over temperature.** At tt nominal the first cut took 72.7 s of CPU for model_cal and 82.0 s for model_temp (build/before_model_cal_tt, build/before_model_temp_tt, 540ab77); CI runs took 2.5 to 3 minutes.
+  - Cause: three transients of the whole front end, each holding the comparator's eleven decisions (some 110 time points each, 8 s a temperature) and two held transfers read in phi1 (four clock edges).
+  - Fix:
+    - x read in phi2, so a held cycle needs three edges, not four;
+    - the search on lt_comp alone (1.8 s for three temperatures);
+    - the operating points at seven temperatures on a cubic spline, not 26 (0.9 uV worst on VBE over eleven sweeps);
+    - reltol 2e-5, not 1e-5.
+
+    model_cal now takes 51.4 s of CPU at tt and model_temp 46.9 s (build/new3_model_cal_tt at 7e22726, build/final_model_temp_tt at 600b707), and 48 to 50 s at ss_cold and ff_hot. About 40 s of that is the three injection transients (some 1650 time points each), 6 s is model_cal's Python sweep, and the rest is the operating points, the ac and the slew transients.
+
+- **run64's injection run cut to its held cycles.** Stopping the injection run after its four held cycles (4.98 us, not 11 us) made conv64 and cal64 at tt fail: "no complete conv run between two resets" (build/final_tt at 7e22726). Cause: the logic's d_cosim keeps its state from one transient to the next. The 64-cycle run's sequence therefore depends on where the injection run stops, and it began without its wait's resets. Fix: the injection run keeps its old length; conv64 and cal64 meet again (build/final_tt2 at 600b707).
+
 ## Calibration arithmetic, CODE and VALID (letherm_ctrl, letherm_cal, letherm_code)
 
 - **The half step's hb term added where it should subtract.** The first letherm_cal formed
