@@ -192,7 +192,11 @@ Q_CV_MAX = 5e-3  # V: |Q_inj/C_V| past this is no reading (over mismatch and cor
 # The enables whose states injection_steps checks in every phase that a held cycle spans: in each,
 # one switch of each pair on (t1/t2, v1/v0, a1/a2), rs off, and none changing.
 PHASE_PAIRS = (("t1", "t2"), ("v1", "v0"), ("a1", "a2"))
-PHASE_MARGIN = (100e-9, 5e-9)  # s: a phase's states are checked from this after its rise to this before its fall
+# s: a phase's states are checked from this after its rise to this before its fall. t1 opens early,
+# before phi1 falls (bottom-plate sampling): 3.6 to 4.2 ns at the corners (clk_early) but 5.1 ns at
+# ss, 1.62 V and 85 C, the ss_cold part's 85 C reading (model_temp, build/br5_temp_corners20, six of
+# twenty draws refused on it with a 5 ns margin); 15 ns leaves it out and keeps the phase's middle.
+PHASE_MARGIN = (100e-9, 15e-9)
 
 
 def injection_names(prefix=""):
