@@ -11,7 +11,7 @@ C ?= tt
 LEAVES := lt_bias lt_bjt lt_ota lt_tg lt_caps lt_comp lt_phases
 XSCHEM := xschem --rcfile xschemrc -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 export HOME ?= /tmp
-.PHONY: netlists sim test conversion pytest signoff crossings conv_samples model_corners clean
+.PHONY: netlists sim test conversion pytest signoff crossings conv_samples model_corners clk_grid clean
 
 
 netlists: $(BUILD)/xschem/letherm_leaves.spice
@@ -71,6 +71,10 @@ conv_samples: netlists cosim
 	signoff sim signoff/sweeps.toml conv64 --corner tt --out $(BUILD)/conv_samples
 model_corners: netlists cosim
 	signoff sim signoff/sweeps.toml model_cal --corner ss_cold,ff_hot --out $(BUILD)/model_corners
+# The clock rows (clk_*) at the clock source's low end, 0.5 kOhm, with 10 and 100 ns edges, every
+# corner: CI runs them at 5 kOhm (signoff/letherm.toml, "Phase generator and the clock pin").
+clk_grid: netlists
+	signoff sim signoff/letherm.toml clk_sweep --corner tt,ss_cold,ff_hot --at rclk=500 --at tedge=10n,100n --out $(BUILD)/clk_grid
 
 clean:
 	rm -rf $(BUILD)

@@ -10,6 +10,9 @@
 *   conv_vbe   conversion, bs = 1: C_V's bottom plate VSS -> vbe1 (40 ns into phi1)
 *   conv_dvbe  conversion, bs = 0: C_A's bottom plate vbe2 -> vbe1 (3 ns after t1 closes)
 *   cal_vbe    calibration, bs = 0: C_V's bottom plate vbe1 -> VSS (40 ns into phi1)
+* The .param kick selects them: 0 (a deck run by hand) runs all three in turn; 1, 2 or 3 runs that
+* one alone, so that signoff's rows (at = {kick = [1, 2, 3]}) run the three in parallel, and take the
+* worst of them. A kick that was not run counts 0 in the worst-of figures (t1_on_ns: its largest).
 * Timeline (CLK starts high: the operating point is phi1 with C_I under reset): CLK rises
 * at 1, 2, 3 and 4 periods; the phi1 that starts at 4 periods is stretched by 4 us to tk (the
 * kicked phase), then one phi2 of the normal low time. rst_int is high, so C_I is reset in every phi1 and
@@ -52,6 +55,8 @@ vdd vdd 0 {vdd}
 * instant, the stop
 .csparam p3={3/freq} p4={4/freq} tend={4/freq+4u} tend2={4/freq+4u+(1-duty)/freq} tfin={4/freq+4u-50n}
 .csparam tstop={4/freq+4u+(1-duty)/freq+0.2u}
+.param kick=0
+.csparam ksel={kick}
 vclk clks 0 pwl(0 {vdd} {hi} {vdd} {hi+tedge} 0 {per} 0 {per+tedge} {vdd}
 + {per+hi} {vdd} {per+hi+tedge} 0 {2*per} 0 {2*per+tedge} {vdd}
 + {2*per+hi} {vdd} {2*per+hi+tedge} 0 {3*per} 0 {3*per+tedge} {vdd}
@@ -80,11 +85,30 @@ option noopiter
 set num_threads=1
 option reltol=1e-5
 * results of each run are carried in variables (a vector lives in its own run's plot)
+let kbad = (ksel lt 0) | (ksel gt 3) | (ksel ne floor(ksel))
+let res0 = 0
+if kbad
+  echo "ERROR: vcms_kick: kick = $&ksel is not 0 (all three) or 1, 2, 3"
+  let res0 = 1e6
+end
+foreach i 1 2 3
+  set res_$i = "$&res0"
+  set abs_$i = 0
+  set set_$i = 0
+  set pk_$i = 0
+  set vb_$i = 0
+  set tr_$i = 0
+  set on_$i = 1e9
+end
 set k = 0
 foreach kick conv_vbe conv_dvbe cal_vbe
   * kick 1: cal 0, bs 1; kick 2: cal 0, bs 0; kick 3: cal 1, bs 0
   let kn = $k + 1
   set k = "$&kn"
+  let skip = kbad | ((ksel gt 0) & (ksel ne kn))
+  if skip
+    continue
+  end
   let calk = floor(kn/3)
   let bsk = floor(1/kn)
   alter vcalc dc = $&calk
