@@ -72,9 +72,10 @@ conv_samples: netlists cosim
 model_corners: netlists cosim
 	signoff sim signoff/sweeps.toml model_cal --corner ss_cold,ff_hot --out $(BUILD)/model_corners
 # The clock rows (clk_*) at the clock source's low end, 0.5 kOhm, with 10 and 100 ns edges, every
-# corner: CI runs them at 5 kOhm (signoff/letherm.toml, "Phase generator and the clock pin").
+# corner, at the nominal duty and frequency: CI runs them at 5 kOhm (signoff/letherm.toml, "Phase
+# generator and the clock pin"; the duty's ends there too).
 clk_grid: netlists
-	signoff sim signoff/letherm.toml clk_sweep --corner tt,ss_cold,ff_hot --at rclk=500 --at tedge=10n,100n --out $(BUILD)/clk_grid
+	signoff sim signoff/letherm.toml clk_sweep --corner tt,ss_cold,ff_hot --at rclk=500 --at tedge=10n,100n --at duty=0.5 --at freq=1meg --out $(BUILD)/clk_grid
 
 clean:
 	rm -rf $(BUILD)
