@@ -338,8 +338,21 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   - Attempt 2, with D_corr's fraction bits kept to CODE's one rounding, TRIM16 in sixteenths and
     computed from the 25 C reading's D_corr16 (the test read-out dcorr; build/scr_temp_tt20,
     build/scr_temp_ss_cold20, build/scr_temp_ff_hot20): worst 1.29 C at tt, 1.15 C at ss_cold,
-    1.29 C at ff_hot, no draw over 1.5 C; quantisation term 0.36 to 0.70 C at tt. The stretch
-    bar is met; the third lever (the reading's residue) was not needed.
+    1.29 C at ff_hot, no draw over 1.5 C; quantisation term 0.36 to 0.70 C at tt. Those runs
+    were on a stand-in of the logic's arithmetic in a scratch tree, before the one model (BR2, BR3).
+  - Attempt 2 again, on the merged tree (the logic's letherm_cal and letherm_code, model.calibration
+    bit for bit with them, the one model with Q_inj, the comparator's offset and the slew rate over
+    temperature, the 2.5 times larger vcm_s buffer): tt 0.913 C worst over 20 draws (commit
+    d4c2980, build/br5_temp_tt20), ff_hot 1.095 C, ss_cold 1.750 C at sample 12 (commit ebfb716,
+    build/br5_temp_corners20; six of its ss_cold draws were refused by the injection run's phase
+    check, fixed in afe_terms, and five of them rerun at commit de948d5 read at most 1.095 C,
+    build/br5_ss5). The stretch bar is missed at ss_cold by that one draw. Its terms: the ideal
+    converter 1.22 C (its own VBE and dVBE after the one-point trim: a slope that one trim point
+    cannot take out), calibration 0.26 C, quantisation 0.39 C, supply 0.06 C. Quantisation is no
+    longer the largest term, so the third lever (the reading's residue, which takes quantisation
+    towards 0.1 C) cannot by itself bring that draw under 1.5 C: the ideal and calibration terms
+    alone reach 1.48 C there. Not tried; the row stays pending with its figure (the .ci/run's, in
+    docs/review.md BR5).
 
 ## The 64-cycle runs' solver settings over the clock range (design review BR7)
 
