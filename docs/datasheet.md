@@ -24,8 +24,23 @@ specification, with its figure, is in "Every row of the specification" below.
 |---|---|---|---|
 | Supply VDD (1.8 V devices) | 1.62 V | 1.80 V | 1.98 V |
 | Temperature | -40 C | 25 C | 85 C |
-| Clock (CLK high = phi1, sample) | | 1 MHz, driven through 1 kΩ with 20 ns edges (the benches); 0.5 to 5 kΩ with 10 to 100 ns edges met (clk_sweep) | |
+| Clock frequency (CLK high = phi1, sample) | 0.96 MHz | 1 MHz | 1.04 MHz |
+| Clock duty cycle (high time over the period, at the 50 % crossings) | 45 % | 50 % | 55 % |
+| Clock source: series resistance into clk_in | 0.5 kΩ | 1 kΩ (the benches) | 5 kΩ |
+| Clock source: edge time (0 to 100 %) | 10 ns | 20 ns (the benches) | 100 ns |
 | Conversion | | N = 1024 cycles (the benches build the logic with N = 64) | |
+
+The clock's range is what the rows cover at every corner (design review of the built sensor, BR4
+and BR7): lt_phases' phases, glitches and timing at 45 and 55 % duty with 1.04 MHz through 5 kΩ
+with 100 ns edges (clk_*_duty), and at 50 % through 5 kΩ with 10 and 100 ns edges (clk_*; the
+0.5 kΩ points by `make clk_grid`); the vcm_s buffer's residue at 45 % and 1.04 MHz, where t1 is on
+for the shortest time (vcms_residue_duty); the comparator's bits and the logic's counts at the slow
+edge (5 kΩ, 100 ns, 45 %) and the fast one (0.5 kΩ, 10 ns, 55 %), both at 1.04 MHz (clk_bits). At
+1.05 MHz and 55 % phi2 came out 399.85 ns at ss_cold, under the 400 ns that the integrator's
+settling row assumes, so the frequency's tolerance is ±4 %. One error follows the duty cycle that
+no row judges: lt_bjt's vbe1 is still some 30 µV from its final value when t1 opens at 45 % and
+1.04 MHz, ss_cold (20 µV at 50 %), and it follows the bit, so the calibration does not remove it:
+72 µV referred to C_V on that transfer, about 0.06 code (vcms_kick's transfer_err_uv, CI).
 
 ## Ports of the front end (`spice/letherm_afe.spice`)
 
