@@ -203,7 +203,9 @@ def test_rows_take_the_clock_ranges_ends():
     for key, ends in (("rclk", clock.RCLK_RANGE), ("tedge", clock.TEDGE_RANGE)):
         got = sorted({round(clock.spice_number(row["at"][key][0]) / ends[1], 9) for row in bits})
         assert got == pytest.approx([ends[0] / ends[1], 1.0]), key
-    assert not any(row["name"] == "vcms_residue" and "at" in row for row in rows), "the weak-buffer fault's row keeps one point"
+    # the weak-buffer fault's row keeps one clock point: its points are the three kicks alone
+    residue = [row for row in rows if row["name"] == "vcms_residue"]
+    assert len(residue) == 1 and residue[0].get("at", {}) == {"kick": [1, 2, 3]}, "the weak-buffer fault's row keeps one clock point"
 
 
 def test_clk_bits_fails_on_a_garbled_table_and_prints_no_figure(tmp_path, monkeypatch, capsys):
