@@ -147,8 +147,9 @@ through `signoff run`):
 Both build what they need (the xschem netlists, the cosim library). While
 designing, `make sim B=<bench> C=<corner>` runs one bench at one corner. Outside CI,
 `make conv_samples` and `make model_corners` run the rows over mismatch of
-`signoff/sweeps.toml`, `make crossings` the corners' crossings, and `make flow` the logic's
-flow alone; docs/review.md keeps what they gave.
+`signoff/sweeps.toml`, `make clk_grid` the clock rows at the clock source's 0.5 kΩ end,
+`make crossings` the corners' crossings, and `make flow` the logic's flow alone;
+docs/review.md keeps what they gave.
 
 ## Tools the project needs
 
@@ -189,6 +190,10 @@ reason, in `signoff/pending`, which CI prints.
   the half step's sign flipped, O2; two of the three shift-add passes dropped, O4; the
   third pass dropped, BR1; Q2 drawn with m = 8, the model's circuit fault; the vcm_s
   buffer's weak tail, FC5): each must fail its row.
+- `benches/clock.py` the clock pin's source (frequency, duty, edge time, source resistance) and
+  the 64-cycle runs' solver settings (design review BR7), in one place; `clk_bits.py` the short
+  bench that shows those settings hold over the clock range (lt_phases, lt_comp and the logic
+  from the pin, against a 1 ns, reltol 1e-5 run).
 - `benches/` ngspice decks and command benches, `model/` the Python model,
   `tests/` pytest, `signoff/` the sign-off configuration and the pending list,
   `docs/` the review table, design failures and datasheet with its plots and their
