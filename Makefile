@@ -71,11 +71,11 @@ conv_samples: netlists cosim
 	signoff sim signoff/sweeps.toml conv64 --corner tt --out $(BUILD)/conv_samples
 model_corners: netlists cosim
 	signoff sim signoff/sweeps.toml model_cal --corner ss_cold,ff_hot --out $(BUILD)/model_corners
-# The clock rows (clk_*) at the clock source's low end, 0.5 kOhm, with 10 and 100 ns edges, every
-# corner, at the nominal duty and frequency: CI runs them at 5 kOhm (signoff/letherm.toml, "Phase
-# generator and the clock pin"; the duty's ends there too).
+# The clock rows (clk_*) at the corners of the clock source's range, 0.5 and 5 kOhm by 10 and 100
+# ns edges, every corner, at the nominal duty and frequency: CI runs them at 5 kOhm and 100 ns
+# (signoff/letherm.toml, "Phase generator and the clock pin"; the duty's ends there too).
 clk_grid: netlists
-	signoff sim signoff/letherm.toml clk_sweep --corner tt,ss_cold,ff_hot --at rclk=500 --at tedge=10n,100n --at duty=0.5 --at freq=1meg --out $(BUILD)/clk_grid
+	signoff sim signoff/letherm.toml clk_sweep --corner tt,ss_cold,ff_hot --at rclk=500,5k --at tedge=10n,100n --at duty=0.5 --at freq=1meg --out $(BUILD)/clk_grid
 
 clean:
 	rm -rf $(BUILD)

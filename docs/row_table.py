@@ -23,7 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
 WHAT = {"model_cal": "model", "model_temp": "model", "logic_tb": "RTL", "logic_reset": "RTL",
-        "logic_flow": "layout (sky130hd)", "dvbe": "schematic"}
+        "logic_flow": "layout (sky130hd)", "dvbe": "schematic", "clk_bits": "schematic"}
 
 
 def rows():
