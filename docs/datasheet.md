@@ -237,19 +237,20 @@ extracted core and the other blocks' schematics at that corner and draw.
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Simulated | Status |
 |---|---|---|---|---|---|---|---|
 | integ_gain | integ_loop.gain_db | ≥ 60 dB | 77.77 | 85.45 | 76.54 | extracted | met |
-| integ_pm | integ_loop.pm_deg | ≥ 55 deg | 73.49 | 82.4 | 63.2 | extracted | met |
-| integ_settle | integ_settle.settle_ns | ≤ 250 ns | 145.5 | 222.4 | 110.5 | extracted | met |
+| integ_pm | integ_loop.pm_deg | ≥ 55 deg | 73.47 | 82.38 | 63.17 | extracted | met |
+| integ_settle | integ_settle.settle_ns | ≤ 250 ns | 148.4 | 224 | 113.6 | extracted | met |
 | dvbe | dvbe.err_pct | ≤ 1 % | 0.4675 | 0.5318 | 0.5139 | schematic | met |
 | conv_count | conv64.count_err | ≤ 1 counts | 0 | 0 | 0 | extracted | met |
-| conv_estimate | conv64.estimate_err_mv | ≤ 1 mV | 0.2161 | 0.1354 | 0.1664 | extracted | met |
-| startup | startup.t90_us | ≤ 20 us | 12.77 | 14.2 | 11.52 | extracted | met |
-| cal_offset | cal64.offset_err_mv, 4 samples | ≤ 0.5 mV | 0.286 | 0.3257 | 0.3048 | extracted | met |
-| model_cal | model_cal.cal_offset_codes, 20 samples | ≤ 1 codes | 0.718 | — | — | model | met |
-| model_uncal (stretch) | model_cal.uncal_offset_codes, 20 samples | reported | 45.51 | — | — | model | reported |
-| temp_error | model_temp.err_c, 20 samples | ≤ 3 C | 1.562 | — | — | model | met |
-| idd | idd.idd_ua | ≤ 220 uA | 120.8 | — | — | extracted | met |
-| noise_resolution (stretch) | noise.res_c | ≤ 0.1 C | 0.02296 | 0.01836 | 0.02647 | extracted | met |
-| temp_error_tight (stretch) | model_temp.err_c, 20 samples | ≤ 1.5 C | 1.562 | — | — | model | missed (stretch) |
+| conv_estimate | conv64.estimate_err_mv | ≤ 1 mV | 0.07742 | 0.1059 | 0.04826 | extracted | met |
+| startup | startup.t90_us | ≤ 20 us | 13.54 | 15.47 | 12.19 | extracted | met |
+| cal_offset | cal64.offset_err_mv, 4 samples | ≤ 0.5 mV | 0.1501 | 0.1608 | 0.1442 | extracted | met |
+| model_cal | model_cal.cal_offset_codes, 20 samples | ≤ 1 codes | 0.5193 | — | — | model | met |
+| model_uncal (stretch) | model_cal.uncal_offset_codes, 20 samples | reported | 42.55 | — | — | model | reported |
+| temp_error | model_temp.err_c, 20 samples | ≤ 3 C | 1.095 | 1.75 | 1.095 | model | met |
+| idd | idd.idd_ua | ≤ 220 uA | 167.2 | — | — | extracted | met |
+| noise_resolution (stretch) | noise.res_c | ≤ 0.1 C | 0.02237 | 0.01791 | 0.02574 | extracted | met |
+| temp_error_tight (stretch) | model_temp.err_c, 20 samples | ≤ 1.5 C | 1.095 | 1.75 | 1.095 | model | missed (stretch) |
+| model_cal_stress | model_cal.cal_offset_codes | ≤ 1 codes | 0.5602 | 0.515 | 0.5635 | model | met |
 | clk_runs | clk_sweep.bad_runs | ≤ 0 runs | 0 | 0 | 0 | extracted | met |
 | clk_glitches | clk_sweep.glitches | ≤ 0 glitches | 0 | 0 | 0 | extracted | met |
 | clk_phase | clk_sweep.min_phase_ns | ≥ 400 ns | 476.8 | 471.3 | 480.2 | extracted | met |
@@ -258,21 +259,29 @@ extracted core and the other blocks' schematics at that corner and draw.
 | clk_early | clk_sweep.early_min_ns | ≥ 3 ns | 3.747 | 4.108 | 3.569 | extracted | met |
 | clk_early_max | clk_sweep.early_max_ns | ≤ 5 ns | 3.792 | 4.173 | 3.607 | extracted | met |
 | clk_p1d | clk_sweep.p1d_min_ns | ≥ 30 ns | 39.34 | 41.75 | 37.28 | extracted | met |
-| flow_setup_slow | logic_flow.setup_slack_slow_ns | ≥ 0 ns | 275.3 | — | — | layout (sky130hd) | met |
-| flow_hold_slow | logic_flow.hold_slack_slow_ns | ≥ 0 ns | 0.533 | — | — | layout (sky130hd) | met |
-| flow_setup_fast | logic_flow.setup_slack_fast_ns | ≥ 0 ns | 293.8 | — | — | layout (sky130hd) | met |
-| flow_hold_fast | logic_flow.hold_slack_fast_ns | ≥ 0 ns | 0.126 | — | — | layout (sky130hd) | met |
+| clk_runs_duty | clk_sweep.bad_runs | ≤ 0 runs | 0 | 0 | 0 | extracted | met |
+| clk_glitches_duty | clk_sweep.glitches | ≤ 0 glitches | 0 | 0 | 0 | extracted | met |
+| clk_phase_duty | clk_sweep.min_phase_ns | ≥ 400 ns | 409.5 | 404 | 412.9 | extracted | met |
+| clk_bits_differ | clk_bits.bits_differ | ≤ 0 bits | 0 | 0 | 0 | schematic | met |
+| clk_latch_flips | clk_bits.latch_flips | ≤ 0 cycles | 0 | 0 | 0 | schematic | met |
+| clk_bits_count | clk_bits.count_mismatch | ≤ 0 runs | 0 | 0 | 0 | schematic | met |
+| clk_bits_differ_fast | clk_bits.bits_differ | ≤ 0 bits | 0 | 0 | 0 | schematic | met |
+| clk_latch_flips_fast | clk_bits.latch_flips | ≤ 0 cycles | 0 | 0 | 0 | schematic | met |
+| clk_bits_count_fast | clk_bits.count_mismatch | ≤ 0 runs | 0 | 0 | 0 | schematic | met |
+| flow_setup_slow | logic_flow.setup_slack_slow_ns | ≥ 0 ns | 274.4 | — | — | layout (sky130hd) | met |
+| flow_hold_slow | logic_flow.hold_slack_slow_ns | ≥ 0 ns | 0.16 | — | — | layout (sky130hd) | met |
+| flow_setup_fast | logic_flow.setup_slack_fast_ns | ≥ 0 ns | 293.5 | — | — | layout (sky130hd) | met |
+| flow_hold_fast | logic_flow.hold_slack_fast_ns | ≥ 0 ns | 0.101 | — | — | layout (sky130hd) | met |
 | flow_drc | logic_flow.drc_violations | ≤ 0 violations | 0 | — | — | layout (sky130hd) | met |
 | flow_antenna | logic_flow.antenna_violations | ≤ 0 nets | 0 | — | — | layout (sky130hd) | met |
-| vcms_pm | vcms_loop.pm_deg | ≥ 55 deg | 63.04 | 66.32 | 60.53 | extracted | met |
-| vcms_residue | vcms_kick.residue_uv | ≤ 10 uV | 0.421 | 4.423 | 0.3707 | extracted | met |
-| startup_mismatch | startup_short.t90_us, 4 samples | ≤ 20 us | 12.74 | 14.12 | 11.44 | extracted | met |
-| temp_error_typ | model_temp.err_c | ≤ 3 C | 0.8587 | 0.8587 | 0.7602 | model | met |
-| temp_error_corners | model_temp.err_c, 20 samples | ≤ 3 C | — | 1.513 | 1.292 | model | met |
-| temp_error_tight_corners (stretch) | model_temp.err_c, 20 samples | ≤ 1.5 C | — | 1.513 | 1.292 | model | missed (stretch) |
+| vcms_pm | vcms_loop.pm_deg | ≥ 55 deg | 62.72 | 66.31 | 60.27 | extracted | met |
+| vcms_residue | vcms_kick.residue_uv | ≤ 10 uV | 0.1002 | 0.9311 | 0.08691 | extracted | met |
+| vcms_residue_duty | vcms_kick.residue_uv | ≤ 10 uV | 0.1225 | 4.384 | 0.103 | extracted | met |
+| startup_mismatch | startup_short.t90_us, 4 samples | ≤ 20 us | 13.55 | 15.42 | 12.17 | extracted | met |
+| temp_error_typ | model_temp.err_c | ≤ 3 C | 0.5489 | 0.8587 | 0.8742 | model | met |
 | logic_tb | logic_tb.failures | ≤ 0 failures | 0 | — | — | RTL | met |
 | logic_reset | logic_reset.unknown_outputs | ≤ 0 samples | 0 | — | — | RTL | met |
-| supply_shift | supply.shift_c, 4 samples | ≤ 0.3 C | 0.1249 | 0.2114 | 0.127 | extracted | met |
+| supply_shift | supply.shift_c, 4 samples | ≤ 0.3 C | 0.2579 | 0.3818 | 0.2261 | extracted | missed |
 
 The table is made by `python3 docs/row_table.py` from the run folder. Rows run outside CI
 (signoff/sweeps.toml): model_cal_corners, 20 samples at ss_cold and ff_hot, 0.694 / 0.744 codes
