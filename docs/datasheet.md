@@ -12,10 +12,11 @@ through ngspice's d_cosim and placed and routed on sky130hd. The temperature
 rows are judged on the project's behavioural model, whose parameters each model
 run extracts from the circuit at its corner and mismatch draw.
 
-Every figure below comes from `.ci/run` on a clean clone at commit 26e18f6 (3414 s
+Every figure below comes from `.ci/run` on a clean clone at commit cc8336c (3625 s
 on this machine's 8 cores; its `make test`: `signoff run signoff/integ_core.toml`, SIGNOFF
-PASS, and `signoff run signoff/letherm.toml`, SIGNOFF OPEN with only pending items open,
-run folder `build/signoff/letherm/`), unless it names another run. Each row of the
+PASS, and `signoff run signoff/letherm.toml` with every row met but supply_shift at ss_cold,
+0.382 C against 0.3 C, now pending; run folder `build/signoff/letherm/`), unless it names
+another run. Each row of the
 specification, with its figure, is in "Every row of the specification" below.
 
 ## Operating conditions
@@ -144,13 +145,16 @@ nominal devices at each corner.
 
 | | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Worst \|reading − T\| over 20 mismatch samples (err_c) | 1.56 C | 1.51 C | 1.29 C | ≤ 3 C (temp_error); ≤ 1.5 C stretch (temp_error_tight) |
-| Nominal devices (err_c) | 0.859 C | 0.859 C | 0.76 C | ≤ 3 C (temp_error_typ, project's row) |
+| Worst \|reading − T\| over 20 mismatch samples (err_c) | 1.095 C | 1.750 C | 1.095 C | ≤ 3 C (temp_error); ≤ 1.5 C stretch (temp_error_tight) |
+| Nominal devices (err_c) | 0.549 C | 0.859 C | 0.874 C | ≤ 3 C (temp_error_typ, project's row) |
+| The tester's TRIM16 over the 20 samples (sixteenths of a code) | −56 to 37 | −40 to 53 | −55 to 20 | 16-bit |
 
-The stretch bar of 1.5 C is missed by 3 of the 60 mismatch runs (pending,
-key temp_error_tight).
+The stretch bar of 1.5 C is missed by 1 of the 60 mismatch runs (ss_cold, sample 12),
+whose largest term is its own VBE and ΔVBE after the one-point trim (1.22 C), not the
+reading (pending, key temp_error_tight).
 
-Made by `python3 docs/model_plots.py build/signoff/letherm/spec build/model_corners/spec` from the run above and from `make model_corners` (model_cal at ss_cold and ff_hot, commit 26e18f6).
+The plot was made at commit 26e18f6 by `python3 docs/model_plots.py build/signoff/letherm/spec
+build/model_corners/spec` and is not re-made from the run above.
 
 ## Calibrated and uncalibrated offset (model_cal)
 
@@ -166,11 +170,17 @@ the same part.
 
 | | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Calibrated offset, worst of power-up and sweep, 20 samples (cal_offset_codes; ss_cold and ff_hot by `make model_corners` at commit 26e18f6, outside CI) | 0.718 | 0.694 | 0.744 | ≤ 1 code (model_cal) |
-| of it: power-up at each temperature / the sweep with recalibration | 0.544 / 0.718 | 0.588 / 0.694 | 0.557 / 0.744 | |
-| Uncalibrated offset, worst (uncal_offset_codes) | 45.5 | 45.3 | 45.9 | reported (stretch row model_uncal) |
-| Recalibrations in the sweep (-40 → 85 → -40 C by 5 C, 102 conversions) | 16 to 21 | | | |
-| Whole CODE (TRIM 0) against N − N·VBE/VREF, quantisation included (code_err_codes) | 1.34 | 1.18 | 1.29 | printed |
+| Calibrated offset, worst of power-up and sweep, 20 samples (cal_offset_codes; ss_cold and ff_hot not re-run with the three passes: `make model_corners`) | 0.519 | — | — | ≤ 1 code (model_cal) |
+| of it: power-up at each temperature / the sweep with recalibration | 0.398 / 0.519 | | | |
+| Uncalibrated offset, worst (uncal_offset_codes) | 42.5 | | | reported (stretch row model_uncal) |
+| Recalibrations in the sweep (-40 → 85 → -40 C by 5 C, 103 conversions) | 16 to 19 | | | |
+| Whole CODE (TRIM16 0) against N − N·VBE/VREF, quantisation included (code_err_codes) | 1.04 | | | printed |
+| Calibrated offset with an OTA offset of ±5.4 and ±7.3 mV added (3.1σ and 4.2σ, σ = 1.74 mV over the 20 samples at tt), nominal devices (model_cal_stress) | 0.560 | 0.515 | 0.564 | ≤ 1 code (project's row) |
+
+The calibration's three passes (C = k·D₁·(1 − k + k²)) leave about k⁴·D₁: with the added
+7.3 mV the uncalibrated offset is 71 codes (|k| about 0.14), and the calibrated one 0.56 code at
+worst; with the plan's two passes the same points read 1.62 to 1.76 codes (the planted fault
+third_pass_dropped, caught in the run above).
 
 ## Error budget (the model's, term by term)
 
@@ -180,22 +190,24 @@ reading's move with the supply; the calibrated reading against the ideal one (th
 power-up residue and the reading's own, counted twice as the second review's case 1 asks);
 and the logic's whole CODE and TRIM against the calibrated reading (quantisation). The table
 gives the worst of each term over the 21 runs at each corner (20 samples and nominal devices). The
-terms' worsts do not fall on the same reading, so they add up to more than err_c.
+terms' worsts do not fall on the same reading, so they add up to more than err_c. Quantisation is
+now that of the fine reading: each conversion's own half step, D_corr16 and TRIM16 in sixteenths,
+one rounding (design review of the built sensor, BR5).
 
 | Term | Source | Worst, tt / ss_cold / ff_hot | Plan's budget |
 |---|---|---|---|
 | Curvature of VREF after the trim (nominal devices) | model/transfer.py fit, build/model_nominal | 0.175 C | ≤ 0.8 C |
-| Curvature, VBE's process shift and ΔVBE mismatch together (ideal converter, each part's VBE and ΔVBE, 1.80 V) | budget_ideal_180_c | 0.757 / 0.872 / 0.943 C | 0.8 + 0.5 + 0.1 C |
-| Supply: 1.62 and 1.98 V against 1.80 V (VBE, ΔVBE) | budget_supply_c | 0.0528 / 0.0609 / 0.0459 C | ≤ 0.3 C (with the offsets' part, supply_shift on transistors: 0.125 / 0.211 / 0.127 C) |
-| Calibration residue, twice (trim's power-up and reading's) | budget_calibration_c | 0.402 / 0.416 / 0.425 C | ±0.65 C twice |
-| Quantisation: whole count, C16, one rounding, whole TRIM | budget_quantisation_c | 1.14 / 1.19 / 1.03 C | ±0.65 C |
-| Offset drift between calibrations (model_cal: the sweep's worst less the power-up's, × 0.6545 C a code) | model_cal | 0.146 / 0.158 / 0.173 C | not in the plan (second review, case 3) |
-| Total: err_c, worst | model_temp | 1.56 / 1.51 / 1.29 C | ≤ 3 C |
+| Curvature, VBE's process shift and ΔVBE mismatch together (ideal converter, each part's VBE and ΔVBE, 1.80 V) | budget_ideal_180_c | 1.03 / 1.22 / 0.84 C | 0.8 + 0.5 + 0.1 C |
+| Supply: 1.62 and 1.98 V against 1.80 V (VBE, ΔVBE) | budget_supply_c | 0.055 / 0.063 / 0.047 C | ≤ 0.3 C (with the offsets' part, supply_shift on transistors: 0.258 / 0.382 / 0.226 C, missed at ss_cold) |
+| Calibration residue, twice (trim's power-up and reading's) | budget_calibration_c | 0.426 / 0.408 / 0.418 C | ±0.65 C twice |
+| Quantisation: the count with its half step, C16, TRIM16, one rounding | budget_quantisation_c | 0.69 / 0.64 / 0.64 C | ±0.65 C |
+| Offset drift between calibrations, Q_inj, the comparator's offset and the slew rate over temperature in it (model_cal: the sweep's worst less the power-up's, × 0.6545 C a code) | model_cal | 0.079 C (tt) | not in the plan (second review, case 3) |
+| Total: err_c, worst | model_temp | 1.095 / 1.750 / 1.095 C | ≤ 3 C |
 
-Quantisation is the largest term. An incremental converter's count is within one of
-N·VBE/VREF, and the trim's reading adds its own. That term, up to 1.19 C, leaves the 1.5 C
-stretch bar little room with the specified arithmetic (D_corr = D − C, rounded once), and the
-stretch row is missed (pending).
+Quantisation fell from 1.14 / 1.19 / 1.03 C (commit 26e18f6, whole count and whole TRIM) to
+0.69 / 0.64 / 0.64 C. The largest term is now the ideal converter's: a part's own VBE and ΔVBE,
+whose slope one trim point cannot take out (1.22 C at the ss_cold draw that misses the 1.5 C
+stretch bar).
 
 ## The model and the parameters it takes
 
@@ -211,21 +223,30 @@ converters", section 2:
 
 Calibration, trim and CODE go through `model/calibration.py`, the logic's arithmetic bit for bit
 (logic_tb checks the RTL against it). Each model run extracts the parameters from the circuit at
-its own corner and mismatch draw (`benches/model_extract.py`, one ngspice session) and prints them.
+its own corner and mismatch draw (`benches/model_extract.py`: one ngspice session of the front end,
+and the comparator's offset on lt_comp alone in a short deck of its own) and prints them. Q_inj, the
+comparator's offset, the slew rate, A0 and GBW are read at −40, 25 and 85 C and interpolated
+(design review of the built sensor, BR3); VBE and ΔVBE at seven temperatures on a spline. The
+64-cycle transistor runs (conv64, cal64) predict with the same model (converter.run, noise off)
+from their own session's extraction (BR2).
 
 | Parameter (extracted in each run) | tt, nominal | ss_cold, nominal | ff_hot, nominal |
 |---|---|---|---|
 | VBE at -40 / 25 / 85 C (mV) | 805.0 / 691.7 / 582.1 | 806.1 / 693.0 / 583.6 | 804.2 / 690.6 / 580.9 |
 | ΔVBE at -40 / 25 / 85 C (mV) | 41.58 / 53.36 / 64.37 | 41.55 / 53.30 / 64.27 | 41.62 / 53.44 / 64.51 |
 | OTA dc gain at -40 / 25 / 85 C, reset configuration (dB) | 78.3 / 77.8 / 77.1 | 85.5 / 80.6 / 79.0 | 77.7 / 77.1 / 76.5 |
-| OTA GBW at 25 C (MHz); slew rate, slower direction (V/us) | 51.2; 28.2 | 42.7; 19.9 | 61.9; 39.8 |
-| Loop time constant τ at 25 C (ns), β | 8.00, 0.389 | 9.56, 0.390 | 6.64, 0.387 |
-| Q_inj / C_V (mV); comparator offset (mV, ±0.31 mV search) | +0.83; +0.31 | +0.17; -0.31 | +2.07; +0.31 |
+| OTA GBW at 25 C (MHz); slew rate, slower direction, at 25 C (V/us) | 51.0; 27.3 | 42.6; 23.6 | 61.7; 33.7 |
+| Loop time constant τ at 25 C (ns), β | 8.02, 0.389 | 9.56, 0.390 | 6.67, 0.387 |
+| Q_inj / C_V at -40 / 25 / 85 C (mV) | −0.107 / −0.023 / +0.036 | −0.116 / −0.043 / −0.001 | +0.056 / +0.122 / +0.181 |
+| Q_inj / C_V at the corner's own temperature: model run / conv64's session (mV) | −0.023 / −0.015 | −0.116 / −0.129 | +0.181 / +0.174 |
+| Comparator offset at 25 C (mV; the search's resolution is 0.0195 mV, so a nominal part reads one step) | 0.009 | 0.009 | 0.029 |
 | C_A/C_V, C_I/C_V (extracted core) | 10.997, 8.045 | 10.997, 8.039 | 10.996, 8.052 |
 | kT/C on x per transfer (µV rms) | 120 | 112 | 129 |
 
-Over the 60 mismatch runs (20 at each corner) the OTA's offset at its input reads -4.63 to +3.42 mV
-at 25 C, and VBE at 25 C spreads from 685.7 to 697.1 mV.
+One Q_inj a corner: the model runs and the 64-cycle sessions read it alike (lt_phases from the
+clock pin at 1 µs, the comparator powered, held cycles in phi2 at reltol 2e-5), within 13 µV.
+Over the 60 mismatch runs (20 at each corner) the OTA's offset at its input reads −3.86 to +2.47 mV
+at 25 C, and VBE at 25 C spreads from 685.4 to 696.9 mV.
 
 ## Every row of the specification
 
@@ -293,11 +314,11 @@ until commit 26e18f6, figures from the .ci/run at commit d2f2809).
 
 | | Value | Run |
 |---|---|---|
-| Front end while converting, tt (64 conversion cycles, transistors) | 120.8 uA | idd |
-| Logic at 1 MHz, tt, 1.80 V (the flow's estimate, activity propagated from bs) | 20.8 uW, about 11.6 uA | logic_flow |
-| Sensor in all | about 132 uA against 220 uA | |
+| Front end while converting, tt (64 conversion cycles, transistors; the vcm_s buffer's 60-unit tail takes 78 uA of it) | 167.2 uA | idd |
+| Logic at 1 MHz, tt, 1.80 V (the flow's estimate, activity propagated from bs) | 25.3 uW, about 14 uA | logic_flow |
+| Sensor in all | about 181 uA against 220 uA | |
 | integ_core (drawn) | 14 924 um² | integ_core.toml's layout |
-| letherm_ctrl (placed and routed, sky130hd) | 17 009 um² of cells, die 39 726 um² (about 199 × 199 um) | logic_flow |
+| letherm_ctrl (placed and routed, sky130hd) | 22 006 um² of cells, die 50 810 um² (about 225 × 225 um) | logic_flow |
 | lt_bias, lt_bjt, lt_comp, lt_phases | not drawn (schematics) | |
 
 ## Main figures
@@ -431,18 +452,21 @@ Both plots are made by `python3 docs/plots.py` from the run folder.
 
 ## vcm_s buffer (design review FC5)
 
-The buffer that drives the top plates (vcm_s) was resized after the first cut: a 24-unit
-tail, 12 load replicas a side and a W = 128, L = 4 pair (design failures, "vcm_s buffer
-stability (FC5)").
+The buffer that drives the top plates (vcm_s) was resized after the first cut (a 24-unit
+tail and a W = 128, L = 4 pair; design failures, "vcm_s buffer stability (FC5)") and scaled 2.5
+times for the clock's duty range (design review of the built sensor, BR4): a 60-unit tail (78 uA
+at tt) with 2.5 pF on it, a W = 320, L = 4 lvt pair, load replicas of W = 25 and five
+degeneration segments a side, all at the same current densities (design failures, "The clock's
+duty cycle and the vcm_s buffer").
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Buffer loop phase margin at MI2's gate, worst of phi1 and phi2 (vcms_loop) | 63.0° | 66.3° | 60.5° | ≥ 55° (project's row) |
-| Same, read as H/(1 − H) from the + input | 61.1° | 60.7° | 62.3° | |
-| Closed-loop tau into the phi1 load | 13.8 ns | 16.4 ns | 11.7 ns | plan: ≤ 50 ns |
-| Closed-loop output resistance | 5.3 kΩ | 5.7 kΩ | 4.8 kΩ | |
-| vcm_s − vcm from its final value when t1 opens, worst kick (vcms_kick) | 0.42 uV | 4.50 uV | 0.37 uV | ≤ 10 uV (project's row) |
-| Settling within 10 uV after t1 closes (t1 is on for 489 ns) | 326 ns | 452 ns | 240 ns | |
+| Buffer loop phase margin at MI2's gate, worst of phi1 and phi2 (vcms_loop) | 62.7° | 66.3° | 60.3° | ≥ 55° (project's row) |
+| Closed-loop tau into the phi1 load (vcms_loop) | 9.7 ns | 10.9 ns | 8.6 ns | plan: ≤ 50 ns |
+| vcm_s − vcm from its final value when t1 opens, worst kick, 50 % at 1 MHz (vcms_kick) | 0.10 uV | 0.93 uV | 0.09 uV | ≤ 10 uV (vcms_residue) |
+| Same at 45 % and 1.04 MHz, t1 on for 422 ns | 0.12 uV | 4.38 uV | 0.10 uV | ≤ 10 uV (vcms_residue_duty) |
+| Settling within 10 uV after t1 closes, worst kick (t1 is on for 489 ns at 50 %) | 273 ns | 385 ns | 199 ns | |
+| The phase's cost on the transfer at 45 %, 1.04 MHz, worst kick, referred to C_V (transfer_err_uv, mostly vbe1's recovery in lt_bjt) | 18.6 uV | 72.2 uV | 18.2 uV | not a row (about 0.06 code at worst) |
 
 ![vcm_s buffer: recovery from C_V's kick at each corner, before and after the fix](vcms_kick.png)
 
@@ -452,23 +476,26 @@ the first cut's buffer on the same tree (a scratch copy with lt_bias as at c9df3
 vbe1 recovers from that kick under the top plates, and the follower's output
 resistance, in series, sets how much of it vcm_s carries. Made by
 `python3 docs/vcms_plots.py build/signoff/f_kick build/signoff/fb_kick` from the
-`vcms_kick` runs at the three corners at commit cef294b (`signoff sim ... vcms_kick --out`), not re-made from the run above.
+`vcms_kick` runs at the three corners at commit cef294b (`signoff sim ... vcms_kick --out`), not re-made from the run above (its buffer is the 24-unit one).
 
 ## Timing (lt_phases, bench clk_sweep)
 
 lt_phases is built from the kit's sky130_fd_sc_hd cells (flip-flops, gates, drivers) around a
 transistor Schmitt input and res_high_po RC delays. Bench clk_sweep drives the clock pin through
-0.5 and 5 kΩ with 10 and 100 ns edges (a 1 MHz square wave at the source) into lt_phases with its
-real loads, over four runs of known length with rst_int and cal timed as the logic times them.
-Figures are the worst over the four clock points. An earlier sweep over nine points (0.5, 2 and
-5 kΩ by 10, 50 and 100 ns; `signoff sim signoff/letherm.toml clk_sweep --corner C` at commit
-e3d6443, schematic core) put every middle point within 0.01 ns of the ends' span.
+5 kΩ with 10 and 100 ns edges (in the run above; 0.5 kΩ by `make clk_grid`, build/clk_grid at
+commit a165497, every figure within 0.01 ns of these) into lt_phases with its real loads, over
+four runs of known length with rst_int and cal timed as the logic times them, at 50 % and 1 MHz
+and at the duty's ends, 45 and 55 % at 1.04 MHz with 100 ns edges. Figures are the worst over the
+clock points. An earlier sweep over nine points (0.5, 2 and 5 kΩ by 10, 50 and 100 ns; `signoff
+sim signoff/letherm.toml clk_sweep --corner C` at commit e3d6443, schematic core) put every middle
+point within 0.01 ns of the ends' span.
 
 | Figure | tt | ss_cold | ff_hot | Limit (project's row) |
 |---|---|---|---|---|
 | Runs with a missing or mid-run reset, a count other than N, or a misrouted cycle | 0 | 0 | 0 | 0 (clk_runs) |
 | Glitches: on-pulses under 100 ns, runts, t1/t2, v1/v0 or a1/a2 overlaps | 0 | 0 | 0 | 0 (clk_glitches) |
-| Shortest phase, phi1 or phi2 (ns; slowest edges) | 476.8 | 471.3 | 480.2 | ≥ 400 (clk_phase) |
+| Shortest phase, phi1 or phi2 (ns; slowest edges), 50 % at 1 MHz | 476.8 | 471.3 | 480.2 | ≥ 400 (clk_phase) |
+| Shortest phase at 45 and 55 %, 1.04 MHz (ns; phi2 at 55 %) | 409.5 | 404.0 | 412.9 | ≥ 400 (clk_phase_duty; no bad run or glitch there: clk_runs_duty, clk_glitches_duty) |
 | Non-overlap, a phase's fall to the other's early enable (ns) | 9.02 to 9.04 | 9.59 to 9.62 | 8.70 to 8.72 | 5 to 20 (clk_nonoverlap, clk_nonoverlap_max) |
 | Early phase's lead over its phase's end (ns) | 3.75 to 3.79 | 4.11 to 4.17 | 3.57 to 3.61 | 3 to 5 (clk_early, clk_early_max) |
 | P1D after phi1's rise (ns) | 39.3 | 41.8 | 37.3 | ≥ 30 (clk_p1d) |
@@ -495,16 +522,17 @@ Schmitt buffer ahead of the block, as lt_phases has).
 
 | Figure | Value |
 |---|---|
-| Setup / hold slack, ss 1.60 V -40 C | 275.331 / 0.533 ns |
-| Setup / hold slack, ff 1.95 V -40 C | 293.753 / 0.126 ns |
+| Setup / hold slack, ss 1.60 V -40 C | 274.4 / 0.160 ns |
+| Setup / hold slack, ff 1.95 V -40 C | 293.5 / 0.101 ns |
 | DRC (router, KLayout back-end deck, Magic's full sky130A deck) | 0 / 0 / 0 |
 | Antenna violations (check_antennas) | 0 nets |
-| Cells (fill, taps and decaps aside) | 1708 |
-| Cell area / die | 17 009 um² / 39 726 um² (about 199 × 199 um) |
-| Power at 1 MHz, tt 1.80 V 25 C | 20.8 uW (activities propagated from bs at one transition a cycle: an estimate) |
+| Cells (fill, taps and decaps aside) | 2365 (three-pass calibration, D_corr16, TRIM16 and the dcorr read-out) |
+| Cell area / die | 22 006 um² / 50 810 um² (about 225 × 225 um) |
+| Power at 1 MHz, tt 1.80 V 25 C | 25.3 uW (activities propagated from bs at one transition a cycle: an estimate) |
 
 ![letherm_ctrl routed on sky130hd](letherm_ctrl_layout.png)
 
-The layout: the flow's own picture of the routed block (final_routing) in the .ci/run named at the
-top, scaled to 400 px by `python3 docs/flow_png.py` (its generator).
+The layout: the flow's own picture of the routed block (final_routing) in the .ci/run at commit
+26e18f6, before the three passes, scaled to 400 px by `python3 docs/flow_png.py` (its generator);
+not re-made from the run above.
 
