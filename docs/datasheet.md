@@ -532,7 +532,6 @@ Schmitt buffer ahead of the block, as lt_phases has).
 
 ![letherm_ctrl routed on sky130hd](letherm_ctrl_layout.png)
 
-The layout: the flow's own picture of the routed block (final_routing) in the .ci/run at commit
-26e18f6, before the three passes, scaled to 400 px by `python3 docs/flow_png.py` (its generator);
-not re-made from the run above.
+The layout: the flow's own picture of the routed block (final_routing) in the .ci/run named at the
+top, scaled to 400 px by `python3 docs/flow_png.py` (its generator).
 
