@@ -354,6 +354,30 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
     alone reach 1.48 C there. Not tried; the row stays pending with its figure (the .ci/run's, in
     docs/review.md BR5).
 
+## The vcm_s buffer's scaling and the supply (supply_shift; design review BR4)
+
+- **supply_shift missed at ss_cold after the buffer was scaled.** The .ci/run on a clean clone at
+  commit cc8336c read 0.382 C at ss_cold, -40 C, sample 3 (row 0.3 C; 1 of 36 runs), and 0.258 /
+  0.226 C at worst at tt / ff_hot, where the 24-unit buffer gave 0.125 / 0.211 / 0.127 C (.ci/run
+  at 26e18f6). The run's terms: e = (vcm_s - vcm) - V_os,OTA moves -64 uV from 1.80 to 1.62 V
+  (x 12 on the code: 0.77 mV of VBE, 0.38 C), VBE -0.06 mV, dVBE +2 uV; the buffer's own offset
+  there is -0.70 mV. Cause: not analysed yet; the 60-unit tail (78 uA) at 1.62 V on ss at -40 C,
+  with less headroom than the 24-unit one's, is the first suspect. No fix in this change: the row
+  is on the pending list with its figure. The ends of the duty range (BR4) still need the
+  buffer's speed, so the fix must keep vcms_residue_duty.
+
+## CI's time with the three passes, the one model and the clock's range
+
+- **3625 s, over the hour.** The .ci/run at commit cc8336c took 3625 s (spec group 2997 s, faults
+  553 s): a model run now takes some 50 s of CPU (three injection transients at reltol 2e-5,
+  design failures "The model's extraction"), the duty's ends added clk_sweep, clk_bits and
+  vcms_kick runs, and model_cal_stress added twelve model runs (and its fault twelve more). Fix:
+  the clock rows at 5 kOhm with 100 ns edges alone (the 10 ns edges there read every figure within
+  0.005 ns of the 100 ns ones in that run; the other corners of the source's range by `make
+  clk_grid`), three clk_sweep runs of about 4 minutes less; vcms_kick's three kicks as points that
+  run in parallel (commit de948d5, already in that run: the weak-buffer fault's rerun went from
+  578 s to under 4 minutes). Not measured after the change: the next .ci/run gives the figure.
+
 ## The 64-cycle runs' solver settings over the clock range (design review BR7)
 
 - **A regenerated StrongARM swapped its outputs inside one time step.** conv64 at ff_hot with the
