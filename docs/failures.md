@@ -375,8 +375,9 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   the clock rows at 5 kOhm with 100 ns edges alone (the 10 ns edges there read every figure within
   0.005 ns of the 100 ns ones in that run; the other corners of the source's range by `make
   clk_grid`), three clk_sweep runs of about 4 minutes less; vcms_kick's three kicks as points that
-  run in parallel (commit de948d5, already in that run: the weak-buffer fault's rerun went from
-  578 s to under 4 minutes). Not measured after the change: the next .ci/run gives the figure.
+  run in parallel (commit de948d5, already in that run, where the whole faults group took 553 s
+  against 614 s at 26e18f6 with one more fault). Not measured after the clock rows' change: the
+  next .ci/run gives the figure.
 
 ## The 64-cycle runs' solver settings over the clock range (design review BR7)
 
