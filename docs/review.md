@@ -114,19 +114,26 @@ conv64 count error 0 at all four, estimate error 0.121 / 0.230 / 0.045 / 0.277 m
 ## Findings of the review of the built sensor (BR1 to BR7)
 
 One row for each finding of the design review's "Review of the built sensor". "CI" is the
-`.ci/run` on a clean clone at commit cc8336c (the faults group as it finished there: see below) (its `make test`: `signoff run signoff/integ_core.toml` SIGNOFF PASS; `signoff run signoff/letherm.toml` with every row met but supply_shift at ss_cold, now pending; run folder
+`.ci/run` on a clean clone at commit cc8336c, 3625 s (faults group: 7 of 7 planted faults caught) (its `make test`: `signoff run signoff/integ_core.toml` SIGNOFF PASS; `signoff run signoff/letherm.toml` with every row met but supply_shift at ss_cold, now pending; run folder
 `build/signoff/letherm/`); other runs name their commit and folder. Figures at three corners are
 tt / ss_cold / ff_hot.
 
 | Id | Finding, in short | Test or run that covers it | Status |
 |---|---|---|---|
-| BR1 | The two shift-add passes leave k³·D₁ (up to 1 code at \|k\| = 0.12) where the drawn offsets give \|k\| ≈ 0.08 to 0.1 | A third serial pass, C = k·D₁·(1 − k + k²), in letherm_cal, model/calibration.py (correction16) and the logic bench's vectors; tests/test_model.py checks it against k·D₁/(1 + k) for every D_c with \|k\| ≤ 0.12 at N = 1024 (error within k⁴·D₁/(1 + k), less than 1/16 below it); the project's row model_cal_stress (model_cal with an OTA offset of ±5.4 and ±7.3 mV, 3σ and 4σ of the drawn spread, added to each corner's nominal draw); the planted fault third_pass_dropped (the third pass dropped in the logic, the model's arithmetic and the bench's reference alike, so logic_tb agrees) | met: logic_tb 0 failures over 25,558 vectors (10,800 random, 8,212 in a sweep of D_c and D₁) and 16 sequence cases (`make logic_tb` at commit 540ab77). model_cal_stress 0.560 / 0.515 / 0.564 codes at worst (row ≤ 1; CI). The fault is caught: model_cal_stress 1.62 to 1.76 codes at ±7.3 mV, every corner (a patched copy at commit de948d5, `signoff sim ... model_cal --samples 0 --at ota_add_mv=-7.3,7.3`, build/fault_tpd in a scratch tree; and CI's faults group: see "CI" at the top of this section). The spread: the OTA's offset at its input over model_cal's 20 draws at tt has σ = 1.74 mV (CI). Over 20 draws at tt with +7.3 mV added on top of each draw's own offset, 19 read 0.27 to 0.99 codes and one 1.47 codes, whose own +3.0 mV makes 10.3 mV in all, 5.7σ (model branch, commit 03a66f5, build/final_mcal_stress_tt) |
+| BR1 | The two shift-add passes leave k³·D₁ (up to 1 code at \|k\| = 0.12) where the drawn offsets give \|k\| ≈ 0.08 to 0.1 | A third serial pass, C = k·D₁·(1 − k + k²), in letherm_cal, model/calibration.py (correction16) and the logic bench's vectors; tests/test_model.py checks it against k·D₁/(1 + k) for every D_c with \|k\| ≤ 0.12 at N = 1024 (error within k⁴·D₁/(1 + k), less than 1/16 below it); the project's row model_cal_stress (model_cal with an OTA offset of ±5.4 and ±7.3 mV, 3σ and 4σ of the drawn spread, added to each corner's nominal draw); the planted fault third_pass_dropped (the third pass dropped in the logic, the model's arithmetic and the bench's reference alike, so logic_tb agrees) | met: logic_tb 0 failures over 25,558 vectors (10,800 random, 8,212 in a sweep of D_c and D₁) and 16 sequence cases (`make logic_tb` at commit 540ab77). model_cal_stress 0.560 / 0.515 / 0.564 codes at worst (row ≤ 1; CI). The fault is caught: model_cal_stress 1.62 to 1.76 codes at ±7.3 mV, every corner (a patched copy at commit de948d5, `signoff sim ... model_cal --samples 0 --at ota_add_mv=-7.3,7.3`, build/fault_tpd in a scratch tree; and CI's faults group: model_cal_stress 1.765 codes at ff_hot, +7.3 mV, 6 of its 12 points over 1 code). The spread: the OTA's offset at its input over model_cal's 20 draws at tt has σ = 1.74 mV (CI). Over 20 draws at tt with +7.3 mV added on top of each draw's own offset, 19 read 0.27 to 0.99 codes and one 1.47 codes, whose own +3.0 mV makes 10.3 mV in all, 5.7σ (model branch, commit 03a66f5, build/final_mcal_stress_tt) |
 | BR2 | Two models: the 64-cycle runs checked charge_balance.run (drawn ratios, no C_p, settling, slewing), the temperature rows converter.run; Q_inj read two ways | run64's prediction is model.converter.run (noise off) with its own session's extraction (the extracted core's ratios and C_p, A0, GBW, slew rate, the offsets, the comparator's offset and Q_inj); the transfer equation in one place, model.charge_balance.conserve. Q_inj read alike by both benches (benches/afe_terms.py): lt_phases from the clock pin at 1 us, the comparator powered, the held cycles read in phi2 at reltol 2e-5, every phase's switch states checked. conv_count, conv_estimate and cal_offset then judge the model that the temperature rows use | met: conv_count 0 / 0 / 0 counts, conv_estimate 0.077 / 0.106 / 0.048 mV, cal_offset 0.150 / 0.161 / 0.144 mV worst of 4 draws (CI). One Q_inj a corner, Q_inj/C_V at 25 C, nominal: −0.023 / −0.043 / +0.122; at the corner's own temperature (25 / −40 / 85 C) the model runs read −0.023 / −0.116 / +0.181 mV and conv64's session −0.015 / −0.129 / +0.174 mV, within 13 µV of each other mV (model_temp in CI's temp_error_typ). The two benches on one draw (tt, nominal, model branch at commit 600b707, build/final_tt2): conv64's and cal64's injection run −0.0021 mV, model_cal's −0.0111 mV, within 9 µV. Held cycles whose transfers move other switches (the bit changed within them) read another Q_inj: 0.12 mV apart in cal64 at tt, sample 2 (build/merged_run64_tt at ebfb716's tree); they are grouped by the switches they move and weighed alike (afe_terms.agree) |
 | BR3 | Q_inj, the comparator's offset and the slew rate read at the corner's temperature only | model_extract reads them at −40, 25 and 85 C, as A0 and GBW, and the model interpolates them (model.converter.Part over temperature); model_cal's sweep −40 → 85 → −40 C and model_temp's readings carry their drift | met: every model run prints them at the three temperatures; at tt, nominal, Q_inj/C_V −0.107 / −0.023 / +0.036 mV and the comparator's offset 0.009 / 0.009 / 0.009 (the search's resolution is 0.0195 mV) mV at −40 / 25 / 85 C (CI). The first cut's −40 C reading failed on 2 of 20 draws (−223 mV, a flip-flop of lt_phases flipping in a 20 ns step at reltol 1e-4); fixed by the tolerance and the phase check (docs/failures.md, "The model's extraction") |
-| BR4 | No stated duty range; a shorter phi1 leaves the vcm_s buffer unsettled at ss_cold | The datasheet states 45 to 55 % duty and 1 MHz ±4 %; the vcm_s buffer scaled 2.5 times (lt_bias) so that it settles within t1's 422 ns at 45 % and 1.04 MHz; rows at the ends, every corner: clk_runs_duty, clk_glitches_duty, clk_phase_duty (clk_sweep at 45 and 55 %, 1.04 MHz, 5 kΩ, 100 ns), vcms_residue_duty (45 %, 1.04 MHz), and clk_bits' rows at 45 and 55 % | met: clk_phase_duty 409.5 / 404.0 / 412.9 ns (row ≥ 400), no bad run or glitch; vcms_residue_duty 0.12 / 4.38 / 0.10 µV (row ≤ 10); clk_bits 0 at every point (CI). ±5 % was tried and left phi2 at 399.85 ns at ss_cold, 55 %; the tolerance is ±4 % (docs/failures.md, "The clock's duty cycle and the vcm_s buffer"). idd rose to 167.2 µA at tt (row ≤ 220) |
+| BR4 | No stated duty range; a shorter phi1 leaves the vcm_s buffer unsettled at ss_cold | The datasheet states 45 to 55 % duty and 1 MHz ±4 %; the vcm_s buffer scaled 2.5 times (lt_bias) so that it settles within t1's 422 ns at 45 % and 1.04 MHz; rows at the ends, every corner: clk_runs_duty, clk_glitches_duty, clk_phase_duty (clk_sweep at 45 and 55 %, 1.04 MHz, 5 kΩ, 100 ns), vcms_residue_duty (45 %, 1.04 MHz), and clk_bits' rows at 45 and 55 % | met: clk_phase_duty 409.5 / 404.0 / 412.9 ns (row ≥ 400), no bad run or glitch; vcms_residue_duty 0.12 / 4.38 / 0.10 µV (row ≤ 10); clk_bits 0 at every point (CI). ±5 % was tried and left phi2 at 399.85 ns at ss_cold, 55 %; the tolerance is ±4 % (docs/failures.md, "The clock's duty cycle and the vcm_s buffer"). idd rose to 167.2 µA at tt (row ≤ 220). The scaled buffer broke supply_shift at ss_cold: 0.382 C at −40 C, one draw of 36 (row 0.3 C; 0.258 / 0.382 / 0.226 C, against 0.125 / 0.211 / 0.127 C before); pending, not analysed yet (docs/failures.md, "The vcm_s buffer's scaling and the supply") |
 | BR5 | Quantisation ±2 codes (1.3 C) where ±0.65 C was budgeted; stretch bar 1.5 C missed | The half step bs_N+1 on every conversion (letherm_code's D_corr16 = 16·D + 4 − 8·hb − C16); TRIM16 in sixteenths and one rounding; the tester's trim from the 25 C reading's D_corr16 (the read-out dcorr; model.calibration.trim16_for); temp_error_tight at every corner over 20 draws | temp_error met: 1.095 / 1.750 / 1.095 C (row ≤ 3 C; CI). temp_error_tight (stretch) missed at ss_cold: 1.095 / 1.750 / 1.095 C, one draw of 60 over 1.5 C (ss_cold, sample 12) (CI); quantisation term at worst 0.69 / 0.60 / 0.64 (it was 1.14 / 1.19 / 1.03 C at commit 26e18f6) C. The largest term at the worst draw is the ideal converter's (its VBE and ΔVBE after a one-point trim), not quantisation; two levers recorded, the residue not tried (docs/failures.md, "The reading's quantisation"); pending |
 | BR6 | The locked temperature rows drew at tt only | Lock copied again (temp_error and temp_error_tight at tt, ss_cold and ff_hot over 20 samples); the project's stand-in rows removed (commit 85838b5) | met: `signoff lock` in CI; the rows run at every corner (CI) |
 | BR7 | The 64-cycle runs' solver settings were not shown to hold over the clock range (a latch flip at 3.3 kΩ, 80 ns, ff_hot) | benches/clock.py: the clock pin's source and the settings in one place; CHOSEN writes the clock as a PWL with a breakpoint every 2 ns across each edge and a 20 ns largest step elsewhere; run64 and clk_bits take it, and the logic is clocked from the same pin. clk_bits (lt_phases, lt_comp and the logic at N = 4 from the pin, 11 cycles, against the same run at 1 ns and reltol 1e-5): rows clk_bits_differ, clk_latch_flips, clk_bits_count at the slow edge (5 kΩ, 100 ns, 45 %, 1.04 MHz) and _fast at the fast edge (0.5 kΩ, 10 ns, 55 %, 1.04 MHz), every corner | met: 0 bits that differ, 0 latch flips, 0 miscounted runs at every point (CI). BR7's own case with the chosen settings: conv64 at ff_hot, 3.3 kΩ, 80 ns, count_err 0, estimate error 0.035 mV (commit a986c3d, build/br7_conv64_chosen_ff); with the old settings clk_bits shows 3 flips there (build/clkbits_today_ff_b). Cost at the nominal clock: 846 s against 864 s of CPU for conv64 at tt |
+
+CI's time: the run at cc8336c took 3625 s, past the hour; the clock rows' 10 ns edges at 5 kΩ went
+to `make clk_grid` after it (docs/failures.md, "CI's time with the three passes, the one model and
+the clock's range"). `make clk_grid` at commit a165497 (build/clk_grid): the clock rows at 0.5 kΩ
+with 10 and 100 ns edges, 50 % and 1 MHz, every corner: no bad run or glitch, shortest phase 471.3
+ns, non-overlap 8.70 to 9.62 ns, early 3.57 to 4.17 ns, P1D 37.3 ns at worst, the 5 kΩ figures within
+0.01 ns.
 
 Small repairs of the same issue: `xschem/xschemrc` takes sky130A when PDK is unset (README,
 tools); the comparator's offset is found by a successive approximation to 19.5 µV (afe_terms),
