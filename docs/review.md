@@ -9,10 +9,10 @@ Runs are `signoff sim signoff/letherm.toml BENCH --corner C` (folder
 
 | Id | Finding, in short | Test or run that covers it | Status |
 |---|---|---|---|
-| O1 | Offset correction scaled by each code's own D | model_cal: a power-up calibration at each 5 C from -40 to 85 C with conversions there, and the logic's sequence over a sweep -40 → 85 → -40 C; logic_tb: C formed once from D1 and subtracted from every later CODE | covered: the logic forms C = k·D1·(1 − k) once from D1 (letherm_cal) and subtracts the same C16 from every CODE until the next calibration, and the model does the same through model/calibration.py. logic_tb checks every published CODE of its 15 sequence cases against it, with 0 failures. model_cal gives a calibrated offset of 0.718 / 0.694 / 0.744 codes at worst over 20 samples at tt / ss_cold / ff_hot (row ≤ 1 code), against an uncalibrated 45.5 / 45.3 / 45.9 codes (tt: .ci/run at commit 26e18f6; ss_cold and ff_hot: `make model_corners` at commit 26e18f6, build/model_corners) |
+| O1 | Offset correction scaled by each code's own D | model_cal: a power-up calibration at each 5 C from -40 to 85 C with conversions there, and the logic's sequence over a sweep -40 → 85 → -40 C; logic_tb: C formed once from D1 and subtracted from every later CODE | covered: the logic forms C = k·D1·(1 − k) once from D1 (letherm_cal) and subtracts the same C16 from every CODE until the next calibration, and the model does the same through model/calibration.py. logic_tb checks every published CODE of its 15 sequence cases against it, with 0 failures. model_cal gives a calibrated offset of 0.718 / 0.694 / 0.744 codes at worst over 20 samples at tt / ss_cold / ff_hot (row ≤ 1 code), against an uncalibrated 45.5 / 45.3 / 45.9 codes (tt: .ci/run at commit 26e18f6; ss_cold and ff_hot: `make model_corners` at commit 26e18f6, build/model_corners). Since BR1 (below) C = k·D1·(1 − k + k²), in three passes, formed once and subtracted from every CODE alike |
 | O2 | Sign of the calibration's half step | logic_tb case with a known residue sign, against the model; planted fault half_step_sign must fail logic_tb | covered: letherm_cal forms Q = 4 D_c + 1 − 2 hb. logic_tb compares C16 and CODE with model/calibration.py over 14,076 vectors: 10,800 seeded random, with hb 0 and 1 at every N from 4 to 1024, plus the edges. It also runs sequence cases whose hb is the behavioural modulator's own bs_N+1. Result: 0 failures, and the planted fault half_step_sign (D_c − ¼ + ½·hb) fails logic_tb (12729 failures) (.ci/run at commit 26e18f6, its faults group) |
 | O3 | Residue sign and comparator polarity | conv64 and cal64 agreement; a 64-cycle run whose D lies inside 1..N-1 | covered: conv64 count error 0 and estimate error 0.213 / 0.138 / 0.163 mV at tt / ss_cold / ff_hot, D = 35 / 41 / 29, inside 1..63, so the loop closes negatively (the .ci/run at commit 6050e43, extracted core); the comparator's reference is vcm_s (see design failures), its polarity is O3's. cal64 agreement met at every corner and sample |
-| O4 | Second-order scaling error at the worst of 20 samples | model_cal at its 20 samples; logic_tb against the model's arithmetic; planted fault one_pass_dropped must fail logic_tb | covered: the logic always runs both passes (P1 = K·D1, P2 = P1·(2^(L+1) − K)). logic_tb matches the model's C16 and CODE bit for bit over the 14,076 vectors, with 0 failures. The planted fault one_pass_dropped (C = k·D1) fails logic_tb (27916 failures). model_cal holds ≤ 1 code at its 20 samples at every corner, 0.718 / 0.694 / 0.744 codes, with OTA offsets up to 4.7 mV at the OTA's input (×12 on C_V) (tt: .ci/run at commit 26e18f6; ss_cold and ff_hot: `make model_corners` at commit 26e18f6) |
+| O4 | Second-order scaling error at the worst of 20 samples | model_cal at its 20 samples; logic_tb against the model's arithmetic; planted fault one_pass_dropped must fail logic_tb | covered: the logic always runs both passes (P1 = K·D1, P2 = P1·(2^(L+1) − K)). logic_tb matches the model's C16 and CODE bit for bit over the 14,076 vectors, with 0 failures. The planted fault one_pass_dropped (C = k·D1) fails logic_tb (27916 failures). model_cal holds ≤ 1 code at its 20 samples at every corner, 0.718 / 0.694 / 0.744 codes, with OTA offsets up to 4.7 mV at the OTA's input (×12 on C_V) (tt: .ci/run at commit 26e18f6; ss_cold and ff_hot: `make model_corners` at commit 26e18f6). Since the review of the built sensor (BR1 below) the logic runs a third pass, C = k·D1·(1 − k + k²); one_pass_dropped now stops after pass 1 and fails logic_tb (60,595 failures, .ci/run at cc8336c), and model_cal reads 0.519 codes at worst at tt (same run) |
 | O5 | cal64 prediction without the finite-gain leak | cal64 at every corner and sample, the model's own 64-cycle run with A0, V_os, Q_inj | covered: the model's 64-cycle run takes the OTA's and the vcm_s buffer's offsets, the OTA's dc gain A0 (ac in the same session) and the top-plate switches' net injection Q_inj (a short transient with the bottom plates on ground, same session, same draw), each printed; cal_offset worst of 4 samples 0.291 / 0.330 / 0.331 mV at tt / ss_cold / ff_hot (the .ci/run at commit 6050e43, extracted core; first cut's review, FC2, below) |
 | L1 | The reset cycle made an uncounted transfer | conv64 checks transfers counted = phi2 pulses = N and the logic's count = the bits; conv_estimate row; logic_tb; planted fault uncounted_reset_cycle must fail logic_tb | covered: conv64 and cal64 found exactly 64 phi2 pulses between two resets and the logic's count equal to the sampled bits at every corner and sample (any other count stops the bench with an error); conv_estimate met at every corner; logic_tb 0 failures over the full sequence (N = 1024, WAIT = 64) and the short one; the planted fault uncounted_reset_cycle makes logic_tb report 100 failures (the .ci/run at commit 6050e43, extracted core, its faults group), and 20,591 with the calibration arithmetic's bench (the logic's section below) |
 | L2 | vcm carried bottom-plate charge, unsettled at calibration | startup prints vcm's settling; buffered vcm_s for the top plates; conv64/cal64 agreement | covered in part: startup on the whole front end prints vcm settled within 1 mV after 36 / 43 / 29 us at tt / ss_cold / ff_hot, inside the 64-cycle wait; the top plates use the buffered vcm_s; conv64 and cal64 agree with the model at every corner and sample (the .ci/run at commit 6050e43, extracted core). The quiet vcm was found disturbed by the comparator's input instead, which now takes vcm_s |
