@@ -170,11 +170,11 @@ the same part.
 
 | | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Calibrated offset, worst of power-up and sweep, 20 samples (cal_offset_codes; ss_cold and ff_hot not re-run with the three passes: `make model_corners`) | 0.519 | — | — | ≤ 1 code (model_cal) |
-| of it: power-up at each temperature / the sweep with recalibration | 0.398 / 0.519 | | | |
-| Uncalibrated offset, worst (uncal_offset_codes) | 42.5 | | | reported (stretch row model_uncal) |
-| Recalibrations in the sweep (-40 → 85 → -40 C by 5 C, 103 conversions) | 16 to 19 | | | |
-| Whole CODE (TRIM16 0) against N − N·VBE/VREF, quantisation included (code_err_codes) | 1.04 | | | printed |
+| Calibrated offset, worst of power-up and sweep, 20 samples (cal_offset_codes; ss_cold and ff_hot by `make model_corners` outside CI on the benches and model of cc8336c, build/model_corners) | 0.519 | 0.546 | 0.546 | ≤ 1 code (model_cal) |
+| of it: power-up at each temperature / the sweep with recalibration | 0.398 / 0.519 | 0.414 / 0.546 | 0.431 / 0.546 | |
+| Uncalibrated offset, worst (uncal_offset_codes) | 42.5 | 42.7 | 42.2 | reported (stretch row model_uncal) |
+| Recalibrations in the sweep (-40 → 85 → -40 C by 5 C, 103 conversions) | 16 to 19 | 16 to 19 | 16 to 20 | |
+| Whole CODE (TRIM16 0) against N − N·VBE/VREF, quantisation included (code_err_codes) | 1.04 | 0.90 | 1.03 | printed |
 | Calibrated offset with an OTA offset of ±5.4 and ±7.3 mV added (3.1σ and 4.2σ, σ = 1.74 mV over the 20 samples at tt), nominal devices (model_cal_stress) | 0.560 | 0.515 | 0.564 | ≤ 1 code (project's row) |
 
 The calibration's three passes (C = k·D₁·(1 − k + k²)) leave about k⁴·D₁: with the added
@@ -201,7 +201,7 @@ one rounding (design review of the built sensor, BR5).
 | Supply: 1.62 and 1.98 V against 1.80 V (VBE, ΔVBE) | budget_supply_c | 0.055 / 0.063 / 0.047 C | ≤ 0.3 C (with the offsets' part, supply_shift on transistors: 0.258 / 0.382 / 0.226 C, missed at ss_cold) |
 | Calibration residue, twice (trim's power-up and reading's) | budget_calibration_c | 0.426 / 0.408 / 0.418 C | ±0.65 C twice |
 | Quantisation: the count with its half step, C16, TRIM16, one rounding | budget_quantisation_c | 0.69 / 0.64 / 0.64 C | ±0.65 C |
-| Offset drift between calibrations, Q_inj, the comparator's offset and the slew rate over temperature in it (model_cal: the sweep's worst less the power-up's, × 0.6545 C a code) | model_cal | 0.079 C (tt) | not in the plan (second review, case 3) |
+| Offset drift between calibrations, Q_inj, the comparator's offset and the slew rate over temperature in it (model_cal: the sweep's worst less the power-up's, × 0.6545 C a code) | model_cal | 0.079 / 0.087 / 0.075 C | not in the plan (second review, case 3) |
 | Total: err_c, worst | model_temp | 1.095 / 1.750 / 1.095 C | ≤ 3 C |
 
 Quantisation fell from 1.14 / 1.19 / 1.03 C (commit 26e18f6, whole count and whole TRIM) to

@@ -96,9 +96,9 @@ conv64 count error 0 at all four, estimate error 0.121 / 0.230 / 0.045 / 0.277 m
 |---|---|---|
 | Each model run extracts every parameter from the circuit at its corner and mismatch draw, in one ngspice session, and prints it (benches/model_extract.py). The parameters are VBE and ΔVBE (-40 to 85 C by 5 C, at the supplies it reads), the OTA's offset and the vcm_s buffer's at each temperature, A0 and GBW (-40, 25, 85 C), the slew rate, Q_inj, the comparator's offset, the capacitor ratios and wiring of the extracted core, and kT/C | model_cal and model_temp at every corner, 20 samples and nominal | every run printed its parameters; a run that cannot extract fails (.ci/run at commit 26e18f6) |
 | The measurement and the converter against known answers (count and residue, the calibration's deviation with either sign, slewing and settling, kT/C, the worst in both orders, bad inputs) | tests/test_model_benches.py | 20 tests pass (`python3 -m pytest -q tests`, in `make test`) |
-| model_cal | 20 samples at tt in CI (the locked row samples at the typical corner); at ss_cold and ff_hot by `make model_corners` (signoff/sweeps.toml, row model_cal_corners) | met: 0.718 / 0.694 / 0.744 codes at worst (row ≤ 1); ss_cold and ff_hot from build/model_corners at commit 26e18f6 |
-| temp_error | 20 samples at tt (the locked row) and at ss_cold and ff_hot (temp_error_corners), nominal devices at every corner (temp_error_typ), all in CI | met: 1.56 / 1.51 / 1.29 C at worst (row ≤ 3 C) |
-| temp_error_tight (stretch, 1.5 C) | the same runs | missed: 1.56 C at worst; pending (key temp_error_tight) |
+| model_cal | 20 samples at tt in CI (the locked row samples at the typical corner); at ss_cold and ff_hot by `make model_corners` (signoff/sweeps.toml, row model_cal_corners) | met: 0.519 / 0.546 / 0.546 codes at worst (row ≤ 1; three passes, one model): tt from the .ci/run at cc8336c, ss_cold and ff_hot from `make model_corners` on the same tree (build/model_corners); 0.718 / 0.694 / 0.744 at commit 26e18f6 |
+| temp_error | 20 samples at every corner (the locked row, since BR6), nominal devices at every corner (temp_error_typ), all in CI | met: 1.095 / 1.750 / 1.095 C at worst (row ≤ 3 C; .ci/run at cc8336c; 1.56 / 1.51 / 1.29 C at 26e18f6) |
+| temp_error_tight (stretch, 1.5 C) | the same runs | missed: 1.750 C at one ss_cold draw (BR5 below); pending (key temp_error_tight) |
 | The planted circuit fault q2_area_ratio: Q2 in lt_bjt drawn with m = 8, so ΔVBE falls to the drop on R_c, and the extracted ΔVBE carries it into model_temp | its [[fault]] on temp_error_typ (model_temp, nominal devices, every corner) | caught: temp_error_typ reads 65.0028 C (at most 3), worst at tt (.ci/run at commit 26e18f6, faults group). A milder slip was tried first: one of the eight mirror units off, so ΔVBE is (kT/q) ln 7, 6.4 % short. It moved err_c at tt only from 0.76 to 1.75 C, under the row (a patched copy, `signoff sim ... model_temp --corner tt --samples 0`, build/fault_tt). For a ratio a few % off, the guard is the dvbe row (1 %), not the model |
 
 ### The logic: calibration arithmetic, CODE, VALID, recalibration
