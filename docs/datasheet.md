@@ -153,8 +153,9 @@ The stretch bar of 1.5 C is missed by 1 of the 60 mismatch runs (ss_cold, sample
 whose largest term is its own VBE and ΔVBE after the one-point trim (1.22 C), not the
 reading (pending, key temp_error_tight).
 
-The plot was made at commit 26e18f6 by `python3 docs/model_plots.py build/signoff/letherm/spec
-build/model_corners/spec` and is not re-made from the run above.
+Made by `python3 docs/model_plots.py build/signoff/letherm/spec <model_corners>` from the run above
+(and, for the offsets' plot, `make model_corners`' ss_cold and ff_hot draws, build/model_corners,
+its stressed points left out: they ran in both folders).
 
 ## Calibrated and uncalibrated offset (model_cal)
 
