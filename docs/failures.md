@@ -361,9 +361,14 @@ and cal from sources timed as letherm_ctrl times them, runs of 3, 5, 4 and 6 cyc
   0.226 C at worst at tt / ff_hot, where the 24-unit buffer gave 0.125 / 0.211 / 0.127 C (.ci/run
   at 26e18f6). The run's terms: e = (vcm_s - vcm) - V_os,OTA moves -64 uV from 1.80 to 1.62 V
   (x 12 on the code: 0.77 mV of VBE, 0.38 C), VBE -0.06 mV, dVBE +2 uV; the buffer's own offset
-  there is -0.70 mV. Cause: not analysed yet; the 60-unit tail (78 uA) at 1.62 V on ss at -40 C,
-  with less headroom than the 24-unit one's, is the first suspect. No fix in this change: the row
-  is on the pending list with its figure. The ends of the duty range (BR4) still need the
+  there is -0.70 mV. A first look (the supply deck with lt_bias' inner nodes echoed, a scratch
+  copy not kept, the four ss_cold draws at -40 C, build/supply_dbg): the move of e splits into
+  -24 uV of the buffer's offset and +40 uV of the OTA's in sample 3, and the buffer's tail
+  mirror (units of W = 2, L = 2 from vbp) has only 0.18 to 0.21 V across it at 1.62 V (0.32 to
+  0.35 V at 1.80 V), so its current, and both offsets' systematic parts, follow the supply there.
+  The cause is not settled (the OTA's share, and why the 24-unit buffer moved less at the same
+  current density, are not read yet). No fix in this change: the row is on the pending list with
+  its figure. The ends of the duty range (BR4) still need the
   buffer's speed, so the fix must keep vcms_residue_duty.
 
 ## CI's time with the three passes, the one model and the clock's range
