@@ -306,8 +306,8 @@ extracted core and the other blocks' schematics at that corner and draw.
 | supply_shift | supply.shift_c, 4 samples | ≤ 0.3 C | 0.2579 | 0.3818 | 0.2261 | extracted | missed |
 
 The table is made by `python3 docs/row_table.py` from the run folder. Rows run outside CI
-(signoff/sweeps.toml): model_cal_corners, 20 samples at ss_cold and ff_hot, 0.694 / 0.744 codes
-(≤ 1, met; `make model_corners` at commit 26e18f6); conv_count_samples and conv_estimate_samples,
+(signoff/sweeps.toml): model_cal_corners, 20 samples at ss_cold and ff_hot, 0.546 / 0.546 codes
+(≤ 1, met; `make model_corners` on the benches and model of cc8336c, build/model_corners); conv_count_samples and conv_estimate_samples,
 4 samples at tt, count error 0 and estimate error 0.457 mV at worst (≤ 1 and ≤ 1 mV, met; in CI
 until commit 26e18f6, figures from the .ci/run at commit d2f2809).
 
@@ -326,26 +326,26 @@ until commit 26e18f6, figures from the .ci/run at commit d2f2809).
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Supply current while converting (front end, 64 conversion cycles) | 120.8 uA | — | — | ≤ 220 uA at tt |
-| Bias t90 after a 10 us supply ramp (nominal; worst of 4 mismatch samples) | 12.77 (12.74) us | 14.20 (14.12) us | 11.52 (11.44) us | ≤ 20 us |
+| Supply current while converting (front end, 64 conversion cycles) | 167.2 uA | — | — | ≤ 220 uA at tt |
+| Bias t90 after a 10 us supply ramp (nominal; worst of 4 mismatch samples) | 13.54 (13.55) us | 15.47 (15.42) us | 12.19 (12.17) us | ≤ 20 us |
 | vcm settled within 1 mV, from the ramp's start | 36 us | 43 us | 29 us | before calibration (64 us) |
 | vcm at the end of start-up | 0.578 V | 0.606 V | 0.561 V | |
 | Unit bias current I_u (at the corner's own temperature) | 1.30 uA | 0.96 uA | 1.75 uA | |
 | Q1 current I (Q2 carries 8I), at the corner's own temperature | 1.31 uA | 0.89 uA | 1.86 uA | ≥ 0.8 uA |
-| lt_bias / lt_bjt supply current at 25 C (dvbe bench) | 36.2 / 11.8 uA | 31.7 / 10.6 uA | 42.3 / 13.7 uA | 25 / 15 uA budgets |
+| lt_bias / lt_bjt supply current at 25 C (dvbe bench; lt_bias with the vcm_s buffer's 60-unit tail, over the plan's 25 uA) | 82.5 / 11.8 uA | 72.4 / 10.6 uA | 96.5 / 13.7 uA | 25 / 15 uA budgets |
 | VBE at 25 C | 691.7 mV | 693.0 mV | 690.7 mV | |
 | ΔVBE error against (kT/q) ln 8, worst of -40/25/85 C | 0.47 % | 0.53 % | 0.51 % | ≤ 1 % |
-| Reading's move for a supply move 1.80 V → 1.62 or 1.98 V after trim and calibration, worst of -40/25/85 C and 4 samples | 0.125 C | 0.211 C | 0.127 C | ≤ 0.3 C (project's row) |
+| Reading's move for a supply move 1.80 V → 1.62 or 1.98 V after trim and calibration, worst of -40/25/85 C and 4 samples | 0.258 C | 0.382 C | 0.226 C | ≤ 0.3 C (project's row; missed at ss_cold, pending) |
 | Integrator: OTA dc gain in the loop | 77.8 dB | 85.5 dB | 76.5 dB | ≥ 60 dB |
 | Integrator: phase margin, worst phase (reset) | 73.5° | 82.4° | 63.2° | ≥ 55° |
-| Integrator settling to 0.1 %, worst step | 145.5 ns | 222.4 ns | 110.5 ns | ≤ 250 ns |
+| Integrator settling to 0.1 %, worst step | 148.4 ns | 224.0 ns | 113.6 ns | ≤ 250 ns |
 | 64-cycle conversion: count against the model | 0 | 0 | 0 | ≤ 1 |
-| 64-cycle conversion: estimate against the model | 0.216 mV | 0.135 mV | 0.166 mV | ≤ 1 mV |
+| 64-cycle conversion: estimate against the model (model.converter.run, BR2) | 0.077 mV | 0.106 mV | 0.048 mV | ≤ 1 mV |
 | Same over 4 mismatch samples at tt: count; estimate (outside CI since 26e18f6: .ci/run at commit d2f2809) | 0; 0.137 to 0.457 mV | — | — | ≤ 1; ≤ 1 mV (project's rows) |
-| 64-cycle calibration: offset on C_V, 4 mismatch samples | -13.0 to 26.8 mV | -14.7 to 26.8 mV | -12.0 to 26.2 mV | |
-| 64-cycle calibration: offset against the model's prediction, worst sample | 0.286 mV | 0.326 mV | 0.305 mV | ≤ 0.5 mV |
-| Terms run64's model takes from each session (conv64, nominal): A0; Q_inj/C_V | 77.8 dB; -0.002 mV | 85.5 dB; -0.097 mV | 76.5 dB; +0.123 mV | |
-| Thermal-noise resolution of one conversion, an estimate (noise bench; section below) | 0.0230 C | 0.0184 C | 0.0265 C | ≤ 0.1 C (stretch) |
+| 64-cycle calibration: offset on C_V, 4 mismatch samples | -18.6 to 20.1 mV | -19.9 to 19.4 mV | -17.6 to 20.3 mV | |
+| 64-cycle calibration: offset against the model's prediction, worst sample | 0.150 mV | 0.161 mV | 0.144 mV | ≤ 0.5 mV |
+| Terms run64's model takes from each session (conv64, nominal): A0; Q_inj/C_V | 77.8 dB; -0.015 mV | 85.5 dB; -0.129 mV | 76.5 dB; +0.174 mV | |
+| Thermal-noise resolution of one conversion, an estimate (noise bench; section below) | 0.0224 C | 0.0179 C | 0.0257 C | ≤ 0.1 C (stretch) |
 
 The Q1 current and the unit current at ss_cold and ff_hot are read at the corner's
 own temperature (-40 and 85 C; tt at 25 C). Over 1.62 to 1.98 V the unit bias current moves 0.4
