@@ -330,7 +330,7 @@ def injection(part, steps):
 
 def agree(values, c_v, spread, where, patterns=None):
     """Q_inj from several held cycles. Cycles whose transfers moved the same bottom-plate switches
-    (patterns, from injection_steps(moved=True); one group if None) must agree: a group whose
+    (patterns, from injection_steps(with_patterns=True); one group if None) must agree: a group whose
     Q_inj/C_V spreads (max - min) past spread (V) is an error. The result is the mean of the groups'
     means, each switch pattern weighed alike, as a conversion near mid-scale and the calibration
     (D_c near N/2) weigh the two bits. Where the held cycles cross a change of the bit, the groups

@@ -92,7 +92,8 @@ CODE_LATENCY = 3 * (N.bit_length() - 1) + 8  # cycles from D1's d_valid to its C
 # The op and the ac run at reltol 1e-5: the offsets they read go into the prediction whole. The
 # injection run runs at afe_terms.INJ_RELTOL (2e-5: at signoff's 1e-4 its held cycles read Q_inj/C_V
 # up to 0.2 mV off, afe_terms), the slew's transient and the 64-cycle run at signoff's reltol
-# ([spice] options, 1e-4).
+# ([spice] options, 1e-4); clock.CHOSEN's options (none beside signoff's today) follow the latter,
+# so that they can never override the injection run's tolerance.
 EXTRACT_RELTOL = 1e-5
 # The transients' solver settings and the clock's source (benches/clock.py, design review BR7):
 # clock.CHOSEN holds the largest step, the clock's breakpoints and the tolerances that bench clk_bits
@@ -167,7 +168,6 @@ tran 2n {t_slew} 0 {tmax}
 wrdata {slew_table} v(vint)
 alter vsron dc=0
 option reltol={inj_reltol}
-{solver_options}
 tran 2n {t_inj} 0 {tmax}
 wrdata {inj_table} {inj_names}
 option reltol={run_reltol}
