@@ -1,5 +1,6 @@
 """integ_loop: the integrator core in its three feedback configurations (ac): the OTA's
-dc gain in the loop and the loop's phase margin, with the bias as in use.
+gain at 10 Hz in the loop (A0, read as below) and the loop's phase margin, with the bias as
+in use.
 
     python3 benches/integ_loop.py     (run by signoff: signoff sim signoff/letherm.toml integ_loop)
 
@@ -17,8 +18,10 @@ drawn core at ff_hot that reading gave 59.8 deg in reset where the double inject
 printed beside, as pm_h_deg, and the bench checks its own injection on a known loop
 (loopgain.KNOWN, closed form) in the same session.
 
-The OTA's dc gain in the configuration is read from its definition,
-A0 = v(vint)/(v(vcm) - v(vg)) at 10 Hz, with the + input driven (vcm carries 1 V ac).
+The OTA's gain in the configuration is read as A0 = v(vint)/(v(vcm) - v(vg)) at 10 Hz,
+with the + input driven (vcm carries 1 V ac) and the loop closed. vg then follows vcm, so
+both inputs move together and A0 includes the OTA's common-mode response: it is not the
+OTA's differential gain (the output's response to the - input with the + input held).
 
 Configurations (static enables, en = vdd closes):
   phi2  (transfer, bs = 0, C_A bottom on vbe2): t2, v0, a2 on; beta ~0.35.

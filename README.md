@@ -104,6 +104,9 @@ clock points, kicks. The table is made by
 | supply_shift | supply.shift_c, 4 samples | ≤ 0.3 C | 0.2579 | 0.3818 | 0.2261 | extracted | missed |
 
 Beside the table:
+- integ_gain is read with the OTA's + input driven and the loop closed, so it includes the OTA's
+  common-mode response and is not its differential gain (the datasheet, "Every row of the
+  specification").
 - The temperature code: the datasheet's transfer T = B + A·CODE/1024 (A = 670.24 K, B = −282.63 C). The trim at 25 C (TRIM16, from the 25 C reading's D_corr16) gives CODE 470 there.
 - The logic: 25,558 vectors and 16 sequences in logic_tb (the three-pass calibration, D_corr16 with each conversion's half step, TRIM16), 0 failures; the Icarus reset test finds 0 unknown outputs; the flow routes it on sky130hd with positive slack at the slow and fast corners, 0 DRC and 0 antenna violations (2365 cells, 25.3 uW at 1 MHz).
 - The planted faults no_rc, uncounted_reset_cycle, half_step_sign, one_pass_dropped, third_pass_dropped, q2_area_ratio and vcms_weak_buffer each failed their row in the same run (faults group, 7 of 7).

@@ -235,7 +235,7 @@ from their own session's extraction (BR2).
 |---|---|---|---|
 | VBE at -40 / 25 / 85 C (mV) | 805.0 / 691.7 / 582.1 | 806.1 / 693.0 / 583.6 | 804.2 / 690.6 / 580.9 |
 | ΔVBE at -40 / 25 / 85 C (mV) | 41.58 / 53.36 / 64.37 | 41.55 / 53.30 / 64.27 | 41.62 / 53.44 / 64.51 |
-| OTA dc gain at -40 / 25 / 85 C, reset configuration (dB) | 78.3 / 77.8 / 77.1 | 85.5 / 80.6 / 79.0 | 77.7 / 77.1 / 76.5 |
+| OTA gain A0 at 10 Hz, reset configuration, read as integ_gain ("Every row of the specification"), at -40 / 25 / 85 C (dB) | 78.3 / 77.8 / 77.1 | 85.5 / 80.6 / 79.0 | 77.7 / 77.1 / 76.5 |
 | OTA GBW at 25 C (MHz); slew rate, slower direction, at 25 C (V/us) | 51.0; 27.3 | 42.6; 23.6 | 61.7; 33.7 |
 | Loop time constant τ at 25 C (ns), β | 8.02, 0.389 | 9.56, 0.390 | 6.67, 0.387 |
 | Q_inj / C_V at -40 / 25 / 85 C (mV) | −0.107 / −0.023 / +0.036 | −0.116 / −0.043 / −0.001 | +0.056 / +0.122 / +0.181 |
@@ -305,6 +305,13 @@ extracted core and the other blocks' schematics at that corner and draw.
 | logic_reset | logic_reset.unknown_outputs | ≤ 0 samples | 0 | — | — | RTL | met |
 | supply_shift | supply.shift_c, 4 samples | ≤ 0.3 C | 0.2579 | 0.3818 | 0.2261 | extracted | missed |
 
+integ_gain is read as A0 = v(vint)/(v(vcm) − v(vg)) at 10 Hz with the ac drive on the OTA's +
+input (vcm) and the loop closed (benches/integ_loop.py). vg then follows vcm, so both inputs move
+together: the figure includes the OTA's common-mode response and is not its differential gain (the
+output's response to the − input with the + input held), which no bench of the project reads. Every
+A0 in this datasheet is read this way: model_extract and run64 also drive the + input with C_I
+under reset.
+
 The table is made by `python3 docs/row_table.py` from the run folder. Rows run outside CI
 (signoff/sweeps.toml): model_cal_corners, 20 samples at ss_cold and ff_hot, 0.546 / 0.546 codes
 (≤ 1, met; `make model_corners` on the benches and model of cc8336c, build/model_corners); conv_count_samples and conv_estimate_samples,
@@ -316,7 +323,7 @@ until commit 26e18f6, figures from the .ci/run at commit d2f2809).
 | | Value | Run |
 |---|---|---|
 | Front end while converting, tt (64 conversion cycles, transistors; the vcm_s buffer's 60-unit tail takes 78 uA of it) | 167.2 uA | idd |
-| Logic at 1 MHz, tt, 1.80 V (the flow's estimate, activity propagated from bs) | 25.3 uW, about 14 uA | logic_flow |
+| Logic at 1 MHz, tt, 1.80 V, 25 C (the flow's estimate on sky130hd, activities propagated from bs at one transition a cycle) | 25.3 uW, about 14 uA | logic_flow |
 | Sensor in all | about 181 uA against 220 uA | |
 | integ_core (drawn) | 14 924 um² | integ_core.toml's layout |
 | letherm_ctrl (placed and routed, sky130hd) | 22 006 um² of cells, die 50 810 um² (about 225 × 225 um) | logic_flow |
@@ -336,7 +343,7 @@ until commit 26e18f6, figures from the .ci/run at commit d2f2809).
 | VBE at 25 C | 691.7 mV | 693.0 mV | 690.7 mV | |
 | ΔVBE error against (kT/q) ln 8, worst of -40/25/85 C | 0.47 % | 0.53 % | 0.51 % | ≤ 1 % |
 | Reading's move for a supply move 1.80 V → 1.62 or 1.98 V after trim and calibration, worst of -40/25/85 C and 4 samples | 0.258 C | 0.382 C | 0.226 C | ≤ 0.3 C (project's row; missed at ss_cold, pending) |
-| Integrator: OTA dc gain in the loop | 77.8 dB | 85.5 dB | 76.5 dB | ≥ 60 dB |
+| Integrator: OTA gain A0 in the loop, + input driven (integ_gain; what it reads: "Every row of the specification") | 77.8 dB | 85.5 dB | 76.5 dB | ≥ 60 dB |
 | Integrator: phase margin, worst phase (reset) | 73.5° | 82.4° | 63.2° | ≥ 55° |
 | Integrator settling to 0.1 %, worst step | 148.4 ns | 224.0 ns | 113.6 ns | ≤ 250 ns |
 | 64-cycle conversion: count against the model | 0 | 0 | 0 | ≤ 1 |
@@ -344,14 +351,14 @@ until commit 26e18f6, figures from the .ci/run at commit d2f2809).
 | Same over 4 mismatch samples at tt: count; estimate (outside CI since 26e18f6: .ci/run at commit d2f2809) | 0; 0.137 to 0.457 mV | — | — | ≤ 1; ≤ 1 mV (project's rows) |
 | 64-cycle calibration: offset on C_V, 4 mismatch samples | -18.6 to 20.1 mV | -19.9 to 19.4 mV | -17.6 to 20.3 mV | |
 | 64-cycle calibration: offset against the model's prediction, worst sample | 0.150 mV | 0.161 mV | 0.144 mV | ≤ 0.5 mV |
-| Terms run64's model takes from each session (conv64, nominal): A0; Q_inj/C_V | 77.8 dB; -0.015 mV | 85.5 dB; -0.129 mV | 76.5 dB; +0.174 mV | |
+| Terms run64's model takes from each session (conv64, nominal): A0 (read as integ_gain); Q_inj/C_V | 77.8 dB; -0.015 mV | 85.5 dB; -0.129 mV | 76.5 dB; +0.174 mV | |
 | Thermal-noise resolution of one conversion, an estimate (noise bench; section below) | 0.0224 C | 0.0179 C | 0.0257 C | ≤ 0.1 C (stretch) |
 
 The Q1 current and the unit current at ss_cold and ff_hot are read at the corner's
 own temperature (-40 and 85 C; tt at 25 C). Over 1.62 to 1.98 V the unit bias current moves 0.4
 to 1 % (lvt cascodes in lt_bias and lt_bjt); what remains of the supply shift is mostly
-the offsets' part, (vcm_s − vcm) − V_os,OTA. Over the mismatch samples the OTA's dc gain
-reads 67.8 to 113.8 dB and Q_inj/C_V −0.45 to +0.49 mV (conv64 and cal64 sessions).
+the offsets' part, (vcm_s − vcm) − V_os,OTA. Over the mismatch samples the OTA's A0 (read as
+integ_gain) reads 67.8 to 113.8 dB and Q_inj/C_V −0.45 to +0.49 mV (conv64 and cal64 sessions).
 
 The ΔVBE figures hold with nominal devices. The calibration offsets are mostly the
 OTA's and the vcm_s buffer's mismatch, which the top plates see (C_V + C_A)/C_V = 12
@@ -360,8 +367,8 @@ at tt over the supply bench's 4 samples, up to 1.5 codes (second review, case 3;
 `signoff sim supply --at temp=...` run recorded in the review table).
 
 The logic is not on transistors in these benches and its power is not in the
-supply current above; its power from the flow on sky130hd (20.8 uW at 1 MHz, tt,
-about 11.6 uA from 1.80 V) is in "Supply current, power and area" and "Logic on sky130hd".
+supply current above; its power, the flow's estimate on sky130hd, is given in "Supply current,
+power and area".
 
 ## Thermal-noise resolution (stretch row noise_resolution)
 
@@ -529,7 +536,7 @@ Schmitt buffer ahead of the block, as lt_phases has).
 | Antenna violations (check_antennas) | 0 nets |
 | Cells (fill, taps and decaps aside) | 2365 (three-pass calibration, D_corr16, TRIM16 and the dcorr read-out) |
 | Cell area / die | 22 006 um² / 50 810 um² (about 225 × 225 um) |
-| Power at 1 MHz, tt 1.80 V 25 C | 25.3 uW (activities propagated from bs at one transition a cycle: an estimate) |
+| Power at 1 MHz, tt 1.80 V 25 C | in "Supply current, power and area" |
 
 ![letherm_ctrl routed on sky130hd](letherm_ctrl_layout.png)
 

@@ -138,3 +138,9 @@ ns, non-overlap 8.70 to 9.62 ns, early 3.57 to 4.17 ns, P1D 37.3 ns at worst, th
 Small repairs of the same issue: `xschem/xschemrc` takes sky130A when PDK is unset (README,
 tools); the comparator's offset is found by a successive approximation to 19.5 µV (afe_terms),
 and the datasheet gives that resolution.
+
+## Findings against the documents
+
+| Id | Finding, in short | Test or run that covers it | Status |
+|---|---|---|---|
+| D1 | integ_gain and A0 called the OTA's dc gain, though read with the + input driven (common-mode response included); logic power given twice | none: a document fault (benches/integ_loop.py's A0 reading) | corrected: what is read, one power figure |
